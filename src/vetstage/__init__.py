@@ -1,0 +1,1 @@
+"""Sizing and sign-off of a pipelined ADC front stage on SKY130."""

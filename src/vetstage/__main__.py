@@ -1,0 +1,5 @@
+import sys
+
+from vetstage.cli import main
+
+sys.exit(main())

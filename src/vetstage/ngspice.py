@@ -1,0 +1,122 @@
+"""Runs one ngspice deck in its own folder and reads back the figures it prints."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT_LIBRARIES = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
+MAX_ITERATIONS = 100
+TRAN_ITERATIONS = 10
+SPICEINIT = "set num_threads=1\n"
+TEXT_DECK = "deck.spice"
+
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+FIGURE_SHAPE = re.compile(r"^\s*[A-Za-z_]\w*\s*=")
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s+\w+=\s*{NUMBER})*\s*$")
+ERROR_LINE = re.compile(r"^\s*error\b|error:|^\s*meas\b.*\bfailed", re.IGNORECASE)
+
+# ngspice's closing memory report has one line of figure shape
+MEMORY_REPORT = re.compile(r"^\s*Stack = \d+ bytes\.\s*$")
+
+
+class SimulationError(Exception):
+    def __init__(self, run_dir, reason):
+        super().__init__(f"{run_dir}: {reason}")
+        self.run_dir = Path(run_dir)
+        self.reason = reason
+
+
+def model_line(corner, kit="sky130"):
+    if kit not in KIT_LIBRARIES:
+        raise ValueError(f"unknown process kit {kit!r}; known kits: {', '.join(KIT_LIBRARIES)}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ValueError("PDK_ROOT is not set")
+    library = Path(root) / KIT_LIBRARIES[kit]
+    if not library.is_file():
+        raise ValueError(f"model library not found: {library}")
+
+    corners = re.findall(r"^\.lib\s+(\w+)\s*$", library.read_text(), re.MULTILINE)
+    if corner not in corners:
+        raise ValueError(f"unknown {kit} corner {corner!r}; {library.name} has {', '.join(corners)}")
+    return f'.lib "{library}" {corner}'
+
+
+def run(deck, run_dir, figures=(), max_iterations=MAX_ITERATIONS, models=None):
+    """Run `deck` (a deck file, or deck text holding a newline) with `ngspice -b` in `run_dir`.
+
+    The deck is rewritten into the run folder, so relative `.include` paths
+    resolve against that folder, not against the deck's own.
+    """
+    run_dir = Path(run_dir)
+    if not isinstance(max_iterations, int) or max_iterations < 1:
+        raise ValueError(f"max_iterations must be a positive count, got {max_iterations!r}")
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SimulationError(run_dir, "ngspice not found on PATH")
+    if (run_dir / "run.log").exists():
+        raise SimulationError(run_dir, "run folder already holds a run; give each run its own folder")
+
+    # deck and limits
+    if isinstance(deck, str) and "\n" in deck:
+        text, name = deck, TEXT_DECK
+    else:
+        source = Path(deck)
+        if not source.is_file():
+            raise SimulationError(run_dir, f"deck not found: {source}")
+        text, name = source.read_text(), source.name
+
+    # itl5 is left out: ngspice 45 parses it, warns that it is unsupported and
+    # ignores it, so only the per-solution Newton counts can be bounded.
+    header = [f".options itl1={max_iterations} itl2={max_iterations} itl4={TRAN_ITERATIONS}"]
+    if models is not None:
+        try:
+            header.append(model_line(models))
+        except ValueError as error:
+            raise SimulationError(run_dir, str(error)) from None
+    title, _, body = text.partition("\n")
+
+    # run folder
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / name).write_text("\n".join([title, *header, body]))
+
+    # simulate
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([executable, "-b", name], cwd=run_dir, env=environment,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
+    (run_dir / "run.log").write_text(f"{result.stdout}\n* stderr\n{result.stderr}")
+
+    # check
+    for line in (result.stdout + "\n" + result.stderr).splitlines():
+        if ERROR_LINE.search(line) and not FIGURE.match(line):
+            raise SimulationError(run_dir, f"ngspice reported: {line.strip()}")
+    if result.returncode != 0:
+        raise SimulationError(run_dir, f"ngspice exited with status {result.returncode}")
+
+    printed = read_figures(result.stdout, run_dir)
+    missing = [figure for figure in figures if figure not in printed]
+    if missing:
+        raise SimulationError(run_dir, f"figures not printed: {', '.join(missing)}")
+    return printed
+
+
+def read_figures(stdout, run_dir):
+    printed = {}
+    for line in stdout.splitlines():
+        if not FIGURE_SHAPE.match(line) or MEMORY_REPORT.match(line):
+            continue
+        match = FIGURE.match(line)
+        if match is None:
+            raise SimulationError(run_dir, f"unreadable figure line: {line.strip()}")
+
+        # A figure may be printed twice in different formats; ngspice writes
+        # seven significant digits, so repeats are compared to that precision.
+        name, value = match[1], float(match[2])
+        if name in printed and not math.isclose(printed[name], value, rel_tol=1e-6):
+            raise SimulationError(run_dir, f"figure {name} printed as both {printed[name]:g} and {value:g}")
+        printed[name] = value
+    return printed

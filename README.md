@@ -1,0 +1,32 @@
+# vetstage
+
+vetstage sizes the front stage of a 10-bit, 2 MS/s pipelined ADC on SKY130 and proves the sizing in ngspice 45 on the laid-out, extracted stage. The stage is a fully differential multi-bit switched-capacitor MDAC (cap_mim_m3_1 units on one summing node and a residue amplifier) with a row of dynamic comparators. Its DAC mismatch is calibrated by the statistics-based estimator of *Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs* (Mafi, Yavari, Shamsi).
+
+This release holds the residue amplifier `resamp` with its schematic, layout and benches. The other cells and the sizing tool follow; everything not built or not met yet is listed in `signoff/pending`.
+
+## Use
+
+Set up and build everything, including the sign-off run:
+
+    make
+
+Run the tests:
+
+    make test
+
+The first `make` makes its own virtual environment in `.venv`. `make` needs `PDK_ROOT` pointing at the kits (sky130A), and xschem, ngspice, Magic, Netgen and KLayout on the PATH.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the design machines and configured in `signoff/stage.toml`. It runs the kit's DRC and LVS, extracts parasitics, runs the benches in `benches/` on the extracted netlists at the corners of the specification, and holds each figure against `signoff/stage.limits.toml`, the locked copy of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `src/vetstage/` | the package: `netlists`, `emit` with `templates/`, `layout/`, `ngspice`, `sizing/`, `cli` |
+| `xschem/` | schematics written by `vetstage emit`, committed |
+| `benches/` | ngspice testbenches run by `signoff` |
+| `signoff/` | `stage.toml`, the locked `stage.limits.toml`, `pending` |
+| `tests/` | pytest, with `cases/` for inputs we write, `faults/` for deliberate test bugs |
+| `doc/` | design notes and the design review table |
