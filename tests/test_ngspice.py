@@ -56,6 +56,7 @@ def test_deck_text_and_iteration_limit(tmp_path, monkeypatch):
     ("garbled_figure", "unreadable figure line: gain = 1.2.3"),
     ("nan_figure", "unreadable figure line: gain = nan"),
     ("conflicting_figure", "printed as both 2 and 3"),
+    ("nonzero_exit", "exit"),
 ])
 def test_bad_deck(tmp_path, deck, reason):
     with pytest.raises(SimulationError, match=reason) as caught:
