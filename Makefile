@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := resamp
 LAYOUTS := resamp
 
-.PHONY: all stage emit netlists layouts check-layout signoff test clean
+.PHONY: all stage emit emitted netlists layouts check-layout signoff test clean
 
 all: stage
 
@@ -18,10 +18,14 @@ $(VENV)/ready: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-stage: netlists layouts check-layout signoff
+stage: emitted netlists layouts check-layout signoff
 
 emit: $(VENV)/ready
 	$(VETSTAGE) emit --out xschem
+
+# emitted afresh for the comparison with the committed schematics
+emitted: $(VENV)/ready
+	$(VETSTAGE) emit --out build/emitted
 
 # xschem wants a writable HOME with a .xschem folder, and netlists the top as a
 # plain subcircuit only with lvs_netlist set

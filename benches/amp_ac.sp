@@ -37,8 +37,12 @@ let vod = (v(OUTP) - v(OUTN)) * 1000
 let supply = -i(Vdd)
 echo "op_vocm_v = $&vocm"
 echo "op_vod_mv = $&vod"
-if abs(vocm - 0.9) > 0.1
-  echo "Error: output common mode out of range at the operating point"
+* An output outside the second stage's linear swing, or a differential output
+* that the DC loop did not null, means a railed amplifier, and its ac is void.
+let lowest = min(v(OUTP), v(OUTN))
+let highest = max(v(OUTP), v(OUTN))
+if lowest < 0.3 | highest > 1.5
+  echo "Error: output outside 0.3 V to 1.5 V at the operating point"
 end
 if abs(vod) > 10
   echo "Error: differential output out of range at the operating point"

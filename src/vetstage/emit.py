@@ -59,6 +59,7 @@ def schematic_text(devices, ports, source):
 def emit_resamp(out_dir, sizes_path=netlists.HAND_SIZES):
     devices = netlists.resamp(netlists.load_sizes(sizes_path))
     text = schematic_text(devices, netlists.RESAMP_PORTS, Path(sizes_path).name)
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
     path = Path(out_dir) / "resamp.sch"
     path.write_text(text)
     return path
