@@ -41,3 +41,16 @@ The sizes are in `src/vetstage/sizing/resamp_hand.toml`, and the calculation beh
 ## Results
 
 The figures come from `signoff run signoff/stage.toml`. They are the extracted `resamp` into 0.25 pF plus CF on each output.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| DC gain (row 1, at least 60 dB) | 82.9 dB | 81.6 dB | 83.5 dB |
+| Unity-gain frequency | 54.8 MHz | 44.2 MHz | 68.7 MHz |
+| Phase margin (goal at least 45°) | 67.0° | 71.1° | 62.7° |
+| Output common mode at the operating point (goal 0.85 V to 0.95 V) | 0.912 V | 0.914 V | 0.911 V |
+| Supply current, IBIAS included | 95.3 µA | 94.9 µA | 95.0 µA |
+| Residue after phase 1 with 5 mV input offset (goal at most 100 mV) | 0.03 mV | 0.14 mV | 0.004 mV |
+
+The layout is 72.5 × 62.9 µm (4566 µm²), inside one p+ guard ring. The input pair is one row of ABBA fingers with a separate dummy finger at each end, whose gate and diffusions are all on VSS.
+
+We also ran the two benches once at the crossings, on the schematic netlist, with `signoff sim signoff/stage.toml BENCH --schematic --corner C --at ...`. At ss, −40 °C and 1.62 V the DC gain is 83.2 dB and the phase-1 residue 58 mV. At ff, 85 °C and 1.62 V the DC gain is 81.0 dB and the phase margin 59°. The passives-against-transistors crossing was not run.
