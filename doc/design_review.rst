@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the stage was reviewed twice before design work. The first review worked concrete failing cases through the plan and produced ten findings, all of which changed the plan. A second review added three cases. This table keeps each case with its severity, the fix, and the test or run that covers it. "Not built yet" means that the part is still on the pending list, together with the check that will cover the case.
+Two design reviews read the plan of the stage before design work. The first worked concrete failing cases through the plan and produced ten findings, all of which changed the plan. The second added three cases. This table keeps each case with its severity, the fix, and the test or run that covers it. "Not built yet" means that the part is still on the pending list, together with the check that will cover the case.
 
 First review
 ------------
