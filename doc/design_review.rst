@@ -49,7 +49,7 @@ First review
      - The track-phase noise left out CF and Cp, so it came out 15 % low.
      - major
      - Sizing rule 1 uses 2kT(Ceq + CF + Cp)/Ceq².
-     - Not built yet: the noise cross-check against ``.noise`` (``vetstage:sizing:*``).
+     - ``tests/test_sizing.py`` holds the track-phase formula against a hand calculation, and ``make crosscheck`` holds the amplifier's predicted output noise against ``.noise``. The track-phase noise against ``.noise`` waits for the stage's ``noise`` bench (``vetstage:review:track_noise``).
    * - 8
      - A four-input comparator stops being differential at the outer thresholds, where one pair is cut off.
      - major
@@ -82,7 +82,7 @@ Second review
      - At ss, −40 °C and 1.62 V both devices of a transmission gate at 0.9 V are nearly off. A CF switch or output short sized at 85 °C is then about 40 times weaker, so the residue does not settle and the phase-1 short no longer clears the outputs.
      - serious
      - In ``resamp`` the first-stage short keeps the second stage out of saturation, so the output short has little to clear. The CF switches are to be sized at the slow and cold crossing, with ``settle`` run there after a conversion of the opposite residue.
-     - ``reset`` at ss, −40 °C, 1.62 V on the schematic: 58 mV against the 100 mV goal (``signoff sim signoff/stage.toml reset --schematic --corner ss --at temp=-40``). The CF switches are not built yet (``vetstage:review:cf_switch_cold``).
+     - ``reset`` at ss, −40 °C, 1.62 V on the schematic: 33 mV against the 100 mV goal (``signoff sim signoff/stage.toml reset --schematic --corner ss --at temp=-40``). The CF switches are not built yet (``vetstage:review:cf_switch_cold``).
    * - 2
      - No row drives the DAC from the extracted comparators, so swapped comparator inputs, or a comparator slower than the 25 ns before the selects are due, pass every row.
      - serious
@@ -92,4 +92,4 @@ Second review
      - The input common mode is not specified. A sensor at 1.0 V moves the summing node down by 76 mV, which at ss and −40 °C leaves the tail of the plan's amplifier almost no headroom.
      - serious
      - The stage's input common mode is specified as 0.9 V ± 0.1 V in doc/stage.md. ``resamp`` was checked with its input common mode 76 mV low at that crossing, and VCMI is left to the sizing tool.
-     - ``amp_ac`` at ss, −40 °C, 1.62 V with VCMI at 0.674 V kept 83 dB (an ngspice run of the bench on the schematic netlist). ``settle`` at both ends of the range is not built yet (``vetstage:review:input_common_mode``).
+     - ``amp_ac`` at ss, −40 °C, 1.62 V with VCMI at 0.674 V kept 83.5 dB, but its output common mode fell to 0.83 V, below the 0.85 V of the goal (an ngspice run of the bench on the schematic netlist of the tool-sized amplifier). ``settle`` at both ends of the range is not built yet (``vetstage:review:input_common_mode``).

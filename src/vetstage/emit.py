@@ -56,7 +56,7 @@ def schematic_text(devices, ports, source):
     return template.render(devices=placed, ports=port_rows, source=source)
 
 
-def emit_resamp(out_dir, sizes_path=netlists.HAND_SIZES):
+def emit_resamp(out_dir, sizes_path=netlists.SIZES):
     devices = netlists.resamp(netlists.load_sizes(sizes_path))
     text = schematic_text(devices, netlists.RESAMP_PORTS, Path(sizes_path).name)
     Path(out_dir).mkdir(parents=True, exist_ok=True)

@@ -1,10 +1,11 @@
 """Device lists of the cells, shared by the schematic emitter and the layouts."""
 
 from dataclasses import dataclass, field
+import json
 from pathlib import Path
 import tomllib
 
-HAND_SIZES = Path(__file__).parent / "sizing" / "resamp_hand.toml"
+SIZES = Path("build/sizing/stage.json")
 SWITCH_LENGTH = 0.15
 
 RESAMP_PORTS = [
@@ -30,9 +31,22 @@ class Device:
         return round(self.width * self.fingers, 4)
 
 
-def load_sizes(path=HAND_SIZES):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+class SizesError(Exception):
+    pass
+
+
+def load_sizes(path=SIZES):
+    """The resamp sizes from the sizing result (stage.json) or a TOML file of the same schema."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path} not found; run vetstage size first")
+    try:
+        if path.suffix == ".json":
+            return json.loads(path.read_text())["resamp"]
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (ValueError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SizesError(f"{path}: no readable resamp sizes ({error})") from None
 
 
 def _nfet(name, d, g, s, width, length, fingers=1, role=""):
@@ -65,16 +79,16 @@ def resamp(sizes=None):
         _nfet("MNS", "vbref", "IBIAS", "VSS", *unit, role="bias"),
         _nfet("MTA", "tca", "IBIAS", "VSS", *unit, role="bias"),
         _nfet("MTB", "tcb", "IBIAS", "VSS", *unit, role="bias"),
-        _pfet("MPB", "vbref", "vbref", "VDD", load2["width"], load2["length"], role="bias"),
-        _pfet("MPR", "vref1", "vbref", "VDD", load2["width"], load2["length"], role="bias"),
-        _nfet("MNR", "vref1", "vref1", "VSS", stage2["width"], stage2["length"], role="bias"),
+        _pfet("MPB", "vbref", "vbref", "VDD", load2["width"], load2["length"], load2.get("unit_fingers", 1), role="bias"),
+        _pfet("MPR", "vref1", "vbref", "VDD", load2["width"], load2["length"], load2.get("unit_fingers", 1), role="bias"),
+        _nfet("MNR", "vref1", "vref1", "VSS", stage2["width"], stage2["length"], stage2.get("unit_fingers", 1), role="bias"),
 
         # first stage
         _nfet("M1P", "o1n", "INP", "tail", pair["width"], pair["length"], pair["fingers"], role="pair"),
         _nfet("M1N", "o1p", "INN", "tail", pair["width"], pair["length"], pair["fingers"], role="pair"),
         _pfet("M3P", "o1n", "cmc1", "VDD", load1["width"], load1["length"], load1["fingers"]),
         _pfet("M3N", "o1p", "cmc1", "VDD", load1["width"], load1["length"], load1["fingers"]),
-        _pfet("MPC", "cmc1", "cmc1", "VDD", load1["width"], load1["length"]),
+        _pfet("MPC", "cmc1", "cmc1", "VDD", load1["width"], load1["length"], load1.get("unit_fingers", 1)),
 
         # first-stage common mode
         _nfet("MA1", "VDD", "o1p", "tca", cmfb1["width"], cmfb1["length"], cmfb1["fingers"]),

@@ -29,7 +29,7 @@ class SimulationError(Exception):
         self.reason = reason
 
 
-def model_line(corner, kit="sky130"):
+def model_library(kit="sky130"):
     if kit not in KIT_LIBRARIES:
         raise ValueError(f"unknown process kit {kit!r}; known kits: {', '.join(KIT_LIBRARIES)}")
     root = os.environ.get("PDK_ROOT")
@@ -38,7 +38,11 @@ def model_line(corner, kit="sky130"):
     library = Path(root) / KIT_LIBRARIES[kit]
     if not library.is_file():
         raise ValueError(f"model library not found: {library}")
+    return library
 
+
+def model_line(corner, kit="sky130"):
+    library = model_library(kit)
     corners = re.findall(r"^\.lib\s+(\w+)\s*$", library.read_text(), re.MULTILINE)
     if corner not in corners:
         raise ValueError(f"unknown {kit} corner {corner!r}; {library.name} has {', '.join(corners)}")
@@ -54,8 +58,7 @@ def run(deck, run_dir, figures=(), max_iterations=MAX_ITERATIONS, models=None):
     run_dir = Path(run_dir)
     if not isinstance(max_iterations, int) or max_iterations < 1:
         raise ValueError(f"max_iterations must be a positive count, got {max_iterations!r}")
-    executable = shutil.which("ngspice")
-    if executable is None:
+    if shutil.which("ngspice") is None:
         raise SimulationError(run_dir, "ngspice not found on PATH")
     if (run_dir / "run.log").exists():
         raise SimulationError(run_dir, "run folder already holds a run; give each run its own folder")
@@ -79,10 +82,31 @@ def run(deck, run_dir, figures=(), max_iterations=MAX_ITERATIONS, models=None):
             raise SimulationError(run_dir, str(error)) from None
     title, _, body = text.partition("\n")
 
+    stdout = batch("\n".join([title, *header, body]), name, run_dir)
+    printed = read_figures(stdout, run_dir)
+    missing = [figure for figure in figures if figure not in printed]
+    if missing:
+        raise SimulationError(run_dir, f"figures not printed: {', '.join(missing)}")
+    return printed
+
+
+def batch(text, name, run_dir):
+    """Write deck `text` as `name` into `run_dir`, run `ngspice -b` on it there and return its stdout.
+
+    The folder gets the one-thread .spiceinit and keeps the run log. An error
+    line or a non-zero exit raises SimulationError.
+    """
+    run_dir = Path(run_dir)
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SimulationError(run_dir, "ngspice not found on PATH")
+    if (run_dir / "run.log").exists():
+        raise SimulationError(run_dir, "run folder already holds a run; give each run its own folder")
+
     # run folder
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
-    (run_dir / name).write_text("\n".join([title, *header, body]))
+    (run_dir / name).write_text(text)
 
     # simulate
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -96,12 +120,7 @@ def run(deck, run_dir, figures=(), max_iterations=MAX_ITERATIONS, models=None):
             raise SimulationError(run_dir, f"ngspice reported: {line.strip()}")
     if result.returncode != 0:
         raise SimulationError(run_dir, f"ngspice exited with status {result.returncode}")
-
-    printed = read_figures(result.stdout, run_dir)
-    missing = [figure for figure in figures if figure not in printed]
-    if missing:
-        raise SimulationError(run_dir, f"figures not printed: {', '.join(missing)}")
-    return printed
+    return result.stdout
 
 
 def read_figures(stdout, run_dir):

@@ -416,7 +416,7 @@ def draw(devices=None):
     return builder.layout
 
 
-def write(path):
-    layout = draw()
+def write(path, devices=None):
+    layout = draw(devices)
     layout.write(str(path))
     return path

@@ -1,0 +1,73 @@
+"""The sizing report, every predicted figure of vetstage size."""
+
+import math
+
+
+def _rows(rows):
+    return "\n".join(f"| {name} | {value} |" for name, value in rows)
+
+
+def text(result):
+    caps, amp, noise = result["capacitors"], result["amplifier"], result["noise"]
+    comparator, currents = result["comparator"], result["currents"]
+    lines = [
+        "# Sizing report",
+        "",
+        "Written by `vetstage size` from spec/stage.toml, signoff/stage.limits.toml and the gm/ID tables of `vetstage gmid`.",
+        "",
+        "## Capacitors",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        _rows([
+            ("unit capacitor Cu", f"{caps['unit_f'] * 1e15:.1f} fF ({caps['unit_side_um']:.2f} um square)"),
+            ("unit mismatch sigma", f"{caps['unit_sigma_pct']:.3f} %"),
+            ("Ceq per side", f"{caps['ceq_f'] * 1e12:.3f} pF"),
+            ("CF per side", f"{caps['feedback_f'] * 1e15:.1f} fF"),
+            ("summing-node parasitic Cp", f"{caps['parasitic_f'] * 1e15:.1f} fF"),
+        ]),
+        "",
+        "## Amplifier",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        _rows([
+            ("feedback factor beta", f"{amp['beta']:.3f}"),
+            ("closed-loop gain gA", f"{amp['gain']:.4f}"),
+            ("predicted gain error", f"{amp['gain_error_pct']:.3f} %"),
+            ("DC gain A0", f"{amp['a0']:.0f} ({20 * math.log10(amp['a0']):.1f} dB)"),
+            ("unity-gain frequency", f"{amp['ugf_hz'] / 1e6:.1f} MHz"),
+            ("loop time constant", f"{amp['tau_s'] * 1e9:.2f} ns"),
+            ("second pole", f"{amp['second_pole_hz'] / 1e6:.0f} MHz"),
+            ("nulling zero", f"{amp['zero_hz'] / 1e6:.0f} MHz"),
+            ("phase margin", f"{amp['phase_margin_deg']:.1f} deg"),
+            ("load per side", f"{amp['load_f'] * 1e15:.0f} fF"),
+            ("Cc", f"{amp['cc_f'] * 1e15:.0f} fF ({amp['cc_side_um']:.2f} um square); noise bound {amp['cc_noise_f'] * 1e15:.0f} fF, pole bound {amp['cc_pole_f'] * 1e15:.0f} fF"),
+            ("nulling resistor", f"{amp['nulling_ohm'] / 1e3:.2f} kOhm ({amp['nulling_length_um']:.2f} um)"),
+            ("gm1, gm2", f"{amp['gm1_s'] * 1e6:.0f} uS, {amp['gm2_s'] * 1e6:.0f} uS"),
+            ("slew rate", f"{amp['slew_v_per_s'] / 1e6:.1f} V/us"),
+            ("slew time", f"{amp['slew_s'] * 1e9:.1f} ns"),
+            ("settling error after the amplify phase", f"{amp['settling_error_pct']:.2e} % of full scale"),
+        ]),
+        "",
+        "## Noise, differential and input-referred at the hottest corner",
+        "",
+        "| Part | Predicted | Share |",
+        "|---|---|---|",
+        f"| track phase | {noise['track_v'] * 1e6:.1f} uVrms | {noise['track_share_v'] * 1e6:.1f} uVrms |",
+        f"| amplify phase | {noise['amplify_v'] * 1e6:.1f} uVrms | {noise['amplify_share_v'] * 1e6:.1f} uVrms |",
+        f"| total | {noise['total_v'] * 1e6:.1f} uVrms | |",
+        "",
+        "## Comparators",
+        "",
+        f"Offset sigma target {comparator['offset_sigma_v'] * 1e3:.2f} mV, from a redundancy of {comparator['redundancy_v'] * 1e3:.1f} mV.",
+        "",
+        "## Stage current",
+        "",
+        "| Branch | Current |",
+        "|---|---|",
+        _rows([(name, f"{value * 1e6:.1f} uA") for name, value in currents["branches"].items()]),
+        f"| total | {currents['total_a'] * 1e6:.1f} uA |",
+        "",
+    ]
+    return "\n".join(lines)

@@ -1,0 +1,207 @@
+"""Sizing rules against hand calculations, the specification's errors, and the cross-check."""
+
+import copy
+import json
+import math
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from vetstage import cli, gmid, ngspice, sizing, spec
+from vetstage.sizing import crosscheck, rules
+
+ROOT = Path(__file__).parent.parent
+TABLES = Path(__file__).parent / "cases" / "gmid"
+CROSSCHECK = Path(__file__).parent / "cases" / "crosscheck.json"
+KT_HOT = 1.380649e-23 * (85 + 273.15)
+
+
+@pytest.fixture(scope="module")
+def stage():
+    return spec.load(ROOT / "spec" / "stage.toml", ROOT / "signoff" / "stage.limits.toml")
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return gmid.Table(TABLES / "nfet_tt.csv"), gmid.Table(TABLES / "pfet_tt.csv")
+
+
+def _with_limit(stage, name, value):
+    changed = copy.deepcopy(stage)
+    changed.limits[name] = value
+    return changed
+
+
+# rule 1: capacitors
+
+def test_track_noise_hand_calculation():
+    # 2kT (0.66 + 0.165 + 0.08) pF at 85 C, over 0.66 pF
+    hand = math.sqrt(2 * KT_HOT * 0.905e-12) / 0.66e-12
+    assert rules.track_noise(0.66e-12, 0.165e-12, 0.08e-12, 358.15) == pytest.approx(hand, rel=1e-9)
+    assert hand == pytest.approx(143.3e-6, rel=2e-3)
+
+
+def test_unit_capacitor_is_the_smallest_that_meets_its_share(stage):
+    caps = rules.capacitors(stage, 80e-15)
+    assert caps.track_noise_v <= caps.track_share_v
+    smaller = rules.mim_capacitance(caps.unit_side_um - 0.05, stage["sizing"]) * 16
+    assert rules.track_noise(smaller, smaller / 4, 80e-15, 358.15) > caps.track_share_v
+    # 0.8 x 250 uV split evenly in power, so 141.4 uV for the track phase
+    assert caps.track_share_v == pytest.approx(200e-6 / math.sqrt(2), rel=1e-9)
+    assert caps.unit_sigma_pct == pytest.approx(0.47 / (caps.unit_side_um + 0.15), rel=1e-9)
+
+
+def test_noise_limit_just_past_feasible(stage):
+    # Ceq = 10 pF meets 35.3 uV of track share, which is a 62.4 uV limit
+    rules.capacitors(_with_limit(stage, "noise", 63.0), 80e-15)
+    with pytest.raises(rules.InfeasibleError, match="10 pF"):
+        rules.capacitors(_with_limit(stage, "noise", 62.0), 80e-15)
+
+
+# rule 2: amplifier
+
+def test_settling_budget_hand_calculation(stage):
+    # 170 ns of linear settling over ln(1 V / 1 mV) + 0.7 nepers
+    assert rules.settling_budget(stage) == pytest.approx(170e-9 / (math.log(1000) + 0.7), rel=1e-9)
+    shorter = copy.deepcopy(stage)
+    shorter.arch["timing"]["amplify_ns"] = 30
+    with pytest.raises(rules.InfeasibleError, match="no time"):
+        rules.settling_budget(shorter)
+
+
+def test_closed_loop_gain_hand_calculation():
+    assert rules.closed_loop_gain(0.64e-12, 0.16e-12, 0.08e-12, 1000) == pytest.approx(0.64 / 0.16088, rel=1e-9)
+
+
+def test_output_noise_hand_calculation():
+    kelvin = 300.15
+    hand = math.sqrt(2 * 1.380649e-23 * kelvin * 2.0 * (1.4 / (0.2 * 0.8e-12) + 1.5 / 0.5e-12))
+    assert rules.output_noise(2.0, 0.4, 0.5, 0.8e-12, 0.5e-12, 0.2, kelvin) == pytest.approx(hand, rel=1e-9)
+
+
+def test_amplifier_meets_its_own_budget(stage, tables):
+    result = sizing.size(stage, *tables)
+    amplifier = result["amplifier"]
+    assert amplifier["settling_error_pct"] < stage.limits["settling"]
+    assert amplifier["cc_f"] >= max(amplifier["cc_noise_f"], amplifier["cc_pole_f"]) * 0.97
+    assert result["noise"]["amplify_v"] <= result["noise"]["amplify_share_v"] * 1.03
+    assert amplifier["ugf_hz"] == pytest.approx(amplifier["gm1_s"] / (2 * math.pi * amplifier["cc_f"]), rel=1e-9)
+    assert result["resamp"]["input_pair"]["fingers"] % 4 == 0
+
+
+def test_stage_current_just_past_limit(stage, tables):
+    total = sizing.size(stage, *tables)["currents"]["total_a"] * 1e6
+    sizing.size(_with_limit(stage, "supply_current", total + 0.1), *tables)
+    with pytest.raises(rules.InfeasibleError, match="draws"):
+        sizing.size(_with_limit(stage, "supply_current", total - 0.1), *tables)
+
+
+@pytest.mark.parametrize("width, maximum, minimum, multiple, expected", [
+    (23.1, 5.0, 2.5, 4, (8, 2.9)), (10.0, 5.0, 0.0, 1, (2, 5.0)), (10.05, 5.0, 0.0, 1, (3, 3.35)), (1.0, 5.0, 2.5, 1, (1, 2.5)),
+])
+def test_fingers(width, maximum, minimum, multiple, expected):
+    assert rules.fingers(width, maximum, minimum, multiple) == expected
+
+
+# rule 3: comparators
+
+@pytest.mark.parametrize("limit, sigmas, expected", [(8.0, 4, 8e-3), (8.0, 20, 6.25e-3), (5.0, 4, 5e-3)])
+def test_comparator_target_picks_the_smaller(stage, limit, sigmas, expected):
+    changed = _with_limit(stage, "comparator_offset", limit)
+    changed.arch["sizing"]["comparator_sigmas"] = sigmas
+    target, redundancy = rules.comparator_offset_target(changed)
+    assert redundancy == pytest.approx(0.125, rel=1e-9)
+    assert target == pytest.approx(expected, rel=1e-9)
+
+
+# bad input
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text, limits: ("", limits), "section"),
+    (lambda text, limits: ("kit = [", limits), "not valid TOML"),
+    (lambda text, limits: (text.replace('kit = "sky130"', 'kit = "nokit"'), limits), "nokit"),
+    (lambda text, limits: (text, limits.replace('name = "noise"', 'name = "noise_renamed"')), "row noise"),
+    (lambda text, limits: (text, limits.replace("[[corner]]", "[[unused]]")), "corner"),
+])
+def test_bad_specification_fails(tmp_path, edit, message):
+    text, limits = edit((ROOT / "spec" / "stage.toml").read_text(), (ROOT / "signoff" / "stage.limits.toml").read_text())
+    (tmp_path / "stage.toml").write_text(text)
+    (tmp_path / "limits.toml").write_text(limits)
+    with pytest.raises(spec.SpecError, match=message):
+        spec.load(tmp_path / "stage.toml", tmp_path / "limits.toml")
+
+
+def test_missing_specification_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="not found"):
+        spec.load(tmp_path / "absent.toml", ROOT / "signoff" / "stage.limits.toml")
+
+
+def test_size_command_writes_nothing_on_error(tmp_path, capsys):
+    out = tmp_path / "sizing"
+    code = cli.main(["size", "--spec", str(ROOT / "spec" / "stage.toml"), "--limits", str(ROOT / "signoff" / "stage.limits.toml"),
+                     "--tables", str(tmp_path / "no_tables"), "--out", str(out)])
+    assert code == 1 and not out.exists()
+    assert "size:" in capsys.readouterr().err
+
+
+def test_size_command_writes_result_and_report(tmp_path):
+    out = tmp_path / "sizing"
+    assert cli.main(["size", "--spec", str(ROOT / "spec" / "stage.toml"), "--limits", str(ROOT / "signoff" / "stage.limits.toml"),
+                     "--tables", str(TABLES), "--out", str(out)]) == 0
+    result = json.loads((out / "stage.json").read_text())
+    assert set(result["resamp"]) >= {"bias", "input_pair", "second_stage", "compensation"}
+    assert "Stage current" in (out / "report.md").read_text()
+
+
+# cross-check
+
+@pytest.mark.parametrize("predicted, passes", [(1.39, True), (1.41, False), (1 / 1.39, True), (1 / 1.41, False)])
+def test_agreement_just_past_the_factor(predicted, passes):
+    if passes:
+        assert crosscheck.agree("figure", predicted, 1.0) == pytest.approx(predicted)
+    else:
+        with pytest.raises(crosscheck.CrossCheckError, match="outside"):
+            crosscheck.agree("figure", predicted, 1.0)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan"), None])
+def test_agreement_refuses_unusable_values(value):
+    with pytest.raises(crosscheck.CrossCheckError, match="unusable"):
+        crosscheck.agree("figure", value, 1.0)
+    with pytest.raises(crosscheck.CrossCheckError, match="unusable"):
+        crosscheck.agree("figure", 1.0, value)
+
+
+@pytest.mark.parametrize("name", ["a0", "output_noise_v"])
+def test_planted_factor_of_two_fails(name):
+    case = json.loads(CROSSCHECK.read_text())
+    predicted, simulated = case["predicted"], case["simulated"]
+    assert crosscheck.compare(predicted, simulated)[1] == []
+    for factor in (2.0, 0.5):
+        planted = dict(predicted, **{name: predicted[name] * factor})
+        assert any(name in failure for failure in crosscheck.compare(planted, simulated)[1])
+
+
+def test_noise_factor_of_the_kit(stage, tmp_path):
+    # drain noise of one input device at 200 MHz, above its flicker corner, against 4kT gm
+    deck = f"""* thermal noise factor of nfet_01v8
+{ngspice.model_line("tt")}
+Vd d 0 0.65
+Vg g 0 0.637 ac 1
+Vs s 0 0
+X1 d g s s sky130_fd_pr__nfet_01v8 L=1 W=11.6 nf=4
+Hsense out 0 Vd 1
+.control
+op
+let gm = @m.x1.msky130_fd_pr__nfet_01v8[gm]
+noise v(out) Vg lin 1 200e6 200e6 1
+setplot noise1
+let gamma = onoise_spectrum^2 / (4 * 1.380649e-23 * 300.15 * op1.gm)
+echo "gamma = $&gamma"
+.endc
+.end
+"""
+    gamma = ngspice.run(deck, tmp_path / "run", figures=["gamma"])["gamma"]
+    assert gamma == pytest.approx(stage["sizing"]["noise_gamma"], rel=0.15)

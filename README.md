@@ -2,7 +2,21 @@
 
 vetstage sizes the front stage of a 10-bit, 2 MS/s pipelined ADC on SKY130 and proves the sizing in ngspice 45 on the laid-out, extracted stage. The stage is a fully differential multi-bit switched-capacitor MDAC (cap_mim_m3_1 units on one summing node and a residue amplifier) with a row of dynamic comparators. Its DAC mismatch is calibrated by the statistics-based estimator of *Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs* (Mafi, Yavari, Shamsi).
 
-This release holds the residue amplifier `resamp` with its schematic, layout and benches. The other cells and the sizing tool follow; everything not built or not met yet is listed in `signoff/pending`.
+This release holds the sizing tool's first part and the residue amplifier `resamp` it sizes, with its schematic, layout and benches. The other cells follow; everything not built or not met yet is listed in `signoff/pending`.
+
+The flow reads like the Makefile:
+
+| Step | Command | Output |
+|---|---|---|
+| gm/ID tables | `vetstage gmid` | `build/gmid/`, nfet_01v8 and pfet_01v8 at every corner |
+| sizing | `vetstage size` | `build/sizing/stage.json` and `report.md` |
+| schematics | `vetstage emit` | `xschem/resamp.sch` (committed; the build compares a fresh copy) |
+| layout | `vetstage layout` | `build/gds/resamp.gds` |
+| layout rules | `vetstage check-layout` | guard ring of `resamp` |
+| sign-off | `signoff run signoff/stage.toml` | `build/signoff/stage/` |
+| cross-check | `vetstage crosscheck` | predicted A0 and output noise against ngspice at tt |
+
+`make bench` prints the wall time of the sweeps and of the sizing.
 
 ## Use
 
@@ -24,7 +38,8 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 | Path | Contents |
 |---|---|
-| `src/vetstage/` | the package: `netlists`, `emit` with `templates/`, `layout/`, `ngspice`, `sizing/`, `cli` |
+| `spec/stage.toml` | the architecture choices; every limit is in `signoff/stage.limits.toml` |
+| `src/vetstage/` | the package: `spec`, `ngspice`, `gmid`, `sizing/`, `netlists`, `emit` with `templates/`, `layout/`, `cli` |
 | `xschem/` | schematics written by `vetstage emit`, committed |
 | `benches/` | ngspice testbenches run by `signoff` |
 | `signoff/` | `stage.toml`, the locked `stage.limits.toml`, `pending` |

@@ -27,30 +27,44 @@ Note that the output loop does not reduce a mismatch between M6 and its replica.
 
 The amplifier has no differential feedback in phase 1, so a few millivolts of offset would rail it. A transmission gate (SHN 9/0.15 µm, SHP 18/0.15 µm) shorts the outputs, and an NMOS (SO 8/0.15 µm) shorts the first-stage outputs. The output short alone is not enough. With the first stage railed, one M6 sinks far more than its share, the output common mode sags, and the residue across the short grows with every conversion. With both shorts the second stage sees almost no input, and the output short only has to absorb the second stage's own offset. This matters most at ss, −40 °C and 1.62 V, where the output gate is weak at 0.9 V.
 
-## Hand sizing
+## Sizing
 
-The sizes are in `src/vetstage/sizing/resamp_hand.toml`, and the calculation behind them is short.
+`vetstage size` sizes the amplifier from spec/stage.toml, the limits of the specification and the gm/ID tables that `vetstage gmid` sweeps at every corner (W = 10 µm, VDS = 0.9 V). It writes build/sizing/stage.json and build/sizing/report.md, and `vetstage emit` turns the sizes into xschem/resamp.sch. The steps are these.
 
-- Currents follow the stage budget: 20 µA in the tail (four 5 µA units) and 30 µA in each second-stage branch (six times the 5 µA replica). The mirror unit is 4 fingers of 4/2 µm. At that size the tail keeps a saturation voltage near 0.08 V, below the 0.11 V to 0.15 V left under the input pair at VCMI = 0.75 V.
-- The settling budget asks for a loop time constant of at most 22 ns. With β near 0.19 that is a unity-gain frequency of about 40 MHz. M1 (8 fingers of 5/1 µm) runs in weak inversion at gm/ID ≈ 20, so gm1 ≈ 200 µS at 10 µA. For 40 MHz that gives Cc = gm1 / (2π · 40 MHz) ≈ 0.8 pF. We take 16 × 16 µm (0.52 pF) for margin on speed, which puts the unity-gain frequency near 60 MHz.
-- The second pole is gm2 / CL. The load is 0.25 pF plus CF (0.164 pF) plus the hold capacitors, so about 0.45 pF. M6 (6 fingers of 2/0.5 µm) at 30 µA and gm/ID ≈ 14 gives gm2 ≈ 420 µS, which puts the second pole near 150 MHz, 2.5 times the unity-gain frequency.
-- The nulling resistor is about 1/gm2. We use 3.5 µm of 0.35 µm high-resistance poly, which is 10 squares at 320 Ω plus the heads, about 3.5 kΩ. That moves the zero into the left half plane.
-- The gain is gm1/(gds1 + gds3) × gm6/(gds6 + gds7). From the operating point at tt this is 200 µS / 1.6 µS × 425 µS / 3.6 µS ≈ 127 × 118, or 83 dB. Lengths of 1 µm (M1), 2 µm (M3), 0.5 µm (M6) and 1 µm (M7) leave 20 dB over row 1.
-- The output short is scaled from a 4/8 µm gate that measured 6.4 kΩ at ss and 0.9 V. At 9/18 µm it is 2.9 kΩ, under the 3 kΩ of the plan.
+1. The unit capacitor is the smallest MIM square whose track-phase noise, 2kT(Ceq + CF + Cp)/Ceq² at 85 °C, stays within its share. The noise target is 80 % of the row 4 limit, split evenly in power between the track and the amplify phase, so each share is 141 µV.
+2. The loop time constant comes from the amplify phase. After 30 ns of slewing, ln(1 V / 1 mV) + 0.7 time constants must fit into the remaining 170 ns, which gives τ = 22.3 ns. With β = CF/(CF + Ceq + Cp) the unity-gain frequency is 1/(2πβτ).
+3. gm2 puts the second pole at 2.5 times the unity-gain frequency into the output load (0.25 pF, CF in series with the summing node, the hold capacitor and the junctions). The second-stage current is rounded up to whole 5 µA units, one finger each, so that M6 and M7 stay exact multiples of their replicas.
+4. Cc is the larger of two bounds. The noise bound keeps 2kTγ[(1 + gm3/gm1)/(βCc) + (1 + gm7/gm6)/CL]/gA² within the amplify-phase share. The pole-splitting bound is three times the capacitance on the first-stage output. Then gm1 = 2π · UGF · Cc sets the first-stage current, again in whole units, and Cc is grown to keep the unity-gain frequency.
+5. Widths come from the tables at the chosen gm/ID and L of each device. The DC gain is predicted from the swept gm/gds, and the nulling resistor is 1.5/gm2.
+
+Note that γ is 1.95, not the textbook 2/3. The kit's model gives an input device in weak inversion twice the drain noise of 4kT·gm·2/3, which `tests/test_sizing.py` measures again with `.noise`. With γ = 2/3 the sizing predicted half the output noise that `.noise` found, and the cross-check below failed.
+
+Two limits of the tables matter. Fingers narrower than 2 µm lose most of their intrinsic gain against the 10 µm table (an M6 of 0.8 µm fingers at L = 0.5 µm reached a gm/gds of 13 where the table promised 112), so the sizing refuses a unit finger under 2 µm. It also sizes the mirror units and the first-stage common-mode pairs at a gm/ID of 20 and 22, because at the 16 of a first try the common-mode pair tails fell into triode at ss and the second stage lost three quarters of its current.
+
+The cross-check runs the `amp_ac` and `amp_noise` benches at tt on the schematic netlist and compares them with the prediction (`make crosscheck`, within a factor of 1.4 either way):
+
+| Figure | Predicted | ngspice | Ratio |
+|---|---|---|---|
+| DC gain A0 | 17224 (84.7 dB) | 15560 (83.8 dB) | 1.11 |
+| differential output noise in the amplify-phase loop | 466 µVrms | 513 µVrms | 0.91 |
+
+The prediction leaves out the input pair's flicker noise and the nulling resistor, which make up most of the difference.
 
 ## Results
 
-The figures come from `signoff run signoff/stage.toml`. They are the extracted `resamp` into 0.25 pF plus CF on each output.
+The figures come from `signoff run signoff/stage.toml` on the tool-sized `resamp`. They are the extracted cell into 0.25 pF plus CF on each output.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| DC gain (row 1, at least 60 dB) | 82.9 dB | 81.6 dB | 83.5 dB |
-| Unity-gain frequency | 54.8 MHz | 44.2 MHz | 68.7 MHz |
-| Phase margin (goal at least 45°) | 67.0° | 71.1° | 62.7° |
-| Output common mode at the operating point (goal 0.85 V to 0.95 V) | 0.912 V | 0.914 V | 0.911 V |
-| Supply current, IBIAS included | 95.3 µA | 94.9 µA | 95.0 µA |
-| Residue after phase 1 with 5 mV input offset (goal at most 100 mV) | 0.03 mV | 0.14 mV | 0.004 mV |
+| DC gain (row 1, at least 60 dB) | 83.5 dB | 81.9 dB | 84.5 dB |
+| Unity-gain frequency | 32.4 MHz | 26.3 MHz | 40.4 MHz |
+| Phase margin (goal at least 45°) | 68.2° | 70.6° | 65.8° |
+| Output common mode at the operating point (goal 0.85 V to 0.95 V) | 0.914 V | 0.915 V | 0.913 V |
+| Supply current, IBIAS included | 76.8 µA | 76.4 µA | 76.6 µA |
+| Residue after phase 1 with 5 mV input offset (goal at most 100 mV) | 0.02 mV | 0.08 mV | 0.002 mV |
 
-The layout is 72.5 × 62.9 µm (4566 µm²), inside one p+ guard ring. The input pair is one row of ABBA fingers with a separate dummy finger at each end, whose gate and diffusions are all on VSS.
+The layout is 78.9 × 61.3 µm (4842 µm²), inside one p+ guard ring. The input pair is one row of ABBA fingers with a separate dummy finger at each end, whose gate and diffusions are all on VSS.
 
-We also ran the two benches once at the crossings, on the schematic netlist, with `signoff sim signoff/stage.toml BENCH --schematic --corner C --at ...`. At ss, −40 °C and 1.62 V the DC gain is 83.2 dB and the phase-1 residue 58 mV. At ff, 85 °C and 1.62 V the DC gain is 81.0 dB and the phase margin 59°. The passives-against-transistors crossing was not run.
+The extracted unity-gain frequency at tt is 21 % below the predicted 41 MHz. The prediction does not see the wiring of the layout, and the settling bench of the stage will show whether the 22 ns loop time constant still holds.
+
+We also ran the two benches once at the crossings, on the schematic netlist, with `signoff sim signoff/stage.toml BENCH --schematic --corner C --at ...`. At ss, −40 °C and 1.62 V the DC gain is 84.5 dB, the phase margin 82° and the phase-1 residue 33 mV. At ff, 85 °C and 1.62 V the DC gain is 80.8 dB and the phase margin 59°. The passives-against-transistors crossing was not run.
