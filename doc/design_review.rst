@@ -24,7 +24,7 @@ First review
      - The input transmission gate cannot follow a moving input at ss, −40 °C and 1.62 V. Its resistance changes by two orders of magnitude with the signal level.
      - serious
      - The input band is limited to steps and 100 kHz, and the input switch is sized for step settling, 62 dB sampled SINAD and the comparator disagreement at that crossing.
-     - Not built yet: the ``track`` bench with its goals, and its run at the slow and cold crossing.
+     - Sizing rule 4 sizes the input gate for the three conditions at that crossing (104.75/209.5 µm, bound by the SINAD), with ``tests/test_switches.py`` against hand calculations. The ``track`` bench with its goals and its run at the crossing are not built yet.
    * - 3
      - Small-signal benches have no operating point on nodes set by stored charge, so ``.ac`` linearises an amplifier that sits at a rail.
      - serious
@@ -64,7 +64,7 @@ First review
      - The items of the stage-current budget did not add up to the stated total.
      - minor
      - The total is corrected, and the sizing report adds it up from the sized currents.
-     - Not built yet: the sizing report.
+     - The sizing report adds the stage current up from the sized branches and fails the sizing above the row 3 limit, with ``tests/test_sizing.py`` 0.1 uA either side of it. The cells not sized yet enter with the plan's estimates.
 
 Second review
 -------------
@@ -82,7 +82,7 @@ Second review
      - At ss, −40 °C and 1.62 V both devices of a transmission gate at 0.9 V are nearly off. A CF switch or output short sized at 85 °C is then about 40 times weaker, so the residue does not settle and the phase-1 short no longer clears the outputs.
      - serious
      - In ``resamp`` the first-stage short keeps the second stage out of saturation, so the output short has little to clear. The CF switches are to be sized at the slow and cold crossing, with ``settle`` run there after a conversion of the opposite residue.
-     - ``reset`` at ss, −40 °C, 1.62 V on the schematic: 33 mV against the 100 mV goal (``signoff sim signoff/stage.toml reset --schematic --corner ss --at temp=-40``). The CF switches are not built yet (``vetstage:review:cf_switch_cold``).
+     - ``reset`` at ss, −40 °C, 1.62 V on the schematic: 33 mV against the 100 mV goal (``signoff sim signoff/stage.toml reset --schematic --corner ss --at temp=-40``). Sizing rule 4 sizes the CF switches at that crossing, which gives the NMOS to VCM 50 µm (``make size``, build/sizing/report.md). The switches are not drawn yet, and ``settle`` is not run there (``vetstage:review:cf_switch_cold``).
    * - 2
      - No row drives the DAC from the extracted comparators, so swapped comparator inputs, or a comparator slower than the 25 ns before the selects are due, pass every row.
      - serious

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from vetstage import cli, gmid, ngspice, sizing, spec
-from vetstage.sizing import crosscheck, rules
+from vetstage.sizing import crosscheck, rules, switches
 
 ROOT = Path(__file__).parent.parent
 TABLES = Path(__file__).parent / "cases" / "gmid"
@@ -25,7 +25,7 @@ def stage():
 
 @pytest.fixture(scope="module")
 def tables():
-    return gmid.Table(TABLES / "nfet_tt.csv"), gmid.Table(TABLES / "pfet_tt.csv")
+    return gmid.Table(TABLES / "nfet_tt.csv"), gmid.Table(TABLES / "pfet_tt.csv"), switches.Conductance(TABLES / "switch.csv")
 
 
 def _with_limit(stage, name, value):

@@ -10,7 +10,7 @@ import time
 from vetstage import emit, gmid, netlists, sizing, spec
 from vetstage.layout import check
 from vetstage.ngspice import SimulationError
-from vetstage.sizing import crosscheck, rules
+from vetstage.sizing import crosscheck, rules, switches
 
 
 def _emit(arguments):
@@ -49,7 +49,8 @@ def _size(arguments):
     try:
         stage = spec.load(arguments.spec, arguments.limits)
         nfet, pfet = _tables(arguments.tables, "tt")
-        result = sizing.size(stage, nfet, pfet)
+        switch = switches.Conductance(switches.table_path(arguments.tables))
+        result = sizing.size(stage, nfet, pfet, switch)
     except (spec.SpecError, rules.InfeasibleError, ValueError, OSError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
@@ -89,8 +90,8 @@ def _check_layout(arguments):
 
 def _gmid(arguments):
     try:
-        gmid.main(arguments.out, arguments.jobs, arguments.limits)
-    except (ValueError, OSError, SimulationError) as error:
+        gmid.main(arguments.out, arguments.jobs, arguments.limits, arguments.spec)
+    except (ValueError, OSError, SimulationError, spec.SpecError) as error:
         print(f"gmid: {error}", file=sys.stderr)
         return 1
     return 0
@@ -134,6 +135,7 @@ def main(argv=None):
     command.add_argument("--out", default="build/gmid")
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--limits", default="signoff/stage.limits.toml")
+    command.add_argument("--spec", default=str(spec.SPEC))
     command.set_defaults(run=_gmid)
 
     arguments = parser.parse_args(argv)

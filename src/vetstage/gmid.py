@@ -370,9 +370,18 @@ def _branch(path, length, rows):
 
 # command
 
-def main(out="build/gmid", jobs=None, limits=LIMITS):
+def main(out="build/gmid", jobs=None, limits=LIMITS, spec_path=None):
+    """The device tables at every corner, and the switch table at the crossing that spec/stage.toml names."""
+    from vetstage import spec
+    from vetstage.sizing import switches
+
     started = time.monotonic()
     kit, corners = load_corners(limits)
-    paths = sweep(out, corners, jobs=jobs, kit=kit, report=print)
-    print(f"gmid: {len(paths)} sessions in {time.monotonic() - started:.1f} s")
-    return paths
+    sizing = spec.load(spec_path or spec.SPEC, limits)["sizing"]
+    with ThreadPoolExecutor(max_workers=1) as side:
+        crossing = side.submit(switches.sweep, out, sizing, kit)
+        paths = sweep(out, corners, jobs=jobs, kit=kit, report=print)
+        path, seconds = crossing.result()
+    print(f"switch: {path} in {seconds:.1f} s")
+    print(f"gmid: {len(paths) + 1} sessions in {time.monotonic() - started:.1f} s")
+    return paths + [path]

@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-from vetstage.sizing import rules
+from vetstage.sizing import rules, switches
 
 ITERATIONS = 8
 
@@ -73,7 +73,7 @@ def currents(spec, amplifier):
     return branches
 
 
-def size(spec, nfet, pfet):
+def size(spec, nfet, pfet, switch_table):
     parasitic = spec["sizing"]["summing_wiring_f"]
     for _ in range(ITERATIONS):
         caps = rules.capacitors(spec, parasitic)
@@ -85,17 +85,20 @@ def size(spec, nfet, pfet):
     else:
         raise rules.InfeasibleError("the summing-node parasitic did not settle")
 
-    offset, redundancy = rules.comparator_offset_target(spec)
     branches = currents(spec, amplifier)
     total = sum(branches.values())
     if total > spec.limits["supply_current"] * 1e-6:
         raise rules.InfeasibleError(f"the stage draws {total * 1e6:.0f} uA, above the {spec.limits['supply_current']:.0f} uA allowed")
+    offset, redundancy = rules.comparator_offset_target(spec)
+    disagreement = redundancy - spec["sizing"]["comparator_sigmas"] * offset
+    switch_widths = switches.switches(spec, caps, switch_table, disagreement)
     _, share = rules.noise_shares(spec)
     noise = math.hypot(caps.track_noise_v, amplifier.amplify_noise_v)
     return {
         "capacitors": rules.as_dict(caps),
         "amplifier": rules.as_dict(amplifier),
         "comparator": {"offset_sigma_v": offset, "redundancy_v": redundancy},
+        "switches": switch_widths,
         "noise": {"track_v": caps.track_noise_v, "amplify_v": amplifier.amplify_noise_v, "total_v": noise,
                   "track_share_v": caps.track_share_v, "amplify_share_v": share},
         "currents": {"branches": branches, "total_a": total},

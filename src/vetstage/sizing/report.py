@@ -9,7 +9,8 @@ def _rows(rows):
 
 def text(result):
     caps, amp, noise = result["capacitors"], result["amplifier"], result["noise"]
-    comparator, currents = result["comparator"], result["currents"]
+    comparator, currents, switches = result["comparator"], result["currents"], result["switches"]
+    spec_band = f"{switches['input']['band_hz'] / 1e3:g} kHz"
     lines = [
         "# Sizing report",
         "",
@@ -57,6 +58,26 @@ def text(result):
         f"| track phase | {noise['track_v'] * 1e6:.1f} uVrms | {noise['track_share_v'] * 1e6:.1f} uVrms |",
         f"| amplify phase | {noise['amplify_v'] * 1e6:.1f} uVrms | {noise['amplify_share_v'] * 1e6:.1f} uVrms |",
         f"| total | {noise['total_v'] * 1e6:.1f} uVrms | |",
+        "",
+        "## Switches at the slow and cold crossing",
+        "",
+        f"The input transmission gate needs {switches['input']['nfet_width_um']:.2f} um of nfet and "
+        f"{switches['input']['pfet_width_um']:.2f} um of pfet, bound by {switches['input']['bound_by']}. "
+        f"It then tracks a full-scale {spec_band} sine with a sampled SINAD of {switches['input']['sinad_db']:.1f} dB "
+        f"and departs from the input by at most {switches['input']['departure_v'] * 1e3:.2f} mV, against "
+        f"{switches['input']['disagreement_limit_v'] * 1e3:.0f} mV of redundancy left after the comparator offset.",
+        "",
+        "| Condition | Width needed |",
+        "|---|---|",
+        _rows([(name, f"{width:.2f} um") for name, width in switches["input"]["widths_um"].items()]),
+        "",
+        "Every other switch gets a time constant of a ninth of its phase at the same crossing.",
+        "",
+        "| Switch | Device | Level | Load | Width |",
+        "|---|---|---|---|---|",
+        "\n".join(f"| {name} | {row['kind']} | {row['level_v']:.2f} V | {row['load_f'] * 1e15:.0f} fF | "
+                  f"{row['width_um']:.2f} um{'' if row['practical'] else ', too wide: a boosted gate is needed'} |"
+                  for name, row in switches.items() if name != "input"),
         "",
         "## Comparators",
         "",

@@ -1,0 +1,253 @@
+"""Sizing rule 4: switch conductance at the slow and cold crossing, and the switch widths."""
+
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from vetstage import ngspice
+from vetstage.ngspice import SimulationError
+
+LENGTH = 0.15
+STEP = 0.01
+DELTA = 1e-3
+DECK = "switch.spice"
+OUTPUT = "switch.dat"
+COLUMNS = ("level_v", "n_siemens_per_um", "p_siemens_per_um")
+PRACTICAL_UM = 50.0
+MINIMUM_UM = 0.42
+
+
+def table_path(folder):
+    return Path(folder) / "switch.csv"
+
+
+def _deck(sizing, model):
+    vdd = sizing["switch_vdd_v"]
+    return f"""* switch conductance of 1 um nfet_01v8 and pfet_01v8, L {LENGTH} um
+{model}
+.temp {sizing["switch_temperature_c"]}
+Vlevel level 0 0
+Vdeltan level dn {-DELTA}
+Vdeltap level dp {-DELTA}
+Vgate gate 0 {vdd}
+Vsupply supply 0 {vdd}
+XN dn gate level 0 sky130_fd_pr__nfet_01v8 W=1 L={LENGTH} nf=1
+XP dp 0 level supply sky130_fd_pr__pfet_01v8 W=1 L={LENGTH} nf=1
+.control
+dc Vlevel 0 {vdd} {STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata {OUTPUT} i(Vdeltan) i(Vdeltap)
+.endc
+.end
+"""
+
+
+def sweep(out_dir, sizing, kit="sky130"):
+    """One ngspice session at the switch crossing; writes switch.csv."""
+    started = time.monotonic()
+    out_dir = Path(out_dir)
+    model = ngspice.model_line(sizing["switch_corner"], kit)
+    run_dir = out_dir / "runs" / "switch"
+    if run_dir.exists():
+        for path in run_dir.iterdir():
+            path.unlink()
+        run_dir.rmdir()
+    ngspice.batch(_deck(sizing, model), DECK, run_dir)
+
+    output = run_dir / OUTPUT
+    if not output.is_file():
+        raise SimulationError(run_dir, f"sweep output not written: {OUTPUT}")
+    try:
+        data = np.loadtxt(output, skiprows=1)
+    except ValueError as error:
+        raise SimulationError(run_dir, f"garbled sweep output {OUTPUT}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise SimulationError(run_dir, f"garbled sweep output {OUTPUT}")
+    conductance = np.abs(data[:, 1:]) / DELTA
+
+    lines = [f"# nfet_01v8 and pfet_01v8, W 1 um, L {LENGTH} um, gates at {sizing['switch_vdd_v']} V and 0 V, "
+             f"{sizing['switch_corner']} at {sizing['switch_temperature_c']} C; written by vetstage gmid",
+             ",".join(COLUMNS)]
+    lines += [f"{level:.4g},{n:.6g},{p:.6g}" for level, (n, p) in zip(data[:, 0], conductance)]
+    path = table_path(out_dir)
+    partial = path.with_name(path.name + ".part")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)
+    return path, time.monotonic() - started
+
+
+class Conductance:
+    """Channel conductance per um of width against the level the switch passes."""
+
+    def __init__(self, path):
+        path = Path(path)
+        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+        if not lines or lines[0].split(",") != list(COLUMNS):
+            raise ValueError(f"{path}: not a switch table (header {lines[:1]})")
+        try:
+            rows = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
+        except ValueError as error:
+            raise ValueError(f"{path}: garbled row ({error})") from None
+        if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 2 or np.any(rows[:, 1:] <= 0):
+            raise ValueError(f"{path}: garbled or empty switch table")
+        self.level, self.n, self.p = rows.T
+        self.both = self.n + 2 * self.p
+        self.charge = np.concatenate([[0.0], np.cumsum((self.both[1:] + self.both[:-1]) / 2 * np.diff(self.level))])
+
+    def nfet(self, level):
+        return np.interp(level, self.level, self.n)
+
+    def pfet(self, level):
+        return np.interp(level, self.level, self.p)
+
+    def gate(self, level):
+        """A transmission gate with the pfet twice as wide as the nfet, per um of nfet."""
+        return np.interp(level, self.level, self.both)
+
+    def secant(self, a, b):
+        """Large-signal conductance of the gate between two levels: the integral of gate() over them."""
+        a, b = np.broadcast_arrays(a, b)
+        span = a - b
+        close = np.abs(span) < 1e-6
+        integral = np.interp(a, self.level, self.charge) - np.interp(b, self.level, self.charge)
+        result = integral / np.where(close, 1.0, span)
+        if close.any():
+            result = np.where(close, self.gate((a + b) / 2), result)
+        return result
+
+
+# tracking of the input transmission gate, for many widths at once
+
+def track(widths, table, capacitance, inputs, step):
+    """Voltage on a capacitor that follows each input column through the gate, for each width.
+
+    Returns an array of steps x widths x columns. The channel current between the
+    input and the held level is the integral of the conductance over that span,
+    which holds for a switch in triode; exponential Euler keeps the fast ends stable.
+    """
+    widths = np.asarray(widths, dtype=float)[:, None]
+    held = np.repeat(inputs[:1], len(widths), axis=0)
+    out = np.empty((len(inputs), len(widths), inputs.shape[1]))
+    previous = inputs[0][None, :]
+    for index, value in enumerate(inputs):
+        # exact response to an input ramping over the step, with the conductance
+        # taken at the middle of the step
+        value = value[None, :]
+        middle = (previous + value) / 2
+        tau = capacitance / (widths * table.secant(middle, held + (middle - previous)))
+        slope = (value - previous) / step
+        decay = np.exp(-step / tau)
+        held = value - slope * tau + (held - previous + slope * tau) * decay
+        out[index] = held
+        previous = value
+    return out
+
+
+def step_error(widths, table, capacitance, low, high, duration, step=0.1e-9):
+    """Differential error left after a full-scale step, both sides stepping the opposite way."""
+    count = int(round(duration / step))
+    inputs = np.tile([high, low], (count + 1, 1))
+    inputs[0] = [low, high]
+    held = track(widths, table, capacitance, inputs, step)[-1]
+    return np.abs((held[:, 0] - held[:, 1]) - (high - low))
+
+
+def sinad(samples, frequency, times):
+    """SINAD of each column of samples against the best-fitting sine of a known frequency."""
+    samples = np.asarray(samples, dtype=float).reshape(len(times), -1)
+    basis = np.column_stack([np.sin(2 * math.pi * frequency * times), np.cos(2 * math.pi * frequency * times),
+                             np.ones_like(times)])
+    fit, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    residual = samples - basis @ fit
+    amplitude = np.hypot(fit[0], fit[1])
+    noise = np.maximum(np.sqrt(np.mean(residual ** 2, axis=0)), 1e-15)
+    return 20 * np.log10(amplitude / math.sqrt(2) / noise)
+
+
+def sine_tracking(widths, table, capacitance, middle, amplitude, frequency, step=2e-9):
+    """SINAD of the held differential value over one period, and its largest departure from the input."""
+    period = 1 / frequency
+    times = np.arange(int(round(1.1 * period / step))) * step
+    wave = amplitude * np.sin(2 * math.pi * frequency * times)
+    inputs = np.column_stack([middle + wave, middle - wave])
+    held = track(widths, table, capacitance, inputs, step)
+    last = times >= 0.1 * period
+    difference = held[last, :, 0] - held[last, :, 1]
+    departure = np.max(np.abs(difference - 2 * wave[last][:, None]), axis=0)
+    return sinad(difference, frequency, times[last]), departure
+
+
+def _smallest(passes, low=MINIMUM_UM, high=2000.0, points=24):
+    """Smallest width on the 0.05 um grid for which passes(widths) holds, by narrowing vectorised passes."""
+    grid = np.geomspace(low, high, points)
+    while True:
+        good = np.asarray(passes(grid))
+        if not good.any():
+            return None
+        first = int(np.argmax(good))
+        if first == 0 or grid[first] - grid[first - 1] <= 0.05 + 1e-9:
+            return max(low, round(math.ceil(grid[first] / 0.05 - 1e-9) * 0.05, 2))
+        lower, upper = math.floor(grid[first - 1] / 0.05), math.ceil(grid[first] / 0.05)
+        grid = np.unique(np.linspace(lower, upper, min(points, upper - lower + 1)).round()) * 0.05
+
+
+def input_switch(spec, caps, table, disagreement_limit):
+    converter, timing, sizing = spec["converter"], spec["timing"], spec["sizing"]
+    middle, swing = converter["input_common_mode_v"], converter["full_scale_v"] / 4
+    low, high = middle - swing, middle + swing
+    capacitance = caps.ceq_f
+    error_limit = spec.limits["settling"] / 100 * converter["full_scale_v"]
+    duration = timing["track_ns"] * 1e-9
+    band = converter["input_band_hz"]
+
+    # the SINAD and the disagreement come from the same runs
+    runs = {}
+
+    def sine(widths):
+        key = tuple(np.round(widths, 6))
+        if key not in runs:
+            runs[key] = sine_tracking(np.asarray(key), table, capacitance, middle, swing, band)
+        return runs[key]
+
+    widths = {
+        "step": _smallest(lambda widths: step_error(widths, table, capacitance, low, high, duration) <= error_limit),
+        "sinad": _smallest(lambda widths: sine(widths)[0] >= sizing["input_sinad_db"]),
+        "disagreement": _smallest(lambda widths: sine(widths)[1] <= disagreement_limit),
+    }
+    if None in widths.values():
+        raise ValueError(f"no input switch under 2000 um meets {[name for name, width in widths.items() if width is None]}")
+    width = max(widths.values())
+    figure, departure = (value[0] for value in sine([width]))
+    return {"nfet_width_um": width, "pfet_width_um": round(2 * width, 2), "bound_by": max(widths, key=widths.get),
+            "widths_um": widths, "step_error_v": float(step_error([width], table, capacitance, low, high, duration)[0]),
+            "sinad_db": float(figure), "departure_v": float(departure), "disagreement_limit_v": disagreement_limit,
+            "band_hz": band}
+
+
+def ninth(load, level, duration, conductance, fraction):
+    """Width for a time constant of duration/fraction into load at one level."""
+    return load * fraction / (duration * conductance(level))
+
+
+def switches(spec, caps, table, disagreement_limit):
+    converter, timing, sizing = spec["converter"], spec["timing"], spec["sizing"]
+    fraction = sizing["switch_time_constants"]
+    track_s, amplify_s = timing["track_ns"] * 1e-9, timing["amplify_ns"] * 1e-9
+    early_s = (timing["track_ns"] - timing["early_ns"]) * 1e-9
+    series = caps.feedback_f * (caps.ceq_f + caps.parasitic_f) / (caps.feedback_f + caps.ceq_f + caps.parasitic_f)
+    rows = {
+        "summing node to VCMI": ("nfet", converter["amplifier_common_mode_v"], caps.ceq_f + caps.feedback_f + caps.parasitic_f, early_s, table.nfet),
+        "bottom plate to VREFP": ("pfet", converter["reference_high_v"], caps.unit_f, amplify_s, table.pfet),
+        "bottom plate to VREFN": ("nfet", converter["reference_low_v"], caps.unit_f, amplify_s, table.nfet),
+        "CF output plate to VCM": ("nfet", converter["output_common_mode_v"], caps.feedback_f, track_s, table.nfet),
+        "CF output plate to the output": ("gate", converter["output_common_mode_v"], series, amplify_s, table.gate),
+    }
+    result = {"input": input_switch(spec, caps, table, disagreement_limit)}
+    for name, (kind, level, load, duration, conductance) in rows.items():
+        width = max(MINIMUM_UM, round(math.ceil(ninth(load, level, duration, conductance, fraction) / 0.05 - 1e-9) * 0.05, 2))
+        result[name] = {"kind": kind, "level_v": level, "load_f": load, "phase_s": duration, "width_um": width,
+                        "practical": width <= PRACTICAL_UM}
+    return result

@@ -37,6 +37,10 @@ The amplifier has no differential feedback in phase 1, so a few millivolts of of
 4. Cc is the larger of two bounds. The noise bound keeps 2kTγ[(1 + gm3/gm1)/(βCc) + (1 + gm7/gm6)/CL]/gA² within the amplify-phase share. The pole-splitting bound is three times the capacitance on the first-stage output. Then gm1 = 2π · UGF · Cc sets the first-stage current, again in whole units, and Cc is grown to keep the unity-gain frequency.
 5. Widths come from the tables at the chosen gm/ID and L of each device. The DC gain is predicted from the swept gm/gds, and the nulling resistor is 1.5/gm2.
 
+6. The switches are sized at ss, −40 °C and 1.62 V, the slow and cold crossing, from a conductance table that `vetstage gmid` sweeps there. The input transmission gate must settle a full-scale step to 0.05 % within phase 1, track a full-scale 100 kHz sine with a sampled SINAD of at least 62 dB, and stay within the redundancy that four sigma of comparator offset leave (93 mV). The tracking is integrated with the large-signal conductance of the gate, the integral of its small-signal conductance between the input and the held level. Every other switch gets a time constant of a ninth of its phase. These sizes wait for the stage and are not drawn yet.
+
+At that crossing the input gate needs 104.75 µm of nfet and 209.5 µm of pfet, bound by the SINAD, because near 0.9 V both devices are almost off and the delay of the gate then depends on the signal. The NMOS that holds CF's output plate at VCM needs 50 µm for the same reason, about ten times what the 85 °C corner would ask.
+
 Note that γ is 1.95, not the textbook 2/3. The kit's model gives an input device in weak inversion twice the drain noise of 4kT·gm·2/3, which `tests/test_sizing.py` measures again with `.noise`. With γ = 2/3 the sizing predicted half the output noise that `.noise` found, and the cross-check below failed.
 
 Two limits of the tables matter. Fingers narrower than 2 µm lose most of their intrinsic gain against the 10 µm table (an M6 of 0.8 µm fingers at L = 0.5 µm reached a gm/gds of 13 where the table promised 112), so the sizing refuses a unit finger under 2 µm. It also sizes the mirror units and the first-stage common-mode pairs at a gm/ID of 20 and 22, because at the 16 of a first try the common-mode pair tails fell into triode at ss and the second stage lost three quarters of its current.
