@@ -1,100 +1,66 @@
 """The vetstage command."""
 
 import argparse
-import sys
-from pathlib import Path
-
 import json
+import sys
 import time
+from pathlib import Path
 
 from vetstage import emit, gmid, netlists, sizing, spec
 from vetstage.layout import check
 from vetstage.ngspice import SimulationError
 from vetstage.sizing import crosscheck, rules, switches
 
+# what a command reports as its own failure, in one line and with exit status 1
+FAILURES = (spec.SpecError, rules.InfeasibleError, netlists.SizesError, check.LayoutError, SimulationError,
+            crosscheck.CrossCheckError, ValueError, KeyError, OSError)
+
 
 def _emit(arguments):
-    try:
-        path = emit.emit_resamp(arguments.out, arguments.sizes)
-    except netlists.SizesError as error:
-        print(f"emit: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {path}")
-    return 0
+    print(f"wrote {emit.emit_resamp(arguments.out, arguments.sizes)}")
 
 
 def _layout(arguments):
     from vetstage.layout import resamp
 
-    try:
-        devices = netlists.resamp(netlists.load_sizes(arguments.sizes))
-    except netlists.SizesError as error:
-        print(f"layout: {error}", file=sys.stderr)
-        return 1
+    devices = netlists.resamp(netlists.load_sizes(arguments.sizes))
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    path = out / "resamp.gds"
-    resamp.write(path, devices)
-    print(f"wrote {path}")
-    return 0
-
-
-def _tables(folder, corner):
-    folder = Path(folder)
-    return gmid.Table(folder / f"nfet_{corner}.csv"), gmid.Table(folder / f"pfet_{corner}.csv")
+    print(f"wrote {resamp.write(out / 'resamp.gds', devices)}")
 
 
 def _size(arguments):
     started = time.monotonic()
-    try:
-        stage = spec.load(arguments.spec, arguments.limits)
-        nfet, pfet = _tables(arguments.tables, "tt")
-        switch = switches.Conductance(switches.table_path(arguments.tables))
-        result = sizing.size(stage, nfet, pfet, switch)
-    except (spec.SpecError, rules.InfeasibleError, ValueError, OSError) as error:
-        print(f"size: {error}", file=sys.stderr)
-        return 1
+    stage = spec.load(arguments.spec, arguments.limits)
+    tables = Path(arguments.tables)
+    nfet, pfet = gmid.Table(tables / "nfet_tt.csv"), gmid.Table(tables / "pfet_tt.csv")
+    switch = switches.Conductance(switches.table_path(tables))
+    result = sizing.size(stage, nfet, pfet, switch)
     path = sizing.write(result, arguments.out)
     print(f"wrote {path} and its report in {time.monotonic() - started:.1f} s")
-    return 0
 
 
 def _crosscheck(arguments):
-    try:
-        stage = spec.load(arguments.spec, arguments.limits)
-        result = json.loads(Path(arguments.sizes).read_text())
-        predicted = crosscheck.predictions(result, stage)
-        simulated = crosscheck.run(result, stage, arguments.netlist, Path(arguments.out) / "runs")
-    except (spec.SpecError, SimulationError, ValueError, KeyError, OSError) as error:
-        print(f"crosscheck: {error}", file=sys.stderr)
-        return 1
+    stage = spec.load(arguments.spec, arguments.limits)
+    result = json.loads(Path(arguments.sizes).read_text())
+    predicted = crosscheck.predictions(result, stage)
+    simulated = crosscheck.run(result, stage, arguments.netlist, Path(arguments.out) / "runs")
     ratios, failures = crosscheck.compare(predicted, simulated)
     crosscheck.write(Path(arguments.out) / "crosscheck.json", predicted, simulated, ratios, failures)
     for name in predicted:
         ratio = f"{ratios[name]:.2f}" if name in ratios else "outside"
         print(f"crosscheck {name}: predicted {predicted[name]:.4g}, simulated {simulated[name]:.4g}, ratio {ratio}")
-    for failure in failures:
-        print(f"crosscheck: FAIL: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    if failures:
+        raise crosscheck.CrossCheckError("; ".join(failures))
 
 
 def _check_layout(arguments):
-    try:
-        check.check(arguments.gds, arguments.cell)
-    except check.LayoutError as error:
-        print(f"check-layout: FAIL: {error}", file=sys.stderr)
-        return 1
+    check.check(arguments.gds, arguments.cell)
     print(f"check-layout: {arguments.cell}: guard ring closed")
-    return 0
 
 
 def _gmid(arguments):
-    try:
-        gmid.main(arguments.out, arguments.jobs, arguments.limits, arguments.spec)
-    except (ValueError, OSError, SimulationError, spec.SpecError) as error:
-        print(f"gmid: {error}", file=sys.stderr)
-        return 1
-    return 0
+    gmid.main(arguments.out, arguments.jobs, arguments.limits, arguments.spec)
 
 
 def main(argv=None):
@@ -139,7 +105,12 @@ def main(argv=None):
     command.set_defaults(run=_gmid)
 
     arguments = parser.parse_args(argv)
-    return arguments.run(arguments) or 0
+    try:
+        arguments.run(arguments)
+    except FAILURES as error:
+        print(f"{arguments.command}: FAIL: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

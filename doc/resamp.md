@@ -43,7 +43,7 @@ At that crossing the input gate needs 104.75 µm of nfet and 209.5 µm of pfet, 
 
 Note that γ is 1.95, not the textbook 2/3. The kit's model gives an input device in weak inversion twice the drain noise of 4kT·gm·2/3, which `tests/test_sizing.py` measures again with `.noise`. With γ = 2/3 the sizing predicted half the output noise that `.noise` found, and the cross-check below failed.
 
-Two limits of the tables matter. Fingers narrower than 2 µm lose most of their intrinsic gain against the 10 µm table (an M6 of 0.8 µm fingers at L = 0.5 µm reached a gm/gds of 13 where the table promised 112), so the sizing refuses a unit finger under 2 µm. It also sizes the mirror units and the first-stage common-mode pairs at a gm/ID of 20 and 22, because at the 16 of a first try the common-mode pair tails fell into triode at ss and the second stage lost three quarters of its current.
+Two limits of the tables matter. Fingers narrower than 2 µm lose most of their intrinsic gain against the 10 µm table. In a first sizing attempt an M6 of 0.8 µm fingers at L = 0.5 µm reached a gm/gds of 13 where the table promised 112 (operating point of the `amp_ac` deck at tt on that attempt's schematic), so the sizing now refuses a unit finger under 2 µm. It also sizes the mirror units and the first-stage common-mode pairs at a gm/ID of 20 and 22. At the 16 of that attempt the common-mode pair tails fell into triode at ss, and the second stage kept only a quarter of its current (the same deck at ss).
 
 The cross-check runs the `amp_ac` and `amp_noise` benches at tt on the schematic netlist and compares them with the prediction (`make crosscheck`, within a factor of 1.4 either way):
 
