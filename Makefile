@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := resamp
 LAYOUTS := resamp
 
-.PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck bench test clean
+.PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck crossings bench test clean
 
 all: stage
 
@@ -57,6 +57,11 @@ signoff:
 
 crosscheck: netlists build/sizing/stage.json
 	$(VETSTAGE) crosscheck --sizes build/sizing/stage.json --netlist build/xschem/resamp.spice
+
+# once before the corners count as closed, not in CI
+crossings: netlists
+	rm -rf build/crossings/runs
+	$(VETSTAGE) crossings --netlist build/xschem/resamp.spice --out build/crossings
 
 # wall time of the sweeps and the sizing, a benchmark rather than a test
 bench: $(VENV)/ready

@@ -59,6 +59,15 @@ def _check_layout(arguments):
     print(f"check-layout: {arguments.cell}: guard ring closed")
 
 
+def _crossings(arguments):
+    from vetstage import crossings
+
+    text = crossings.report(crossings.run(arguments.netlist, Path(arguments.out) / "runs", jobs=arguments.jobs))
+    Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    (Path(arguments.out) / "resamp.md").write_text("Written by vetstage crossings.\n\n" + text)
+    print(text, end="")
+
+
 def _gmid(arguments):
     gmid.main(arguments.out, arguments.jobs, arguments.limits, arguments.spec)
 
@@ -91,6 +100,12 @@ def main(argv=None):
     command.add_argument("--netlist", default="build/xschem/resamp.spice")
     command.add_argument("--out", default="build/sizing")
     command.set_defaults(run=_crosscheck)
+
+    command = commands.add_parser("crossings", help="resamp's benches at the crossings, outside CI")
+    command.add_argument("--netlist", default="build/xschem/resamp.spice")
+    command.add_argument("--out", default="build/crossings")
+    command.add_argument("--jobs", type=int, default=None)
+    command.set_defaults(run=_crossings)
 
     command = commands.add_parser("check-layout", help="layout rules beyond the kit's decks")
     command.add_argument("gds")

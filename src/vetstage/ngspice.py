@@ -139,3 +139,12 @@ def read_figures(stdout, run_dir):
             raise SimulationError(run_dir, f"figure {name} printed as both {printed[name]:g} and {value:g}")
         printed[name] = value
     return printed
+
+
+def bench_deck(bench, netlist, corner, celsius, vdd, parameters=None):
+    """A testbench of benches/ made runnable outside signoff: models, temperature, supply and cell netlist."""
+    body = Path(bench).read_text().split("\n", 1)[1]
+    values = " ".join(f"{name}={value:.6g}" for name, value in (parameters or {}).items())
+    return (f"* {Path(bench).stem} at {corner}, {celsius:g} C, {vdd:g} V\n{model_line(corner)}\n.temp {celsius}\n"
+            f".param vdd={vdd} {values}\n.include {Path(netlist).resolve()}\n{body}")
+

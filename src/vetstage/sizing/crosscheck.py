@@ -32,10 +32,7 @@ def agree(name, predicted, simulated, factor=FACTOR):
 
 
 def _deck(bench, netlist, parameters):
-    body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
-    values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-    return (f"* {bench} for the sizing cross-check\n{ngspice.model_line(CORNER)}\n.temp {CELSIUS}\n"
-            f".param vdd={VDD} {values}\n.include {Path(netlist).resolve()}\n{body}")
+    return ngspice.bench_deck(BENCHES / f"{bench}.sp", netlist, CORNER, CELSIUS, VDD, parameters)
 
 
 def predictions(result, spec):

@@ -1,0 +1,19 @@
+"""The crossings table of vetstage crossings."""
+
+import pytest
+
+from vetstage import crossings, ngspice
+
+
+def test_report_keeps_every_crossing_and_figure():
+    figures = {"dc_gain_db": 84.2, "ugf_mhz": 39.4, "phase_margin_deg": 76.0, "op_vocm_v": 0.897, "reset_diff_mv": 16.7}
+    table = {crossings.CROSSINGS[1]: dict(figures, dc_gain_db=81.8), crossings.CROSSINGS[0]: figures}
+    lines = crossings.report(table).splitlines()
+    assert len(lines) == 4
+    assert lines[2].startswith("| fast and hot at low supply | ff | 85 C | 1.62 V | 81.8 |")
+    assert lines[3].startswith("| slow and cold | ss | -40 C | 1.62 V | 84.2 |")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        crossings.run(tmp_path / "absent.spice", tmp_path / "runs", jobs=2)

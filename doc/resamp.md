@@ -71,4 +71,15 @@ The layout is 78.9 × 61.3 µm (4842 µm²), inside one p+ guard ring. The input
 
 The extracted unity-gain frequency at tt is 21 % below the predicted 41 MHz. The prediction does not see the wiring of the layout, and the settling bench of the stage will show whether the 22 ns loop time constant still holds.
 
-We also ran the two benches once at the crossings, on the schematic netlist, with `signoff sim signoff/stage.toml BENCH --schematic --corner C --at ...`. At ss, −40 °C and 1.62 V the DC gain is 84.5 dB, the phase margin 82° and the phase-1 residue 33 mV. At ff, 85 °C and 1.62 V the DC gain is 80.8 dB and the phase margin 59°. The passives-against-transistors crossing was not run.
+The two benches were run once at the crossings, outside CI, on the schematic netlist. `make crossings` runs them with the kit's model sections, where ss and ff carry nominal passives:
+
+| Crossing | Section | Temperature | Supply | DC gain | UGF | Phase margin | Output common mode | Phase-1 residue |
+|---|---|---|---|---|---|---|---|---|
+| slow and cold | ss | −40 °C | 1.62 V | 84.2 dB | 39.4 MHz | 76.0° | 0.897 V | 16.7 mV |
+| fast and hot at low supply | ff | 85 °C | 1.62 V | 81.8 dB | 31.9 MHz | 68.8° | 0.907 V | 0.014 mV |
+| typical devices, passives high | hh | 27 °C | 1.8 V | 83.8 dB | 33.0 MHz | 80.2° | 0.904 V | 0.013 mV |
+| typical devices, passives low | ll | 27 °C | 1.8 V | 83.8 dB | 39.2 MHz | 63.7° | 0.904 V | 0.013 mV |
+| resistors high, capacitors low | hl | 27 °C | 1.8 V | 83.8 dB | 40.9 MHz | 74.0° | 0.904 V | 0.013 mV |
+| resistors low, capacitors high | lh | 27 °C | 1.8 V | 83.8 dB | 31.5 MHz | 69.3° | 0.904 V | 0.013 mV |
+
+With the high passives of the locked ss corner instead (`signoff sim signoff/stage.toml BENCH --schematic --corner ss --at temp=-40`), the slow and cold crossing gives 84.5 dB, a phase margin of 82° and a phase-1 residue of 33 mV. Every crossing holds row 1 and the goals. The phase-1 residue grows at the cold crossings because both output-short devices are nearly off at 0.9 V, which is where the first-stage short earns its place.
