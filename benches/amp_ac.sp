@@ -1,5 +1,5 @@
 * amp_ac: open-loop gain and phase of resamp, differential loop closed at DC only
-.param vocm_nominal=0.9 vcmi=0.75 ibias=5u cload=0.25p cfb=0.164p
+.param vocm_nominal=0.9 vcmi=0.75 ibias=5u cload=0.25p cfb=0.18p
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -24,7 +24,7 @@ Rholdp holdp OUTP 1e8
 Eholdn holdn xdut.ctrl VCM xdut.vbref 1
 Rholdn holdn OUTN 1e8
 
-* next-stage sampling capacitor and the feedback capacitor
+* next-stage sampling capacitor and CF (180 fF in build/sizing/report.md)
 Cloadp OUTP 0 {cload + cfb}
 Cloadn OUTN 0 {cload + cfb}
 

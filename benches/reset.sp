@@ -1,5 +1,5 @@
 * reset: residue left on the resamp outputs at the end of phase 1, with a 5 mV input offset
-.param vocm_nominal=0.9 vcmi=0.75 ibias=5u cload=0.25p cfb=0.164p offset=5m
+.param vocm_nominal=0.9 vcmi=0.75 ibias=5u cload=0.25p cfb=0.18p offset=5m
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0

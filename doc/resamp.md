@@ -61,25 +61,25 @@ The figures come from `signoff run signoff/stage.toml` on the tool-sized `resamp
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | DC gain (row 1, at least 60 dB) | 83.5 dB | 81.9 dB | 84.5 dB |
-| Unity-gain frequency | 32.4 MHz | 26.3 MHz | 40.4 MHz |
-| Phase margin (goal at least 45°) | 68.2° | 70.6° | 65.8° |
+| Unity-gain frequency | 32.2 MHz | 26.2 MHz | 40.2 MHz |
+| Phase margin (goal at least 45°) | 67.7° | 70.1° | 65.2° |
 | Output common mode at the operating point (goal 0.85 V to 0.95 V) | 0.914 V | 0.915 V | 0.913 V |
 | Supply current, IBIAS included | 76.8 µA | 76.4 µA | 76.6 µA |
 | Residue after phase 1 with 5 mV input offset (goal at most 100 mV) | 0.02 mV | 0.08 mV | 0.002 mV |
 
 The layout is 78.9 × 61.3 µm (4842 µm²), inside one p+ guard ring. The input pair is one row of ABBA fingers with a separate dummy finger at each end, whose gate and diffusions are all on VSS.
 
-The extracted unity-gain frequency at tt is 21 % below the predicted 41 MHz. The prediction does not see the wiring of the layout, and the settling bench of the stage will show whether the 22 ns loop time constant still holds.
+The extracted unity-gain frequency at tt is 22 % below the predicted 41 MHz. The prediction does not see the wiring of the layout, and the settling bench of the stage will show whether the 22 ns loop time constant still holds.
 
 The two benches were run once at the crossings, outside CI, on the schematic netlist. `make crossings` runs them with the kit's model sections, where ss and ff carry nominal passives:
 
 | Crossing | Section | Temperature | Supply | DC gain | UGF | Phase margin | Output common mode | Phase-1 residue |
 |---|---|---|---|---|---|---|---|---|
-| slow and cold | ss | −40 °C | 1.62 V | 84.2 dB | 39.4 MHz | 76.0° | 0.897 V | 16.7 mV |
-| fast and hot at low supply | ff | 85 °C | 1.62 V | 81.8 dB | 31.9 MHz | 68.8° | 0.907 V | 0.014 mV |
-| typical devices, passives high | hh | 27 °C | 1.8 V | 83.8 dB | 33.0 MHz | 80.2° | 0.904 V | 0.013 mV |
-| typical devices, passives low | ll | 27 °C | 1.8 V | 83.8 dB | 39.2 MHz | 63.7° | 0.904 V | 0.013 mV |
-| resistors high, capacitors low | hl | 27 °C | 1.8 V | 83.8 dB | 40.9 MHz | 74.0° | 0.904 V | 0.013 mV |
-| resistors low, capacitors high | lh | 27 °C | 1.8 V | 83.8 dB | 31.5 MHz | 69.3° | 0.904 V | 0.013 mV |
+| slow and cold | ss | −40 °C | 1.62 V | 84.2 dB | 39.2 MHz | 75.4° | 0.897 V | 16.7 mV |
+| fast and hot at low supply | ff | 85 °C | 1.62 V | 81.8 dB | 31.8 MHz | 68.2° | 0.907 V | 0.014 mV |
+| typical devices, passives high | hh | 27 °C | 1.8 V | 83.8 dB | 32.9 MHz | 79.7° | 0.904 V | 0.013 mV |
+| typical devices, passives low | ll | 27 °C | 1.8 V | 83.8 dB | 39.0 MHz | 63.1° | 0.904 V | 0.013 mV |
+| resistors high, capacitors low | hl | 27 °C | 1.8 V | 83.8 dB | 40.7 MHz | 73.4° | 0.904 V | 0.013 mV |
+| resistors low, capacitors high | lh | 27 °C | 1.8 V | 83.8 dB | 31.5 MHz | 68.8° | 0.904 V | 0.013 mV |
 
 With the high passives of the locked ss corner instead (`signoff sim signoff/stage.toml BENCH --schematic --corner ss --at temp=-40`), the slow and cold crossing gives 84.5 dB, a phase margin of 82° and a phase-1 residue of 33 mV. Every crossing holds row 1 and the goals. The phase-1 residue grows at the cold crossings because both output-short devices are nearly off at 0.9 V, which is where the first-stage short earns its place.
