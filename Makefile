@@ -6,7 +6,6 @@ PY := $(VENV)/bin/python
 VETSTAGE := PYTHONPATH=src $(PY) -m vetstage
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := resamp
-LAYOUTS := resamp
 
 .PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck crossings bench test clean
 
