@@ -205,3 +205,45 @@ echo "gamma = $&gamma"
 """
     gamma = ngspice.run(deck, tmp_path / "run", figures=["gamma"])["gamma"]
     assert gamma == pytest.approx(stage["sizing"]["noise_gamma"], rel=0.15)
+
+
+def _benches(tmp_path, amp_ac, reset):
+    for name, text in (("amp_ac", amp_ac), ("reset", reset)):
+        (tmp_path / f"{name}.sp").write_text(f"* {name}\n.param cload=0.25p {text}\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("amp_ac, reset, passes", [
+    ("cfb=0.18p", "cfb=0.18p", True), ("cfb=0.171p", "cfb=0.18p", True),
+    ("cfb=0.17p", "cfb=0.18p", False), ("cfb=0.18p", "cfb=0.19p", False), ("cfb=0.18p", "", False),
+])
+def test_bench_loads_follow_the_sizing(tmp_path, amp_ac, reset, passes):
+    result = {"capacitors": {"feedback_f": 180e-15}}
+    benches = _benches(tmp_path, amp_ac, reset)
+    if passes:
+        crosscheck.bench_loads(result, benches)
+    else:
+        with pytest.raises(crosscheck.CrossCheckError):
+            crosscheck.bench_loads(result, benches)
+
+
+def test_committed_benches_carry_the_sized_cf(stage, tables):
+    crosscheck.bench_loads(sizing.size(stage, *tables), ROOT / "benches")
+
+
+@pytest.mark.parametrize("gm2, slew, expected", [(340e-6, 16.7e6, 20e-6), (34e-6, 16.7e6, 16.7e6 * 0.5e-12)])
+def test_second_stage_current_takes_the_larger(gm2, slew, expected):
+    assert rules.second_stage_current(gm2, 17, slew, 0.5e-12) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("tail, second, expected", [(20e-6, 40e-6, 20e-6 / 0.8e-12), (20e-6, 10e-6, 10e-6 / 1.3e-12)])
+def test_slew_rate_takes_the_slower(tail, second, expected):
+    assert rules.slew_rate(tail, second, 0.8e-12, 0.5e-12) == pytest.approx(expected, rel=1e-9)
+
+
+def test_pole_bound_can_set_cc(stage, tables):
+    changed = copy.deepcopy(stage)
+    changed.arch["sizing"]["first_pole_capacitance_ratio"] = 30.0
+    amplifier = sizing.size(changed, *tables)["amplifier"]
+    assert amplifier["cc_pole_f"] > amplifier["cc_noise_f"]
+    assert amplifier["cc_f"] >= amplifier["cc_pole_f"] * 0.97

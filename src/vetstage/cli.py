@@ -43,6 +43,7 @@ def _size(arguments):
 def _crosscheck(arguments):
     stage = spec.load(arguments.spec, arguments.limits)
     result = json.loads(Path(arguments.sizes).read_text())
+    crosscheck.bench_loads(result)
     predicted = crosscheck.predictions(result, stage)
     simulated = crosscheck.run(result, stage, arguments.netlist, Path(arguments.out) / "runs")
     ratios, failures = crosscheck.compare(predicted, simulated)
@@ -75,6 +76,9 @@ def _gmid(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vetstage")
     commands = parser.add_subparsers(dest="command", required=True)
+    inputs = argparse.ArgumentParser(add_help=False)
+    inputs.add_argument("--spec", default=str(spec.SPEC))
+    inputs.add_argument("--limits", default=str(spec.LIMITS))
 
     command = commands.add_parser("emit", help="write the xschem schematics")
     command.add_argument("--out", default="xschem")
@@ -86,16 +90,12 @@ def main(argv=None):
     command.add_argument("--sizes", default=str(netlists.SIZES))
     command.set_defaults(run=_layout)
 
-    command = commands.add_parser("size", help="size the stage from its specification")
-    command.add_argument("--spec", default=str(spec.SPEC))
-    command.add_argument("--limits", default=str(spec.LIMITS))
+    command = commands.add_parser("size", parents=[inputs], help="size the stage from its specification")
     command.add_argument("--tables", default="build/gmid")
     command.add_argument("--out", default="build/sizing")
     command.set_defaults(run=_size)
 
-    command = commands.add_parser("crosscheck", help="predicted A0 and noise against ngspice at tt")
-    command.add_argument("--spec", default=str(spec.SPEC))
-    command.add_argument("--limits", default=str(spec.LIMITS))
+    command = commands.add_parser("crosscheck", parents=[inputs], help="predicted A0 and noise against ngspice at tt")
     command.add_argument("--sizes", default=str(netlists.SIZES))
     command.add_argument("--netlist", default="build/xschem/resamp.spice")
     command.add_argument("--out", default="build/sizing")
@@ -112,11 +112,9 @@ def main(argv=None):
     command.add_argument("--cell", default="resamp")
     command.set_defaults(run=_check_layout)
 
-    command = commands.add_parser("gmid", help="sweep the gm/ID tables of the 1.8 V devices")
+    command = commands.add_parser("gmid", parents=[inputs], help="sweep the gm/ID tables of the 1.8 V devices")
     command.add_argument("--out", default="build/gmid")
     command.add_argument("--jobs", type=int, default=None)
-    command.add_argument("--limits", default="signoff/stage.limits.toml")
-    command.add_argument("--spec", default=str(spec.SPEC))
     command.set_defaults(run=_gmid)
 
     arguments = parser.parse_args(argv)

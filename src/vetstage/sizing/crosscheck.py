@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -9,6 +10,8 @@ from vetstage import ngspice
 from vetstage.sizing import rules
 
 FACTOR = 1.4
+LOAD_TOLERANCE = 0.05
+LOADED_BENCHES = ("amp_ac", "reset")
 BENCHES = Path("benches")
 CORNER = "tt"
 CELSIUS = 27.0
@@ -29,6 +32,23 @@ def agree(name, predicted, simulated, factor=FACTOR):
         raise CrossCheckError(f"{name}: predicted {predicted:.4g} against simulated {simulated:.4g}, "
                               f"a ratio of {ratio:.2f}, outside 1/{factor} to {factor}")
     return ratio
+
+
+def bench_feedback(bench_path):
+    """The CF that a sign-off bench loads each output with, from its cfb parameter."""
+    match = re.search(r"\bcfb=([0-9.]+)p\b", Path(bench_path).read_text())
+    if match is None:
+        raise CrossCheckError(f"{bench_path}: no cfb parameter in picofarads")
+    return float(match.group(1)) * 1e-12
+
+
+def bench_loads(result, benches=BENCHES):
+    """The benches' CF against the sized one, which the decks cannot read by themselves."""
+    sized = result["capacitors"]["feedback_f"]
+    for bench in LOADED_BENCHES:
+        drawn = bench_feedback(Path(benches) / f"{bench}.sp")
+        if abs(drawn / sized - 1) > LOAD_TOLERANCE:
+            raise CrossCheckError(f"{bench}: cfb is {drawn * 1e15:.0f} fF, but the sizing gives CF = {sized * 1e15:.0f} fF")
 
 
 def _deck(bench, netlist, parameters):

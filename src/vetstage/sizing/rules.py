@@ -147,6 +147,16 @@ def settling_budget(spec):
     return linear / (math.log(sizing["largest_step_v"] / error) + sizing["settling_margin_nepers"])
 
 
+def second_stage_current(gm2, gm_id, slew, load):
+    """The larger of the current for gm2 and the current that slews the load."""
+    return max(gm2 / gm_id, slew * load)
+
+
+def slew_rate(tail, second_current, cc, load):
+    """The slower of the first stage charging Cc and the second stage charging load and Cc."""
+    return min(tail / cc, second_current / (load + cc))
+
+
 def amplifier(spec, caps, nfet, pfet):
     sizing, timing, stage = spec["sizing"], spec["timing"], spec["stage"]
     unit = sizing["unit_current_a"]
@@ -166,7 +176,7 @@ def amplifier(spec, caps, nfet, pfet):
     pair, second = sizing["pair_gm_id"], sizing["second_gm_id"]
     gm2 = sizing["second_pole_ratio"] * 2 * math.pi * ugf * load
     slew = sizing["largest_step_v"] / 2 / (sizing["slew_ns"] * 1e-9)
-    second_current = max(gm2 / second, slew * load)
+    second_current = second_stage_current(gm2, second, slew, load)
     second_units = math.ceil(second_current / unit - 1e-9)
     second_current = second_units * unit
     gm2 = second_current * second
@@ -214,7 +224,7 @@ def amplifier(spec, caps, nfet, pfet):
         - math.degrees(math.atan(ugf / pole3))
 
     # slewing and the settling error it leaves
-    rate = min(2 * first_current / cc, second_current / (load + cc))
+    rate = slew_rate(2 * first_current, second_current, cc, load)
     tau = 1 / (2 * math.pi * beta * ugf)
     slewing = max(0.0, sizing["largest_step_v"] / 2 / rate - tau)
     left = sizing["largest_step_v"] * math.exp(-(amplify - slewing) / tau)

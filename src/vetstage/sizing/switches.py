@@ -1,6 +1,7 @@
 """Sizing rule 4: switch conductance at the slow and cold crossing, and the switch widths."""
 
 import math
+import shutil
 import time
 from pathlib import Path
 
@@ -51,10 +52,7 @@ def sweep(out_dir, sizing, kit="sky130"):
     out_dir = Path(out_dir)
     model = ngspice.model_line(sizing["switch_corner"], kit)
     run_dir = out_dir / "runs" / "switch"
-    if run_dir.exists():
-        for path in run_dir.iterdir():
-            path.unlink()
-        run_dir.rmdir()
+    shutil.rmtree(run_dir, ignore_errors=True)
     ngspice.batch(_deck(sizing, model), DECK, run_dir)
 
     output = run_dir / OUTPUT
