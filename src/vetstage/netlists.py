@@ -18,13 +18,13 @@ RESAMP_PORTS = [
 @dataclass
 class Device:
     name: str
-    kind: str  # nfet, pfet, mim or res
+    kind: str  # nfet, pfet, mim, res, or cell for an instance of one of our own cells
     pins: dict
     width: float = 0.0  # per finger for MOS, side for a MIM
     length: float = 0.0
     fingers: int = 1
     role: str = ""
-    extra: dict = field(default_factory=dict)
+    extra: dict = field(default_factory=dict)  # a cell instance names its cell here, as extra["cell"]
 
     @property
     def total_width(self):
@@ -35,18 +35,27 @@ class SizesError(Exception):
     pass
 
 
-def load_sizes(path=SIZES):
-    """The resamp sizes from the sizing result (stage.json) or a TOML file of the same schema."""
+def load_result(path=SIZES):
+    """The whole sizing result (stage.json) or a TOML file of the same schema."""
     path = Path(path)
     if not path.is_file():
         raise SizesError(f"{path} not found; run vetstage size first")
     try:
         if path.suffix == ".json":
-            return json.loads(path.read_text())["resamp"]
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (ValueError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise SizesError(f"{path}: no readable resamp sizes ({error})") from None
+            result = json.loads(path.read_text())
+        else:
+            with open(path, "rb") as handle:
+                result = tomllib.load(handle)
+    except (ValueError, tomllib.TOMLDecodeError) as error:
+        raise SizesError(f"{path}: not a readable sizing result ({error})") from None
+    if not isinstance(result, dict) or not isinstance(result.get("resamp"), dict):
+        raise SizesError(f"{path}: no resamp sizes")
+    return result
+
+
+def load_sizes(path=SIZES):
+    """The resamp sizes of a sizing result."""
+    return load_result(path)["resamp"]
 
 
 def _nfet(name, d, g, s, width, length, fingers=1, role=""):
@@ -141,8 +150,18 @@ def resamp(sizes=None):
     return devices
 
 
+def cell(name, instance, nets):
+    """An instance of one of our own cells; nets maps each of its ports to a net."""
+    ports = [port for port, _ in CELLS[name]["ports"]]
+    if sorted(nets) != sorted(ports):
+        raise SizesError(f"{instance}: the nets {sorted(nets)} do not match the ports of {name}")
+    return Device(instance, "cell", {port: nets[port] for port in ports}, extra={"cell": name})
+
+
 def spice_line(device):
     """One device line as xschem writes it for LVS."""
+    if device.kind == "cell":
+        return f"X{device.name} {' '.join(device.pins.values())} {device.extra['cell']}"
     if device.kind in ("nfet", "pfet"):
         pins = " ".join(device.pins[p] for p in ("D", "G", "S", "B"))
         return (f"X{device.name} {pins} sky130_fd_pr__{device.kind}_01v8 "
@@ -152,3 +171,10 @@ def spice_line(device):
                 f"W={device.width:g} L={device.length:g} m=1")
     return (f"X{device.name} {device.pins['P']} {device.pins['M']} {device.pins['B']} "
             f"sky130_fd_pr__res_high_po_0p35 L={device.length:g} mult=1 m=1")
+
+
+# Every cell that the tool emits, in the order a netlist needs them: its ports and
+# the function that gives its devices from the whole sizing result.
+CELLS = {
+    "resamp": {"ports": RESAMP_PORTS, "devices": lambda result: resamp(result["resamp"])},
+}
