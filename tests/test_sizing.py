@@ -13,7 +13,7 @@ from vetstage import cli, gmid, ngspice, sizing, spec
 from vetstage.sizing import crosscheck, rules, switches
 
 ROOT = Path(__file__).parent.parent
-TABLES = Path(__file__).parent / "cases" / "gmid"
+TABLES = Path(__file__).parent / "cases" / "tables"
 CROSSCHECK = Path(__file__).parent / "cases" / "crosscheck.json"
 KT_HOT = 1.380649e-23 * (85 + 273.15)
 
@@ -24,8 +24,13 @@ def stage():
 
 
 @pytest.fixture(scope="module")
-def tables():
-    return gmid.Table(TABLES / "nfet_tt.csv"), gmid.Table(TABLES / "pfet_tt.csv"), switches.Conductance(TABLES / "switch.csv")
+def tables(stage):
+    return sizing.load_tables(TABLES, stage), switches.Conductance(TABLES / "switch.csv")
+
+
+@pytest.fixture(scope="module")
+def sized(stage, tables):
+    return sizing.size(stage, *tables)
 
 
 def _with_limit(stage, name, value):
@@ -44,7 +49,7 @@ def test_track_noise_hand_calculation():
 
 
 def test_unit_capacitor_is_the_smallest_that_meets_its_share(stage):
-    caps = rules.capacitors(stage, 80e-15)
+    caps = rules.capacitors(stage, 80e-15, 0.5)
     assert caps.track_noise_v <= caps.track_share_v
     smaller = rules.mim_capacitance(caps.unit_side_um - 0.05, stage["sizing"]) * 16
     assert rules.track_noise(smaller, smaller / 4, 80e-15, 358.15) > caps.track_share_v
@@ -55,21 +60,12 @@ def test_unit_capacitor_is_the_smallest_that_meets_its_share(stage):
 
 def test_noise_limit_just_past_feasible(stage):
     # Ceq = 10 pF meets 35.3 uV of track share, which is a 62.4 uV limit
-    rules.capacitors(_with_limit(stage, "noise", 63.0), 80e-15)
+    rules.capacitors(_with_limit(stage, "noise", 63.0), 80e-15, 0.5)
     with pytest.raises(rules.InfeasibleError, match="10 pF"):
-        rules.capacitors(_with_limit(stage, "noise", 62.0), 80e-15)
+        rules.capacitors(_with_limit(stage, "noise", 62.0), 80e-15, 0.5)
 
 
 # rule 2: amplifier
-
-def test_settling_budget_hand_calculation(stage):
-    # 170 ns of linear settling over ln(1 V / 1 mV) + 0.7 nepers
-    assert rules.settling_budget(stage) == pytest.approx(170e-9 / (math.log(1000) + 0.7), rel=1e-9)
-    shorter = copy.deepcopy(stage)
-    shorter.arch["timing"]["amplify_ns"] = 30
-    with pytest.raises(rules.InfeasibleError, match="no time"):
-        rules.settling_budget(shorter)
-
 
 def test_closed_loop_gain_hand_calculation():
     assert rules.closed_loop_gain(0.64e-12, 0.16e-12, 0.08e-12, 1000) == pytest.approx(0.64 / 0.16088, rel=1e-9)
@@ -81,18 +77,18 @@ def test_output_noise_hand_calculation():
     assert rules.output_noise(2.0, 0.4, 0.5, 0.8e-12, 0.5e-12, 0.2, kelvin) == pytest.approx(hand, rel=1e-9)
 
 
-def test_amplifier_meets_its_own_budget(stage, tables):
-    result = sizing.size(stage, *tables)
-    amplifier = result["amplifier"]
-    assert amplifier["settling_error_pct"] < stage.limits["settling"]
-    assert amplifier["cc_f"] >= max(amplifier["cc_noise_f"], amplifier["cc_pole_f"]) * 0.97
-    assert result["noise"]["amplify_v"] <= result["noise"]["amplify_share_v"] * 1.03
-    assert amplifier["ugf_hz"] == pytest.approx(amplifier["gm1_s"] / (2 * math.pi * amplifier["cc_f"]), rel=1e-9)
-    assert result["resamp"]["input_pair"]["fingers"] % 4 == 0
+def test_amplifier_meets_its_own_budget(stage, sized):
+    amplifier = sized["amplifier"]
+    for corner in amplifier["corners"].values():
+        assert corner["extracted_settling_error_pct"] <= corner["target_pct"] <= stage.limits["settling"]
+        assert corner["slew_s"] <= corner["slew_budget_s"]
+    assert amplifier["cc_f"] >= max(amplifier["cc_noise_f"], amplifier["cc_pole_f"])
+    assert sized["noise"]["total_v"] <= stage.limits["noise"] * 1e-6 * stage["sizing"]["noise_fraction"] * (1 + 1e-9)
+    assert sized["resamp"]["input_pair"]["fingers"] % 4 == 0
 
 
-def test_stage_current_just_past_limit(stage, tables):
-    total = sizing.size(stage, *tables)["currents"]["total_a"] * 1e6
+def test_stage_current_just_past_limit(stage, tables, sized):
+    total = sized["currents"]["total_a"] * 1e6
     sizing.size(_with_limit(stage, "supply_current", total + 0.1), *tables)
     with pytest.raises(rules.InfeasibleError, match="draws"):
         sizing.size(_with_limit(stage, "supply_current", total - 0.1), *tables)
@@ -227,13 +223,8 @@ def test_bench_loads_follow_the_sizing(tmp_path, amp_ac, reset, passes):
             crosscheck.bench_loads(result, benches)
 
 
-def test_committed_benches_carry_the_sized_cf(stage, tables):
-    crosscheck.bench_loads(sizing.size(stage, *tables), ROOT / "benches")
-
-
-@pytest.mark.parametrize("gm2, slew, expected", [(340e-6, 16.7e6, 20e-6), (34e-6, 16.7e6, 16.7e6 * 0.5e-12)])
-def test_second_stage_current_takes_the_larger(gm2, slew, expected):
-    assert rules.second_stage_current(gm2, 17, slew, 0.5e-12) == pytest.approx(expected, rel=1e-9)
+def test_committed_benches_carry_the_sized_cf(sized):
+    crosscheck.bench_loads(sized, ROOT / "benches")
 
 
 @pytest.mark.parametrize("tail, second, expected", [(20e-6, 40e-6, 20e-6 / 0.8e-12), (20e-6, 10e-6, 10e-6 / 1.3e-12)])
@@ -243,7 +234,7 @@ def test_slew_rate_takes_the_slower(tail, second, expected):
 
 def test_pole_bound_can_set_cc(stage, tables):
     changed = copy.deepcopy(stage)
-    changed.arch["sizing"]["first_pole_capacitance_ratio"] = 30.0
+    changed.arch["sizing"]["first_pole_capacitance_ratio"] = 10.0
     amplifier = sizing.size(changed, *tables)["amplifier"]
     assert amplifier["cc_pole_f"] > amplifier["cc_noise_f"]
-    assert amplifier["cc_f"] >= amplifier["cc_pole_f"] * 0.97
+    assert amplifier["cc_f"] >= amplifier["cc_pole_f"]

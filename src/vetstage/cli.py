@@ -12,7 +12,7 @@ from vetstage.ngspice import SimulationError
 from vetstage.sizing import crosscheck, rules, switches
 
 # what a command reports as its own failure, in one line and with exit status 1
-FAILURES = (spec.SpecError, rules.InfeasibleError, netlists.SizesError, check.LayoutError, SimulationError,
+FAILURES = (spec.SpecError, rules.InfeasibleError, sizing.TableError, netlists.SizesError, check.LayoutError, SimulationError,
             crosscheck.CrossCheckError, ValueError, KeyError, OSError)
 
 
@@ -32,10 +32,9 @@ def _layout(arguments):
 def _size(arguments):
     started = time.monotonic()
     stage = spec.load(arguments.spec, arguments.limits)
-    tables = Path(arguments.tables)
-    nfet, pfet = gmid.Table(tables / "nfet_tt.csv"), gmid.Table(tables / "pfet_tt.csv")
-    switch = switches.Conductance(switches.table_path(tables))
-    result = sizing.size(stage, nfet, pfet, switch)
+    tables = sizing.load_tables(arguments.tables, stage)
+    switch = switches.Conductance(switches.table_path(arguments.tables))
+    result = sizing.size(stage, tables, switch)
     path = sizing.write(result, arguments.out)
     print(f"wrote {path} and its report in {time.monotonic() - started:.1f} s")
 

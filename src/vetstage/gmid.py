@@ -29,6 +29,7 @@ BIAS = {
     "pfet": "source and bulk at 1.8 V, VSG swept, VSD 0.9 V; magnitudes recorded",
 }
 MIN_VGS = 0.2
+CROSSING = "cold"
 
 COLUMNS = ("l_um", "vgs", "id_per_um", "gm_id", "gm_gds", "ft_hz")
 DECK = "sweep.spice"
@@ -290,6 +291,21 @@ class Table:
         weight = (l - lower) / (upper - lower)
         return Point(l, gm_id, *(a + weight * (b - a) for a, b in zip(below, above)))
 
+    def at_density(self, l, id_per_um):
+        """Point of a drawn device at current density `id_per_um` (A/um) and length `l` (um), for the corners
+        where the device was not sized: gm/ID is whatever the table gives at that density."""
+        l, density = float(l), float(id_per_um)
+        if not density > 0:
+            raise ValueError(f"current density must be positive, got {id_per_um!r}")
+        lower, upper = self._neighbours(l)
+        below = self._along_density(lower, density)
+        if upper == lower:
+            return Point(l, below[0], *below[1:])
+        above = self._along_density(upper, density)
+        weight = (l - lower) / (upper - lower)
+        values = [a + weight * (b - a) for a, b in zip(below, above)]
+        return Point(l, values[0], *values[1:])
+
     def size(self, gm, gm_id, l):
         """Width in um for transconductance `gm` (S) at gm/ID `gm_id` (1/V) and length `l` (um)."""
         if not gm > 0:
@@ -306,6 +322,18 @@ class Table:
         if math.isclose(self.lengths[index], l, rel_tol=1e-9):
             return self.lengths[index], self.lengths[index]
         return self.lengths[index - 1], self.lengths[index]
+
+    def _along_density(self, length, density):
+        gm_ids, values = self._branches[length]
+        densities = np.log(values[1])
+        if not densities[-1] <= math.log(density) <= densities[0]:
+            raise ValueError(f"{density * 1e6:.4g} uA/um is outside {values[1][-1] * 1e6:.4g} to "
+                             f"{values[1][0] * 1e6:.4g} uA/um at L = {length:g} um in {self.path.name}")
+        # density falls as gm/ID rises along the branch, so both are reversed for interp
+        key = math.log(density)
+        gm_id = float(np.interp(key, densities[::-1], gm_ids[::-1]))
+        vgs, _, gm_gds, ft = (float(np.interp(key, densities[::-1], column[::-1])) for column in values)
+        return gm_id, vgs, density, gm_gds, ft
 
     def _along(self, length, gm_id):
         gm_ids, values = self._branches[length]
@@ -371,13 +399,15 @@ def _branch(path, length, rows):
 # command
 
 def main(out="build/gmid", jobs=None, limits=LIMITS, spec_path=None):
-    """The device tables at every corner, and the switch table at the crossing that spec/stage.toml names."""
+    """The device and switch tables at every corner, and the device tables at the slow and cold crossing
+    that spec/stage.toml names (as corner "cold")."""
     from vetstage import spec
     from vetstage.sizing import switches
 
     started = time.monotonic()
     kit, corners = load_corners(limits)
     sizing = spec.load(spec_path or spec.SPEC, limits)["sizing"]
+    corners.append(Corner(CROSSING, sizing["switch_corner"], sizing["switch_vdd_v"], sizing["switch_temperature_c"]))
     with ThreadPoolExecutor(max_workers=1) as side:
         crossing = side.submit(switches.sweep, out, sizing, kit)
         paths = sweep(out, corners, jobs=jobs, kit=kit, report=print)

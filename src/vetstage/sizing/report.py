@@ -8,7 +8,8 @@ def _rows(rows):
 
 
 def text(result):
-    caps, amp, noise = result["capacitors"], result["amplifier"], result["noise"]
+    caps, amp, noise, levels = result["capacitors"], result["amplifier"], result["noise"], result["levels"]
+    spec_step = "1 V"
     comparator, currents, switches = result["comparator"], result["currents"], result["switches"]
     spec_band = f"{switches['input']['band_hz'] / 1e3:g} kHz"
     lines = [
@@ -30,26 +31,35 @@ def text(result):
         "",
         "## Amplifier",
         "",
+        f"The amplifier is sized at every locked corner with that corner's tables at the drawn widths and currents. "
+        f"VCMI is {levels['amplifier_common_mode_v']:.2f} V. The settling figures hold the largest half step of "
+        f"{spec_step} slewed and then settled by the linear loop; the extracted column scales gm1 by the layout allowance "
+        f"of {amp['layout_allowance']:.2f}.",
+        "",
         "| Figure | Value |",
         "|---|---|",
         _rows([
             ("feedback factor beta", f"{amp['beta']:.3f}"),
-            ("closed-loop gain gA", f"{amp['gain']:.4f}"),
-            ("predicted gain error", f"{amp['gain_error_pct']:.3f} %"),
-            ("DC gain A0", f"{amp['a0']:.0f} ({20 * math.log10(amp['a0']):.1f} dB)"),
-            ("unity-gain frequency", f"{amp['ugf_hz'] / 1e6:.1f} MHz"),
-            ("loop time constant", f"{amp['tau_s'] * 1e9:.2f} ns"),
-            ("second pole", f"{amp['second_pole_hz'] / 1e6:.0f} MHz"),
-            ("nulling zero", f"{amp['zero_hz'] / 1e6:.0f} MHz"),
-            ("phase margin", f"{amp['phase_margin_deg']:.1f} deg"),
+            ("closed-loop gain gA at tt", f"{amp['gain']:.4f}"),
+            ("predicted gain error at tt", f"{amp['gain_error_pct']:.3f} %"),
+            ("units of 5 uA per side, first and second stage", f"{amp['first_units']}, {amp['second_units']}"),
+            ("gm1, gm2 at the design corner", f"{amp['gm1_s'] * 1e6:.0f} uS, {amp['gm2_s'] * 1e6:.0f} uS"),
             ("load per side", f"{amp['load_f'] * 1e15:.0f} fF"),
             ("Cc", f"{amp['cc_f'] * 1e15:.0f} fF ({amp['cc_side_um']:.2f} um square); noise bound {amp['cc_noise_f'] * 1e15:.0f} fF, pole bound {amp['cc_pole_f'] * 1e15:.0f} fF"),
             ("nulling resistor", f"{amp['nulling_ohm'] / 1e3:.2f} kOhm ({amp['nulling_length_um']:.2f} um)"),
-            ("gm1, gm2", f"{amp['gm1_s'] * 1e6:.0f} uS, {amp['gm2_s'] * 1e6:.0f} uS"),
-            ("slew rate", f"{amp['slew_v_per_s'] / 1e6:.1f} V/us"),
-            ("slew time", f"{amp['slew_s'] * 1e9:.1f} ns"),
-            ("settling error after the amplify phase", f"{amp['settling_error_pct']:.2e} % of full scale"),
         ]),
+        "",
+        "| Corner | Tail current | gm1 | DC gain | UGF (amp_ac load) | Phase margin | Loop crossover | Slewing | Settling error | Extracted |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+        "\n".join(f"| {name} | {row['first_current_a'] * 2e6:.1f} uA | {row['gm1_s'] * 1e6:.0f} uS | {20 * math.log10(row['a0']):.1f} dB | "
+                  f"{row['bench_ugf_hz'] / 1e6:.1f} MHz | {row['bench_phase_margin_deg']:.1f} deg | {row['loop_crossover_hz'] / 1e6:.2f} MHz | "
+                  f"{row['slew_s'] * 1e9:.1f} ns | {row['settling_error_pct']:.4f} % | {row['extracted_settling_error_pct']:.4f} % |"
+                  for name, row in amp["corners"].items()),
+        "",
+        "| Level at VCMI | " + " | ".join(levels["tail_headroom_v"]) + " |",
+        "|---|" + "---|" * len(levels["tail_headroom_v"]),
+        "| tail drain, input common mode high | " + " | ".join(f"{value:.3f} V" for value in levels["tail_headroom_v"].values()) + " |",
+        "| pair drain to source, input common mode low | " + " | ".join(f"{value:.3f} V" for value in levels["pair_headroom_v"].values()) + " |",
         "",
         "## Noise, differential and input-referred at the hottest corner",
         "",
@@ -58,6 +68,12 @@ def text(result):
         f"| track phase | {noise['track_v'] * 1e6:.1f} uVrms | {noise['track_share_v'] * 1e6:.1f} uVrms |",
         f"| amplify phase | {noise['amplify_v'] * 1e6:.1f} uVrms | {noise['amplify_share_v'] * 1e6:.1f} uVrms |",
         f"| total | {noise['total_v'] * 1e6:.1f} uVrms | |",
+        "",
+        "The split of the noise target between the phases is searched for the least stage current:",
+        "",
+        "| Track share of the noise power | Stage current |",
+        "|---|---|",
+        _rows([tuple(entry.split(": ", 1)) for entry in noise["splits"]]),
         "",
         "## Switches at the slow and cold crossing",
         "",
@@ -71,7 +87,8 @@ def text(result):
         "|---|---|",
         _rows([(name, f"{width:.2f} um") for name, width in switches["input"]["widths_um"].items()]),
         "",
-        "Every other switch gets a time constant of a ninth of its phase at the same crossing.",
+        "Every other switch gets a time constant of a ninth of its phase at the same crossing. CF is tied to the "
+        "opposite output, so no switch sits inside the amplify loop.",
         "",
         "| Switch | Device | Level | Load | Width |",
         "|---|---|---|---|---|",

@@ -220,6 +220,7 @@ def input_switch(spec, caps, table, disagreement_limit):
     width = max(widths.values())
     figure, departure = (value[0] for value in sine([width]))
     return {"nfet_width_um": width, "pfet_width_um": round(2 * width, 2), "bound_by": max(widths, key=widths.get),
+            "capacitance_f": capacitance,
             "widths_um": widths, "step_error_v": float(step_error([width], table, capacitance, low, high, duration)[0]),
             "sinad_db": float(figure), "departure_v": float(departure), "disagreement_limit_v": disagreement_limit,
             "band_hz": band}
@@ -230,20 +231,37 @@ def ninth(load, level, duration, conductance, fraction):
     return load * fraction / (duration * conductance(level))
 
 
-def switches(spec, caps, table, disagreement_limit):
+def scaled_input(row, capacitance):
+    """The input gate sized for row["capacitance_f"], scaled to another Ceq.
+
+    Every figure of the gate depends on C/W alone, so the scaled gate, rounded up to
+    the grid, meets the same conditions.
+    """
+    ratio = capacitance / row["capacitance_f"]
+    scaled = dict(row, capacitance_f=capacitance, widths_um={name: width * ratio for name, width in row["widths_um"].items()})
+    scaled["nfet_width_um"] = round(math.ceil(row["nfet_width_um"] * ratio / 0.05 - 1e-9) * 0.05, 2)
+    scaled["pfet_width_um"] = round(2 * scaled["nfet_width_um"], 2)
+    return scaled
+
+
+def switches(spec, caps, table, disagreement_limit, common_mode, input_row=None):
+    """Every switch of the stage at the slow and cold crossing; the summing nodes sit at common_mode (VCMI).
+
+    input_row is an input gate already sized for another Ceq, which is scaled rather than sized again.
+    """
     converter, timing, sizing = spec["converter"], spec["timing"], spec["sizing"]
     fraction = sizing["switch_time_constants"]
-    track_s, amplify_s = timing["track_ns"] * 1e-9, timing["amplify_ns"] * 1e-9
+    amplify_s = timing["amplify_ns"] * 1e-9
     early_s = (timing["track_ns"] - timing["early_ns"]) * 1e-9
-    series = caps.feedback_f * (caps.ceq_f + caps.parasitic_f) / (caps.feedback_f + caps.ceq_f + caps.parasitic_f)
     rows = {
-        "summing node to VCMI": ("nfet", converter["amplifier_common_mode_v"], caps.ceq_f + caps.feedback_f + caps.parasitic_f, early_s, table.nfet),
+        "summing node to VCMI": ("nfet", common_mode, caps.ceq_f + caps.feedback_f + caps.parasitic_f, early_s, table.nfet),
         "bottom plate to VREFP": ("pfet", converter["reference_high_v"], caps.unit_f, amplify_s, table.pfet),
         "bottom plate to VREFN": ("nfet", converter["reference_low_v"], caps.unit_f, amplify_s, table.nfet),
-        "CF output plate to VCM": ("nfet", converter["output_common_mode_v"], caps.feedback_f, track_s, table.nfet),
-        "CF output plate to the output": ("gate", converter["output_common_mode_v"], series, amplify_s, table.gate),
     }
-    result = {"input": input_switch(spec, caps, table, disagreement_limit)}
+    if input_row is None:
+        result = {"input": input_switch(spec, caps, table, disagreement_limit)}
+    else:
+        result = {"input": scaled_input(input_row, caps.ceq_f)}
     for name, (kind, level, load, duration, conductance) in rows.items():
         width = max(MINIMUM_UM, round(math.ceil(ninth(load, level, duration, conductance, fraction) / 0.05 - 1e-9) * 0.05, 2))
         result[name] = {"kind": kind, "level_v": level, "load_f": load, "phase_s": duration, "width_um": width,
