@@ -5,7 +5,24 @@ VENV := .venv
 PY := $(VENV)/bin/python
 VETSTAGE := PYTHONPATH=src $(PY) -m vetstage
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-SCHEMATICS := resamp
+
+# Every tool gets a writable HOME, because without one Magic dies on signal 11 inside signoff
+ifeq ($(shell [ -n "$$HOME" ] && [ -w "$$HOME" ] && echo writable),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p $(HOME))
+endif
+
+# The emitted cell schematics, and the testbenches tb_CELL_BENCH.sch, which become
+# build/benches/BENCH.spice. Cell names hold no _, so the bench is what follows the cell.
+SCHEMATICS := $(filter-out tb_%,$(basename $(notdir $(wildcard xschem/*.sch))))
+TESTBENCHES := $(basename $(notdir $(wildcard xschem/tb_*.sch)))
+bench_of = $(patsubst tb_$(word 2,$(subst _, ,$(1)))_%,%,$(1))
+testbench_of = $(strip $(foreach testbench,$(TESTBENCHES),$(if $(filter $(1),$(call bench_of,$(testbench))),$(testbench))))
+BENCHES := $(foreach testbench,$(TESTBENCHES),$(call bench_of,$(testbench)))
+
+# xschem gets a HOME of its own with a .xschem folder, and finds our symbols in xschem/
+XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC)
+XSCHEM_PATH := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 
 .PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck crossings bench test clean
 
@@ -28,22 +45,29 @@ build/gmid/nfet_tt.csv: signoff/stage.limits.toml $(VENV)/ready
 build/sizing/stage.json: build/gmid/nfet_tt.csv spec/stage.toml $(wildcard src/vetstage/sizing/*.py)
 	$(VETSTAGE) size --tables build/gmid --out build/sizing
 
-# writes the committed schematics; the build only compares them
+# writes the committed symbols and schematics; the build only compares them
 emit: build/sizing/stage.json
 	$(VETSTAGE) emit --out xschem
 
 emitted: build/sizing/stage.json
+	rm -rf build/emitted
 	$(VETSTAGE) emit --out build/emitted
 
-# xschem wants a writable HOME with a .xschem folder, and netlists the top as a
-# plain subcircuit only with lvs_netlist set
-netlists: $(SCHEMATICS:%=build/xschem/%.spice)
+netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(BENCHES:%=build/benches/%.spice)
 
-build/xschem/%.spice: xschem/%.sch
+# a cell as a plain subcircuit, which xschem writes for the top only with lvs_netlist set
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	mkdir -p build/xschem build/home/.xschem
-	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-		--tcl 'set lvs_netlist 1; set undo_type memory' -o build/xschem -N $*.spice $<
+	$(XSCHEM) --tcl '$(XSCHEM_PATH); set lvs_netlist 1' -o build/xschem -N $*.spice $<
 	grep -q '^\.subckt $*' $@
+
+# a testbench as the top-level deck that signoff runs
+.SECONDEXPANSION:
+build/benches/%.spice: xschem/$$(call testbench_of,$$*).sch $(wildcard xschem/*.sym) $(SCHEMATICS:%=xschem/%.sch)
+	mkdir -p build/benches build/home/.xschem
+	$(XSCHEM) --tcl '$(XSCHEM_PATH)' -o build/benches -N $*.spice $<
+	! grep -q 'IS MISSING' $@
+	grep -q '^Xdut ' $@
 
 layouts: build/sizing/stage.json
 	$(VETSTAGE) layout --out build/gds --sizes build/sizing/stage.json

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from vetstage import cli, gmid, ngspice, sizing, spec
+from vetstage import cli, emit, gmid, ngspice, sizing, spec
 from vetstage.sizing import crosscheck, rules, switches
 
 ROOT = Path(__file__).parent.parent
@@ -203,28 +203,58 @@ echo "gamma = $&gamma"
     assert gamma == pytest.approx(stage["sizing"]["noise_gamma"], rel=0.15)
 
 
-def _benches(tmp_path, amp_ac, reset):
-    for name, text in (("amp_ac", amp_ac), ("reset", reset)):
-        (tmp_path / f"{name}.sp").write_text(f"* {name}\n.param cload=0.25p {text}\n")
+CAPACITORS = {"capacitors": {"feedback_f": 180e-15, "ceq_f": 720e-15, "parasitic_f": 140e-15}}
+
+
+def _benches(tmp_path, amp_ac, reset, noise="cf=0.18p ceq=0.72p cp=0.14p"):
+    for name, text in (("amp_ac", amp_ac), ("reset", reset), ("amp_noise", noise)):
+        (tmp_path / f"{name}.spice").write_text(f"** sch_path: tb_resamp_{name}.sch\n.param vcmi=0.75 cload=0.25p {text}\n")
     return tmp_path
 
 
-@pytest.mark.parametrize("amp_ac, reset, passes", [
-    ("cfb=0.18p", "cfb=0.18p", True), ("cfb=0.171p", "cfb=0.18p", True),
-    ("cfb=0.17p", "cfb=0.18p", False), ("cfb=0.18p", "cfb=0.19p", False), ("cfb=0.18p", "", False),
+@pytest.mark.parametrize("amp_ac, reset, noise, passes", [
+    ("cfb=0.18p", "cfb=0.18p", "cf=0.18p ceq=0.72p cp=0.14p", True),
+    ("cfb=0.1715p", "cfb=180f", "cf=0.1885p ceq=0.72p cp=0.14p", True),
+    ("cfb=0.1705p", "cfb=0.18p", "cf=0.18p ceq=0.72p cp=0.14p", False),
+    ("cfb=0.18p", "cfb=0.1895p", "cf=0.18p ceq=0.72p cp=0.14p", False),
+    ("cfb=0.18p", "cfb=0.18p", "cf=0.1705p ceq=0.72p cp=0.14p", False),
+    ("cfb=0.18p", "cfb=0.18p", "cf=0.18p ceq=0.76p cp=0.14p", False),
+    ("cfb=0.18p", "cfb=0.18p", "cf=0.18p ceq=0.72p cp=0.13p", False),
+    ("cfb=0.18p", "", "cf=0.18p ceq=0.72p cp=0.14p", False),
+    ("cfb=0.18p", "cfb={cf}", "cf=0.18p ceq=0.72p cp=0.14p", False),
+    ("cfb=0.18p\n.param cfb=0.18p", "cfb=0.18p", "cf=0.18p ceq=0.72p cp=0.14p", False),
+    ("cfb=0.18p", "cfb=0.18p", "cf=0.18p cp=0.14p", False),
 ])
-def test_bench_loads_follow_the_sizing(tmp_path, amp_ac, reset, passes):
-    result = {"capacitors": {"feedback_f": 180e-15}}
-    benches = _benches(tmp_path, amp_ac, reset)
+def test_bench_loads_follow_the_sizing(tmp_path, amp_ac, reset, noise, passes):
+    benches = _benches(tmp_path, amp_ac, reset, noise)
     if passes:
-        crosscheck.bench_loads(result, benches)
+        crosscheck.bench_loads(CAPACITORS, benches)
     else:
         with pytest.raises(crosscheck.CrossCheckError):
-            crosscheck.bench_loads(result, benches)
+            crosscheck.bench_loads(CAPACITORS, benches)
 
 
-def test_committed_benches_carry_the_sized_cf(sized):
-    crosscheck.bench_loads(sized, ROOT / "benches")
+@pytest.mark.parametrize("load_f, passes", [(0.26e-12, True), (0.24e-12, True), (0.27e-12, False), (0.23e-12, False)])
+def test_bench_loads_follow_the_specified_load(tmp_path, load_f, passes):
+    benches = _benches(tmp_path, "cfb=0.18p", "cfb=0.18p")
+    if passes:
+        crosscheck.bench_loads(CAPACITORS, benches, load_f)
+    else:
+        with pytest.raises(crosscheck.CrossCheckError, match="cload"):
+            crosscheck.bench_loads(CAPACITORS, benches, load_f)
+
+
+def test_missing_bench_fails(tmp_path):
+    benches = _benches(tmp_path, "cfb=0.18p", "cfb=0.18p")
+    (benches / "reset.spice").unlink()
+    with pytest.raises(crosscheck.CrossCheckError, match="not found"):
+        crosscheck.bench_loads(CAPACITORS, benches)
+
+
+def test_rendered_benches_carry_the_sized_capacitors(sized, stage, tmp_path):
+    for name in crosscheck.BENCH_CAPACITORS:
+        (tmp_path / f"{name}.spice").write_text(emit.render_bench(name, sized, stage))
+    crosscheck.bench_loads(sized, tmp_path, stage["stage"]["load_f"])
 
 
 @pytest.mark.parametrize("tail, second, expected", [(20e-6, 40e-6, 20e-6 / 0.8e-12), (20e-6, 10e-6, 10e-6 / 1.3e-12)])

@@ -17,7 +17,9 @@ FAILURES = (spec.SpecError, rules.InfeasibleError, sizing.TableError, netlists.S
 
 
 def _emit(arguments):
-    print(f"wrote {emit.emit_resamp(arguments.out, arguments.sizes)}")
+    stage = spec.load(arguments.spec, arguments.limits)
+    for path in emit.emit(arguments.out, arguments.sizes, stage):
+        print(f"wrote {path}")
 
 
 def _layout(arguments):
@@ -79,7 +81,7 @@ def main(argv=None):
     inputs.add_argument("--spec", default=str(spec.SPEC))
     inputs.add_argument("--limits", default=str(spec.LIMITS))
 
-    command = commands.add_parser("emit", help="write the xschem schematics")
+    command = commands.add_parser("emit", parents=[inputs], help="write the xschem symbols, schematics and testbenches")
     command.add_argument("--out", default="xschem")
     command.add_argument("--sizes", default=str(netlists.SIZES))
     command.set_defaults(run=_emit)

@@ -18,13 +18,13 @@ CROSSINGS = [
 FIGURES = {"amp_ac": ["dc_gain_db", "ugf_mhz", "phase_margin_deg", "op_vocm_v"], "reset": ["reset_diff_mv"]}
 
 
-def run(netlist, out_dir, benches=Path("benches"), jobs=None):
+def run(netlist, out_dir, benches=Path("build/benches"), jobs=None):
     out_dir = Path(out_dir)
     runs = [(crossing, bench) for crossing in CROSSINGS for bench in FIGURES]
 
     def one(item):
         (name, corner, celsius, vdd), bench = item
-        deck = ngspice.bench_deck(Path(benches) / f"{bench}.sp", netlist, corner, celsius, vdd)
+        deck = ngspice.bench_deck(Path(benches) / f"{bench}.spice", netlist, corner, celsius, vdd)
         return ngspice.run(deck, out_dir / f"{corner}_{celsius:g}_{vdd:g}" / bench, figures=FIGURES[bench])
 
     with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:

@@ -142,9 +142,27 @@ def read_figures(stdout, run_dir):
 
 
 def bench_deck(bench, netlist, corner, celsius, vdd, parameters=None):
-    """A testbench of benches/ made runnable outside signoff: models, temperature, supply and cell netlist."""
-    body = Path(bench).read_text().split("\n", 1)[1]
-    values = " ".join(f"{name}={value:.6g}" for name, value in (parameters or {}).items())
-    return (f"* {Path(bench).stem} at {corner}, {celsius:g} C, {vdd:g} V\n{model_line(corner)}\n.temp {celsius}\n"
-            f".param vdd={vdd} {values}\n.include {Path(netlist).resolve()}\n{body}")
+    """A netlisted testbench made runnable outside signoff, as signoff runs it.
 
+    The deck's own models, its supply for a run by hand and its copies of the cells
+    that `netlist` defines make way for the kit's `corner`, `vdd` and the netlist.
+    """
+    bench, netlist = Path(bench), Path(netlist)
+    for path, what in ((bench, "testbench"), (netlist, "netlist")):
+        if not path.is_file():
+            raise SimulationError(path.parent, f"{what} not found: {path}")
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
+
+    kept, inside = [], None
+    for line in bench.read_text().split("\n")[1:]:
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if inside is None and first == ".subckt" and len(words) > 1 and words[1].lower() in defined:
+            inside = words[1]
+        elif inside is not None:
+            inside = None if first == ".ends" else inside
+        elif first != ".lib" and not re.fullmatch(r"(?i)\.param\s+vdd\s*=\s*\S+\s*", line):
+            kept.append(line)
+    values = " ".join(f"{name}={value:.6g}" for name, value in (parameters or {}).items())
+    return (f"* {bench.stem} at {corner}, {celsius:g} C, {vdd:g} V\n{model_line(corner)}\n.temp {celsius}\n"
+            f".param vdd={vdd} {values}\n.include {netlist.resolve()}\n" + "\n".join(kept))

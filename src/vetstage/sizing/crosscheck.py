@@ -11,11 +11,17 @@ from vetstage.sizing import rules
 
 FACTOR = 1.4
 LOAD_TOLERANCE = 0.05
-LOADED_BENCHES = ("amp_ac", "reset")
-BENCHES = Path("benches")
+# the capacitors of each netlisted bench that must be the sized ones: parameter, key of the result
+BENCH_CAPACITORS = {
+    "amp_ac": {"cfb": "feedback_f"},
+    "reset": {"cfb": "feedback_f"},
+    "amp_noise": {"cf": "feedback_f", "ceq": "ceq_f", "cp": "parasitic_f"},
+}
+BENCHES = Path("build/benches")
 CORNER = "tt"
 CELSIUS = 27.0
 VDD = 1.8
+UNITS = {"": 1.0, "p": 1e-12, "f": 1e-15}
 
 
 class CrossCheckError(Exception):
@@ -34,25 +40,36 @@ def agree(name, predicted, simulated, factor=FACTOR):
     return ratio
 
 
-def bench_feedback(bench_path):
-    """The CF that a sign-off bench loads each output with, from its cfb parameter."""
-    match = re.search(r"\bcfb=([0-9.]+)p\b", Path(bench_path).read_text())
-    if match is None:
-        raise CrossCheckError(f"{bench_path}: no cfb parameter in picofarads")
-    return float(match.group(1)) * 1e-12
+def bench_capacitance(bench_path, name):
+    """A capacitor parameter of a netlisted bench, in farads, from its .param line."""
+    path = Path(bench_path)
+    if not path.is_file():
+        raise CrossCheckError(f"{path} not found; run make netlists")
+    found = re.findall(rf"(?im)^\.param\b.*?\s{name}=([0-9.]+(?:e[+-]?\d+)?)([pf]?)(?=\s|$)", path.read_text())
+    if len(found) != 1:
+        raise CrossCheckError(f"{path}: {len(found)} values of {name}, and exactly one must be given in F, pF or fF")
+    value, unit = found[0]
+    return float(value) * UNITS[unit.lower()]
 
 
-def bench_loads(result, benches=BENCHES):
-    """The benches' CF against the sized one, which the decks cannot read by themselves."""
-    sized = result["capacitors"]["feedback_f"]
-    for bench in LOADED_BENCHES:
-        drawn = bench_feedback(Path(benches) / f"{bench}.sp")
-        if abs(drawn / sized - 1) > LOAD_TOLERANCE:
-            raise CrossCheckError(f"{bench}: cfb is {drawn * 1e15:.0f} fF, but the sizing gives CF = {sized * 1e15:.0f} fF")
+def bench_loads(result, benches=BENCHES, load_f=None):
+    """The capacitors of the netlisted benches against the sized ones and the specified load.
+
+    A deck emitted before the last sizing differs, and so would run the wrong stage.
+    """
+    for bench, names in BENCH_CAPACITORS.items():
+        wanted = {name: result["capacitors"][key] for name, key in names.items()}
+        if load_f is not None:
+            wanted["cload"] = load_f
+        for name, sized in wanted.items():
+            drawn = bench_capacitance(Path(benches) / f"{bench}.spice", name)
+            if abs(drawn / sized - 1) > LOAD_TOLERANCE:
+                raise CrossCheckError(f"{bench}: {name} is {drawn * 1e15:.1f} fF, but the sizing and the specification "
+                                      f"give {sized * 1e15:.1f} fF; emit and netlist the benches again")
 
 
-def _deck(bench, netlist, parameters):
-    return ngspice.bench_deck(BENCHES / f"{bench}.sp", netlist, CORNER, CELSIUS, VDD, parameters)
+def _deck(bench, netlist, benches):
+    return ngspice.bench_deck(Path(benches) / f"{bench}.spice", netlist, CORNER, CELSIUS, VDD)
 
 
 def predictions(result, spec):
@@ -65,14 +82,12 @@ def predictions(result, spec):
     return {"a0": amplifier["a0"], "output_noise_v": noise}
 
 
-def run(result, spec, netlist, run_dir):
+def run(result, spec, netlist, run_dir, benches=BENCHES):
+    bench_loads(result, benches, spec["stage"]["load_f"])
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
-    caps = result["capacitors"]
-    gain = ngspice.run(_deck("amp_ac", netlist, {}), run_dir / "amp_ac", figures=["dc_gain_db"])
-    noise = ngspice.run(_deck("amp_noise", netlist, {"ceq": caps["ceq_f"], "cf": caps["feedback_f"],
-                                                    "cp": caps["parasitic_f"], "cload": spec["stage"]["load_f"]}),
-                        run_dir / "amp_noise", figures=["output_noise_uvrms"])
+    gain = ngspice.run(_deck("amp_ac", netlist, benches), run_dir / "amp_ac", figures=["dc_gain_db"])
+    noise = ngspice.run(_deck("amp_noise", netlist, benches), run_dir / "amp_noise", figures=["output_noise_uvrms"])
     return {"a0": 10 ** (gain["dc_gain_db"] / 20), "output_noise_v": noise["output_noise_uvrms"] * 1e-6}
 
 

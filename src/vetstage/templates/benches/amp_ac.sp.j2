@@ -1,5 +1,6 @@
+{#- Render context: result, the whole sizing result, and spec, the architecture choices. -#}
 * amp_ac: open-loop gain and phase of resamp, differential loop closed at DC only
-.param vocm_nominal=0.9 vcmi=0.75 ibias=5u cload=0.25p cfb=0.18p
+.param vocm_nominal=0.9 vcmi=0.75 ibias=5u cload={{ "%.6g" % (spec.stage.load_f * 1e12) }}p cfb={{ "%.6g" % (result.capacitors.feedback_f * 1e12) }}p
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -24,7 +25,7 @@ Rholdp holdp OUTP 1e8
 Eholdn holdn xdut.ctrl VCM xdut.vbref 1
 Rholdn holdn OUTN 1e8
 
-* next-stage sampling capacitor and CF (180 fF in build/sizing/report.md)
+* next-stage sampling capacitor and CF of the sizing
 Cloadp OUTP 0 {cload + cfb}
 Cloadn OUTN 0 {cload + cfb}
 
@@ -37,6 +38,9 @@ let vod = (v(OUTP) - v(OUTN)) * 1000
 let supply = -i(Vdd)
 echo "op_vocm_v = $&vocm"
 echo "op_vod_mv = $&vod"
+* The DC loop nulls the output, so the input it settles at is the input offset.
+let offset = (v(INP) - v(INN)) * 1000
+echo "op_offset_mv = $&offset"
 * An output outside the second stage's linear swing, or a differential output
 * that the DC loop did not null, means a railed amplifier, and its ac is void.
 let lowest = min(v(OUTP), v(OUTN))

@@ -10,7 +10,8 @@ The flow reads like the Makefile:
 |---|---|---|
 | gm/ID tables | `vetstage gmid` | `build/gmid/`, nfet_01v8 and pfet_01v8 at every corner |
 | sizing | `vetstage size` | `build/sizing/stage.json` and `report.md` |
-| schematics | `vetstage emit` | `xschem/resamp.sch` (committed; the build compares a fresh copy) |
+| schematics | `vetstage emit` | `xschem/`: each cell's symbol and schematic, and a testbench `tb_CELL_BENCH.sch` for each bench template (committed; the build compares a fresh copy) |
+| netlists | `make netlists` | `build/xschem/CELL.spice`, and the decks `build/benches/BENCH.spice` that xschem writes from the testbenches |
 | layout | `vetstage layout` | `build/gds/resamp.gds` |
 | layout rules | `vetstage check-layout` | guard ring of `resamp` |
 | sign-off | `signoff run signoff/stage.toml` | `build/signoff/stage/` |
@@ -32,7 +33,7 @@ The first `make` makes its own virtual environment in `.venv`. `make` needs `PDK
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and configured in `signoff/stage.toml`. It runs the kit's DRC and LVS, extracts parasitics, runs the benches in `benches/` on the extracted netlists at the corners of the specification, and holds each figure against `signoff/stage.limits.toml`, the locked copy of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff`, which is installed on the design machines and configured in `signoff/stage.toml`. It runs the kit's DRC and LVS, extracts parasitics, runs the netlisted testbenches in `build/benches/` on the extracted netlists at the corners of the specification, and holds each figure against `signoff/stage.limits.toml`, the locked copy of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -40,8 +41,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 |---|---|
 | `spec/stage.toml` | the architecture choices; every limit is in `signoff/stage.limits.toml` |
 | `src/vetstage/` | the package: `spec`, `ngspice`, `gmid`, `sizing/`, `netlists`, `emit` with `templates/`, `layout/`, `cli` |
-| `xschem/` | schematics written by `vetstage emit`, committed |
-| `benches/` | ngspice testbenches run by `signoff` |
+| `xschem/` | symbols, schematics and testbenches written by `vetstage emit`, committed |
 | `signoff/` | `stage.toml`, the locked `stage.limits.toml`, `pending` |
 | `tests/` | pytest, with `cases/` for inputs we write, `faults/` for deliberate test bugs |
 | `doc/` | design notes and the design review table |
