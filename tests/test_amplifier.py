@@ -9,7 +9,7 @@ import pytest
 
 from vetstage import cli, gmid, spec
 from vetstage import sizing
-from vetstage.sizing import amplifier, loop, rules, switches
+from vetstage.sizing import amplifier, loop, mirror, rules, switches
 
 ROOT = Path(__file__).parent.parent
 TABLES = Path(__file__).parent / "cases" / "tables"
@@ -72,7 +72,7 @@ def test_crossover_outside_the_band_fails():
 # drawn devices at a corner
 
 def test_density_lookup_inverts_the_gm_id_lookup(tables):
-    nfet, _ = tables["tt"]
+    nfet = tables["tt"][0]
     point = nfet.at(1.0, 20)
     back = nfet.at_density(1.0, point.id_per_um)
     assert back.gm_id == pytest.approx(20, rel=2e-3)
@@ -88,14 +88,29 @@ def test_a_hot_slow_device_at_the_same_density_has_less_gm_id(tables):
     assert tables["ss"][0].at_density(1.0, density).gm_id < 20 < tables["cold"][0].at_density(1.0, density).gm_id
 
 
-def test_mirror_factor_hand_calculation(stage, tables):
-    sizing_ = stage["sizing"]
-    density = tables["tt"][0].at(sizing_["bias_length_um"], sizing_["bias_gm_id"]).id_per_um
-    point = tables["tt"][0].at_density(sizing_["bias_length_um"], density)
-    hand = 1 + point.gm_id / point.gm_gds * (0.2 - point.vgs)
-    assert amplifier.mirror_factor(stage, tables, "tt", 0.2) == pytest.approx(hand, rel=1e-9)
+def test_mirror_factor_reads_the_corner_sweep(stage, tables):
+    # at a swept density and drain voltage the factor is the table's own row
+    rows = [line.split(",") for line in (TABLES / "mirror_tt.csv").read_text().splitlines()[2:]]
+    row = next(row for row in rows if row[0] == "2e-07" and row[1] == "0.2")
+    assert tables["tt"][2].ratio(2e-7, 0.2) == pytest.approx(float(row[2]), rel=1e-9)
     assert amplifier.mirror_factor(stage, tables, "tt", 0.1) < amplifier.mirror_factor(stage, tables, "tt", 0.3)
-    assert amplifier.mirror_factor(stage, tables, "tt", 3.0) == 1.0
+    with pytest.raises(ValueError, match="outside"):
+        tables["tt"][2].ratio(1.0, 0.2)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not a mirror table"),
+    ("density,vds,ratio\n1e-07,0.1,abc\n", "garbled row"),
+    ("density,vds,ratio\n1e-07,0.1,0.9\n1e-07,0.2,0.95\n", "fewer than two"),
+    ("density,vds,ratio\n1e-07,0.1,0.9\n2e-07,0.1,-0.1\n", "garbled or empty"),
+])
+def test_garbled_mirror_table_fails(tmp_path, text, message):
+    path = tmp_path / "mirror_tt.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        mirror.Mirror(path)
+    with pytest.raises(ValueError, match="not found"):
+        mirror.Mirror(tmp_path / "absent.csv")
 
 
 def test_mim_corners_from_the_kit():

@@ -47,8 +47,9 @@ def _crosscheck(arguments):
     crosscheck.bench_loads(result)
     predicted = crosscheck.predictions(result, stage)
     simulated = crosscheck.run(result, stage, arguments.netlist, Path(arguments.out) / "runs")
-    ratios, failures = crosscheck.compare(predicted, simulated)
-    crosscheck.write(Path(arguments.out) / "crosscheck.json", predicted, simulated, ratios, failures)
+    tolerance = stage["sizing"]["ugf_tolerance"]
+    ratios, failures = crosscheck.compare(predicted, simulated, tolerance)
+    crosscheck.write(Path(arguments.out) / "crosscheck.json", predicted, simulated, ratios, failures, tolerance)
     for name in predicted:
         ratio = f"{ratios[name]:.2f}" if name in ratios else "outside"
         print(f"crosscheck {name}: predicted {predicted[name]:.4g}, simulated {simulated[name]:.4g}, ratio {ratio}")

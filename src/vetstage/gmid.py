@@ -20,6 +20,8 @@ LIMITS = Path("signoff/stage.limits.toml")
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4)
 WIDTH = 10
+# fingers of 2.5 um, near the drawn ones, whose current per um is some 6 % below a 10 um finger's
+FINGERS = 4
 VDS = 0.9
 VGS_STOP = 1.8
 VGS_STEP = 0.01
@@ -170,6 +172,7 @@ def _session(device, corner, lengths, model, library, out_dir):
         "process": corner.process,
         "temp_c": corner.temp,
         "w_um": WIDTH,
+        "fingers": FINGERS,
         "vds_v": VDS,
         "vsb_v": 0,
         "vgs_v": {"start": 0, "stop": VGS_STOP, "step": VGS_STEP},
@@ -180,7 +183,7 @@ def _session(device, corner, lengths, model, library, out_dir):
         "written_by": "vetstage gmid",
     }
     _write(out_dir / f"{stem}.json", json.dumps(about, indent=2) + "\n")
-    lines = [f"# {DEVICES[device]} at {corner.name}, W {WIDTH} um, VDS {VDS} V, {corner.temp} C; written by vetstage gmid",
+    lines = [f"# {DEVICES[device]} at {corner.name}, W {WIDTH} um in {FINGERS} fingers, VDS {VDS} V, {corner.temp} C; written by vetstage gmid",
              ",".join(COLUMNS)]
     lines += [",".join(f"{value:.7g}" for value in row) for row in rows]
     path = out_dir / f"{stem}.csv"
@@ -213,7 +216,7 @@ def _deck(device, corner, lengths, model, names):
     else:
         lines += [f"Vsupply s 0 {SUPPLY}", "Vsg s g 0", f"Vsd s d {VDS}"]
         sweep_source, source = "Vsg", "s"
-    lines += [f"XM{index} d g {source} {source} {model_name} W={WIDTH} L={length:g} nf=1"
+    lines += [f"XM{index} d g {source} {source} {model_name} W={WIDTH} L={length:g} nf={FINGERS}"
               for index, length in enumerate(lengths, 1)]
 
     lines += [
@@ -402,16 +405,18 @@ def main(out="build/gmid", jobs=None, limits=LIMITS, spec_path=None):
     """The device and switch tables at every corner, and the device tables at the slow and cold crossing
     that spec/stage.toml names (as corner "cold")."""
     from vetstage import spec
-    from vetstage.sizing import switches
+    from vetstage.sizing import mirror, switches
 
     started = time.monotonic()
     kit, corners = load_corners(limits)
     sizing = spec.load(spec_path or spec.SPEC, limits)["sizing"]
     corners.append(Corner(CROSSING, sizing["switch_corner"], sizing["switch_vdd_v"], sizing["switch_temperature_c"]))
-    with ThreadPoolExecutor(max_workers=1) as side:
+    with ThreadPoolExecutor(max_workers=2) as side:
         crossing = side.submit(switches.sweep, out, sizing, kit)
+        mirrors = [side.submit(mirror.sweep, out, corner, sizing["bias_length_um"], kit) for corner in corners]
         paths = sweep(out, corners, jobs=jobs, kit=kit, report=print)
         path, seconds = crossing.result()
+        mirror_paths = [future.result()[0] for future in mirrors]
     print(f"switch: {path} in {seconds:.1f} s")
-    print(f"gmid: {len(paths) + 1} sessions in {time.monotonic() - started:.1f} s")
-    return paths + [path]
+    print(f"gmid: {len(paths) + 1 + len(mirror_paths)} sessions in {time.monotonic() - started:.1f} s")
+    return paths + [path] + mirror_paths

@@ -10,7 +10,9 @@ from pathlib import Path
 KIT_LIBRARIES = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 MAX_ITERATIONS = 100
 TRAN_ITERATIONS = 10
-SPICEINIT = "set num_threads=1\n"
+# hsa as signoff and the kit's xschem set it, so that our own runs and tables agree with
+# the sign-off runs (without it the operating point of resamp moved by 30 mV)
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 TEXT_DECK = "deck.spice"
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
@@ -141,11 +143,39 @@ def read_figures(stdout, run_dir):
     return printed
 
 
-def bench_deck(bench, netlist, corner, celsius, vdd, parameters=None):
+def corner_models(process, res=None, cap=None, kit="sky130"):
+    """The kit's model files for a process corner with its resistor and capacitor corners, as .param and .include lines.
+
+    The combined library's sections pair a process corner only with nominal passives,
+    so a locked corner with its passives high or low is put together from the parts.
+    """
+    library = model_library(kit)
+    parts = library.parent / "continuous"
+    names = {"high": "high", "low": "low", None: "nom"}
+    if res not in names or cap not in names:
+        raise ValueError(f"unknown resistor or capacitor corner {res!r}, {cap!r}")
+    if not (parts / f"parameters_fet_{process}.spice").is_file():
+        raise ValueError(f"unknown {kit} process corner {process!r}")
+    lines = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+                                                          ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    files = [f"parameters_fet_{process}.spice", f"parameters_res_{names[res]}.spice", f"parameters_cap_{names[cap]}.spice",
+             "models_global.spice", "models_fet.spice", "models_bjt.spice", "models_diodes.spice",
+             "models_resistors.spice", "models_capacitors.spice"]
+    lines += [f".include {parts / name}" for name in files]
+    typical = {"high": "high", "low": "low", None: "typical"}
+    rescap = library.parent / "rescap" / f"res_{typical[res]}__cap_{typical[cap]}"
+    lines += [f".include {library.parent / 'corners' / f'{process}.spice'}",
+              f".include {library.parent / 'corners' / process / 'specialized_cells.spice'}",
+              f".include {rescap}.spice", f".include {rescap}__lin.spice"]
+    return "\n".join(lines)
+
+
+def bench_deck(bench, netlist, corner, celsius, vdd, parameters=None, models=None):
     """A netlisted testbench made runnable outside signoff, as signoff runs it.
 
     The deck's own models, its supply for a run by hand and its copies of the cells
     that `netlist` defines make way for the kit's `corner`, `vdd` and the netlist.
+    `models` replaces the kit's section of `corner` with other model lines.
     """
     bench, netlist = Path(bench), Path(netlist)
     for path, what in ((bench, "testbench"), (netlist, "netlist")):
@@ -164,5 +194,5 @@ def bench_deck(bench, netlist, corner, celsius, vdd, parameters=None):
         elif first != ".lib" and not re.fullmatch(r"(?i)\.param\s+vdd\s*=\s*\S+\s*", line):
             kept.append(line)
     values = " ".join(f"{name}={value:.6g}" for name, value in (parameters or {}).items())
-    return (f"* {bench.stem} at {corner}, {celsius:g} C, {vdd:g} V\n{model_line(corner)}\n.temp {celsius}\n"
+    return (f"* {bench.stem} at {corner}, {celsius:g} C, {vdd:g} V\n{models or model_line(corner)}\n.temp {celsius}\n"
             f".param vdd={vdd} {values}\n.include {netlist.resolve()}\n" + "\n".join(kept))

@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 from vetstage import gmid
-from vetstage.sizing import amplifier, rules, switches
+from vetstage.sizing import amplifier, mirror, rules, switches
 
 ITERATIONS = 8
 CROSSING = "cold"
@@ -21,13 +21,14 @@ def table_names(spec):
 
 
 def load_tables(folder, spec):
-    """The nfet and pfet tables of every corner, each pair keyed by corner name."""
+    """The nfet, pfet and mirror tables of every corner, keyed by corner name."""
     folder = Path(folder)
-    missing = [str(folder / f"{device}_{name}.csv") for name in table_names(spec) for device in ("nfet", "pfet")
+    missing = [str(folder / f"{device}_{name}.csv") for name in table_names(spec) for device in ("nfet", "pfet", "mirror")
                if not (folder / f"{device}_{name}.csv").is_file()]
     if missing:
         raise TableError(f"gm/ID tables not found: {', '.join(missing)}; run vetstage gmid first")
-    return {name: (gmid.Table(folder / f"nfet_{name}.csv"), gmid.Table(folder / f"pfet_{name}.csv"))
+    return {name: (gmid.Table(folder / f"nfet_{name}.csv"), gmid.Table(folder / f"pfet_{name}.csv"),
+                   mirror.Mirror(mirror.table_path(folder, name)))
             for name in table_names(spec)}
 
 
@@ -56,7 +57,7 @@ def devices(spec, design):
                                         f"{width:.2f} um wide; raise gm/ID or L")
         return rules.fingers(width, widest)
 
-    nfet, pfet = tables
+    nfet, pfet = tables[:2]
     drawn = design.drawn
     bias_fingers, bias_width = per_unit(nfet, sizing["bias_length_um"], sizing["bias_gm_id"])
     pair_width = drawn.first_units * unit / nfet.at(sizing["pair_length_um"], sizing["pair_gm_id"]).id_per_um
@@ -89,7 +90,7 @@ def devices(spec, design):
 def gate_capacitance(tables):
     """Gate capacitance per um of the 0.15 um switch devices, fully on, nfet and pfet."""
     values = []
-    for table in tables:
+    for table in tables[:2]:
         lowest, _ = table.gm_id_range(switches.LENGTH)
         point = table.at(switches.LENGTH, lowest)
         values.append(point.gm_id * point.id_per_um / (2 * math.pi * point.ft_hz))
@@ -145,7 +146,7 @@ def _amplifier(spec, tables, passive, fraction, switch_table):
     """Capacitors and amplifier for one split of the noise, with the summing-node parasitic iterated."""
     sizing = spec["sizing"]
     parasitic = sizing["summing_wiring_f"]
-    nfet, _ = tables[amplifier.DESIGN_CORNER]
+    nfet = tables[amplifier.DESIGN_CORNER][0]
     pair = nfet.at(sizing["pair_length_um"], sizing["pair_gm_id"])
     for _ in range(ITERATIONS):
         caps = rules.capacitors(spec, parasitic, fraction)

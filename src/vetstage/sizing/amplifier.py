@@ -105,13 +105,13 @@ def common_mode(spec, tables, caps, switch_table):
     sizing, converter, timing = spec["sizing"], spec["converter"], spec["timing"]
     low, high = converter["amplifier_common_mode_range_v"]
     shift = converter["input_common_mode_tolerance_v"] * caps.ceq_f / (caps.ceq_f + caps.feedback_f + caps.parasitic_f)
-    design_n, _ = tables[DESIGN_CORNER]
+    design_n = tables[DESIGN_CORNER][0]
     pair_density = design_n.at(sizing["pair_length_um"], sizing["pair_gm_id"]).id_per_um
     second_density = design_n.at(sizing["second_length_um"], sizing["second_gm_id"]).id_per_um
 
     gates = {name: (n.at_density(sizing["pair_length_um"], pair_density).vgs,
                     n.at_density(sizing["second_length_um"], second_density).vgs)
-             for name, (n, _) in tables.items()}
+             for name, (n, *_) in tables.items()}
     highest_pair = max(first for first, _ in gates.values())
     lowest_drain = min(first + second for first, second in gates.values())
     balanced = round((highest_pair + lowest_drain) / 2, 2)
@@ -135,7 +135,7 @@ def common_mode(spec, tables, caps, switch_table):
 def widths(spec, first_units, second_units, tables):
     sizing = spec["sizing"]
     unit = sizing["unit_current_a"]
-    nfet, pfet = tables[DESIGN_CORNER]
+    nfet, pfet = tables[DESIGN_CORNER][:2]
     widest = sizing["max_finger_um"]
 
     pair_width = first_units * unit / nfet.at(sizing["pair_length_um"], sizing["pair_gm_id"]).id_per_um
@@ -155,17 +155,14 @@ def widths(spec, first_units, second_units, tables):
 
 
 def mirror_factor(spec, tables, corner, tail_drain):
-    """Tail current over its design value, from the bias device's output conductance.
+    """Tail current over its design value, from the corner's mirror sweep at the bias density.
 
-    The diode sits at its own gate voltage and the tail at tail_drain, so the tail
-    carries less by gds/ID times the difference. The first-stage loop passes the
-    same shortfall on to the second stage, whose gate follows the first-stage outputs.
+    The first-stage loop passes the same shortfall on to the second stage, whose
+    gate follows the first-stage outputs.
     """
     sizing = spec["sizing"]
-    design_n, _ = tables[DESIGN_CORNER]
-    density = design_n.at(sizing["bias_length_um"], sizing["bias_gm_id"]).id_per_um
-    point = tables[corner][0].at_density(sizing["bias_length_um"], density)
-    return min(1.0, 1 + point.gm_id / point.gm_gds * (tail_drain - point.vgs))
+    density = tables[DESIGN_CORNER][0].at(sizing["bias_length_um"], sizing["bias_gm_id"]).id_per_um
+    return tables[corner][2].ratio(density, tail_drain)
 
 
 def load(spec, caps, ratio):
@@ -179,12 +176,21 @@ def evaluate(spec, caps, design, tables, corner, levels, passives):
     """Every figure of the drawn amplifier at one corner."""
     sizing, converter = spec["sizing"], spec["converter"]
     unit = sizing["unit_current_a"]
-    nfet, pfet = tables[corner["name"]]
+    nfet, pfet = tables[corner["name"]][:2]
     drawn = design.widths
 
-    pair_gate = tables[corner["name"]][0].at_density(sizing["pair_length_um"], design.first_units * unit / drawn.pair).vgs
+    pair_gate = nfet.at_density(sizing["pair_length_um"], design.first_units * unit / drawn.pair).vgs
     mirror = mirror_factor(spec, tables, corner["name"], levels.amplifier_common_mode_v - pair_gate)
-    first, second = mirror * design.first_units * unit, mirror * design.second_units * unit
+    first = mirror * design.first_units * unit
+
+    # The first-stage loop lowers the loads to the tail's current by unbalancing its
+    # sense pairs, which moves the first-stage outputs, and so the second stage's
+    # gate, down by 2 (1 - mirror) / (gm/ID of a sense pair).
+    density = tables[DESIGN_CORNER][0].at(sizing["cmfb_length_um"], sizing["cmfb_gm_id"]).id_per_um
+    sense = nfet.at_density(sizing["cmfb_length_um"], density).gm_id
+    design_second = design.second_units * unit
+    shift = 2 * (1 - mirror) / sense
+    second = design_second * math.exp(-nfet.at_density(sizing["second_length_um"], design_second / drawn.second).gm_id * shift)
 
     pair = nfet.at_density(sizing["pair_length_um"], first / drawn.pair)
     first_load = pfet.at_density(sizing["first_load_length_um"], first / drawn.first_load)
@@ -242,7 +248,7 @@ def cc_bounds(spec, caps, design_tables, second_units):
         return None
     noise = thermal * (1 + load_ratio) / (beta * room)
 
-    nfet, _ = design_tables
+    nfet = design_tables[0]
     gm2 = second_units * sizing["unit_current_a"] * sizing["second_gm_id"]
     first_node = 1.5 * gm2 / (2 * math.pi * nfet.at(sizing["second_length_um"], sizing["second_gm_id"]).ft_hz)
     pole = sizing["first_pole_capacitance_ratio"] * first_node

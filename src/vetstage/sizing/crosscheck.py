@@ -1,4 +1,5 @@
-"""Predictions of vetstage size against ngspice at one point: A0 against .ac, output noise against .noise."""
+"""Predictions of vetstage size against ngspice at one point: A0 and the unity-gain frequency against .ac,
+output noise against .noise."""
 
 import json
 import math
@@ -22,6 +23,8 @@ CORNER = "tt"
 CELSIUS = 27.0
 VDD = 1.8
 UNITS = {"": 1.0, "p": 1e-12, "f": 1e-15}
+# the unity-gain frequency is held at these locked corners, within the sizing's ugf_tolerance
+UGF_CORNERS = ("tt", "ss")
 
 
 class CrossCheckError(Exception):
@@ -37,6 +40,18 @@ def agree(name, predicted, simulated, factor=FACTOR):
     if not 1 / factor <= ratio <= factor:
         raise CrossCheckError(f"{name}: predicted {predicted:.4g} against simulated {simulated:.4g}, "
                               f"a ratio of {ratio:.2f}, outside 1/{factor} to {factor}")
+    return ratio
+
+
+def within(name, predicted, simulated, tolerance):
+    """Ratio of prediction to simulation, which must lie within a fraction tolerance of 1."""
+    for value in (predicted, simulated):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise CrossCheckError(f"{name}: unusable value {value!r}")
+    ratio = predicted / simulated
+    if abs(ratio - 1) > tolerance:
+        raise CrossCheckError(f"{name}: predicted {predicted:.4g} against simulated {simulated:.4g}, "
+                              f"a ratio of {ratio:.3f}, more than {tolerance:.0%} from 1")
     return ratio
 
 
@@ -79,7 +94,12 @@ def predictions(result, spec):
     second_ratio = sizing["second_load_gm_id"] / sizing["second_gm_id"]
     noise = rules.output_noise(sizing["noise_gamma"], load_ratio, second_ratio, amplifier["cc_f"],
                                amplifier["load_f"], amplifier["beta"], CELSIUS + rules.KELVIN)
-    return {"a0": amplifier["a0"], "output_noise_v": noise}
+    predicted = {"a0": amplifier["a0"], "output_noise_v": noise}
+    for name in UGF_CORNERS:
+        if name not in amplifier.get("corners", {}):
+            raise CrossCheckError(f"the sizing result has no figures at corner {name}")
+        predicted[f"ugf_{name}_hz"] = amplifier["corners"][name]["bench_ugf_hz"]
+    return predicted
 
 
 def run(result, spec, netlist, run_dir, benches=BENCHES):
@@ -88,20 +108,32 @@ def run(result, spec, netlist, run_dir, benches=BENCHES):
     shutil.rmtree(run_dir, ignore_errors=True)
     gain = ngspice.run(_deck("amp_ac", netlist, benches), run_dir / "amp_ac", figures=["dc_gain_db"])
     noise = ngspice.run(_deck("amp_noise", netlist, benches), run_dir / "amp_noise", figures=["output_noise_uvrms"])
-    return {"a0": 10 ** (gain["dc_gain_db"] / 20), "output_noise_v": noise["output_noise_uvrms"] * 1e-6}
+    simulated = {"a0": 10 ** (gain["dc_gain_db"] / 20), "output_noise_v": noise["output_noise_uvrms"] * 1e-6}
+    for name in UGF_CORNERS:
+        corner = spec.corner(name)
+        models = ngspice.corner_models(corner["process"], corner.get("res"), corner.get("cap"), spec.kit)
+        deck = ngspice.bench_deck(Path(benches) / "amp_ac.spice", netlist, name, corner["temp"], corner["vdd"], models=models)
+        simulated[f"ugf_{name}_hz"] = ngspice.run(deck, run_dir / f"amp_ac_{name}", figures=["ugf_mhz"])["ugf_mhz"] * 1e6
+    return simulated
 
 
-def compare(predicted, simulated):
+def compare(predicted, simulated, tolerance):
     failures, ratios = [], {}
-    for name in ("a0", "output_noise_v"):
+    for name in ("a0", "output_noise_v", *(f"ugf_{corner}_hz" for corner in UGF_CORNERS)):
         try:
-            ratios[name] = agree(name, predicted[name], simulated[name])
+            if name not in predicted or name not in simulated:
+                raise CrossCheckError(f"{name}: missing from the prediction or the simulation")
+            if name.startswith("ugf_"):
+                ratios[name] = within(name, predicted[name], simulated[name], tolerance)
+            else:
+                ratios[name] = agree(name, predicted[name], simulated[name])
         except CrossCheckError as error:
             failures.append(str(error))
     return ratios, failures
 
 
-def write(path, predicted, simulated, ratios, failures):
+def write(path, predicted, simulated, ratios, failures, tolerance):
     Path(path).write_text(json.dumps({"written_by": "vetstage crosscheck", "corner": CORNER, "temperature_c": CELSIUS, "factor": FACTOR,
+                                      "ugf_corners": list(UGF_CORNERS), "ugf_tolerance": tolerance,
                                       "predicted": predicted, "simulated": simulated,
                                       "ratios": ratios, "failures": failures}, indent=1) + "\n")

@@ -1,7 +1,7 @@
 {#- Render context: result, the whole sizing result, and spec, the architecture choices. -#}
 {%- set caps = result.capacitors -%}
 * amp_noise: output noise of resamp in its amplify-phase feedback, for the sizing cross-check
-.param vocm_nominal=0.9 vcmi=0.75 ibias=5u
+.param vocm_nominal=0.9 vcmi={{ result.levels.amplifier_common_mode_v }} ibias=5u
 .param ceq={{ "%.6g" % (caps.ceq_f * 1e12) }}p cf={{ "%.6g" % (caps.feedback_f * 1e12) }}p cp={{ "%.6g" % (caps.parasitic_f * 1e12) }}p cload={{ "%.6g" % (spec.stage.load_f * 1e12) }}p
 
 Vdd VDD 0 {vdd}

@@ -1,6 +1,6 @@
 {#- Render context: result, the whole sizing result, and spec, the architecture choices. -#}
 * reset: residue left on the resamp outputs at the end of phase 1, with a 5 mV input offset
-.param vocm_nominal=0.9 vcmi=0.75 ibias=5u cload={{ "%.6g" % (spec.stage.load_f * 1e12) }}p cfb={{ "%.6g" % (result.capacitors.feedback_f * 1e12) }}p offset=5m
+.param vocm_nominal=0.9 vcmi={{ result.levels.amplifier_common_mode_v }} ibias=5u cload={{ "%.6g" % (spec.stage.load_f * 1e12) }}p cfb={{ "%.6g" % (result.capacitors.feedback_f * 1e12) }}p offset=5m
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0

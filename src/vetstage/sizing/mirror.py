@@ -1,0 +1,98 @@
+"""Current of an nfet mirror against its output voltage, at the bias length and a few densities, per corner."""
+
+import shutil
+import time
+from pathlib import Path
+
+import numpy as np
+
+from vetstage import ngspice
+from vetstage.ngspice import SimulationError
+
+WIDTH = 10
+FINGERS = 4
+# current densities of the diode in A/um, and the output's drain voltage, swept together
+DENSITIES = (0.05e-6, 0.1e-6, 0.2e-6, 0.5e-6, 1e-6, 2e-6)
+VDS_STEP = 0.01
+VDS_STOP = 0.9
+DECK = "mirror.spice"
+OUTPUT = "mirror.dat"
+COLUMNS = ("density", "vds", "ratio")
+
+
+def table_path(folder, corner):
+    return Path(folder) / f"mirror_{corner}.csv"
+
+
+def _deck(length, model, celsius):
+    lines = [f"* nfet_01v8 mirror, W {WIDTH} um, L {length} um", model, f".temp {celsius}",
+             "Iref 0 gate 1u", "Vout out 0 0",
+             f"XD gate gate 0 0 sky130_fd_pr__nfet_01v8 W={WIDTH} L={length} nf={FINGERS}",
+             f"XO out gate 0 0 sky130_fd_pr__nfet_01v8 W={WIDTH} L={length} nf={FINGERS}",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, density in enumerate(DENSITIES):
+        lines += [f"alter Iref dc = {density * WIDTH:.6g}", f"dc Vout {VDS_STEP} {VDS_STOP} {VDS_STEP}",
+                  f"let ratio{index} = -i(Vout) / {density * WIDTH:.6g}"]
+    lines += [f"wrdata {OUTPUT} " + " ".join(f"dc{index + 1}.ratio{index}" for index in range(len(DENSITIES))),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep(out_dir, corner, length, kit="sky130"):
+    """One ngspice session at a corner (gmid.Corner); writes mirror_{corner}.csv."""
+    started = time.monotonic()
+    out_dir = Path(out_dir)
+    run_dir = out_dir / "runs" / f"mirror_{corner.name}"
+    shutil.rmtree(run_dir, ignore_errors=True)
+    ngspice.batch(_deck(length, ngspice.model_line(corner.process, kit), corner.temp), DECK, run_dir)
+
+    output = run_dir / OUTPUT
+    if not output.is_file():
+        raise SimulationError(run_dir, f"sweep output not written: {OUTPUT}")
+    try:
+        data = np.loadtxt(output, skiprows=1)
+    except ValueError as error:
+        raise SimulationError(run_dir, f"garbled sweep output {OUTPUT}: {error}") from None
+    points = int(round(VDS_STOP / VDS_STEP))
+    if data.ndim != 2 or data.shape != (points, 1 + len(DENSITIES)) or not np.all(np.isfinite(data)):
+        raise SimulationError(run_dir, f"garbled sweep output {OUTPUT}")
+
+    lines = [f"# nfet_01v8 mirror, W {WIDTH} um in {FINGERS} fingers, L {length} um, {corner.name} ({corner.process}, {corner.temp} C); "
+             "output current over the diode's against the output's drain voltage; written by vetstage gmid",
+             ",".join(COLUMNS)]
+    for index, density in enumerate(DENSITIES):
+        lines += [f"{density:.4g},{vds:.4g},{ratio:.6g}" for vds, ratio in zip(data[:, 0], data[:, 1 + index])]
+    path = table_path(out_dir, corner.name)
+    partial = path.with_name(path.name + ".part")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)
+    return path, time.monotonic() - started
+
+
+class Mirror:
+    """Output over reference current of the mirror at a density and a drain voltage, interpolated."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ValueError(f"mirror table not found: {path}")
+        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+        if not lines or lines[0].split(",") != list(COLUMNS):
+            raise ValueError(f"{path}: not a mirror table (header {lines[:1]})")
+        try:
+            rows = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
+        except ValueError as error:
+            raise ValueError(f"{path}: garbled row ({error})") from None
+        if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)) or np.any(rows[:, 2] <= 0):
+            raise ValueError(f"{path}: garbled or empty mirror table")
+        self.densities = np.unique(rows[:, 0])
+        self.rows = {density: rows[rows[:, 0] == density][:, 1:] for density in self.densities}
+        if len(self.densities) < 2:
+            raise ValueError(f"{path}: fewer than two densities")
+
+    def ratio(self, density, vds):
+        """Linear in log density between the swept densities, linear in VDS."""
+        if not self.densities[0] <= density <= self.densities[-1]:
+            raise ValueError(f"density {density * 1e6:.3g} uA/um outside the mirror table")
+        values = [float(np.interp(vds, self.rows[value][:, 0], self.rows[value][:, 1])) for value in self.densities]
+        return float(np.interp(np.log(density), np.log(self.densities), values))
