@@ -11,7 +11,8 @@ from vetstage import emit, ngspice
 CASES = Path(__file__).parent / "cases" / "benches"
 WINDOW_ERROR = "Error: output outside 0.3 V to 1.5 V"
 NULL_ERROR = "Error: differential output out of range"
-RESULT = {"capacitors": {"feedback_f": 180e-15, "ceq_f": 720e-15, "parasitic_f": 140e-15}}
+RESULT = {"capacitors": {"feedback_f": 180e-15, "ceq_f": 720e-15, "parasitic_f": 140e-15},
+          "levels": {"amplifier_common_mode_v": 0.75}}
 ARCH = {"stage": {"load_f": 0.25e-12}, "timing": {"track_ns": 260, "gap_ns": 20, "amplify_ns": 200, "early_ns": 5}}
 
 

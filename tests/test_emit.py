@@ -13,7 +13,8 @@ from vetstage import emit, netlists, spec
 
 ROOT = Path(__file__).parent.parent
 XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-RESULT = {"resamp": {}, "capacitors": {"feedback_f": 180e-15, "ceq_f": 720e-15, "parasitic_f": 140e-15}}
+RESULT = {"resamp": {}, "capacitors": {"feedback_f": 180e-15, "ceq_f": 720e-15, "parasitic_f": 140e-15},
+          "levels": {"amplifier_common_mode_v": 0.75}}
 CORNERS = [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}]
 ARCH = spec.Spec({"stage": {"load_f": 0.25e-12}, "timing": {"track_ns": 260}}, {}, CORNERS)
 AMP_AC_DUT = "Xdut INP INN OUTP OUTN VCM IBIAS PHI1 PHI2 VDD VSS resamp"

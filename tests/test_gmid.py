@@ -109,12 +109,12 @@ def test_branch_stops_at_a_hump(tmp_path):
 
 
 def test_size_against_hand_calculation(table):
-    # L = 1 um, VGS = 0.5 V row: gm/ID 23.65273 /V, 4.108183e-08 A/um
-    size = table.size(1e-6, 23.65273, 1)
-    assert size.w_um == pytest.approx(1e-6 / 23.65273 / 4.108183e-08, rel=1e-6)
-    assert size.w_um == pytest.approx(1.0291, abs=1e-4)
-    assert size.id == pytest.approx(42.278e-9, rel=1e-4)
-    assert (size.vgs, size.gm_gds) == (pytest.approx(0.5), pytest.approx(158.5444))
+    # L = 1 um, VGS = 0.5 V row: gm/ID 23.8401 /V, 3.912102e-08 A/um
+    size = table.size(1e-6, 23.8401, 1)
+    assert size.w_um == pytest.approx(1e-6 / 23.8401 / 3.912102e-08, rel=1e-6)
+    assert size.w_um == pytest.approx(1.0722, abs=1e-4)
+    assert size.id == pytest.approx(41.946e-9, rel=1e-4)
+    assert (size.vgs, size.gm_gds) == (pytest.approx(0.5), pytest.approx(155.6073))
 
 
 # sweep
@@ -149,9 +149,9 @@ def test_fresh_sweep_matches_committed_table(fresh, table):
 
 
 def test_size_against_ngspice(tmp_path, table):
-    # The table is swept at W = 10 um, so the check device is that width
-    # scaled by m. The kit carries about 6 % less current per um at the
-    # sized 4 um, so the device drawn at that width only gets a loose check.
+    # The table is swept at W = 10 um in 2.5 um fingers, so the check device is
+    # that device scaled by m. One finger of the sized width carries more current
+    # per um than the table's fingers, so it only gets a loose check.
     size = table.size(100e-6, 15, 1)
     device = "m.xm{}.msky130_fd_pr__nfet_01v8"
     deck = "\n".join([
@@ -159,7 +159,7 @@ def test_size_against_ngspice(tmp_path, table):
         ".temp 27",
         f"Vgs g 0 {size.vgs!r}",
         "Vds d 0 0.9",
-        f"XM1 d g 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 m={size.w_um / 10!r}",
+        f"XM1 d g 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf={gmid.FINGERS} m={size.w_um / 10!r}",
         f"XM2 d g 0 0 sky130_fd_pr__nfet_01v8 W={size.w_um!r} L=1 nf=1",
         ".control",
         "op",

@@ -28,7 +28,7 @@ def test_run_folder(divider):
     assert "vout" in (run_dir / "run.log").read_text()
     spiceinit = (run_dir / ".spiceinit").read_text()
     assert "set num_threads=1" in spiceinit
-    assert "ngbehavior" not in spiceinit
+    assert "set ngbehavior=hsa" in spiceinit
     assert ".options itl1=100 itl2=100" in (run_dir / "rc_divider.spice").read_text()
 
     with pytest.raises(SimulationError, match="already holds a run"):

@@ -170,14 +170,30 @@ def test_agreement_refuses_unusable_values(value):
         crosscheck.agree("figure", 1.0, value)
 
 
-@pytest.mark.parametrize("name", ["a0", "output_noise_v"])
+@pytest.mark.parametrize("name", ["a0", "output_noise_v", "ugf_tt_hz", "ugf_ss_hz"])
 def test_planted_factor_of_two_fails(name):
     case = json.loads(CROSSCHECK.read_text())
     predicted, simulated = case["predicted"], case["simulated"]
-    assert crosscheck.compare(predicted, simulated)[1] == []
+    assert crosscheck.compare(predicted, simulated, 0.1)[1] == []
     for factor in (2.0, 0.5):
         planted = dict(predicted, **{name: predicted[name] * factor})
-        assert any(name in failure for failure in crosscheck.compare(planted, simulated)[1])
+        assert any(name in failure for failure in crosscheck.compare(planted, simulated, 0.1)[1])
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_unity_gain_frequency_just_past_ten_percent(ratio, passes):
+    case = json.loads(CROSSCHECK.read_text())
+    predicted, simulated = case["predicted"], case["simulated"]
+    planted = dict(predicted, ugf_tt_hz=simulated["ugf_tt_hz"] * ratio)
+    failures = crosscheck.compare(planted, simulated, 0.1)[1]
+    assert (failures == []) == passes
+
+
+def test_missing_unity_gain_frequency_fails():
+    case = json.loads(CROSSCHECK.read_text())
+    simulated = dict(case["simulated"])
+    del simulated["ugf_ss_hz"]
+    assert any("ugf_ss_hz" in failure for failure in crosscheck.compare(case["predicted"], simulated, 0.1)[1])
 
 
 def test_noise_factor_of_the_kit(stage, tmp_path):

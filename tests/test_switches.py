@@ -86,7 +86,7 @@ def test_ninth_hand_calculation():
 
 def test_input_switch_on_the_kit_table(stage):
     table = switches.Conductance(TABLE)
-    caps = rules.capacitors(stage, 140e-15)
+    caps = rules.capacitors(stage, 140e-15, 0.5)
     result = switches.input_switch(stage, caps, table, 0.093)
     assert result["bound_by"] == "sinad" and result["sinad_db"] >= 62
     narrower = switches.sine_tracking([result["nfet_width_um"] - 0.1], table, caps.ceq_f, 0.9, 0.5, 1e5)[0][0]
@@ -97,7 +97,7 @@ def test_input_switch_bound_by_the_step(stage):
     table = switches.Conductance(TABLE)
     short = copy.deepcopy(stage)
     short.arch["timing"]["track_ns"] = 0.2
-    caps = rules.capacitors(stage, 140e-15)
+    caps = rules.capacitors(stage, 140e-15, 0.5)
     result = switches.input_switch(short, caps, table, 0.093)
     assert result["bound_by"] == "step"
     assert result["widths_um"]["step"] > result["widths_um"]["sinad"]
