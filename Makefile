@@ -84,7 +84,7 @@ crosscheck: netlists build/sizing/stage.json
 # once before the corners count as closed, not in CI
 crossings: netlists
 	rm -rf build/crossings/runs
-	$(VETSTAGE) crossings --netlist build/xschem/resamp.spice --out build/crossings
+	$(VETSTAGE) crossings --netlist build/xschem/resamp.spice --stage-netlist build/xschem/stage.spice --out build/crossings
 
 # wall time of the sweeps and the sizing, a benchmark rather than a test
 bench: $(VENV)/ready

@@ -109,10 +109,19 @@ def test_bench_deck_replaces_the_decks_models_supply_and_cells(tmp_path):
     lines = ngspice.bench_deck(tmp_path / "amp_ac.spice", tmp_path / "resamp.spice", "ss", -40, 1.62).splitlines()
     assert lines[0] == "* amp_ac at ss, -40 C, 1.62 V"
     assert [line for line in lines if line.startswith(".lib")] == [ngspice.model_line("ss")]
-    assert [line for line in lines if line.startswith(".param vdd")] == [".param vdd=1.62 "]
+    assert [line for line in lines if line.startswith(".param vdd")] == [".param vdd=1.62"]
     assert "Rdeck INP INN 1" not in lines and "+ VSS" not in lines
     assert ".subckt helper a b" in lines and "Rhelp a b 1" in lines
     assert lines[-1] == ".end" and "** sch_path" not in lines[0]
+
+
+def test_bench_deck_parameters_follow_the_decks_own(tmp_path):
+    # ngspice takes the last .param of a name, so a given value must come after the deck's
+    (tmp_path / "amp_ac.spice").write_text(NETLISTED)
+    (tmp_path / "resamp.spice").write_text(".subckt resamp INP INN OUTP OUTN VCM IBIAS PHI1 PHI2 VDD VSS\n.ends\n")
+    lines = ngspice.bench_deck(tmp_path / "amp_ac.spice", tmp_path / "resamp.spice", "tt", 27, 1.8,
+                               {"offset": 2e-3}).splitlines()
+    assert lines[-2:] == [".param offset=0.002", ".end"]
 
 
 @pytest.mark.parametrize("missing", ["amp_ac.spice", "resamp.spice"])

@@ -17,3 +17,18 @@ def test_report_keeps_every_crossing_and_figure():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         crossings.run(tmp_path / "absent.spice", tmp_path / "runs", jobs=2)
+
+
+def test_stage_report_keeps_every_case():
+    figures = {"settling_error_pct": 0.0048, "gain_error_pct": -0.4, "output_low_v": 0.458, "output_high_v": 1.38}
+    table = {(crossings.CROSSINGS[0], "plain"): figures,
+             (crossings.CROSSINGS[0], "residue 0.15 V"): dict(figures, settling_error_pct=0.001)}
+    lines = crossings.report_stage(table).splitlines()
+    assert len(lines) == 4
+    assert lines[2].startswith("| slow and cold | ss | -40 C | 1.62 V | plain | 0.0048 |")
+    assert lines[3].startswith("| slow and cold | ss | -40 C | 1.62 V | residue 0.15 V | 0.001 |")
+
+
+def test_missing_stage_netlist_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        crossings.run_stage(tmp_path / "absent.spice", tmp_path / "runs", jobs=2)

@@ -65,10 +65,13 @@ def _check_layout(arguments):
 def _crossings(arguments):
     from vetstage import crossings
 
-    text = crossings.report(crossings.run(arguments.netlist, Path(arguments.out) / "runs", jobs=arguments.jobs))
-    Path(arguments.out).mkdir(parents=True, exist_ok=True)
-    (Path(arguments.out) / "resamp.md").write_text("Written by vetstage crossings.\n\n" + text)
-    print(text, end="")
+    out = Path(arguments.out)
+    text = crossings.report(crossings.run(arguments.netlist, out / "runs", jobs=arguments.jobs))
+    stage = crossings.report_stage(crossings.run_stage(arguments.stage_netlist, out / "runs", jobs=arguments.jobs))
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "resamp.md").write_text("Written by vetstage crossings.\n\n" + text)
+    (out / "stage.md").write_text("Written by vetstage crossings.\n\n" + stage)
+    print(text + "\n" + stage, end="")
 
 
 def _gmid(arguments):
@@ -103,7 +106,8 @@ def main(argv=None):
     command.add_argument("--out", default="build/sizing")
     command.set_defaults(run=_crosscheck)
 
-    command = commands.add_parser("crossings", help="resamp's benches at the crossings, outside CI")
+    command = commands.add_parser("crossings", help="the benches of resamp and the stage at the crossings, outside CI")
+    command.add_argument("--stage-netlist", default="build/xschem/stage.spice")
     command.add_argument("--netlist", default="build/xschem/resamp.spice")
     command.add_argument("--out", default="build/crossings")
     command.add_argument("--jobs", type=int, default=None)

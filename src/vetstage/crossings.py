@@ -1,4 +1,4 @@
-"""The shortest benches of resamp once at the crossings the specification's ranges allow, outside CI."""
+"""The shortest benches of resamp and of the stage once at the crossings the specification's ranges allow, outside CI."""
 
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +16,11 @@ CROSSINGS = [
     ("resistors low, capacitors high", "lh", 27, 1.8),
 ]
 FIGURES = {"amp_ac": ["dc_gain_db", "ugf_mhz", "phase_margin_deg", "op_vocm_v"], "reset": ["reset_diff_mv"]}
+SETTLE = ["settling_error_pct", "gain_error_pct", "output_low_v", "output_high_v"]
+# cases of the stage at the slow and cold crossing beside the plain settle run: the ends of the
+# input common mode, and a small residue that leaves the outputs near 0.9 V to 1.0 V
+CASES = {"input common mode 0.8 V": {"input_common_mode": 0.8}, "input common mode 1.0 V": {"input_common_mode": 1.0},
+         "residue 0.15 V": {"residue": 0.15}}
 
 
 def run(netlist, out_dir, benches=Path("build/benches"), jobs=None):
@@ -33,6 +38,32 @@ def run(netlist, out_dir, benches=Path("build/benches"), jobs=None):
     for (crossing, bench), figures in zip(runs, results):
         table.setdefault(crossing, {}).update({name: figures[name] for name in FIGURES[bench]})
     return table
+
+
+def run_stage(netlist, out_dir, benches=Path("build/benches"), jobs=None):
+    """settle at every crossing, and its cases at the slow and cold one."""
+    out_dir = Path(out_dir)
+    runs = [(crossing, "plain", {}) for crossing in CROSSINGS]
+    runs += [(CROSSINGS[0], case, parameters) for case, parameters in CASES.items()]
+
+    def one(item):
+        (name, corner, celsius, vdd), case, parameters = item
+        deck = ngspice.bench_deck(Path(benches) / "settle.spice", netlist, corner, celsius, vdd, parameters)
+        folder = out_dir / f"{corner}_{celsius:g}_{vdd:g}" / ("settle" + "".join(f"_{key}_{value:g}" for key, value in parameters.items()))
+        return ngspice.run(deck, folder, figures=SETTLE)
+
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        results = list(pool.map(one, runs))
+    return {(crossing, case): {name: figures[name] for name in SETTLE} for (crossing, case, _), figures in zip(runs, results)}
+
+
+def report_stage(table):
+    lines = ["| Crossing | Section | Temperature | Supply | Case | " + " | ".join(SETTLE) + " |",
+             "|" + "---|" * (5 + len(SETTLE))]
+    for ((name, corner, celsius, vdd), case), figures in table.items():
+        lines.append(f"| {name} | {corner} | {celsius} C | {vdd} V | {case} | "
+                     + " | ".join(f"{figures[figure]:.4g}" for figure in SETTLE) + " |")
+    return "\n".join(lines) + "\n"
 
 
 def report(table):

@@ -193,6 +193,12 @@ def bench_deck(bench, netlist, corner, celsius, vdd, parameters=None, models=Non
             inside = None if first == ".ends" else inside
         elif first != ".lib" and not re.fullmatch(r"(?i)\.param\s+vdd\s*=\s*\S+\s*", line):
             kept.append(line)
-    values = " ".join(f"{name}={value:.6g}" for name, value in (parameters or {}).items())
+    # the deck's own .param lines come first, so that the given values, placed after them, win
+    values = [f".param {name}={value:.6g}" for name, value in (parameters or {}).items()]
+    ending = [index for index, line in enumerate(kept) if line.strip().lower() == ".end"]
+    if values and ending:
+        kept[ending[-1]:ending[-1]] = values
+    elif values:
+        kept += values
     return (f"* {bench.stem} at {corner}, {celsius:g} C, {vdd:g} V\n{models or model_line(corner)}\n.temp {celsius}\n"
-            f".param vdd={vdd} {values}\n.include {netlist.resolve()}\n" + "\n".join(kept))
+            f".param vdd={vdd}\n.include {netlist.resolve()}\n" + "\n".join(kept))
