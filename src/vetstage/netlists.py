@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 import json
+import math
 from pathlib import Path
 import tomllib
 
@@ -12,6 +13,33 @@ RESAMP_PORTS = [
     ("INP", "in"), ("INN", "in"), ("OUTP", "out"), ("OUTN", "out"),
     ("VCM", "in"), ("IBIAS", "in"), ("PHI1", "in"), ("PHI2", "in"),
     ("VDD", "inout"), ("VSS", "inout"),
+]
+
+UNITS = 16
+FEEDBACK_UNITS = 4
+
+# No device of capdac touches VSS, but the layout puts its dummy ring there, and the extracted
+# coupling of the plates to that ring must reach the stage's ground, so the pin is kept for LVS.
+CAPDAC_PORTS = [
+    ("SUMP", "inout"), ("SUMN", "inout"),
+    *[(f"BP{i}", "inout") for i in range(UNITS)], *[(f"BN{i}", "inout") for i in range(UNITS)],
+    ("FP", "inout"), ("FN", "inout"), ("VSS", "inout"),
+]
+STAGE_PORTS = [
+    ("VINP", "in"), ("VINN", "in"), ("VOUTP", "out"), ("VOUTN", "out"),
+    ("VREFP", "in"), ("VREFN", "in"), ("VCM", "in"), ("VCMI", "in"), ("IBIAS", "in"),
+    ("PHI1", "in"), ("PHI1E", "in"), ("PHI2", "in"), *[(f"X{i}", "in") for i in range(UNITS)],
+    ("VDD", "inout"), ("VSS", "inout"),
+]
+SPEC = Path("spec/stage.toml")
+GRID_UM = 0.005
+FINGER_UM = 5.0
+
+# Buffered clocks: the chain's name in [cells.clock_buffer], its output net and the net it starts
+# from. SPICE nets ignore case, so the true outputs cannot be called phi1 beside the port PHI1.
+CLOCK_CHAINS = [
+    ("phi1", "phi1d", "PHI1"), ("phi1b", "phi1b", "PHI1"), ("phi1eb", "phi1eb", "PHI1E"),
+    ("phi1e", "phi1ed", "phi1eb"), ("phi2", "phi2d", "PHI2"), ("phi2b", "phi2b", "PHI2"),
 ]
 
 
@@ -150,6 +178,134 @@ def resamp(sizes=None):
     return devices
 
 
+def _fingers(width):
+    """Finger count and finger width on the grid for a total width, fingers at most FINGER_UM wide."""
+    count = max(1, math.ceil(width / FINGER_UM - 1e-9))
+    finger = max(0.42, math.ceil(width / count / GRID_UM - 1e-6) * GRID_UM)
+    return count, round(finger, 3)
+
+
+def load_cells(path=SPEC):
+    """The [cells] tables of the architecture choices: logic and clock buffer sizes."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path} not found")
+    try:
+        with open(path, "rb") as handle:
+            cells = tomllib.load(handle).get("cells")
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: not valid TOML ({error})") from None
+    if not isinstance(cells, dict) or not all(isinstance(cells.get(name), dict) for name in ("logic", "clock_buffer")):
+        raise SizesError(f"{path}: [cells.logic] or [cells.clock_buffer] missing")
+    return cells
+
+
+def capdac(result):
+    """Both sides of the array: 16 DAC units and 4 CF units each, top plates on the summing nodes."""
+    side = result["capacitors"]["unit_side_um"]
+    devices = []
+    for letter in ("P", "N"):
+        devices += [Device(f"C{letter}{i}", "mim", {"c0": f"SUM{letter}", "c1": f"B{letter}{i}"}, side, side)
+                    for i in range(UNITS)]
+        devices += [Device(f"CF{letter}{i}", "mim", {"c0": f"SUM{letter}", "c1": f"F{letter}"}, side, side)
+                    for i in range(FEEDBACK_UNITS)]
+    return devices
+
+
+def _inverter(name, a, y, nfet_width, pfet_width, length):
+    n_count, n_finger = _fingers(nfet_width)
+    p_count, p_finger = _fingers(pfet_width)
+    return [
+        _nfet(f"{name}N", y, a, "VSS", n_finger, length, n_count, role="logic"),
+        _pfet(f"{name}P", y, a, "VDD", p_finger, length, p_count, role="logic"),
+    ]
+
+
+def _nand(name, a, b, y, logic):
+    n, p, length = logic["nfet_width_um"], logic["pfet_width_um"], logic["length_um"]
+    return [
+        _pfet(f"{name}PA", y, a, "VDD", p, length, role="logic"),
+        _pfet(f"{name}PB", y, b, "VDD", p, length, role="logic"),
+        _nfet(f"{name}NA", y, a, f"{name.lower()}m", n, length, role="logic"),
+        _nfet(f"{name}NB", f"{name.lower()}m", b, "VSS", n, length, role="logic"),
+    ]
+
+
+def _nor(name, a, b, y, logic):
+    n, p, length = logic["nfet_width_um"], logic["pfet_width_um"], logic["length_um"]
+    return [
+        _pfet(f"{name}PA", f"{name.lower()}m", a, "VDD", p, length, role="logic"),
+        _pfet(f"{name}PB", y, b, f"{name.lower()}m", p, length, role="logic"),
+        _nfet(f"{name}NA", y, a, "VSS", n, length, role="logic"),
+        _nfet(f"{name}NB", y, b, "VSS", n, length, role="logic"),
+    ]
+
+
+def clock_buffers(buffer):
+    """Inverter chains from the clock ports to the switch gates."""
+    devices = []
+    for name, output, source in CLOCK_CHAINS:
+        widths = buffer.get(name)
+        if not isinstance(widths, list) or not widths:
+            raise SizesError(f"clock buffer {name}: no stage widths")
+
+        # a complement needs an odd chain from a true clock, and so on
+        flips = output.endswith("b") != source.endswith("b")
+        if (len(widths) % 2 == 1) != flips:
+            raise SizesError(f"clock buffer {name}: {len(widths)} stages from {source} give the wrong polarity")
+
+        nodes = [source, *[f"{output}_{stage}" for stage in range(1, len(widths))], output]
+        for stage, width in enumerate(widths):
+            devices += _inverter(f"B{name.upper()}_{stage}", nodes[stage], nodes[stage + 1], width,
+                                 width * buffer["pfet_ratio"], buffer["length_um"])
+    return devices
+
+
+def stage(result, cells=None):
+    """The stage without its sub-ADC: capdac, resamp, switches, select logic and clock buffers."""
+    cells = cells if cells is not None else load_cells()
+    logic, switch = cells["logic"], result["switches"]
+    # the input gate of each side is shared out over its units
+    gate_n = _fingers(switch["input"]["nfet_width_um"] / UNITS)
+    gate_p = _fingers(switch["input"]["pfet_width_um"] / UNITS)
+    high = switch["bottom plate to VREFP"]["width_um"]
+    low = switch["bottom plate to VREFN"]["width_um"]
+    summing = _fingers(switch["summing node to VCMI"]["width_um"])
+
+    # resamp's OUTP follows its INP, so CF of the P summing node closes from OUTN, which is
+    # the stage's VOUTP: VOUTP - VOUTN = gA (Vin - sum Delta_i x_i)
+    nets = {"SUMP": "sump", "SUMN": "sumn", "FP": "VOUTP", "FN": "VOUTN", "VSS": "VSS"}
+    nets.update({f"B{letter}{i}": f"b{letter.lower()}{i}" for letter in "PN" for i in range(UNITS)})
+    devices = [
+        cell("capdac", "capdac", nets),
+        cell("resamp", "resamp", {"INP": "sump", "INN": "sumn", "OUTP": "VOUTN", "OUTN": "VOUTP", "VCM": "VCM",
+                                  "IBIAS": "IBIAS", "PHI1": "phi1d", "PHI2": "phi2d", "VDD": "VDD", "VSS": "VSS"}),
+    ]
+
+    # summing nodes to VCMI, opened early for bottom-plate sampling
+    for letter in "PN":
+        devices.append(_nfet(f"SS{letter}", f"sum{letter.lower()}", "phi1ed", "VCMI", summing[1], SWITCH_LENGTH,
+                             summing[0], role="switch"))
+
+    # Unit i of the N side takes the complement of X_i, so the two sides always go to
+    # opposite references; with the same select on both the DAC would cancel.
+    for i in range(UNITS):
+        devices += _inverter(f"IX{i}", f"X{i}", f"xb{i}", logic["nfet_width_um"], logic["pfet_width_um"],
+                             logic["length_um"])
+        for letter, select, source in (("P", f"X{i}", "VINP"), ("N", f"xb{i}", "VINN")):
+            plate, up, down = f"b{letter.lower()}{i}", f"h{letter.lower()}{i}", f"l{letter.lower()}{i}"
+            devices += [
+                _nfet(f"SI{letter}{i}N", source, "phi1d", plate, gate_n[1], SWITCH_LENGTH, gate_n[0], role="switch"),
+                _pfet(f"SI{letter}{i}P", source, "phi1b", plate, gate_p[1], SWITCH_LENGTH, gate_p[0], role="switch"),
+                _pfet(f"SH{letter}{i}", plate, up, "VREFP", high, SWITCH_LENGTH, role="switch"),
+                _nfet(f"SL{letter}{i}", plate, down, "VREFN", low, SWITCH_LENGTH, role="switch"),
+            ]
+            devices += _nand(f"NA{letter}{i}", "phi2d", select, up, logic)
+            devices += _nor(f"NO{letter}{i}", "phi2b", select, down, logic)
+
+    return devices + clock_buffers(cells["clock_buffer"])
+
+
 def cell(name, instance, nets):
     """An instance of one of our own cells; nets maps each of its ports to a net."""
     ports = [port for port, _ in CELLS[name]["ports"]]
@@ -173,8 +329,32 @@ def spice_line(device):
             f"sky130_fd_pr__res_high_po_0p35 L={device.length:g} mult=1 m=1")
 
 
+def subcircuits(name, result, written=None):
+    """SPICE text of a cell and of every cell it instantiates, each once, lowest first."""
+    written = set() if written is None else written
+    if name not in CELLS:
+        raise SizesError(f"no cell named {name}")
+    ports = [port for port, _ in CELLS[name]["ports"]]
+    devices = CELLS[name]["devices"](result)
+    blocks = []
+    for device in devices:
+        if device.kind != "cell":
+            continue
+        below = device.extra["cell"]
+        expected = [port for port, _ in CELLS[below]["ports"]] if below in CELLS else None
+        if list(device.pins) != expected:
+            raise SizesError(f"{name}: instance {device.name} does not match the ports of {below}")
+        if below not in written:
+            blocks.append(subcircuits(below, result, written))
+    written.add(name)
+    lines = [f".subckt {name} {' '.join(ports)}", *(spice_line(device) for device in devices), ".ends"]
+    return "\n".join([*blocks, "\n".join(lines)])
+
+
 # Every cell that the tool emits, in the order a netlist needs them: its ports and
 # the function that gives its devices from the whole sizing result.
 CELLS = {
     "resamp": {"ports": RESAMP_PORTS, "devices": lambda result: resamp(result["resamp"])},
+    "capdac": {"ports": CAPDAC_PORTS, "devices": capdac},
+    "stage": {"ports": STAGE_PORTS, "devices": lambda result: stage(result)},
 }

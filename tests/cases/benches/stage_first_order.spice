@@ -1,0 +1,10 @@
+* Stand-in stage: residue of gain 4 scale in phase 2, reset to zero otherwise, first order with time constant tau.
+* The deck sets tau, scale, shiftp and shiftn (added to VOUTP and VOUTN) and drift (a common-mode ramp in V/s).
+.subckt stage VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 VDD VSS
+Btarget target 0 v='v(PHI2) > {vdd} / 2 ? 4 * {scale} * (v(VINP) - v(VINN) - 0.0625 * ((v(X0) > {vdd} / 2 ? 1 : -1) + (v(X1) > {vdd} / 2 ? 1 : -1) + (v(X2) > {vdd} / 2 ? 1 : -1) + (v(X3) > {vdd} / 2 ? 1 : -1) + (v(X4) > {vdd} / 2 ? 1 : -1) + (v(X5) > {vdd} / 2 ? 1 : -1) + (v(X6) > {vdd} / 2 ? 1 : -1) + (v(X7) > {vdd} / 2 ? 1 : -1) + (v(X8) > {vdd} / 2 ? 1 : -1) + (v(X9) > {vdd} / 2 ? 1 : -1) + (v(X10) > {vdd} / 2 ? 1 : -1) + (v(X11) > {vdd} / 2 ? 1 : -1) + (v(X12) > {vdd} / 2 ? 1 : -1) + (v(X13) > {vdd} / 2 ? 1 : -1) + (v(X14) > {vdd} / 2 ? 1 : -1) + (v(X15) > {vdd} / 2 ? 1 : -1))) : 0'
+Rsettle target residue 1k
+Csettle residue 0 {tau / 1k}
+Eoutp VOUTP 0 vol='v(VCM) + {shiftp} + {drift} * time + v(residue) / 2'
+Eoutn VOUTN 0 vol='v(VCM) + {shiftn} + {drift} * time - v(residue) / 2'
+Rbias IBIAS VSS 10k
+.ends

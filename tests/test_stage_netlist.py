@@ -1,0 +1,299 @@
+"""capdac and stage device lists, their SPICE text, and the select logic worked at the switch level."""
+
+import copy
+import re
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from vetstage import netlists
+
+SPEC = Path(__file__).parent.parent / "spec" / "stage.toml"
+RESULT = {
+    "capacitors": {"unit_side_um": 4.6},
+    "switches": {
+        "input": {"nfet_width_um": 104.75, "pfet_width_um": 209.5},
+        "summing node to VCMI": {"width_um": 2.75},
+        "bottom plate to VREFP": {"width_um": 0.42},
+        "bottom plate to VREFN": {"width_um": 0.42},
+    },
+    "resamp": {
+        "bias": {"unit_width": 3.85, "unit_fingers": 3, "length": 1.0, "tail_units": 4},
+        "input_pair": {"width": 2.9, "fingers": 8, "length": 1.0},
+        "first_load": {"width": 2.55, "fingers": 4, "unit_fingers": 2, "length": 2.0},
+        "first_cmfb": {"width": 3.75, "fingers": 4, "length": 1.0},
+        "second_stage": {"width": 2.55, "fingers": 4, "unit_fingers": 1, "length": 0.5},
+        "second_load": {"width": 2.55, "fingers": 4, "unit_fingers": 1, "length": 1.0},
+        "compensation": {"capacitor_side": 19.5, "resistor_length": 3.45},
+        "output_cmfb": {"hold_side": 6.0, "sample_side": 4.0, "switch_width": 0.5},
+        "reset": {"output_short_width": 3.0, "output_short_fingers": 3, "first_short_width": 2.0,
+                  "first_short_fingers": 4},
+        "clock": {"width": 1.0},
+    },
+}
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return netlists.load_cells(SPEC)
+
+
+@pytest.fixture(scope="module")
+def devices(cells):
+    return netlists.stage(RESULT, cells)
+
+
+def _names(ports):
+    return [name for name, _ in ports]
+
+
+@pytest.fixture()
+def registered(monkeypatch, cells):
+    monkeypatch.setitem(netlists.CELLS, "stage", {"ports": netlists.STAGE_PORTS,
+                                                  "devices": lambda result: netlists.stage(result, cells)})
+
+
+# ports
+
+def test_capdac_ports():
+    expected = ["SUMP", "SUMN", *[f"BP{i}" for i in range(16)], *[f"BN{i}" for i in range(16)], "FP", "FN", "VSS"]
+    assert _names(netlists.CAPDAC_PORTS) == expected
+
+
+def test_stage_ports():
+    expected = ("VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 "
+                + " ".join(f"X{i}" for i in range(16)) + " VDD VSS").split()
+    assert _names(netlists.STAGE_PORTS) == expected
+    assert dict(netlists.STAGE_PORTS)["VOUTP"] == "out"
+
+
+def test_cells_registered_in_netlist_order():
+    assert list(netlists.CELLS) == ["resamp", "capdac", "stage"]
+    assert netlists.CELLS["capdac"]["ports"] is netlists.CAPDAC_PORTS
+    assert netlists.CELLS["stage"]["ports"] is netlists.STAGE_PORTS
+
+
+# device counts
+
+def test_capdac_units():
+    devices = netlists.capdac(RESULT)
+    assert len(devices) == 40 and {device.kind for device in devices} == {"mim"}
+    assert {(device.width, device.length) for device in devices} == {(4.6, 4.6)}
+    for side in "PN":
+        tops = [device for device in devices if device.pins["c0"] == f"SUM{side}"]
+        bottoms = Counter(device.pins["c1"] for device in tops)
+        assert len(tops) == 20
+        assert bottoms[f"F{side}"] == 4
+        assert all(bottoms[f"B{side}{i}"] == 1 for i in range(16))
+
+
+def test_stage_counts(devices):
+    kinds = Counter(device.kind for device in devices)
+    assert kinds["mim"] == 0 and kinds["res"] == 0
+    assert sorted(device.extra["cell"] for device in devices if device.kind == "cell") == ["capdac", "resamp"]
+    switches = [device for device in devices if device.role == "switch"]
+    assert len(switches) == 2 + 32 * 4
+    assert sum(device.pins["S"] == "VREFP" and device.kind == "pfet" for device in switches) == 32
+    assert sum(device.pins["S"] == "VREFN" and device.kind == "nfet" for device in switches) == 32
+    assert sum(device.pins["S"] == "VCMI" for device in switches) == 2
+
+    # 32 NAND2 and 32 NOR2 of four devices, 16 select inverters and the clock chains
+    buffers = netlists.load_cells(SPEC)["clock_buffer"]
+    stages = sum(len(buffers[name]) for name, _, _ in netlists.CLOCK_CHAINS)
+    assert sum(device.role == "logic" for device in devices) == 32 * 8 + 16 * 2 + 2 * stages
+
+
+def test_input_gate_shared_over_units(devices):
+    gates = [device for device in devices if device.name.startswith("SI")]
+    nfet = sum(device.total_width for device in gates if device.kind == "nfet" and device.pins["D"] == "VINP")
+    pfet = sum(device.total_width for device in gates if device.kind == "pfet" and device.pins["D"] == "VINP")
+    assert 104.75 <= nfet < 104.75 + 16 * 0.01
+    assert 209.5 <= pfet < 209.5 + 16 * 0.015
+    assert all(device.width <= netlists.FINGER_UM for device in devices if device.kind in ("nfet", "pfet"))
+
+
+def test_no_ideal_elements(registered):
+    text = netlists.subcircuits("stage", RESULT)
+    for line in text.splitlines():
+        assert line.startswith((".subckt", ".ends", "X")), line
+        assert re.search(r" sky130_fd_pr__\w+ | (capdac|resamp)$", line) or line.startswith("."), line
+
+
+# feedback sign
+
+def test_feedback_closes_from_the_opposite_output(devices):
+    amplifier = next(device for device in devices if device.extra.get("cell") == "resamp")
+    array = next(device for device in devices if device.extra.get("cell") == "capdac")
+
+    # OUTP of resamp follows INP, so the P summing node's CF must return from OUTN
+    assert amplifier.pins["INP"] == array.pins["SUMP"]
+    assert array.pins["FP"] == amplifier.pins["OUTN"] == "VOUTP"
+    assert array.pins["FN"] == amplifier.pins["OUTP"] == "VOUTN"
+
+
+# gates
+
+def test_no_floating_gate(devices):
+    inputs = {name for name, direction in netlists.STAGE_PORTS if direction == "in"}
+    driven = {device.pins["D"] for device in devices if device.role == "logic"}
+    gates = {device.pins["G"] for device in devices if device.kind in ("nfet", "pfet")}
+    assert gates - inputs - driven == set()
+    instance_inputs = {device.pins[port] for device in devices if device.kind == "cell"
+                       for port, direction in netlists.CELLS[device.extra["cell"]]["ports"] if direction == "in"}
+    assert instance_inputs - inputs - driven - {"sump", "sumn"} == set()
+
+
+@pytest.mark.parametrize("name", ["capdac", "stage"])
+def test_nets_differ_by_more_than_case(registered, name):
+    # SPICE folds case, so PHI1 and phi1 would be one net
+    nets = {port for port, _ in netlists.CELLS[name]["ports"]}
+    nets |= {net for device in netlists.CELLS[name]["devices"](RESULT) for net in device.pins.values()}
+    folded = Counter(net.lower() for net in nets)
+    assert [net for net in nets if folded[net.lower()] > 1] == []
+
+
+def _evaluate(devices, inputs):
+    """Logic value of every net that the logic devices drive, from the given input levels."""
+    values = {"VDD": 1, "VSS": 0, **inputs}
+    logic = [device for device in devices if device.role == "logic"]
+    for _ in range(len(logic)):
+        changed = False
+        for net in {device.pins["D"] for device in logic} | {device.pins["S"] for device in logic}:
+            if net in ("VDD", "VSS"):
+                continue
+            up = _reaches(logic, values, net, "VDD", "pfet", 0)
+            down = _reaches(logic, values, net, "VSS", "nfet", 1)
+            assert not (up and down), f"{net} fights"
+            value = 1 if up else 0 if down else None
+            if value is not None and values.get(net) != value:
+                values[net], changed = value, True
+        if not changed:
+            return values
+    raise AssertionError("the logic did not settle")
+
+
+def _reaches(logic, values, start, rail, kind, on):
+    seen, frontier = {start}, [start]
+    while frontier:
+        net = frontier.pop()
+        if net == rail:
+            return True
+        for device in logic:
+            if device.kind != kind or values.get(device.pins["G"]) != on:
+                continue
+            ends = device.pins["D"], device.pins["S"]
+            if net in ends:
+                other = ends[1] if ends[0] == net else ends[0]
+                if other not in seen:
+                    seen.add(other)
+                    frontier.append(other)
+    return False
+
+
+def _references(devices, values, side, unit):
+    """The references that bottom plate `unit` of `side` connects to."""
+    up = next(device for device in devices if device.name == f"SH{side}{unit}")
+    down = next(device for device in devices if device.name == f"SL{side}{unit}")
+    references = set()
+    if values[up.pins["G"]] == 0:
+        references.add("VREFP")
+    if values[down.pins["G"]] == 1:
+        references.add("VREFN")
+    return references
+
+
+@pytest.mark.parametrize("select", [0, 1])
+def test_sides_take_opposite_references(devices, select):
+    selects = {f"X{i}": (select if i % 2 == 0 else 1 - select) for i in range(16)}
+    values = _evaluate(devices, {"PHI1": 0, "PHI1E": 0, "PHI2": 1, **selects})
+    for unit in range(16):
+        high = selects[f"X{unit}"] == 1
+        assert _references(devices, values, "P", unit) == ({"VREFP"} if high else {"VREFN"})
+        assert _references(devices, values, "N", unit) == ({"VREFN"} if high else {"VREFP"})
+
+
+@pytest.mark.parametrize("phi1", [0, 1])
+@pytest.mark.parametrize("select", [0, 1])
+def test_no_reference_outside_phase_2(devices, phi1, select):
+    values = _evaluate(devices, {"PHI1": phi1, "PHI1E": phi1, "PHI2": 0, **{f"X{i}": select for i in range(16)}})
+    assert all(_references(devices, values, side, unit) == set() for side in "PN" for unit in range(16))
+
+
+@pytest.mark.parametrize("phi1", [0, 1])
+def test_clock_buffer_polarity(devices, phi1):
+    values = _evaluate(devices, {"PHI1": phi1, "PHI1E": phi1, "PHI2": 1 - phi1, **{f"X{i}": 0 for i in range(16)}})
+    assert (values["phi1d"], values["phi1b"], values["phi1ed"], values["phi1eb"]) == (phi1, 1 - phi1, phi1, 1 - phi1)
+    assert (values["phi2d"], values["phi2b"]) == (1 - phi1, phi1)
+
+
+def test_wrong_buffer_polarity_fails(cells):
+    broken = copy.deepcopy(cells)
+    broken["clock_buffer"]["phi1b"] = [1.0, 4.0]
+    with pytest.raises(netlists.SizesError, match="phi1b"):
+        netlists.stage(RESULT, broken)
+
+
+def test_missing_buffer_fails(cells):
+    broken = copy.deepcopy(cells)
+    del broken["clock_buffer"]["phi2b"]
+    with pytest.raises(netlists.SizesError, match="phi2b"):
+        netlists.stage(RESULT, broken)
+
+
+def test_missing_cells_table_fails(tmp_path):
+    path = tmp_path / "stage.toml"
+    path.write_text("[cells.logic]\nnfet_width_um = 0.42\n")
+    with pytest.raises(netlists.SizesError, match="clock_buffer"):
+        netlists.load_cells(path)
+    with pytest.raises(netlists.SizesError, match="not found"):
+        netlists.load_cells(tmp_path / "none.toml")
+    path.write_text("[cells.logic\n")
+    with pytest.raises(netlists.SizesError, match="TOML"):
+        netlists.load_cells(path)
+
+
+def test_missing_switch_size_fails(cells):
+    result = copy.deepcopy(RESULT)
+    del result["switches"]["bottom plate to VREFN"]
+    with pytest.raises(KeyError):
+        netlists.stage(result, cells)
+
+
+# SPICE text
+
+def test_subcircuits_lowest_first_and_once(registered):
+    text = netlists.subcircuits("stage", RESULT)
+    heads = re.findall(r"(?m)^\.subckt (\S+) (.*)$", text)
+    assert [name for name, _ in heads] == ["capdac", "resamp", "stage"]
+    assert text.count(".ends") == 3
+    for name, ports in heads:
+        assert ports.split() == _names(netlists.CELLS[name]["ports"])
+    instance = re.search(r"(?m)^Xresamp (.*) resamp$", text)[1].split()
+    assert instance == ["sump", "sumn", "VOUTN", "VOUTP", "VCM", "IBIAS", "phi1d", "phi2d", "VDD", "VSS"]
+
+
+def test_subcircuits_unknown_cell_fails():
+    with pytest.raises(netlists.SizesError, match="nocell"):
+        netlists.subcircuits("nocell", RESULT)
+
+
+@pytest.mark.parametrize("change", ["missing", "extra", "renamed"])
+def test_wrong_net_map_fails(change):
+    nets = {port: port.lower() for port, _ in netlists.RESAMP_PORTS}
+    if change == "missing":
+        del nets["VCM"]
+    elif change == "extra":
+        nets["VCMI"] = "vcmi"
+    else:
+        nets["OUT"] = nets.pop("OUTP")
+    with pytest.raises(netlists.SizesError, match="do not match"):
+        netlists.cell("resamp", "amplifier", nets)
+
+
+def test_instance_out_of_port_order_fails(monkeypatch):
+    instance = netlists.cell("capdac", "capdac", {port: port.lower() for port, _ in netlists.CAPDAC_PORTS})
+    instance.pins = dict(reversed(list(instance.pins.items())))
+    monkeypatch.setitem(netlists.CELLS, "broken", {"ports": [("VSS", "inout")], "devices": lambda result: [instance]})
+    with pytest.raises(netlists.SizesError, match="capdac"):
+        netlists.subcircuits("broken", RESULT)
