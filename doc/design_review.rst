@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two design reviews read the plan of the stage before design work. The first worked concrete failing cases through the plan and produced ten findings, all of which changed the plan. The second added three cases. This table keeps each case with its severity, the fix, and the test or run that covers it. "Not built yet" means that the part is still on the pending list, together with the check that will cover the case.
+Design reviews read the plan of the stage before design work. The first worked concrete failing cases through the plan and produced ten findings, all of which changed the plan. The second added three cases. A review of the revised stage plan (sizing at the slowest corner, the stage schematic, the measured settling gap) added five more. This table keeps each case with its severity, the fix, and the test or run that covers it. "Not built yet" means that the part is still on the pending list, together with the check that will cover the case.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - The amplifier is open loop in phase 1, so a 2 mV offset starts every amplify phase from a rail.
      - serious
      - The outputs are shorted in phase 1. We also short the first-stage outputs, because the output short alone lets the first stage rail and the common mode sag.
-     - The ``reset`` bench and its goal of at most 100 mV at tt, ss and ff. The ``settle`` bench from a three-sigma offset is not built yet.
+     - The ``reset`` bench and its goal of at most 100 mV at tt, ss and ff, with 5 mV (three sigma of resamp's offset) at the input. The ``settle`` bench on the stage schematic starts each amplify phase from that reset and carries three sigma of the offset in its input (row 2 at tt, ss and ff in ``signoff run``).
    * - 5
      - A patch that opens the amplifier output cannot fail row 2, since the static output reads as settled.
      - serious
@@ -82,7 +82,7 @@ Second review
      - At ss, −40 °C and 1.62 V both devices of a transmission gate at 0.9 V are nearly off. A CF switch or output short sized at 85 °C is then about 40 times weaker, so the residue does not settle and the phase-1 short no longer clears the outputs.
      - serious
      - In ``resamp`` the first-stage short keeps the second stage out of saturation, so the output short has little to clear. The CF switches are to be sized at the slow and cold crossing, with ``settle`` run there after a conversion of the opposite residue.
-     - ``reset`` at ss, −40 °C, 1.62 V on the schematic: 33 mV against the 100 mV goal (``signoff sim signoff/stage.toml reset --schematic --corner ss --at temp=-40``). Sizing rule 4 sizes the CF switches at that crossing, which gives the NMOS to VCM 50 µm (``make size``, build/sizing/report.md). The switches are not drawn yet, and ``settle`` is not run there (``vetstage:review:cf_switch_cold``).
+     - CF is tied to the opposite output, so no CF switch exists. ``settle`` at ss, −40 °C, 1.62 V after a conversion of the opposite residue and for a residue of 0.15 V (``make crossings``, doc/stage.md). ``reset`` at that crossing in ``make crossings``.
    * - 2
      - No row drives the DAC from the extracted comparators, so swapped comparator inputs, or a comparator slower than the 25 ns before the selects are due, pass every row.
      - serious
@@ -92,4 +92,42 @@ Second review
      - The input common mode is not specified. A sensor at 1.0 V moves the summing node down by 76 mV, which at ss and −40 °C leaves the tail of the plan's amplifier almost no headroom.
      - serious
      - The stage's input common mode is specified as 0.9 V ± 0.1 V in doc/stage.md. ``resamp`` was checked with its input common mode 76 mV low at that crossing, and VCMI is left to the sizing tool.
-     - ``amp_ac`` at ss, −40 °C, 1.62 V with VCMI at 0.674 V kept 83.5 dB, but its output common mode fell to 0.83 V, below the 0.85 V of the goal (an ngspice run of the bench on the schematic netlist of the tool-sized amplifier). ``settle`` at both ends of the range is not built yet (``vetstage:review:input_common_mode``).
+     - The sizing now chooses VCMI (0.80 V) from the tail and pair headroom at the ends of the range. The stretch row ``settling_input_common_mode`` runs ``settle`` at 0.8 V and 1.0 V at tt, ss and ff with its goal in CI, and ``make crossings`` runs both ends at ss, −40 °C, 1.62 V. resamp's output common mode with its input 76 mV low at that crossing was 0.865 V against the 0.85 V goal, at the earlier VCMI of 0.81 V (an ngspice run of amp_ac on the schematic).
+
+Review of the stage plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A switch in series with CF sits inside the amplify loop. Sized at the slow and cold crossing it may be 123 kΩ, and its pole then sits next to the loop crossover.
+     - serious
+     - CF is tied to the opposite output and reset by resamp's shorts, so no switch is in the loop.
+     - ``settle`` at ss, −40 °C, 1.62 V after the opposite residue and for a residue of 0.15 V (``make crossings``), and the stretch row ``settling_small_residue`` at ss in CI.
+   * - 12
+     - With only the output short in phase 1, an amplifier offset rails the first stage and one second-stage device carries 3.6 times its share.
+     - serious
+     - resamp shorts its first-stage outputs in phase 1 as well.
+     - The ``reset`` bench with 5 mV at the input. The ``power`` bench on mismatch samples is not built yet (``vetstage:review:power_mismatch``).
+   * - 13
+     - The current budget was out of date, and the clock and switch gates were missing from it.
+     - major
+     - The clocks enter through the stage's own buffers, and the sizing adds C·VDD·f at 1.98 V of every clocked gate to the current it minimises.
+     - The sizing report's current table. The ``power`` bench that measures it is not built yet (``vetstage:review:power_mismatch``).
+   * - 14
+     - The same select on both sides sends unit i of each side to the same reference, so the DAC cancels, and ``settle`` compares two clipped values.
+     - major
+     - The N side takes the complement of X_i, and ``settle`` holds its 2 µs value within 1 % of gA (Vin − Σ Δ_i x_i) and fails when an output leaves 0.4 V to 1.4 V.
+     - ``tests/test_stage_netlist.py`` (opposite references for both values of X_i), ``tests/test_settle.py`` (the 1 % check just inside and past, the window at both ends), and ``settle`` in ``signoff run`` with its stretch row ``settle_gain_error``.
+   * - 15
+     - A unity-gain-frequency cross-check within 1.4 times cannot protect row 2.
+     - minor
+     - The predicted unity-gain frequency must be within 10 % of ``.ac`` at tt and ss, and the settling target of the sizing keeps room for that error.
+     - ``make crosscheck`` in CI (1.06 at tt, 1.05 at ss), with ``tests/test_sizing.py`` just past 10 % in both directions and a planted factor of 2.

@@ -38,8 +38,8 @@
 * 30 fixed-seed mismatch samples at tt on the schematic (signoff sim signoff/stage.toml amp_ac
 * --schematic --samples 30). The reset state that the offset leaves is the reset bench's.
 .param offset_sigma=1.65m offset_shift={3 * offset_sigma * {{ "%.6g" % ((caps.ceq_f + caps.feedback_f + caps.parasitic_f) / caps.ceq_f) }}}
-.param vin_negative={{ "{%.6g - residue / %.6g + offset_shift}" % (delta * (codes[-1] - units / 2), gain) }}
-.param vin_positive={{ "{%.6g + residue / %.6g + offset_shift}" % (delta * (codes[1] - units / 2), gain) }}
+.param vin_negative={{ "{residue / %.6g %+.6g + offset_shift}" % (-gain, delta * (codes[-1] - units / 2)) }}
+.param vin_positive={{ "{residue / %.6g %+.6g + offset_shift}" % (gain, delta * (codes[1] - units / 2)) }}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0

@@ -2,20 +2,21 @@
 
 vetstage sizes the front stage of a 10-bit, 2 MS/s pipelined ADC on SKY130 and proves the sizing in ngspice 45 on the laid-out, extracted stage. The stage is a fully differential multi-bit switched-capacitor MDAC (cap_mim_m3_1 units on one summing node and a residue amplifier) with a row of dynamic comparators. Its DAC mismatch is calibrated by the statistics-based estimator of *Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs* (Mafi, Yavari, Shamsi).
 
-This release holds the sizing tool's first part and the residue amplifier `resamp` it sizes, with its schematic, layout and benches. The other cells follow; everything not built or not met yet is listed in `signoff/pending`.
+This release holds the sizing tool, the residue amplifier `resamp` it sizes with its schematic, layout and testbenches, and the stage schematic (`capdac`, the switches, select logic and clock buffers around `resamp`) with its settling testbench. The stage is not laid out yet, and the comparators follow; everything not built or not met yet is listed in `signoff/pending`.
 
 The flow reads like the Makefile:
 
 | Step | Command | Output |
 |---|---|---|
-| gm/ID tables | `vetstage gmid` | `build/gmid/`, nfet_01v8 and pfet_01v8 at every corner |
+| gm/ID tables | `vetstage gmid` | `build/gmid/`: nfet_01v8 and pfet_01v8, and an nfet mirror, at every corner and at the slow and cold crossing; switch conductance at that crossing |
 | sizing | `vetstage size` | `build/sizing/stage.json` and `report.md` |
 | schematics | `vetstage emit` | `xschem/`: each cell's symbol and schematic, and a testbench `tb_CELL_BENCH.sch` for each bench template (committed; the build compares a fresh copy) |
 | netlists | `make netlists` | `build/xschem/CELL.spice`, and the decks `build/benches/BENCH.spice` that xschem writes from the testbenches |
 | layout | `vetstage layout` | `build/gds/resamp.gds` |
 | layout rules | `vetstage check-layout` | guard ring of `resamp` |
 | sign-off | `signoff run signoff/stage.toml` | `build/signoff/stage/` |
-| cross-check | `vetstage crosscheck` | predicted A0 and output noise against ngspice at tt |
+| cross-check | `vetstage crosscheck` | predicted A0 and output noise against ngspice at tt, and the unity-gain frequency at tt and ss |
+| crossings | `make crossings` | the benches of `resamp` and `settle` of the stage at the crossings, outside CI (`build/crossings/`) |
 
 `make bench` prints the wall time of the sweeps and of the sizing.
 

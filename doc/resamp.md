@@ -29,30 +29,35 @@ The amplifier has no differential feedback in phase 1, so a few millivolts of of
 
 ## Sizing
 
-`vetstage size` sizes the amplifier from spec/stage.toml, the limits of the specification and the gm/ID tables that `vetstage gmid` sweeps at every corner (W = 10 µm, VDS = 0.9 V). It writes build/sizing/stage.json and build/sizing/report.md, and `vetstage emit` turns the sizes into xschem/resamp.sch. The steps are these.
+`vetstage size` sizes the amplifier from spec/stage.toml, the limits of the specification and the tables that `vetstage gmid` sweeps at every locked corner and at the slow and cold crossing (ss, −40 °C, 1.62 V). The gm/ID tables hold nfet_01v8 and pfet_01v8 of W = 10 µm in four 2.5 µm fingers at VDS = 0.9 V, because the drawn fingers are 2.5 µm to 4 µm wide and a single 10 µm finger carries about 6 % more current per µm. A second sweep per corner gives the current of an nfet mirror at L = 1 µm against its output voltage. It writes build/sizing/stage.json and build/sizing/report.md, and `vetstage emit` turns the sizes into the schematics and testbenches. The steps are these.
 
-1. The unit capacitor is the smallest MIM square whose track-phase noise, 2kT(Ceq + CF + Cp)/Ceq² at 85 °C, stays within its share. The noise target is 80 % of the row 4 limit, split evenly in power between the track and the amplify phase, so each share is 141 µV.
-2. The loop time constant comes from the amplify phase. After 30 ns of slewing, ln(1 V / 1 mV) + 0.7 time constants must fit into the remaining 170 ns, which gives τ = 22.3 ns. With β = CF/(CF + Ceq + Cp) the unity-gain frequency is 1/(2πβτ).
-3. gm2 puts the second pole at 2.5 times the unity-gain frequency into the output load (0.25 pF, CF in series with the summing node, the hold capacitor and the junctions). The second-stage current is rounded up to whole 5 µA units, one finger each, so that M6 and M7 stay exact multiples of their replicas.
-4. Cc is the larger of two bounds. The noise bound keeps 2kTγ[(1 + gm3/gm1)/(βCc) + (1 + gm7/gm6)/CL]/gA² within the amplify-phase share. The pole-splitting bound is three times the capacitance on the first-stage output. Then gm1 = 2π · UGF · Cc sets the first-stage current, again in whole units, and Cc is grown to keep the unity-gain frequency.
-5. Widths come from the tables at the chosen gm/ID and L of each device. The DC gain is predicted from the swept gm/gds, and the nulling resistor is 1.5/gm2.
+1. The noise target is 80 % of the row 4 limit. Its split in power between the track and the amplify phase is searched over twelve fractions, and the split that draws the least stage current while meeting rows 2 to 4 at every corner wins. For each split the unit capacitor is the smallest MIM square whose track-phase noise, 2kT(Ceq + CF + Cp)/Ceq² at 85 °C, stays within the track share, and Cc is the larger of the amplify-phase noise bound and three times the first-node capacitance.
+2. VCMI balances the tail's drain voltage against the pair's at the two ends of the input common mode, over all four corners, and is capped where the summing-node NMOS would need more than 20 µm at the slow and cold crossing. The switch sets it at 0.80 V. The balance point lies above 0.9 V.
+3. The amplifier is built from whole units of the 5 µA bias current. For every count of first-stage and second-stage units, from the fewest up, the widths are drawn from the tt tables at the chosen gm/ID and L of each device. Each locked corner then takes its own tables at those widths and currents. The tail current comes from the mirror sweep at the tail's drain voltage, and the first-stage loop passes the shortfall on to the second stage by lowering the first-stage outputs by 2(1 − m)/(gm/ID of a sense pair). The Cc and the unit capacitors take the corner's MIM capacitance from the kit's parameter files.
+4. A small-signal model of one side (first node, nulling node, output) gives the open-loop unity-gain frequency into amp_ac's load, the loop crossover and phase margin with β = CF/(CF + Ceq + Cp), and the exact linear step response of the closed loop. Slewing takes the half step at the slower of 2I₁/Cc and I₂/(CL + Cc). The design must slew within 30 ns, keep a loop phase margin of 60°, and settle to the smaller of 0.03 % and 0.05 % × exp(−0.1 × t/τ) at every corner, where t/τ counts the time constants spent in linear settling. The second bound covers a unity-gain frequency 10 % lower than predicted, which is what the cross-check allows. The settling figure that is held against the bound has gm1 scaled by the layout allowance of 0.93 (the extracted over the schematic unity-gain frequency of the previous resamp).
+5. The nulling resistor is 1.5/gm2, and the DC gain is predicted from the swept gm/gds.
+6. The switches are sized at the slow and cold crossing from a conductance table that `vetstage gmid` sweeps there. The input transmission gate must settle a full-scale step to 0.05 % within phase 1, track a full-scale 100 kHz sine with a sampled SINAD of at least 62 dB, and stay within the redundancy that four sigma of comparator offset leave (93 mV). It is sized once at a reference Ceq and scaled, because every figure of the gate depends on C/W alone. Every other switch gets a time constant of a ninth of its phase.
 
-6. The switches are sized at ss, −40 °C and 1.62 V, the slow and cold crossing, from a conductance table that `vetstage gmid` sweeps there. The input transmission gate must settle a full-scale step to 0.05 % within phase 1, track a full-scale 100 kHz sine with a sampled SINAD of at least 62 dB, and stay within the redundancy that four sigma of comparator offset leave (93 mV). The tracking is integrated with the large-signal conductance of the gate, the integral of its small-signal conductance between the input and the held level. Every other switch gets a time constant of a ninth of its phase. These sizes wait for the stage and are not drawn yet.
+The stage current that the search minimises adds C·VDD·f at 1.98 V of every gate that the clocks charge once a period, with the gate capacitance per µm taken from the 0.15 µm rows of the tables. The select logic's clocked inputs and the clock buffers' own load are estimates in spec/stage.toml until the power bench measures them. The comparators, the ladder and the reference charge enter with the plan's budget.
 
-At that crossing the input gate needs 104.75 µm of nfet and 209.5 µm of pfet, bound by the SINAD, because near 0.9 V both devices are almost off and the delay of the gate then depends on the signal. The NMOS that holds CF's output plate at VCM needs 50 µm for the same reason, about ten times what the 85 °C corner would ask.
+Note that γ is 1.95, not the textbook 2/3. The kit's model gives an input device in weak inversion twice the drain noise of 4kT·gm·2/3, which `tests/test_sizing.py` measures again with `.noise`.
 
-Note that γ is 1.95, not the textbook 2/3. The kit's model gives an input device in weak inversion twice the drain noise of 4kT·gm·2/3, which `tests/test_sizing.py` measures again with `.noise`. With γ = 2/3 the sizing predicted half the output noise that `.noise` found, and the cross-check below failed.
+Fingers narrower than 2 µm lose most of their intrinsic gain against the table, so the sizing refuses a unit finger under 2 µm. The mirror units and the first-stage common-mode pairs are sized at a gm/ID of 20 and 22, because at 16 the common-mode pair tails fell into triode at ss.
 
-Two limits of the tables matter. Fingers narrower than 2 µm lose most of their intrinsic gain against the 10 µm table. In a first sizing attempt an M6 of 0.8 µm fingers at L = 0.5 µm reached a gm/gds of 13 where the table promised 112 (operating point of the `amp_ac` deck at tt on that attempt's schematic), so the sizing now refuses a unit finger under 2 µm. It also sizes the mirror units and the first-stage common-mode pairs at a gm/ID of 20 and 22. At the 16 of that attempt the common-mode pair tails fell into triode at ss, and the second stage kept only a quarter of its current (the same deck at ss).
+Every ngspice run of the project sets `ngbehavior=hsa`, as signoff and the kit's xschem set-up do. Without it resamp's operating point at tt moved by 30 mV and its second stage carried 16 % more current than in the sign-off runs.
 
-The cross-check runs the `amp_ac` and `amp_noise` benches at tt on the schematic netlist and compares them with the prediction (`make crosscheck`, within a factor of 1.4 either way):
+### Cross-check
+
+`make crosscheck` runs the amp_ac and amp_noise testbenches on the schematic netlist and holds the prediction against them. A0 and the output noise are held at tt within a factor of 1.4 either way. The unity-gain frequency is held at tt and at the locked ss corner (85 °C, 1.62 V, passives high) within 10 %, because a miss of 1.4 times would leave row 2 at 2.6 times its limit.
 
 | Figure | Predicted | ngspice | Ratio |
 |---|---|---|---|
-| DC gain A0 | 17224 (84.7 dB) | 15560 (83.8 dB) | 1.11 |
-| differential output noise in the amplify-phase loop | 466 µVrms | 513 µVrms | 0.91 |
+| DC gain A0 at tt | 17550 (84.9 dB) | 14790 (83.4 dB) | 1.19 |
+| differential output noise in the amplify-phase loop at tt | 632.5 µVrms | 642.4 µVrms | 0.98 |
+| unity-gain frequency at tt | 39.40 MHz | 37.16 MHz | 1.06 |
+| unity-gain frequency at ss | 31.91 MHz | 30.49 MHz | 1.05 |
 
-The prediction leaves out the input pair's flicker noise and the nulling resistor, which make up most of the difference.
+Before this model the unity-gain frequency was predicted 17 % high at tt. Three causes were found and put into the model rather than into a margin: the tail mirror loses about 8 % at a drain voltage of 0.17 V, the first-stage loop turns that into a 16 % loss of second-stage current, and the 2.5 µm fingers carry 6 % less current per µm than the 10 µm finger of the old tables. The model still puts the phase margin 5° to 10° above the schematic.
 
 ## Results
 
