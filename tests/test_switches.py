@@ -30,7 +30,7 @@ def stage():
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ValueError, match="not found"):
         switches.Conductance(tmp_path / "absent.csv")
     (tmp_path / "bad.csv").write_text("level_v,n_siemens_per_um,p_siemens_per_um\n0,1e-4,abc\n")
     with pytest.raises(ValueError, match="garbled"):

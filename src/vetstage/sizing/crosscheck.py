@@ -88,7 +88,7 @@ def _deck(bench, netlist, benches):
 
 
 def predictions(result, spec):
-    amplifier, caps = result["amplifier"], result["capacitors"]
+    amplifier = result["amplifier"]
     sizing = spec["sizing"]
     load_ratio = sizing["first_load_gm_id"] / sizing["pair_gm_id"]
     second_ratio = sizing["second_load_gm_id"] / sizing["second_gm_id"]

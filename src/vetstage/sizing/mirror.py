@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from vetstage import ngspice
-from vetstage.ngspice import SimulationError
+from vetstage.sizing import tables
 
 WIDTH = 10
 FINGERS = 4
@@ -46,44 +46,22 @@ def sweep(out_dir, corner, length, kit="sky130"):
     shutil.rmtree(run_dir, ignore_errors=True)
     ngspice.batch(_deck(length, ngspice.model_line(corner.process, kit), corner.temp), DECK, run_dir)
 
-    output = run_dir / OUTPUT
-    if not output.is_file():
-        raise SimulationError(run_dir, f"sweep output not written: {OUTPUT}")
-    try:
-        data = np.loadtxt(output, skiprows=1)
-    except ValueError as error:
-        raise SimulationError(run_dir, f"garbled sweep output {OUTPUT}: {error}") from None
-    points = int(round(VDS_STOP / VDS_STEP))
-    if data.ndim != 2 or data.shape != (points, 1 + len(DENSITIES)) or not np.all(np.isfinite(data)):
-        raise SimulationError(run_dir, f"garbled sweep output {OUTPUT}")
+    data = tables.sweep_output(run_dir, OUTPUT, 1 + len(DENSITIES), int(round(VDS_STOP / VDS_STEP)))
 
     lines = [f"# nfet_01v8 mirror, W {WIDTH} um in {FINGERS} fingers, L {length} um, {corner.name} ({corner.process}, {corner.temp} C); "
              "output current over the diode's against the output's drain voltage; written by vetstage gmid",
              ",".join(COLUMNS)]
     for index, density in enumerate(DENSITIES):
         lines += [f"{density:.4g},{vds:.4g},{ratio:.6g}" for vds, ratio in zip(data[:, 0], data[:, 1 + index])]
-    path = table_path(out_dir, corner.name)
-    partial = path.with_name(path.name + ".part")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
-    return path, time.monotonic() - started
+    return tables.write(table_path(out_dir, corner.name), lines), time.monotonic() - started
 
 
 class Mirror:
     """Output over reference current of the mirror at a density and a drain voltage, interpolated."""
 
     def __init__(self, path):
-        path = Path(path)
-        if not path.is_file():
-            raise ValueError(f"mirror table not found: {path}")
-        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-        if not lines or lines[0].split(",") != list(COLUMNS):
-            raise ValueError(f"{path}: not a mirror table (header {lines[:1]})")
-        try:
-            rows = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
-        except ValueError as error:
-            raise ValueError(f"{path}: garbled row ({error})") from None
-        if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)) or np.any(rows[:, 2] <= 0):
+        rows = tables.read(path, COLUMNS, "mirror")
+        if np.any(rows[:, 2] <= 0):
             raise ValueError(f"{path}: garbled or empty mirror table")
         self.densities = np.unique(rows[:, 0])
         self.rows = {density: rows[rows[:, 0] == density][:, 1:] for density in self.densities}

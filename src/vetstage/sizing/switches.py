@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from vetstage import ngspice
-from vetstage.ngspice import SimulationError
+from vetstage.sizing import tables
 
 LENGTH = 0.15
 STEP = 0.01
@@ -55,41 +55,22 @@ def sweep(out_dir, sizing, kit="sky130"):
     shutil.rmtree(run_dir, ignore_errors=True)
     ngspice.batch(_deck(sizing, model), DECK, run_dir)
 
-    output = run_dir / OUTPUT
-    if not output.is_file():
-        raise SimulationError(run_dir, f"sweep output not written: {OUTPUT}")
-    try:
-        data = np.loadtxt(output, skiprows=1)
-    except ValueError as error:
-        raise SimulationError(run_dir, f"garbled sweep output {OUTPUT}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
-        raise SimulationError(run_dir, f"garbled sweep output {OUTPUT}")
+    data = tables.sweep_output(run_dir, OUTPUT, 3)
     conductance = np.abs(data[:, 1:]) / DELTA
 
     lines = [f"# nfet_01v8 and pfet_01v8, W 1 um, L {LENGTH} um, gates at {sizing['switch_vdd_v']} V and 0 V, "
              f"{sizing['switch_corner']} at {sizing['switch_temperature_c']} C; written by vetstage gmid",
              ",".join(COLUMNS)]
     lines += [f"{level:.4g},{n:.6g},{p:.6g}" for level, (n, p) in zip(data[:, 0], conductance)]
-    path = table_path(out_dir)
-    partial = path.with_name(path.name + ".part")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
-    return path, time.monotonic() - started
+    return tables.write(table_path(out_dir), lines), time.monotonic() - started
 
 
 class Conductance:
     """Channel conductance per um of width against the level the switch passes."""
 
     def __init__(self, path):
-        path = Path(path)
-        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-        if not lines or lines[0].split(",") != list(COLUMNS):
-            raise ValueError(f"{path}: not a switch table (header {lines[:1]})")
-        try:
-            rows = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
-        except ValueError as error:
-            raise ValueError(f"{path}: garbled row ({error})") from None
-        if rows.ndim != 2 or rows.shape[1] != 3 or len(rows) < 2 or np.any(rows[:, 1:] <= 0):
+        rows = tables.read(path, COLUMNS, "switch")
+        if len(rows) < 2 or np.any(rows[:, 1:] <= 0):
             raise ValueError(f"{path}: garbled or empty switch table")
         self.level, self.n, self.p = rows.T
         self.both = self.n + 2 * self.p

@@ -61,20 +61,20 @@ Before this model the unity-gain frequency was predicted 17 % high at tt. Three 
 
 ## Results
 
-The figures come from `signoff run signoff/stage.toml` on the tool-sized `resamp`. They are the extracted cell into 0.25 pF plus CF on each output.
+The figures come from `signoff run signoff/stage.toml` on the tool-sized `resamp` (one first-stage unit and four second-stage units per side, Cc = 330 fF, VCMI = 0.80 V). They are the extracted cell into 0.25 pF plus CF on each output.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| DC gain (row 1, at least 60 dB) | 83.5 dB | 81.9 dB | 84.5 dB |
-| Unity-gain frequency | 32.2 MHz | 26.2 MHz | 40.2 MHz |
-| Phase margin (goal at least 45°) | 67.7° | 70.1° | 65.2° |
-| Output common mode at the operating point (goal 0.85 V to 0.95 V) | 0.914 V | 0.915 V | 0.913 V |
-| Supply current, IBIAS included | 76.8 µA | 76.4 µA | 76.6 µA |
-| Residue after phase 1 with 5 mV input offset (goal at most 100 mV) | 0.02 mV | 0.08 mV | 0.002 mV |
+| DC gain (row 1, at least 60 dB) | 83.4 dB | 81.9 dB | 84.3 dB |
+| Unity-gain frequency | 34.6 MHz | 28.4 MHz | 42.6 MHz |
+| Phase margin (goal at least 45°) | 49.7° | 53.0° | 46.2° |
+| Output common mode at the operating point (goal 0.85 V to 0.95 V) | 0.920 V | 0.920 V | 0.919 V |
+| Supply current, IBIAS included | 66.6 µA | 66.4 µA | 66.2 µA |
+| Residue after phase 1 with 5 mV input offset (goal at most 100 mV) | 0.010 mV | 0.034 mV | 0.001 mV |
 
-The layout is 78.9 × 61.3 µm (4842 µm²), inside one p+ guard ring. The input pair is one row of ABBA fingers with a separate dummy finger at each end, whose gate and diffusions are all on VSS.
+The layout is 66.1 × 56.5 µm (3740 µm²), inside one p+ guard ring. The input pair is one row of ABBA fingers with a separate dummy finger at each end, whose gate and diffusions are all on VSS. The extracted unity-gain frequency is 0.931 times the schematic's at tt and 0.932 times at ss, which confirms the layout allowance of 0.93 that the sizing uses.
 
-The extracted unity-gain frequency at tt is 22 % below the predicted 41 MHz. The prediction does not see the wiring of the layout, and the settling bench of the stage will show whether the 22 ns loop time constant still holds.
+The phase margin of this open-loop bench is thin at ff, 1.2° above its goal. The sizing's model puts it at 64° there, so the model is 18° optimistic after extraction (about 10° on the schematic and 7° more from the wiring). In the stage the loop closes with β = 0.19, where the margin is far larger, and the settling of the stage (doc/stage.md) shows no ringing. The amplifier draws 66 µA, not the 75 µA of its units, because its second stage carries 16.8 µA per side instead of 20 µA at tt (amp_ac's operating point on the schematic). The sizing's model of the first-stage loop puts it at 17.7 µA and the tail at 9.2 µA.
 
 The two benches were run once at the crossings, outside CI, on the schematic netlist. `make crossings` runs them with the kit's model sections, where ss and ff carry nominal passives:
 
