@@ -92,7 +92,7 @@ Second review
      - The input common mode is not specified. A sensor at 1.0 V moves the summing node down by 76 mV, which at ss and −40 °C leaves the tail of the plan's amplifier almost no headroom.
      - serious
      - The stage's input common mode is specified as 0.9 V ± 0.1 V in doc/stage.md. ``resamp`` was checked with its input common mode 76 mV low at that crossing, and VCMI is left to the sizing tool.
-     - The sizing now chooses VCMI (0.80 V) from the tail and pair headroom at the ends of the range. The stretch row ``settling_input_common_mode`` runs ``settle`` at 0.8 V and 1.0 V at tt, ss and ff with its goal in CI, and ``make crossings`` runs both ends at ss, −40 °C, 1.62 V. resamp's output common mode with its input 76 mV low at that crossing was 0.865 V against the 0.85 V goal, at the earlier VCMI of 0.81 V (an ngspice run of amp_ac on the schematic).
+     - The sizing now chooses VCMI (0.80 V) from the tail and pair headroom at the ends of the range. The stretch row ``settling_input_common_mode`` runs ``settle`` at 0.8 V and 1.0 V at tt, ss and ff with its goal in CI, and ``make crossings`` runs both ends at ss, −40 °C, 1.62 V. With its input 79 mV below the 0.80 V VCMI at that crossing, resamp keeps 84.5 dB and an output common mode of 0.898 V against the 0.85 V goal, with its tail drain at 0.056 V (an ngspice run of amp_ac on the schematic of the current sizing).
 
 Review of the stage plan
 ------------------------

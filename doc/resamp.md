@@ -76,15 +76,15 @@ The layout is 66.1 × 56.5 µm (3740 µm²), inside one p+ guard ring. The input
 
 The phase margin of this open-loop bench is thin at ff, 1.2° above its goal. The sizing's model puts it at 64° there, so the model is 18° optimistic after extraction (about 10° on the schematic and 7° more from the wiring). In the stage the loop closes with β = 0.19, where the margin is far larger, and the settling of the stage (doc/stage.md) shows no ringing. The amplifier draws 66 µA, not the 75 µA of its units, because its second stage carries 16.8 µA per side instead of 20 µA at tt (amp_ac's operating point on the schematic). The sizing's model of the first-stage loop puts it at 17.7 µA and the tail at 9.2 µA.
 
-The two benches were run once at the crossings, outside CI, on the schematic netlist. `make crossings` runs them with the kit's model sections, where ss and ff carry nominal passives:
+The two benches were run once at the crossings, outside CI, on the schematic netlist (`make crossings`, which writes build/crossings/resamp.md). It uses the kit's model sections, where ss and ff carry nominal passives:
 
 | Crossing | Section | Temperature | Supply | DC gain | UGF | Phase margin | Output common mode | Phase-1 residue |
 |---|---|---|---|---|---|---|---|---|
-| slow and cold | ss | −40 °C | 1.62 V | 84.2 dB | 39.2 MHz | 75.4° | 0.897 V | 16.7 mV |
-| fast and hot at low supply | ff | 85 °C | 1.62 V | 81.8 dB | 31.8 MHz | 68.2° | 0.907 V | 0.014 mV |
-| typical devices, passives high | hh | 27 °C | 1.8 V | 83.8 dB | 32.9 MHz | 79.7° | 0.904 V | 0.013 mV |
-| typical devices, passives low | ll | 27 °C | 1.8 V | 83.8 dB | 39.0 MHz | 63.1° | 0.904 V | 0.013 mV |
-| resistors high, capacitors low | hl | 27 °C | 1.8 V | 83.8 dB | 40.7 MHz | 73.4° | 0.904 V | 0.013 mV |
-| resistors low, capacitors high | lh | 27 °C | 1.8 V | 83.8 dB | 31.5 MHz | 68.8° | 0.904 V | 0.013 mV |
+| slow and cold | ss | −40 °C | 1.62 V | 84.4 dB | 40.7 MHz | 51.4° | 0.919 V | 8.8 mV |
+| fast and hot at low supply | ff | 85 °C | 1.62 V | 80.7 dB | 33.4 MHz | 50.6° | 0.923 V | 0.008 mV |
+| typical devices, passives high | hh | 27 °C | 1.8 V | 83.4 dB | 34.2 MHz | 58.0° | 0.920 V | 0.009 mV |
+| typical devices, passives low | ll | 27 °C | 1.8 V | 83.4 dB | 40.5 MHz | 46.2° | 0.920 V | 0.009 mV |
+| resistors high, capacitors low | hl | 27 °C | 1.8 V | 83.4 dB | 41.0 MHz | 50.3° | 0.920 V | 0.009 mV |
+| resistors low, capacitors high | lh | 27 °C | 1.8 V | 83.4 dB | 33.7 MHz | 53.2° | 0.920 V | 0.009 mV |
 
-With the high passives of the locked ss corner instead (`signoff sim signoff/stage.toml BENCH --schematic --corner ss --at temp=-40`), the slow and cold crossing gives 84.5 dB, a phase margin of 82° and a phase-1 residue of 33 mV. Every crossing holds row 1 and the goals. The phase-1 residue grows at the cold crossings because both output-short devices are nearly off at 0.9 V, which is where the first-stage short earns its place.
+Every crossing holds row 1 and the goals. The phase margin is lowest with the passives low (46.2°), where the smaller Cc moves the second pole no further out, so the open-loop margin of this bench has little room at the low-capacitance corners. The phase-1 residue grows at the cold crossing because both output-short devices are nearly off at 0.9 V, which is where the first-stage short earns its place.

@@ -46,4 +46,33 @@ The `settle` testbench (`xschem/tb_stage_settle.sch`, netlisted to build/benches
 
 The run fails with an `Error:` line when the 2 µs value is more than 1 % from gA (Vin − Σ Δ_i x_i) computed from the bench's own stimulus, when an output leaves 0.4 V to 1.4 V in the last two amplify phases, or when the output common mode still moves by more than 1 mV per conversion. The input offset of resamp is represented by three sigma of it, as a differential shift of the input referred through (Ceq + CF + Cp)/Ceq. The sigma is 1.65 mV, from `op_offset_mv` of amp_ac over 30 fixed-seed mismatch samples at tt on the schematic (`signoff sim signoff/stage.toml amp_ac --schematic --samples 30`). The phase-1 state that the offset leaves is covered by the `reset` bench, which puts 5 mV (three sigma) at resamp's input.
 
-The results of the sign-off run are in the next section. `make crossings` runs the same bench at the crossings outside CI.
+## Results
+
+`signoff run signoff/stage.toml` runs `settle` at tt, ss and ff on the schematic, because the stage has no layout yet. Row 2 stays on the pending list until the extracted stage meets it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Settling error (row 2, at most 0.05 %) | 0.00035 % | 0.0064 % | 0.00004 % |
+| Settling error with the input common mode at 0.8 V | 0.00018 % | 0.0049 % | 0.00004 % |
+| Settling error with the input common mode at 1.0 V | 0.0010 % | 0.0102 % | 0.00004 % |
+| Settling error for a residue of 0.15 V (ss only) | | 0.0005 % | |
+| Gain error of the 2 µs value against gA (Vin − Σ Δ_i x_i) | −0.042 % | −0.061 % | −0.060 % |
+| Lowest and highest output | 0.486 V, 1.363 V | 0.480 V, 1.356 V | 0.490 V, 1.369 V |
+
+The input common-mode rows and the small residue are stretch rows of our own, each held by a goal at the row 2 limit (`signoff/stage.toml`). The sizing predicted 0.0005 %, 0.0053 % and 0.00002 % for the schematic at the three corners (build/sizing/report.md), so the model is within a factor of 1.3 at ss, where the row is decided.
+
+The same bench ran once at the crossings, outside CI (`make crossings`, which writes build/crossings/stage.md), with the kit's model sections:
+
+| Crossing | Case | Settling error | Gain error | Lowest and highest output |
+|---|---|---|---|---|
+| slow and cold (ss, −40 °C, 1.62 V) | plain | 0.00013 % | −0.186 % | 0.484 V, 1.360 V |
+| slow and cold | input common mode 0.8 V | 0.00003 % | −0.163 % | 0.494 V, 1.370 V |
+| slow and cold | input common mode 1.0 V | 0.0023 % | −0.207 % | 0.434 V, 1.310 V |
+| slow and cold | residue 0.15 V | below 0.00001 % | 0.034 % | 0.836 V, 1.013 V |
+| fast and hot at low supply (ff, 85 °C, 1.62 V) | plain | 0.0010 % | −0.068 % | 0.485 V, 1.360 V |
+| typical devices, passives high (hh) | plain | 0.0022 % | −0.041 % | 0.486 V, 1.362 V |
+| typical devices, passives low (ll) | plain | 0.000005 % | −0.044 % | 0.486 V, 1.364 V |
+| resistors high, capacitors low (hl) | plain | 0.000015 % | −0.044 % | 0.487 V, 1.364 V |
+| resistors low, capacitors high (lh) | plain | 0.0017 % | −0.041 % | 0.485 V, 1.362 V |
+
+Every crossing holds row 2 with a wide margin. The gain error grows to about −0.2 % at the slow and cold crossing, where the high output leaves about 0.26 V across the second-stage PMOS load at 1.62 V. It stays well inside the bench's 1 %, and the estimator removes a static gain error, but it is the first figure to watch when the output range grows.
