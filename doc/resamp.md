@@ -87,4 +87,4 @@ The two benches were run once at the crossings, outside CI, on the schematic net
 | resistors high, capacitors low | hl | 27 °C | 1.8 V | 83.4 dB | 41.0 MHz | 50.3° | 0.920 V | 0.009 mV |
 | resistors low, capacitors high | lh | 27 °C | 1.8 V | 83.4 dB | 33.7 MHz | 53.2° | 0.920 V | 0.009 mV |
 
-Every crossing holds row 1 and the goals. The phase margin is lowest with the passives low (46.2°), where the smaller Cc moves the second pole no further out, so the open-loop margin of this bench has little room at the low-capacitance corners. The phase-1 residue grows at the cold crossing because both output-short devices are nearly off at 0.9 V, which is where the first-stage short earns its place.
+Every crossing holds row 1 and the goals. The phase margin is lowest with the passives low (46.2°), where the smaller Cc raises the unity-gain frequency toward the second pole, so the open-loop margin of this bench has little room at the low-capacitance corners. The phase-1 residue grows at the cold crossing because both output-short devices are nearly off at 0.9 V, which is where the first-stage short earns its place.
