@@ -38,7 +38,7 @@ The amplifier has no differential feedback in phase 1, so a few millivolts of of
 5. The nulling resistor is 1.5/gm2, and the DC gain is predicted from the swept gm/gds.
 6. The switches are sized at the slow and cold crossing from a conductance table that `vetstage gmid` sweeps there. The input transmission gate must settle a full-scale step to 0.05 % within phase 1, track a full-scale 100 kHz sine with a sampled SINAD of at least 62 dB, and stay within the redundancy that four sigma of comparator offset leave (93 mV). It is sized once at a reference Ceq and scaled, because every figure of the gate depends on C/W alone. Every other switch gets a time constant of a ninth of its phase.
 
-The search chose a track share of 0.25 of the noise power, which draws 103.2 µA for the whole stage against 105.4 µA at 0.2 and 112.2 µA at 0.3 (build/sizing/report.md). A smaller track share needs a larger Ceq and so wider input gates, whose clock charge grows, and a larger one needs a larger Cc and so more first-stage current. The choice is close: with the layout allowance at 0.94 instead of 0.93 the split of 0.3 won by 1 µA.
+The search chose a track share of 0.25 of the noise power, which draws 103.2 µA for the whole stage against 105.4 µA at 0.2 and 112.2 µA at 0.3 (build/sizing/report.md). A smaller track share needs a larger Ceq and so wider input gates, whose clock charge grows, and a larger one leaves less noise to the amplify phase, so Cc and the currents that drive it grow. The choice is close: with the layout allowance at 0.94 instead of 0.93 the split of 0.3 won by 1 µA.
 
 The stage current that the search minimises adds C·VDD·f at 1.98 V of every gate that the clocks charge once a period, with the gate capacitance per µm taken from the 0.15 µm rows of the tables. The select logic's clocked inputs and the clock buffers' own load are estimates in spec/stage.toml until the power bench measures them. The comparators, the ladder and the reference charge enter with the plan's budget.
 
