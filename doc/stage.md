@@ -44,7 +44,7 @@ The selects X are due 25 ns after PHI1E falls. Of that time the comparator gets 
 
 The `settle` testbench (`xschem/tb_stage_settle.sch`, netlisted to build/benches/settle.spice) runs 24 conversions of alternating residues so that resamp's CMFB settles, then the largest negative residue, then the largest positive one with a last amplify phase of 2 µs. The settling error is the difference between the residue 200 ns into that phase and at 2 µs, in percent of the 2.0 V full scale. The largest residue is 0.85 V, which stands for an ideal 0.5 V plus a comparator error of 87.5 mV that the redundancy absorbs. A full 1 V would put an output within a few millivolts of the window below, because resamp resets its outputs about 20 mV above VCM.
 
-The run fails with an `Error:` line when the 2 µs value is more than 1 % from gA (Vin − Σ Δ_i x_i) computed from the bench's own stimulus, when an output leaves 0.4 V to 1.4 V in the last two amplify phases, or when the output common mode still moves by more than 1 mV per conversion. The input offset of resamp is represented by three sigma of it, as a differential shift of the input referred through (Ceq + CF + Cp)/Ceq. The sigma is 1.65 mV, from `op_offset_mv` of amp_ac over 30 fixed-seed mismatch samples at tt on the schematic (`signoff sim signoff/stage.toml amp_ac --schematic --samples 30`). The phase-1 state that the offset leaves is covered by the `reset` bench, which puts 5 mV (three sigma) at resamp's input.
+The run fails with an `Error:` line when the 2 µs value is more than 1 % from gA (Vin − Σ Δ_i x_i) computed from the bench's own stimulus, when an output leaves 0.4 V to 1.4 V in the last two amplify phases, or when the output common mode still moves by more than 1 mV per conversion. The input offset of resamp is represented by three sigma of it, as a differential shift of the input referred through (Ceq + CF + Cp)/Ceq. The sigma is 1.65 mV, from `op_offset_mv` of amp_ac over 30 fixed-seed mismatch samples at tt on the schematic (`signoff sim signoff/stage.toml amp_ac --schematic --samples 30`). That run was made on an earlier sizing of resamp (the same units, VCMI at 0.81 V, Cc 9 % larger). The same command on the current resamp gives 1.54 mV, so the bench keeps the larger value. The phase-1 state that the offset leaves is covered by the `reset` bench, which puts 5 mV (three sigma) at resamp's input.
 
 ## Results
 
