@@ -30,7 +30,7 @@ CF is tied to the opposite output, with no switch in series. In phase 1 it is re
 
 ## Clock buffers
 
-The three clock inputs enter through the stage's own inverter chains, which make phi1d, phi1b, phi1ed, phi1eb, phi2d and phi2b. Every switch gate is therefore driven from the stage's VDD, and its charge is drawn from the stage's supply. The buffered true clocks are not named phi1 and phi2, because SPICE ignores case and those names would join the input ports. The sizes are in spec/stage.toml under `[cells.clock_buffer]`. At ss, −40 °C and 1.62 V every buffered clock rises and falls within 0.52 ns in the settle bench, and phi1ed falls 5.17 ns before phi1d (a run of the settle deck with edge measurements added, on the schematic sized with Cu = 68.4 fF).
+The three clock inputs enter through the stage's own inverter chains, which make phi1d, phi1b, phi1ed, phi1eb, phi2d and phi2b. Every switch gate is therefore driven from the stage's VDD, and its charge is drawn from the stage's supply. The buffered true clocks are not named phi1 and phi2, because SPICE ignores case and those names would join the input ports. The sizes are in spec/stage.toml under `[cells.clock_buffer]`. At ss, −40 °C and 1.62 V every buffered clock rises and falls (10 % to 90 %) within 0.6 ns, and phi1ed falls 5.20 ns before phi1d (an ngspice run of the settle deck with edge measurements added, on the current schematic).
 
 ## Input common mode
 
