@@ -59,6 +59,8 @@ The run fails with an `Error:` line when the 2 µs value is more than 1 % from g
 | Gain error of the 2 µs value against gA (Vin − Σ Δ_i x_i) | −0.042 % | −0.061 % | −0.060 % |
 | Lowest and highest output | 0.486 V, 1.363 V | 0.480 V, 1.356 V | 0.490 V, 1.369 V |
 
+The deck runs at ngspice's default tolerances. With reltol at 1e-4 and 1e-5 the settling error moved from 0.00641 % to 0.00648 % and 0.00648 % at ss, and from 0.00035 % to 0.00035 % and 0.00035 % at tt (ngspice runs of the netlisted deck on the schematic), so the figure is not limited by the solver.
+
 The input common-mode rows and the small residue are stretch rows of our own, each held by a goal at the row 2 limit (`signoff/stage.toml`). The sizing predicted 0.0005 %, 0.0053 % and 0.00002 % for the schematic at the three corners (build/sizing/report.md), so the model is within a factor of 1.3 at ss, where the row is decided.
 
 The same bench ran once at the crossings, outside CI (`make crossings`, which writes build/crossings/stage.md), with the kit's model sections:
