@@ -26,7 +26,7 @@ Every unit of a side has its own three bottom-plate switches: a transmission gat
 
 The summing nodes go to VCMI through an NMOS on the buffered PHI1E, which opens 5 ns before the input gates for bottom-plate sampling.
 
-CF is tied to the opposite output, with no switch in series. In phase 1 it is reset by resamp's output and first-stage shorts while the summing node sits at VCMI. The plan also allows CF's output plate behind a phase-2 switch, held at VCM in phase 1. That arrangement puts a switch inside the amplify loop, whose pole at the slow and cold crossing would sit near the loop crossover (second design review, finding 11). We built the tied arrangement only and ran `settle` at that crossing after a conversion of the opposite residue and for a small residue (below). It passes, so the switched arrangement was not drawn.
+CF is tied to the opposite output, with no switch in series. In phase 1 it is reset by resamp's output and first-stage shorts while the summing node sits at VCMI. The other arrangement puts CF's output plate behind a phase-2 switch and holds it at VCM in phase 1. That switch sits inside the amplify loop, and at the slow and cold crossing its pole would sit near the loop crossover (design review of the stage plan, finding 11). We built the tied arrangement only and ran `settle` at that crossing after a conversion of the opposite residue and for a small residue (below). It passes, so the switched arrangement was not drawn.
 
 ## Clock buffers
 
