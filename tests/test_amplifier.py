@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vetstage import cli, gmid, spec
+from vetstage import cli, gmid, ngspice, spec
 from vetstage import sizing
 from vetstage.sizing import amplifier, loop, mirror, rules, switches
 
@@ -170,8 +170,9 @@ def test_search_keeps_the_least_current(stage, tables, switch_table):
     levels = amplifier.Levels(**result["levels"])
     passives = sizing.passives(stage)
 
-    # every design of fewer units per side fails a corner
+    # every design of fewer units per side fails a corner, and at least one was evaluated
     total = chosen["first_units"] + chosen["second_units"]
+    evaluated = 0
     for first in range(1, total - 1):
         second = total - 1 - first
         bounds = amplifier.cc_bounds(stage, caps, tables["tt"], second)
@@ -183,8 +184,10 @@ def test_search_keeps_the_least_current(stage, tables, switch_table):
             figures = [amplifier.evaluate(stage, caps, design, tables, corner, levels, passives) for corner in stage.corners]
         except ValueError:
             continue
+        evaluated += 1
         assert not all(figure.meets and figure.loop_phase_margin_deg >= stage["sizing"]["min_phase_margin_deg"]
                        for figure in figures)
+    assert evaluated > 0
 
     # and the split chosen draws the least of the splits that met rows 2 to 4
     currents = [float(entry.split(": ")[1].split()[0]) for entry in result["noise"]["splits"] if "uA" in entry]
@@ -245,3 +248,24 @@ def test_scaled_input_gate_rounds_up():
     scaled = switches.scaled_input(row, 1.0003e-12)
     assert scaled["nfet_width_um"] == 100.05 and scaled["pfet_width_um"] == 200.1
     assert switches.scaled_input(row, 0.5e-12)["nfet_width_um"] == 50.0
+
+
+def test_nulling_resistor_against_hand_calculation_and_the_kit(stage, tmp_path):
+    sizing_ = stage["sizing"]
+    assert rules.poly_resistance(3.45, sizing_) == pytest.approx(716 + 325 * 3.697 / 0.327, rel=1e-9)
+    assert rules.poly_length(rules.poly_resistance(3.45, sizing_), sizing_) == pytest.approx(3.45)
+
+    # the kit's resistor of the same length, 1 V across it at tt
+    deck = f"""* nulling resistor
+{ngspice.model_line("tt")}
+V1 a 0 1
+X1 a 0 0 sky130_fd_pr__res_high_po_0p35 L=3.45 mult=1 m=1
+.control
+op
+let resistance = -1 / i(V1)
+echo "resistance = $&resistance"
+.endc
+.end
+"""
+    measured = ngspice.run(deck, tmp_path / "run", figures=["resistance"])["resistance"]
+    assert rules.poly_resistance(3.45, sizing_) == pytest.approx(measured, rel=0.02)

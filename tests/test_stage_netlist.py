@@ -2,6 +2,7 @@
 
 import copy
 import re
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -36,7 +37,8 @@ RESULT = {
 
 @pytest.fixture(scope="module")
 def cells():
-    return netlists.load_cells(SPEC)
+    with open(SPEC, "rb") as handle:
+        return netlists.stage_cells(tomllib.load(handle)["cells"])
 
 
 @pytest.fixture(scope="module")
@@ -99,7 +101,8 @@ def test_stage_counts(devices):
     assert sum(device.pins["S"] == "VCMI" for device in switches) == 2
 
     # 32 NAND2 and 32 NOR2 of four devices, 16 select inverters and the clock chains
-    buffers = netlists.load_cells(SPEC)["clock_buffer"]
+    with open(SPEC, "rb") as handle:
+        buffers = netlists.stage_cells(tomllib.load(handle)["cells"])["clock_buffer"]
     stages = sum(len(buffers[name]) for name, _, _ in netlists.CLOCK_CHAINS)
     assert sum(device.role == "logic" for device in devices) == 32 * 8 + 16 * 2 + 2 * stages
 
@@ -241,16 +244,16 @@ def test_missing_buffer_fails(cells):
         netlists.stage(RESULT, broken)
 
 
-def test_missing_cells_table_fails(tmp_path):
-    path = tmp_path / "stage.toml"
-    path.write_text("[cells.logic]\nnfet_width_um = 0.42\n")
+@pytest.mark.parametrize("cells", [{"logic": {"nfet_width_um": 0.42}}, {"clock_buffer": {}}, None, {"logic": 1, "clock_buffer": {}}])
+def test_missing_cells_table_fails(cells):
     with pytest.raises(netlists.SizesError, match="clock_buffer"):
-        netlists.load_cells(path)
-    with pytest.raises(netlists.SizesError, match="not found"):
-        netlists.load_cells(tmp_path / "none.toml")
-    path.write_text("[cells.logic\n")
-    with pytest.raises(netlists.SizesError, match="TOML"):
-        netlists.load_cells(path)
+        netlists.stage_cells(cells)
+
+
+def test_stage_takes_its_cells_from_the_sizing_result(cells):
+    assert netlists.stage(RESULT | {"stage": cells}) == netlists.stage(RESULT, cells)
+    with pytest.raises(netlists.SizesError, match="cells.logic"):
+        netlists.stage(RESULT)
 
 
 def test_missing_switch_size_fails(cells):

@@ -31,7 +31,6 @@ STAGE_PORTS = [
     ("PHI1", "in"), ("PHI1E", "in"), ("PHI2", "in"), *[(f"X{i}", "in") for i in range(UNITS)],
     ("VDD", "inout"), ("VSS", "inout"),
 ]
-SPEC = Path("spec/stage.toml")
 GRID_UM = 0.005
 FINGER_UM = 5.0
 
@@ -185,19 +184,11 @@ def _fingers(width):
     return count, round(finger, 3)
 
 
-def load_cells(path=SPEC):
-    """The [cells] tables of the architecture choices: logic and clock buffer sizes."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"{path} not found")
-    try:
-        with open(path, "rb") as handle:
-            cells = tomllib.load(handle).get("cells")
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not valid TOML ({error})") from None
+def stage_cells(cells):
+    """The logic and clock buffer sizes of the [cells] tables, checked."""
     if not isinstance(cells, dict) or not all(isinstance(cells.get(name), dict) for name in ("logic", "clock_buffer")):
-        raise SizesError(f"{path}: [cells.logic] or [cells.clock_buffer] missing")
-    return cells
+        raise SizesError("[cells.logic] or [cells.clock_buffer] missing; size the stage again from spec/stage.toml")
+    return {"logic": dict(cells["logic"]), "clock_buffer": dict(cells["clock_buffer"])}
 
 
 def capdac(result):
@@ -263,7 +254,7 @@ def clock_buffers(buffer):
 
 def stage(result, cells=None):
     """The stage without its sub-ADC: capdac, resamp, switches, select logic and clock buffers."""
-    cells = cells if cells is not None else load_cells()
+    cells = stage_cells(cells if cells is not None else result.get("stage"))
     logic, switch = cells["logic"], result["switches"]
     # the input gate of each side is shared out over its units
     gate_n = _fingers(switch["input"]["nfet_width_um"] / UNITS)

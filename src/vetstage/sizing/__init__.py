@@ -1,10 +1,11 @@
 """vetstage size: the stage from its specification and the swept gm/ID tables."""
 
+import functools
 import json
 import math
 from pathlib import Path
 
-from vetstage import gmid
+from vetstage import gmid, netlists
 from vetstage.sizing import amplifier, mirror, rules, switches
 
 ITERATIONS = 8
@@ -45,26 +46,14 @@ def devices(spec, design):
     """Finger widths and counts of resamp, in the schema of the schematic emitter."""
     sizing = spec["sizing"]
     unit = sizing["unit_current_a"]
-    widest = sizing["max_finger_um"]
-    tables = design.tables
-
-    def per_unit(table, length, gm_id):
-        # Narrow fingers lose much of their intrinsic gain against the 10 um table, so
-        # a unit narrower than min_finger_um is refused rather than drawn.
-        width = unit / table.at(length, gm_id).id_per_um
-        if width < sizing["min_finger_um"]:
-            raise rules.InfeasibleError(f"a {unit * 1e6:g} uA unit at gm/ID {gm_id} and L {length} um is only "
-                                        f"{width:.2f} um wide; raise gm/ID or L")
-        return rules.fingers(width, widest)
-
-    nfet, pfet = tables[:2]
+    nfet, pfet = design.tables[:2]
     drawn = design.drawn
+    per_unit = functools.partial(amplifier.unit_fingers, spec)
+
     bias_fingers, bias_width = per_unit(nfet, sizing["bias_length_um"], sizing["bias_gm_id"])
-    pair_width = drawn.first_units * unit / nfet.at(sizing["pair_length_um"], sizing["pair_gm_id"]).id_per_um
-    # whole ABBA groups, so that both devices share one centroid
-    pair_fingers, pair_finger = rules.fingers(pair_width, widest, sizing["min_pair_finger_um"], multiple=4)
+    pair_fingers, pair_finger = amplifier.pair_fingers(spec, drawn.first_units, nfet)
     cmfb_width = unit / 2 / nfet.at(sizing["cmfb_length_um"], sizing["cmfb_gm_id"]).id_per_um
-    cmfb_fingers, cmfb_finger = rules.fingers(cmfb_width, widest)
+    cmfb_fingers, cmfb_finger = rules.fingers(cmfb_width, sizing["max_finger_um"])
     load1_fingers, load1_width = per_unit(pfet, sizing["first_load_length_um"], sizing["first_load_gm_id"])
     second_fingers, second_width = per_unit(nfet, sizing["second_length_um"], sizing["second_gm_id"])
     load2_fingers, load2_width = per_unit(pfet, sizing["second_load_length_um"], sizing["second_load_gm_id"])
@@ -222,7 +211,7 @@ def _result(spec, sized, noise, widths, branches, total, offset, redundancy, tri
     unit = sizing["unit_current_a"]
     beta = caps.feedback_f / (caps.feedback_f + caps.ceq_f + caps.parasitic_f)
     gain = rules.closed_loop_gain(caps.ceq_f, caps.feedback_f, caps.parasitic_f, typical.a0)
-    nulling = sizing["poly_head_ohm"] + sizing["poly_sheet_ohm"] * (drawn.nulling_length_um + sizing["poly_length_bias_um"]) / sizing["poly_width_um"]
+    nulling = rules.poly_resistance(drawn.nulling_length_um, sizing)
     _, share = rules.noise_shares(spec, caps.track_share_fraction)
     worst = max(sized.figures, key=lambda figure: figure.extracted_settling_error_pct)
     return {
@@ -261,6 +250,7 @@ def _result(spec, sized, noise, widths, branches, total, offset, redundancy, tri
                   "track_share_v": caps.track_share_v, "amplify_share_v": share, "splits": tried},
         "currents": {"branches": branches, "total_a": total},
         "resamp": devices(spec, sized),
+        "stage": netlists.stage_cells(spec["cells"]),
     }
 
 

@@ -132,17 +132,35 @@ def common_mode(spec, tables, caps, switch_table):
 
 # drawn devices
 
-def widths(spec, first_units, second_units, tables):
+def unit_fingers(spec, table, length, gm_id):
+    """Finger count and width of one bias unit at gm/ID and L, from the design corner's table.
+
+    Narrow fingers lose much of their intrinsic gain against the table, so a unit
+    narrower than min_finger_um is refused rather than drawn.
+    """
     sizing = spec["sizing"]
     unit = sizing["unit_current_a"]
-    nfet, pfet = tables[DESIGN_CORNER][:2]
-    widest = sizing["max_finger_um"]
+    width = unit / table.at(length, gm_id).id_per_um
+    if width < sizing["min_finger_um"]:
+        raise rules.InfeasibleError(f"a {unit * 1e6:g} uA unit at gm/ID {gm_id} and L {length} um is only "
+                                    f"{width:.2f} um wide; raise gm/ID or L")
+    return rules.fingers(width, sizing["max_finger_um"])
 
-    pair_width = first_units * unit / nfet.at(sizing["pair_length_um"], sizing["pair_gm_id"]).id_per_um
-    fingers, finger = rules.fingers(pair_width, widest, sizing["min_pair_finger_um"], multiple=4)
+
+def pair_fingers(spec, first_units, table):
+    """Finger count and width of each input device, in whole ABBA groups so that both share one centroid."""
+    sizing = spec["sizing"]
+    width = first_units * sizing["unit_current_a"] / table.at(sizing["pair_length_um"], sizing["pair_gm_id"]).id_per_um
+    return rules.fingers(width, sizing["max_finger_um"], sizing["min_pair_finger_um"], multiple=4)
+
+
+def widths(spec, first_units, second_units, tables):
+    sizing = spec["sizing"]
+    nfet, pfet = tables[DESIGN_CORNER][:2]
+    fingers, finger = pair_fingers(spec, first_units, nfet)
 
     def drawn(table, length, gm_id, units):
-        count, width = rules.fingers(unit / table.at(length, gm_id).id_per_um, widest)
+        count, width = unit_fingers(spec, table, length, gm_id)
         return count * width * units
 
     return Widths(
@@ -204,7 +222,7 @@ def evaluate(spec, caps, design, tables, corner, levels, passives):
     nominal, at_corner = passives[None], passives[corner.get("cap")]
     cc = rules.mim_capacitance(design.cc_side_um, sizing) * mim_ratio(design.cc_side_um, nominal, at_corner)
     ratio = mim_ratio(caps.unit_side_um, nominal, at_corner)
-    nulling = sizing["poly_head_ohm"] + sizing["poly_sheet_ohm"] * (design.nulling_length_um + sizing["poly_length_bias_um"]) / sizing["poly_width_um"]
+    nulling = rules.poly_resistance(design.nulling_length_um, sizing)
     circuit = loop.HalfCircuit(gm1, g1, first_node, gm2, g2, cc, nulling)
 
     # open loop as amp_ac loads it, then the amplify-phase loop
@@ -261,8 +279,7 @@ def nulling_length(spec, second_units):
     sizing = spec["sizing"]
     gm2 = second_units * sizing["unit_current_a"] * sizing["second_gm_id"]
     resistance = sizing["nulling_factor"] / gm2
-    return rules.near((resistance - sizing["poly_head_ohm"]) * sizing["poly_width_um"] / sizing["poly_sheet_ohm"]
-                      - sizing["poly_length_bias_um"])
+    return rules.poly_length(resistance, sizing)
 
 
 def search(spec, caps, tables, levels, passives):

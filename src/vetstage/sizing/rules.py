@@ -43,6 +43,17 @@ def mim_side(capacitance, sizing):
     return math.sqrt(capacitance / sizing["mim_f_per_um2"]) - sizing["mim_edge_um"]
 
 
+def poly_resistance(length, sizing):
+    """The high-resistance poly resistor of the nulling network at a drawn length, heads included."""
+    return sizing["poly_head_ohm"] + sizing["poly_sheet_ohm"] * (length + sizing["poly_length_bias_um"]) / sizing["poly_width_um"]
+
+
+def poly_length(resistance, sizing):
+    """The drawn length of that resistor for a resistance, on the grid."""
+    return near((resistance - sizing["poly_head_ohm"]) * sizing["poly_width_um"] / sizing["poly_sheet_ohm"]
+                - sizing["poly_length_bias_um"])
+
+
 def track_noise(ceq, feedback, parasitic, kelvin):
     """Differential input-referred noise sampled when the summing node opens."""
     return math.sqrt(2 * BOLTZMANN * kelvin * (ceq + feedback + parasitic)) / ceq
