@@ -79,7 +79,7 @@ signoff:
 	signoff run signoff/stage.toml
 
 crosscheck: netlists build/sizing/stage.json
-	$(VETSTAGE) crosscheck --sizes build/sizing/stage.json --netlist build/xschem/resamp.spice
+	$(VETSTAGE) crosscheck --sizes build/sizing/stage.json --netlist build/xschem/resamp.spice --stage-netlist build/xschem/stage.spice
 
 # once before the corners count as closed, not in CI
 crossings: netlists

@@ -29,7 +29,7 @@ First review
      - Small-signal benches have no operating point on nodes set by stored charge, so ``.ac`` linearises an amplifier that sits at a rail.
      - serious
      - Such nodes get a source at their switched steady-state voltage behind a large resistor, and each bench stops when the output common mode or differential output is out of range.
-     - ``amp_ac`` (hold capacitors of the output CMFB, operating-point check). The weight transient of row 6 is not built yet.
+     - ``amp_ac`` (hold capacitors of the output CMFB, operating-point check), and the stage's ``noise``, ``psrr`` and ``gain`` testbenches, which hold the summing nodes behind 1 TΩ at the voltage that nulls the output and keeps their common mode at VCMI, and fail when the output common mode leaves 0.8 V to 1.0 V or the differential output exceeds 10 mV at an operating point (``tests/test_small_signal.py``, just inside and past each limit). ``noise`` at tt, ss and ff in ``signoff run``, and on 10 mismatch samples at tt (``signoff sim signoff/stage.toml noise --schematic --samples 10``), where the differential output stays within 0.5 mV. The weight transient of row 6 is not built yet.
    * - 4
      - The amplifier is open loop in phase 1, so a 2 mV offset starts every amplify phase from a rail.
      - serious
@@ -49,7 +49,7 @@ First review
      - The track-phase noise left out CF and Cp, so it came out 15 % low.
      - major
      - Sizing rule 1 uses 2kT(Ceq + CF + Cp)/Ceq².
-     - ``tests/test_sizing.py`` holds the track-phase formula against a hand calculation, and ``make crosscheck`` holds the amplifier's predicted output noise against ``.noise``. The track-phase noise against ``.noise`` waits for the stage's ``noise`` bench (``vetstage:review:track_noise``).
+     - ``tests/test_sizing.py`` holds the track-phase formula against a hand calculation. ``make crosscheck`` holds it against the track part of the stage's ``noise`` bench at tt (91.3 µV predicted, 85.6 µV measured, a ratio of 1.07), and the amplify-phase prediction against the other part (0.99). ``tests/test_sizing.py`` plants a factor of 2 either way in each.
    * - 8
      - A four-input comparator stops being differential at the outer thresholds, where one pair is cut off.
      - major
@@ -115,12 +115,12 @@ Review of the stage plan
      - With only the output short in phase 1, an amplifier offset rails the first stage and one second-stage device carries 3.6 times its share.
      - serious
      - resamp shorts its first-stage outputs in phase 1 as well.
-     - The ``reset`` bench with 5 mV at the input. The ``power`` bench on mismatch samples is not built yet (``vetstage:review:power_mismatch``).
+     - The ``reset`` bench with 5 mV at the input, and the ``power`` bench on 10 fixed-seed mismatch samples at tt (the stretch row ``supply_current_mismatch`` with its goal at the row 3 limit, in ``signoff run``), which draw 81.9 µA to 90.6 µA against 88.1 µA without mismatch.
    * - 13
      - The current budget was out of date, and the clock and switch gates were missing from it.
      - major
      - The clocks enter through the stage's own buffers, and the sizing adds C·VDD·f at 1.98 V of every clocked gate to the current it minimises.
-     - The sizing report's current table. The ``power`` bench that measures it is not built yet (``vetstage:review:power_mismatch``).
+     - The sizing report's current table by source, and the ``power`` bench, whose clocks enter through the stage's buffers, at tt, ss and ff (row 3 in ``signoff run``: 88.1, 88.2 and 87.5 µA on the schematic, against 98.6 µA predicted). doc/stage.md compares each source with its prediction.
    * - 14
      - The same select on both sides sends unit i of each side to the same reference, so the DAC cancels, and ``settle`` compares two clipped values.
      - major

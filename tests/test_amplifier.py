@@ -269,3 +269,36 @@ echo "resistance = $&resistance"
 """
     measured = ngspice.run(deck, tmp_path / "run", figures=["resistance"])["resistance"]
     assert rules.poly_resistance(3.45, sizing_) == pytest.approx(measured, rel=0.02)
+
+
+def test_pair_gate_drain_capacitance_against_the_kit(stage, tables, tmp_path):
+    # one input device of resamp as drawn, at the table's VGS for its current
+    sizing_ = stage["sizing"]
+    nfet = tables["tt"][0]
+    width, length = 13.8, sizing_["pair_length_um"]
+    point = nfet.at_density(length, sizing_["unit_current_a"] / width)
+    deck = f"""* gate-drain capacitance of an input device
+{ngspice.model_line("tt")}
+Vd d 0 0.9
+Vg g 0 {point.vgs:.6f}
+X1 d g 0 0 sky130_fd_pr__nfet_01v8 L={length} W={width} nf=4
+.control
+op
+let overlap = @m.x1.msky130_fd_pr__nfet_01v8[cgdo]
+echo "overlap = $&overlap"
+.endc
+.end
+"""
+    measured = ngspice.run(deck, tmp_path / "run", figures=["overlap"])["overlap"]
+    assert point.cgd_per_um * width == pytest.approx(measured, rel=0.05)
+
+
+def test_miller_capacitance_counts_the_first_stage_gain(stage, tables, switch_table):
+    result = sizing.size(stage, tables, switch_table)
+    amplifier_ = result["amplifier"]
+    typical = amplifier_["corners"]["tt"]
+    caps = result["capacitors"]
+    # the gain error that the settled residue shows, Cp and the Miller term on the summing node
+    loaded = caps["parasitic_f"] + typical["miller_f"]
+    hand = -(caps["ceq_f"] + caps["feedback_f"] + loaded) / (caps["feedback_f"] * typical["a0"]) * 100
+    assert amplifier_["gain_error_pct"] == pytest.approx(hand, rel=0.01)

@@ -53,6 +53,7 @@ def test_lookup_at_a_row(table, l_um, vgs):
     assert point.id_per_um == pytest.approx(row["id_per_um"], rel=1e-9)
     assert point.gm_gds == pytest.approx(row["gm_gds"], rel=1e-9)
     assert point.ft_hz == pytest.approx(row["ft_hz"], rel=1e-9)
+    assert point.cgd_per_um == pytest.approx(row["cgd_per_um"], rel=1e-9)
 
 
 def test_lookup_between_lengths(table):
@@ -81,25 +82,25 @@ def test_missing_or_garbled_table(tmp_path):
     with pytest.raises(FileNotFoundError, match="gm/ID table not found"):
         gmid.Table(tmp_path / "nfet_xx.csv")
 
-    good = "1,0.5,1e-08,20,100,1e+07"
+    good = "1,0.5,1e-08,20,100,1e+07,2e-16"
     for rows, reason in [
         ([], "no rows"),
-        (["1,0.5,1e-08,20,100"], "unreadable row"),
-        (["1,0.5,1e-08,twenty,100,1e+07"], "unreadable row"),
-        (["1,0.5,1e-08,nan,100,1e+07"], "unreadable row"),
+        (["1,0.5,1e-08,20,100,1e+07"], "unreadable row"),
+        (["1,0.5,1e-08,twenty,100,1e+07,2e-16"], "unreadable row"),
+        (["1,0.5,1e-08,nan,100,1e+07,2e-16"], "unreadable row"),
         ([good, good], "repeated VGS"),
     ]:
         with pytest.raises(ValueError, match=reason):
             gmid.Table(_write_table(tmp_path / "garbled.csv", rows))
 
-    (tmp_path / "header.csv").write_text("l,vgs,id,gm_id,gm_gds,ft\n" + good + "\n")
+    (tmp_path / "header.csv").write_text("l,vgs,id,gm_id,gm_gds,ft,cgd\n" + good + "\n")
     with pytest.raises(ValueError, match="header"):
         gmid.Table(tmp_path / "header.csv")
 
 
 def test_branch_stops_at_a_hump(tmp_path):
     # gm/ID dips and rises again at lower VGS, as the kit's pfet does
-    rows = [f"1,{vgs},{1e-6 * vgs},{gm_id},100,1e+08"
+    rows = [f"1,{vgs},{1e-6 * vgs},{gm_id},100,1e+08,2e-16"
             for vgs, gm_id in [(0.2, 14), (0.3, 13), (0.4, 15), (0.5, 12), (0.6, 8), (0.7, 5)]]
     table = gmid.Table(_write_table(tmp_path / "hump.csv", rows))
     assert table.gm_id_range(1) == (5, 15)

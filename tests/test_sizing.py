@@ -170,7 +170,8 @@ def test_agreement_refuses_unusable_values(value):
         crosscheck.agree("figure", 1.0, value)
 
 
-@pytest.mark.parametrize("name", ["a0", "output_noise_v", "ugf_tt_hz", "ugf_ss_hz"])
+@pytest.mark.parametrize("name", ["a0", "output_noise_v", "gain_error_pct", "track_noise_v", "amplify_noise_v",
+                                  "ugf_tt_hz", "ugf_ss_hz"])
 def test_planted_factor_of_two_fails(name):
     case = json.loads(CROSSCHECK.read_text())
     predicted, simulated = case["predicted"], case["simulated"]
@@ -187,6 +188,42 @@ def test_unity_gain_frequency_just_past_ten_percent(ratio, passes):
     planted = dict(predicted, ugf_tt_hz=simulated["ugf_tt_hz"] * ratio)
     failures = crosscheck.compare(planted, simulated, 0.1)[1]
     assert (failures == []) == passes
+
+
+@pytest.mark.parametrize("predicted, simulated, passes", [
+    (-0.0139, -0.01, True), (-0.0141, -0.01, False), (-0.01, -0.0139, True), (-0.01, -0.0141, False),
+    (0.0139, 0.01, True), (0.0141, 0.01, False), (0.01, 0.0139, True), (0.01, 0.0141, False),
+    (-0.01, 0.01, False), (0.01, -0.01, False),
+])
+def test_signed_agreement_just_past_the_factor_and_sign(predicted, simulated, passes):
+    if passes:
+        assert crosscheck.agree_signed("error", predicted, simulated) == pytest.approx(predicted / simulated)
+    else:
+        with pytest.raises(crosscheck.CrossCheckError, match="outside|opposite sign"):
+            crosscheck.agree_signed("error", predicted, simulated)
+
+
+@pytest.mark.parametrize("value", [0.0, float("nan"), None])
+def test_signed_agreement_refuses_unusable_values(value):
+    for pair in ((value, -0.01), (-0.01, value)):
+        with pytest.raises(crosscheck.CrossCheckError, match="unusable"):
+            crosscheck.agree_signed("error", *pair)
+
+
+def test_flipped_gain_error_sign_fails():
+    case = json.loads(CROSSCHECK.read_text())
+    predicted, simulated = case["predicted"], case["simulated"]
+    planted = dict(predicted, gain_error_pct=-predicted["gain_error_pct"])
+    assert any("opposite sign" in failure for failure in crosscheck.compare(planted, simulated, 0.1)[1])
+
+
+@pytest.mark.parametrize("name", ["track_noise_v", "amplify_noise_v", "gain_error_pct"])
+def test_missing_stage_figure_fails(name):
+    # a noise bench without its track part prints no track figure
+    case = json.loads(CROSSCHECK.read_text())
+    simulated = dict(case["simulated"])
+    del simulated[name]
+    assert any(name in failure for failure in crosscheck.compare(case["predicted"], simulated, 0.1)[1])
 
 
 def test_missing_unity_gain_frequency_fails():
@@ -222,8 +259,8 @@ echo "gamma = $&gamma"
 CAPACITORS = {"capacitors": {"feedback_f": 180e-15, "ceq_f": 720e-15, "parasitic_f": 140e-15}}
 
 
-def _benches(tmp_path, amp_ac, reset, noise="cf=0.18p ceq=0.72p cp=0.14p"):
-    for name, text in (("amp_ac", amp_ac), ("reset", reset), ("amp_noise", noise)):
+def _benches(tmp_path, amp_ac, reset, noise="cf=0.18p ceq=0.72p cp=0.14p", stage_noise="cf=0.18p ceq=0.72p cp=0.14p"):
+    for name, text in (("amp_ac", amp_ac), ("reset", reset), ("amp_noise", noise), ("noise", stage_noise)):
         (tmp_path / f"{name}.spice").write_text(f"** sch_path: tb_resamp_{name}.sch\n.param vcmi=0.75 cload=0.25p {text}\n")
     return tmp_path
 
@@ -258,6 +295,17 @@ def test_bench_loads_follow_the_specified_load(tmp_path, load_f, passes):
     else:
         with pytest.raises(crosscheck.CrossCheckError, match="cload"):
             crosscheck.bench_loads(CAPACITORS, benches, load_f)
+
+
+@pytest.mark.parametrize("stage_noise, passes", [("cf=0.18p ceq=0.72p cp=0.14p", True), ("cf=0.18p ceq=0.68p cp=0.14p", False),
+                                                 ("cf=0.18p ceq=0.72p", False)])
+def test_stage_noise_bench_follows_the_sizing(tmp_path, stage_noise, passes):
+    benches = _benches(tmp_path, "cfb=0.18p", "cfb=0.18p", stage_noise=stage_noise)
+    if passes:
+        crosscheck.bench_loads(CAPACITORS, benches)
+    else:
+        with pytest.raises(crosscheck.CrossCheckError, match="noise"):
+            crosscheck.bench_loads(CAPACITORS, benches)
 
 
 def test_missing_bench_fails(tmp_path):

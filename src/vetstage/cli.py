@@ -46,7 +46,7 @@ def _crosscheck(arguments):
     result = json.loads(Path(arguments.sizes).read_text())
     crosscheck.bench_loads(result)
     predicted = crosscheck.predictions(result, stage)
-    simulated = crosscheck.run(result, stage, arguments.netlist, Path(arguments.out) / "runs")
+    simulated = crosscheck.run(result, stage, arguments.netlist, arguments.stage_netlist, Path(arguments.out) / "runs")
     tolerance = stage["sizing"]["ugf_tolerance"]
     ratios, failures = crosscheck.compare(predicted, simulated, tolerance)
     crosscheck.write(Path(arguments.out) / "crosscheck.json", predicted, simulated, ratios, failures, tolerance)
@@ -100,9 +100,10 @@ def main(argv=None):
     command.add_argument("--out", default="build/sizing")
     command.set_defaults(run=_size)
 
-    command = commands.add_parser("crosscheck", parents=[inputs], help="predicted A0 and noise against ngspice at tt")
+    command = commands.add_parser("crosscheck", parents=[inputs], help="predicted gain, noise and unity-gain frequency against ngspice")
     command.add_argument("--sizes", default=str(netlists.SIZES))
     command.add_argument("--netlist", default="build/xschem/resamp.spice")
+    command.add_argument("--stage-netlist", default="build/xschem/stage.spice")
     command.add_argument("--out", default="build/sizing")
     command.set_defaults(run=_crosscheck)
 

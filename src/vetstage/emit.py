@@ -47,6 +47,8 @@ SUPPLY = [
     "* this one and wins.",
     ".param vdd={vdd}",
 ]
+# supply ports whose current the power bench measures
+POWER_PORTS = ("VDD", "IBIAS", "VREFP", "VREFN", "VCM", "VCMI")
 
 
 class BenchError(ValueError):
@@ -235,6 +237,42 @@ def split_deck(name, deck):
     return title, cell, dict(zip(ports, nets)), rest
 
 
+def check_supplies(name, deck, ports=POWER_PORTS):
+    """Each of `ports` of the DUT has a source on its net whose current the deck measures.
+
+    A current source on the net counts through the voltage source that feeds it, as IBIAS is fed.
+    """
+    _, _, nets, rest = split_deck(name, deck)
+    sources, measured, control = [], set(), False
+    for line in rest:
+        words = line.lower().split()
+        if not words:
+            continue
+        control = {".control": True, ".endc": False}.get(words[0], control)
+        if re.match(r"\.?meas", words[0]):
+            measured.update(re.findall(r"\bi\(\s*(\w+)\s*\)", line.lower()))
+        elif not control and len(words) >= 3 and words[0][0] in "vi":
+            sources.append(tuple(words[:3]))
+
+    def fed(net, seen):
+        for source, *ends in sources:
+            if net not in ends:
+                continue
+            if source.startswith("v") and source in measured:
+                return True
+            other = ends[1] if ends[0] == net else ends[0]
+            if source.startswith("i") and other not in seen and fed(other, seen | {net}):
+                return True
+        return False
+
+    for port in ports:
+        net = nets[port].lower()
+        if not any(net in ends for _, *ends in sources):
+            raise BenchError(f"bench {name}: a missing source in the power bench, nothing drives {port} (net {nets[port]})")
+        if not fed(net, {net}):
+            raise BenchError(f"bench {name}: the current into {port} (net {nets[port]}) is not measured from its source")
+
+
 def escape(text):
     """Text as xschem reads it back from a quoted attribute value."""
     return (text.replace("\\", "\\\\\\\\").replace('"', '\\\\"')
@@ -284,6 +322,8 @@ def emit(out_dir, sizes_path=netlists.SIZES, arch=None, benches=BENCHES):
     for name in names:
         deck = render_bench(name, result, arch, benches)
         cell = split_deck(name, deck)[1]
+        if name == "power":
+            check_supplies(name, deck)
 
         # the Makefile takes the bench's name from after the cell's
         if "_" in cell:

@@ -33,12 +33,13 @@ BIAS = {
 MIN_VGS = 0.2
 CROSSING = "cold"
 
-COLUMNS = ("l_um", "vgs", "id_per_um", "gm_id", "gm_gds", "ft_hz")
+COLUMNS = ("l_um", "vgs", "id_per_um", "gm_id", "gm_gds", "ft_hz", "cgd_per_um")
 DECK = "sweep.spice"
 OUTPUT = "sweep.dat"
 
 # The device's cgg leaves out the overlap capacitances; cgso, cgdo and cgbo are
-# added so that ft sees the gate capacitance an ac analysis measures.
+# added so that ft sees the gate capacitance an ac analysis measures. The gate-drain
+# capacitance is the overlap alone, because in saturation the channel adds next to nothing.
 QUANTITIES = ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo")
 FT_FORMULA = "gm / (2 pi (cgg + cgso + cgdo + cgbo))"
 
@@ -59,6 +60,7 @@ class Point:
     id_per_um: float
     gm_gds: float
     ft_hz: float
+    cgd_per_um: float
 
 
 @dataclass(frozen=True)
@@ -160,9 +162,9 @@ def _session(device, corner, lengths, model, library, out_dir):
         block = dict(zip(QUANTITIES, values[:, index * count:(index + 1) * count].T))
         current, gm, gds = (np.abs(block[name]) for name in ("id", "gm", "gds"))
         gate = block["cgg"] + block["cgso"] + block["cgdo"] + block["cgbo"]
-        if np.any(current <= 0) or np.any(gds <= 0) or np.any(gate <= 0):
+        if np.any(current <= 0) or np.any(gds <= 0) or np.any(gate <= 0) or np.any(block["cgdo"] == 0):
             raise SimulationError(run_dir, f"zero or negative id, gds or gate capacitance at L = {length:g} um")
-        columns = (current / WIDTH, gm / current, gm / gds, gm / (2 * math.pi * gate))
+        columns = (current / WIDTH, gm / current, gm / gds, gm / (2 * math.pi * gate), np.abs(block["cgdo"]) / WIDTH)
         rows += [(length, vgs[row], *(column[row] for column in columns)) for row in range(len(vgs))]
 
     # JSON first, so that a table never stands without its description
@@ -335,8 +337,8 @@ class Table:
         # density falls as gm/ID rises along the branch, so both are reversed for interp
         key = math.log(density)
         gm_id = float(np.interp(key, densities[::-1], gm_ids[::-1]))
-        vgs, _, gm_gds, ft = (float(np.interp(key, densities[::-1], column[::-1])) for column in values)
-        return gm_id, vgs, density, gm_gds, ft
+        vgs, _, gm_gds, ft, cgd = (float(np.interp(key, densities[::-1], column[::-1])) for column in values)
+        return gm_id, vgs, density, gm_gds, ft, cgd
 
     def _along(self, length, gm_id):
         gm_ids, values = self._branches[length]
@@ -374,7 +376,7 @@ def _read_table(path):
 
 
 def _branch(path, length, rows):
-    """gm/ID ascending with vgs, id_per_um, gm_gds and ft_hz beside it, on the monotonic part of one length's curve.
+    """gm/ID ascending with vgs, id_per_um, gm_gds, ft_hz and cgd_per_um beside it, on the monotonic part of one length's curve.
 
     The branch starts at the highest VGS and runs down while gm/ID rises, but
     not below MIN_VGS. The kit's pfet has a dip and hump in gm/ID in moderate
@@ -396,7 +398,7 @@ def _branch(path, length, rows):
         raise ValueError(f"{path}: gm/ID does not fall with VGS at the top of L = {length:g} um")
 
     branch = rows[start:][::-1]
-    return branch[:, 3], branch[:, [1, 2, 4, 5]].T
+    return branch[:, 3], branch[:, [1, 2, 4, 5, 6]].T
 
 
 # command

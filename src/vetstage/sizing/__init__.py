@@ -111,12 +111,17 @@ def clock_current(spec, switch_widths, tables):
     return capacitance * max(spec["supply"]["vdd_v"]) * spec["converter"]["sample_rate_hz"]
 
 
-def currents(spec, drawn, clocked):
+def currents(spec, figures, clocked):
+    """Branch currents of the stage, the amplifier's at the corner where they are largest.
+
+    The tail mirror and the first-stage loop keep the amplifier's branches below their
+    nominal units, as each corner's figures give them.
+    """
     unit = spec["sizing"]["unit_current_a"]
     branches = {
         "IBIAS": unit,
-        "first stage tail": 2 * drawn.first_units * unit,
-        "second stage": 2 * drawn.second_units * unit,
+        "first stage tail": 2 * max(figure.first_current_a for figure in figures),
+        "second stage": 2 * max(figure.second_current_a for figure in figures),
         "vbref and vref1 references": 2 * unit,
         "first-stage common-mode pairs": 2 * unit,
         "clocked gates at the highest supply": clocked,
@@ -188,7 +193,7 @@ def size(spec, tables, switch_table):
             tried.append(f"{fraction:g}: {noise[2] * 1e6:.1f} uV of noise")
             continue
         widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v, input_row)
-        total = sum(currents(spec, sized.drawn, clock_current(spec, widths, sized.tables)).values())
+        total = sum(currents(spec, sized.figures, clock_current(spec, widths, sized.tables)).values())
         if best is None or total < best[0] - 1e-9:
             best = (total, sized, noise)
         tried.append(f"{fraction:g}: {total * 1e6:.1f} uA")
@@ -197,7 +202,7 @@ def size(spec, tables, switch_table):
 
     total, sized, noise = best
     widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v, input_row)
-    branches = currents(spec, sized.drawn, clock_current(spec, widths, sized.tables))
+    branches = currents(spec, sized.figures, clock_current(spec, widths, sized.tables))
     total = sum(branches.values())
     if total > limit:
         raise rules.InfeasibleError(f"the stage draws {total * 1e6:.0f} uA, above the {limit * 1e6:.0f} uA allowed")
@@ -210,7 +215,8 @@ def _result(spec, sized, noise, widths, branches, total, offset, redundancy, tri
     typical = figures[amplifier.DESIGN_CORNER]
     unit = sizing["unit_current_a"]
     beta = caps.feedback_f / (caps.feedback_f + caps.ceq_f + caps.parasitic_f)
-    gain = rules.closed_loop_gain(caps.ceq_f, caps.feedback_f, caps.parasitic_f, typical.a0)
+    # the settled residue sees the input pair's gate-drain capacitance times the first stage's gain
+    gain = rules.closed_loop_gain(caps.ceq_f, caps.feedback_f, caps.parasitic_f + typical.miller_f, typical.a0)
     nulling = rules.poly_resistance(drawn.nulling_length_um, sizing)
     _, share = rules.noise_shares(spec, caps.track_share_fraction)
     worst = max(sized.figures, key=lambda figure: figure.extracted_settling_error_pct)
@@ -236,6 +242,7 @@ def _result(spec, sized, noise, widths, branches, total, offset, redundancy, tri
             "a0": typical.a0,
             "gain": gain,
             "gain_error_pct": (gain / (caps.ceq_f / caps.feedback_f) - 1) * 100,
+            "miller_f": typical.miller_f,
             "ugf_hz": typical.bench_ugf_hz,
             "phase_margin_deg": typical.bench_phase_margin_deg,
             "amplify_noise_v": noise[1],

@@ -51,6 +51,7 @@ class CornerFigures:
     extracted_settling_error_pct: float
     target_pct: float
     slew_budget_s: float
+    miller_f: float  # gate-drain capacitance of one input device times the first stage's gain, at DC
 
     @property
     def meets(self):
@@ -218,6 +219,7 @@ def evaluate(spec, caps, design, tables, corner, levels, passives):
     g1 = gm1 / pair.gm_gds + first_load.gm_id * first / first_load.gm_gds
     g2 = gm2 / output.gm_gds + second_load.gm_id * second / second_load.gm_gds
     first_node = 1.5 * gm2 / (2 * math.pi * output.ft_hz)
+    miller = pair.cgd_per_um * drawn.pair * (1 + gm1 / g1)
 
     nominal, at_corner = passives[None], passives[corner.get("cap")]
     cc = rules.mim_capacitance(design.cc_side_um, sizing) * mim_ratio(design.cc_side_um, nominal, at_corner)
@@ -248,7 +250,7 @@ def evaluate(spec, caps, design, tables, corner, levels, passives):
                  spec.limits["settling"] * math.exp(-sizing["ugf_tolerance"] * spent))
     return CornerFigures(corner["name"], mirror, first, second, gm1, gm2, circuit.dc_gain(), cc, output_load,
                          bench_ugf, bench_margin, crossing, margin, tau, step / 2 / rate, error, extracted_error, target,
-                         sizing["slew_ns"] * 1e-9)
+                         sizing["slew_ns"] * 1e-9, miller)
 
 
 def cc_bounds(spec, caps, design_tables, second_units):

@@ -1,5 +1,5 @@
-"""Predictions of vetstage size against ngspice at one point: A0 and the unity-gain frequency against .ac,
-output noise against .noise."""
+"""Predictions of vetstage size against ngspice at one point: A0, the unity-gain frequency and the stage's
+gain error against .ac, the noise of resamp and of both phases of the stage against .noise."""
 
 import json
 import math
@@ -17,6 +17,7 @@ BENCH_CAPACITORS = {
     "amp_ac": {"cfb": "feedback_f"},
     "reset": {"cfb": "feedback_f"},
     "amp_noise": {"cf": "feedback_f", "ceq": "ceq_f", "cp": "parasitic_f"},
+    "noise": {"cf": "feedback_f", "ceq": "ceq_f", "cp": "parasitic_f"},
 }
 BENCHES = Path("build/benches")
 CORNER = "tt"
@@ -25,6 +26,9 @@ VDD = 1.8
 UNITS = {"": 1.0, "p": 1e-12, "f": 1e-15}
 # the unity-gain frequency is held at these locked corners, within the sizing's ugf_tolerance
 UGF_CORNERS = ("tt", "ss")
+# held within FACTOR, and the gain error in sign too
+FACTOR_FIGURES = ("a0", "output_noise_v", "track_noise_v", "amplify_noise_v")
+SIGNED_FIGURES = ("gain_error_pct",)
 
 
 class CrossCheckError(Exception):
@@ -41,6 +45,16 @@ def agree(name, predicted, simulated, factor=FACTOR):
         raise CrossCheckError(f"{name}: predicted {predicted:.4g} against simulated {simulated:.4g}, "
                               f"a ratio of {ratio:.2f}, outside 1/{factor} to {factor}")
     return ratio
+
+
+def agree_signed(name, predicted, simulated, factor=FACTOR):
+    """Ratio of two errors of the same sign, which must lie within factor either way."""
+    for value in (predicted, simulated):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value == 0:
+            raise CrossCheckError(f"{name}: unusable value {value!r}")
+    if (predicted > 0) != (simulated > 0):
+        raise CrossCheckError(f"{name}: predicted {predicted:.4g} against simulated {simulated:.4g}, of opposite sign")
+    return agree(name, abs(predicted), abs(simulated), factor)
 
 
 def within(name, predicted, simulated, tolerance):
@@ -88,13 +102,16 @@ def _deck(bench, netlist, benches):
 
 
 def predictions(result, spec):
-    amplifier = result["amplifier"]
+    amplifier, caps = result["amplifier"], result["capacitors"]
     sizing = spec["sizing"]
     load_ratio = sizing["first_load_gm_id"] / sizing["pair_gm_id"]
     second_ratio = sizing["second_load_gm_id"] / sizing["second_gm_id"]
+    kelvin = CELSIUS + rules.KELVIN
     noise = rules.output_noise(sizing["noise_gamma"], load_ratio, second_ratio, amplifier["cc_f"],
-                               amplifier["load_f"], amplifier["beta"], CELSIUS + rules.KELVIN)
-    predicted = {"a0": amplifier["a0"], "output_noise_v": noise}
+                               amplifier["load_f"], amplifier["beta"], kelvin)
+    predicted = {"a0": amplifier["a0"], "output_noise_v": noise, "gain_error_pct": amplifier["gain_error_pct"],
+                 "track_noise_v": rules.track_noise(caps["ceq_f"], caps["feedback_f"], caps["parasitic_f"], kelvin),
+                 "amplify_noise_v": noise / (caps["ceq_f"] / caps["feedback_f"])}
     for name in UGF_CORNERS:
         if name not in amplifier.get("corners", {}):
             raise CrossCheckError(f"the sizing result has no figures at corner {name}")
@@ -102,13 +119,21 @@ def predictions(result, spec):
     return predicted
 
 
-def run(result, spec, netlist, run_dir, benches=BENCHES):
+def run(result, spec, netlist, stage_netlist, run_dir, benches=BENCHES):
     bench_loads(result, benches, spec["stage"]["load_f"])
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     gain = ngspice.run(_deck("amp_ac", netlist, benches), run_dir / "amp_ac", figures=["dc_gain_db"])
     noise = ngspice.run(_deck("amp_noise", netlist, benches), run_dir / "amp_noise", figures=["output_noise_uvrms"])
     simulated = {"a0": 10 ** (gain["dc_gain_db"] / 20), "output_noise_v": noise["output_noise_uvrms"] * 1e-6}
+
+    # the stage: closed-loop gain, and the noise of each phase
+    closed = ngspice.run(_deck("gain", stage_netlist, benches), run_dir / "gain", figures=["gain_error_pct"])
+    phases = ngspice.run(_deck("noise", stage_netlist, benches), run_dir / "noise",
+                         figures=["track_noise_uvrms", "amplify_noise_uvrms"])
+    simulated["gain_error_pct"] = closed["gain_error_pct"]
+    simulated["track_noise_v"] = phases["track_noise_uvrms"] * 1e-6
+    simulated["amplify_noise_v"] = phases["amplify_noise_uvrms"] * 1e-6
     for name in UGF_CORNERS:
         corner = spec.corner(name)
         models = ngspice.corner_models(corner["process"], corner.get("res"), corner.get("cap"), spec.kit)
@@ -119,12 +144,14 @@ def run(result, spec, netlist, run_dir, benches=BENCHES):
 
 def compare(predicted, simulated, tolerance):
     failures, ratios = [], {}
-    for name in ("a0", "output_noise_v", *(f"ugf_{corner}_hz" for corner in UGF_CORNERS)):
+    for name in (*FACTOR_FIGURES, *SIGNED_FIGURES, *(f"ugf_{corner}_hz" for corner in UGF_CORNERS)):
         try:
             if name not in predicted or name not in simulated:
                 raise CrossCheckError(f"{name}: missing from the prediction or the simulation")
             if name.startswith("ugf_"):
                 ratios[name] = within(name, predicted[name], simulated[name], tolerance)
+            elif name in SIGNED_FIGURES:
+                ratios[name] = agree_signed(name, predicted[name], simulated[name])
             else:
                 ratios[name] = agree(name, predicted[name], simulated[name])
         except CrossCheckError as error:

@@ -7,6 +7,31 @@ def _rows(rows):
     return "\n".join(f"| {name} | {value} |" for name, value in rows)
 
 
+# the source that carries each branch of the stage current, and the power bench's figures for it
+SOURCES = {
+    "first stage tail": "VDD", "second stage": "VDD", "vbref and vref1 references": "VDD",
+    "first-stage common-mode pairs": "VDD", "clocked gates at the highest supply": "VDD",
+    "IBIAS": "IBIAS", "reference charge": "VREFP and VREFN",
+    "comparators": "comparators and ladder", "ladder": "comparators and ladder",
+}
+BENCH_FIGURES = {
+    "VDD": "vdd_ua", "IBIAS": "ibias_ua", "VREFP and VREFN": "vrefp_ua, vrefn_ua", "VCM and VCMI": "vcm_ua, vcmi_ua",
+    "comparators and ladder": "budget_ua",
+}
+
+
+def by_source(branches):
+    """Predicted current of each source, with the branches it carries, in the order of BENCH_FIGURES."""
+    unknown = sorted(set(branches) - set(SOURCES))
+    if unknown:
+        raise KeyError(f"no source for the branches {', '.join(unknown)}")
+    rows = {source: ([], 0.0) for source in BENCH_FIGURES}
+    for name, value in branches.items():
+        names, total = rows[SOURCES[name]]
+        rows[SOURCES[name]] = (names + [name], total + value)
+    return [(source, names, total) for source, (names, total) in rows.items()]
+
+
 def text(result):
     caps, amp, noise, levels = result["capacitors"], result["amplifier"], result["noise"], result["levels"]
     spec_step = "1 V"
@@ -42,6 +67,7 @@ def text(result):
             ("feedback factor beta", f"{amp['beta']:.3f}"),
             ("closed-loop gain gA at tt", f"{amp['gain']:.4f}"),
             ("predicted gain error at tt", f"{amp['gain_error_pct']:.3f} %"),
+            ("input gate-drain capacitance times the first stage's gain, at tt", f"{amp['miller_f'] * 1e15:.0f} fF"),
             ("units of 5 uA per side, first and second stage", f"{amp['first_units']}, {amp['second_units']}"),
             ("gm1, gm2 at the design corner", f"{amp['gm1_s'] * 1e6:.0f} uS, {amp['gm2_s'] * 1e6:.0f} uS"),
             ("load per side", f"{amp['load_f'] * 1e15:.0f} fF"),
@@ -102,10 +128,24 @@ def text(result):
         "",
         "## Stage current",
         "",
+        "The amplifier's branches are taken at the corner where they are largest, with the tail mirror's loss and "
+        "the first-stage loop's shift of the second stage. The clocked gates are charged with their on-state "
+        "capacitance through the whole of the highest supply, which is an upper bound.",
+        "",
         "| Branch | Current |",
         "|---|---|",
         _rows([(name, f"{value * 1e6:.1f} uA") for name, value in currents["branches"].items()]),
         f"| total | {currents['total_a'] * 1e6:.1f} uA |",
+        "",
+        "The same current by the source that carries it, as the `power` bench measures it over eight conversions "
+        "of a full-scale input. The comparators and the ladder are not built yet, so they enter with their budget, "
+        "here and in the bench, until the sub-ADC is built. VCM and VCMI carry only switched-capacitor charge, "
+        "which we take as zero. The bench measures the reference charge, so its budget is a prediction only.",
+        "",
+        "| Source | Branches | Predicted | Bench figure |",
+        "|---|---|---|---|",
+        "\n".join(f"| {source} | {', '.join(names) or 'switched-capacitor charge only'} | {total * 1e6:.1f} uA | "
+                  f"{BENCH_FIGURES[source]} |" for source, names, total in by_source(currents["branches"])),
         "",
     ]
     return "\n".join(lines)

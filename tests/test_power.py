@@ -1,0 +1,288 @@
+"""The power bench's measurement, on a stand-in stage that draws known currents from each supply."""
+
+import json
+import re
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from vetstage import emit, netlists, ngspice, spec
+from vetstage.sizing import report
+
+ROOT = Path(__file__).parent.parent
+TEMPLATES = ROOT / "src" / "vetstage" / "templates"
+STANDIN = Path(__file__).parent / "cases" / "benches" / "stage_power.spice"
+WINDOW_ERROR = "Error: output outside 0.4 V to 1.4 V"
+COMMON_ERROR = "Error: output common mode still moving"
+RESULT = {"capacitors": {"unit_f": 81.92e-15, "ceq_f": 1310.72e-15, "feedback_f": 327.68e-15, "parasitic_f": 89.2e-15},
+          "levels": {"amplifier_common_mode_v": 0.8}}
+SPEC = {
+    "converter": {"reference_high_v": 1.4, "reference_low_v": 0.4, "output_common_mode_v": 0.9,
+                  "amplifier_common_mode_v": 0.75, "input_common_mode_v": 0.9, "full_scale_v": 2.0},
+    "stage": {"load_f": 0.25e-12},
+    "sizing": {"unit_current_a": 5e-6},
+    "budget": {"ladder_a": 10e-6, "comparators_a": 5e-6, "reference_charge_a": 3e-6},
+    "timing": {"track_ns": 260, "gap_ns": 20, "amplify_ns": 200, "early_ns": 5},
+}
+PERIOD_NS = 500
+WARMUP = 20
+SINE = [0.382683, 0.923880, 0.923880, 0.382683, -0.382683, -0.923880, -0.923880, -0.382683]
+# stand-in currents in uA, each unlike the others so that a swapped or doubled source shows
+CURRENTS = {"vdd": 100.0, "clock": 20.0, "vrefp": 3.0, "vrefn": 1.5, "vcm": 0.4, "vcmi": 0.25}
+FIGURES = ("vdd_ua", "ibias_ua", "vrefp_ua", "vrefn_ua", "vcm_ua", "vcmi_ua", "budget_ua", "supply_current_ua",
+           "common_mode_step_mv", "output_high_v", "output_low_v")
+
+
+def render(result=RESULT, spec=SPEC, **extra):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    template = environment.get_template("benches/power.sp.j2")
+    return template.render(result=result, spec=spec, timing=spec["timing"], **extra)
+
+
+def _log(tmp_path, currents=CURRENTS, **parameters):
+    """Run log of the bench on the stand-in; the deck's own defaults come first, so these win."""
+    values = {f"i_{name}": f"{value}u" for name, value in currents.items()}
+    values |= {"shiftp": 0, "shiftn": 0, "drift": 0, "kick": 0, "kick_at": 1, "i_pulse": 0, "pulse_from": 0,
+               "pulse_to": 0} | parameters
+    title, body = render().split("\n", 1)
+    lines = "".join(f".param {name}={value}\n" for name, value in values.items())
+    body = body.replace(".control\n", lines + ".control\n", 1)
+    deck = f"{title}\n.param vdd=1.8\n.include {STANDIN}\n{body}"
+    try:
+        ngspice.run(deck, tmp_path / "run")
+    except ngspice.SimulationError:
+        pass
+    return (tmp_path / "run" / "run.log").read_text()
+
+
+def _figures(log):
+    found = (re.match(rf"^({'|'.join(FIGURES)}) = ({ngspice.NUMBER})$", line) for line in log.splitlines())
+    return {match[1]: float(match[2]) for match in found if match}
+
+
+def _hand(currents=CURRENTS):
+    """Each source's average current and the total: the clock part flows while PHI2 is high, 200 of 500 ns."""
+    figures = {"vdd_ua": currents["vdd"] + 0.4 * currents["clock"], "ibias_ua": 5.0, "budget_ua": 15.0}
+    figures |= {f"{name}_ua": currents[name] for name in ("vrefp", "vrefn", "vcm", "vcmi")}
+    figures["supply_current_ua"] = sum(abs(value) for value in figures.values())
+    return figures
+
+
+# ideal sub-ADC
+
+def _level(text, time_ns):
+    """Value of a pwl of points `t level` (or a constant) at time_ns, by the step the selects take."""
+    words = text.replace("\n+", " ").replace("(", " ").replace(")", " ").split()
+    if words[0] != "pwl":
+        return words[0]
+    points = list(zip(words[1::2], words[2::2]))
+    value = points[0][1]
+    for time, level in points:
+        if float(time.rstrip("n")) <= time_ns:
+            value = level
+    return value
+
+
+def _selects(deck, conversion, warmup=WARMUP):
+    """High selects of measured conversion `conversion` (from 0), read from the X sources in phase 2."""
+    sources = re.findall(r"^Vx(\d+) X\d+ 0 ((?:pwl\([^)]*\))|\S+)", deck, re.MULTILINE)
+    time = (warmup + conversion) * PERIOD_NS + 380
+    return {int(unit): _level(text, time) == "{vdd}" for unit, text in sources}
+
+
+@pytest.mark.parametrize("conversion, below", [(0, 11), (1, 15), (2, 15), (3, 11), (4, 4), (5, 0), (6, 0), (7, 4)])
+def test_sine_selects(conversion, below):
+    selects = _selects(render(), conversion)
+    assert sorted(selects) == list(range(16))
+    assert [unit for unit in range(15) if selects[unit]] == list(range(below))
+
+    # the PN unit alternates, +1/2 in the first measured conversion
+    assert selects[15] == (conversion % 2 == 0)
+
+
+# thresholds at (k - 8) 0.125 V; one exactly on a threshold is not below the input
+@pytest.mark.parametrize("value, below", [(0.924, 15), (0.876, 15), (0.875, 14), (0.0, 7), (0.13, 9), (-0.13, 6),
+                                          (-0.876, 0), (-0.874, 1)])
+def test_selects_by_hand(value, below):
+    deck = render(inputs=[value] * 8, pn=[-1] * 8)
+    selects = _selects(deck, 3)
+    assert [unit for unit in range(15) if selects[unit]] == list(range(below))
+    assert not selects[15]
+
+
+def test_input_follows_the_sine():
+    deck = render()
+    line = re.search(r"^Vinp VINP 0 pwl\(([^)]*)\)", deck, re.MULTILINE)[1]
+    for conversion, value in enumerate(SINE):
+        level = _level(f"pwl {line}", (WARMUP + conversion) * PERIOD_NS + 100)
+        assert float(level.strip("{}").removeprefix("input_common_mode")) == pytest.approx(value / 2, abs=1e-6)
+
+
+# currents
+
+def test_currents_against_hand_calculation(tmp_path):
+    log = _log(tmp_path)
+    figures = _figures(log)
+    assert "Error" not in log
+    for name, value in _hand().items():
+        assert figures[name] == pytest.approx(value, rel=1e-3), name
+
+
+@pytest.mark.parametrize("source", ["vrefp", "vrefn", "vcm", "vcmi"])
+def test_a_sinking_source_counts_by_magnitude(tmp_path, source):
+    currents = CURRENTS | {source: -CURRENTS[source]}
+    figures = _figures(_log(tmp_path, currents))
+    assert figures[f"{source}_ua"] == pytest.approx(-CURRENTS[source], rel=1e-3)
+    assert figures["supply_current_ua"] == pytest.approx(_hand(currents)["supply_current_ua"], rel=1e-4)
+    assert figures["supply_current_ua"] == pytest.approx(_hand()["supply_current_ua"], rel=1e-4)
+
+
+# The measured window runs from 10 ns before the first measured conversion for eight periods.
+WINDOW_NS = (WARMUP * PERIOD_NS - 10, (WARMUP + 8) * PERIOD_NS - 10)
+
+
+@pytest.mark.parametrize("start, end, share", [
+    (WINDOW_NS[0] - 1500, WINDOW_NS[0] - 5, 0), (WINDOW_NS[1] + 2, WINDOW_NS[1] + 10, 0),
+    (WINDOW_NS[0], WINDOW_NS[0] + 400, 0.1), (WINDOW_NS[0] - 200, WINDOW_NS[0] + 200, 0.05),
+    (WINDOW_NS[1] - 200, WINDOW_NS[1] + 10, 0.05),
+])
+def test_window_is_the_eight_measured_periods(tmp_path, start, end, share):
+    figures = _figures(_log(tmp_path, i_pulse="50u", pulse_from=f"{start}n", pulse_to=f"{end}n"))
+    assert figures["vdd_ua"] == pytest.approx(_hand()["vdd_ua"] + 50 * share, rel=1e-3)
+
+
+def test_budget_follows_the_architecture():
+    assert "let budget_ua = 25\n" in render(spec=SPEC | {"budget": SPEC["budget"] | {"ladder_a": 20e-6}})
+
+
+# output window and common mode
+
+# Residues of +-0.4693 V leave the outputs at 0.9 V +- 0.2346 V; each output leaves the
+# window at one end, as the upper or the lower of the two.
+@pytest.mark.parametrize("shiftp, shiftn, fails", [
+    (0.27, 0, True), (0.26, 0, False),
+    (-0.27, 0, True), (-0.26, 0, False),
+    (0, 0.27, True), (0, 0.26, False),
+    (0, -0.27, True), (0, -0.26, False),
+])
+def test_output_window(tmp_path, shiftp, shiftn, fails):
+    log = _log(tmp_path, shiftp=shiftp, shiftn=shiftn)
+    assert (WINDOW_ERROR in log) == fails
+    figures = _figures(log)
+    swing = 4 * (0.5 - SINE[0]) / 2
+    assert figures["output_high_v"] == pytest.approx(0.9 + swing + max(shiftp, shiftn, 0), abs=1e-4)
+    assert figures["output_low_v"] == pytest.approx(0.9 - swing + min(shiftp, shiftn, 0), abs=1e-4)
+
+
+# 2000 V/s is 1 mV per conversion
+@pytest.mark.parametrize("drift, fails", [(2.2e3, True), (-2.2e3, True), (1.8e3, False), (-1.8e3, False)])
+def test_common_mode_drift(tmp_path, drift, fails):
+    log = _log(tmp_path, drift=drift)
+    assert (COMMON_ERROR in log) == fails
+    assert _figures(log)["common_mode_step_mv"] == pytest.approx(abs(drift) * 500e-9 * 1e3, rel=1e-3)
+
+
+# A step of the common mode in the first or the last of the eight steps, either way, is the worst
+@pytest.mark.parametrize("conversion", [0, 7])
+@pytest.mark.parametrize("kick, fails", [(1.1e-3, True), (-1.1e-3, True), (0.9e-3, False), (-0.9e-3, False)])
+def test_common_mode_step(tmp_path, conversion, kick, fails):
+    log = _log(tmp_path, kick=kick, kick_at=f"{(WARMUP + conversion) * PERIOD_NS + 100}n")
+    assert (COMMON_ERROR in log) == fails
+    assert _figures(log)["common_mode_step_mv"] == pytest.approx(abs(kick) * 1e3, rel=1e-3)
+
+
+# the reference sample is taken at the end of the last warm-up reset, 255 ns into it
+@pytest.mark.parametrize("after, fails", [(200, False), (300, True)])
+def test_common_mode_step_in_the_warmup(tmp_path, after, fails):
+    log = _log(tmp_path, kick=5e-3, kick_at=f"{(WARMUP - 1) * PERIOD_NS + after}n")
+    assert (COMMON_ERROR in log) == fails
+
+
+# deck
+
+def test_missing_sizing_fails():
+    with pytest.raises(jinja2.UndefinedError):
+        render({"capacitors": {"unit_f": 81.92e-15, "ceq_f": 1310.72e-15}})
+    with pytest.raises(jinja2.UndefinedError):
+        render(spec={name: table for name, table in SPEC.items() if name != "budget"})
+
+
+def test_one_dut_line_and_title():
+    deck = render()
+    assert deck.startswith("* power")
+    duts = [line for line in deck.splitlines() if line.lower().startswith("xdut")]
+    assert len(duts) == 1 and duts[0].endswith(" stage")
+    assert len(duts[0].split()) == 2 + 30
+
+
+# missing sources
+
+SOURCES = {"Vdd": "VDD", "Vbias": "IBIAS", "Ibias": "IBIAS", "Vrefp": "VREFP", "Vrefn": "VREFN", "Vcm": "VCM",
+           "Vcmi": "VCMI"}
+
+
+def test_every_supply_is_measured():
+    emit.check_supplies("power", render())
+
+
+@pytest.mark.parametrize("source, port", SOURCES.items())
+def test_missing_source_fails(source, port):
+    deck = re.sub(rf"^{source} .*\n", "", render(), count=1, flags=re.MULTILINE)
+    with pytest.raises(emit.BenchError, match=rf"\b{port}\b"):
+        emit.check_supplies("power", deck)
+
+
+@pytest.mark.parametrize("source, port", [(source, port) for source, port in SOURCES.items() if source != "Ibias"])
+def test_unmeasured_source_fails(source, port):
+    deck = re.sub(rf"^meas tran \w+ avg i\({source}\) .*\n", "", render(), count=1, flags=re.MULTILINE)
+    with pytest.raises(emit.BenchError, match=rf"into {port} \(net {port}\) is not measured"):
+        emit.check_supplies("power", deck)
+
+
+def test_garbled_dut_line_fails():
+    deck = render().replace(" VDD VSS stage\n", " VSS stage\n")
+    with pytest.raises(emit.BenchError, match="nets"):
+        emit.check_supplies("power", deck)
+
+
+def test_emit_checks_the_power_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(netlists, "CELLS", {"stage": {"ports": netlists.STAGE_PORTS, "devices": lambda result: []}})
+    sizes = tmp_path / "stage.json"
+    sizes.write_text(json.dumps(RESULT | {"resamp": {}}))
+    arch = spec.Spec(SPEC, {}, [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}])
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    text = (TEMPLATES / "benches" / "power.sp.j2").read_text()
+    (benches / "power.sp.j2").write_text(text)
+    written = emit.emit(tmp_path / "good", sizes, arch, benches)
+    assert "tb_stage_power.sch" in {path.name for path in written}
+
+    (benches / "power.sp.j2").write_text(text.replace("Vcm VCM 0 {vocm_nominal}\n", ""))
+    with pytest.raises(emit.BenchError, match="a missing source in the power bench.*VCM"):
+        emit.emit(tmp_path / "bad", sizes, arch, benches)
+    assert not (tmp_path / "bad").exists()
+
+
+# the sizing report's prediction by source
+
+BRANCHES = {"IBIAS": 5e-6, "first stage tail": 10e-6, "second stage": 40e-6, "vbref and vref1 references": 9e-6,
+            "first-stage common-mode pairs": 8e-6, "clocked gates at the highest supply": 10.2e-6, "ladder": 10e-6,
+            "comparators": 5e-6, "reference charge": 3e-6}
+
+
+def test_prediction_by_source():
+    rows = {source: (names, total) for source, names, total in report.by_source(BRANCHES)}
+    assert list(rows) == ["VDD", "IBIAS", "VREFP and VREFN", "VCM and VCMI", "comparators and ladder"]
+    assert rows["VDD"][1] == pytest.approx(77.2e-6)
+    assert rows["IBIAS"] == (["IBIAS"], 5e-6)
+    assert rows["VREFP and VREFN"] == (["reference charge"], 3e-6)
+    assert rows["VCM and VCMI"] == ([], 0.0)
+    assert rows["comparators and ladder"][1] == pytest.approx(15e-6)
+    assert sum(total for _, total in rows.values()) == pytest.approx(sum(BRANCHES.values()))
+
+
+def test_branch_without_a_source_fails():
+    with pytest.raises(KeyError, match="output buffer"):
+        report.by_source(BRANCHES | {"output buffer": 1e-6})

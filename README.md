@@ -2,7 +2,7 @@
 
 vetstage sizes the front stage of a 10-bit, 2 MS/s pipelined ADC on SKY130 and proves the sizing in ngspice 45 on the laid-out, extracted stage. The stage is a fully differential multi-bit switched-capacitor MDAC (cap_mim_m3_1 units on one summing node and a residue amplifier) with a row of dynamic comparators. Its DAC mismatch is calibrated by the statistics-based estimator of *Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs* (Mafi, Yavari, Shamsi).
 
-This release holds the sizing tool, the residue amplifier `resamp` it sizes with its schematic, layout and testbenches, and the stage schematic (`capdac`, the switches, select logic and clock buffers around `resamp`) with its settling testbench. The stage is not laid out yet, and the comparators follow; everything not built or not met yet is listed in `signoff/pending`.
+This release holds the sizing tool, the residue amplifier `resamp` it sizes with its schematic, layout and testbenches, and the stage schematic (`capdac`, the switches, select logic and clock buffers around `resamp`) with its testbenches for settling, supply current, noise and PSRR. The stage is not laid out yet, and the comparators follow; everything not built or not met yet is listed in `signoff/pending`.
 
 The flow reads like the Makefile:
 
@@ -15,7 +15,7 @@ The flow reads like the Makefile:
 | layout | `vetstage layout` | `build/gds/resamp.gds` |
 | layout rules | `vetstage check-layout` | guard ring of `resamp` |
 | sign-off | `signoff run signoff/stage.toml` | `build/signoff/stage/` |
-| cross-check | `vetstage crosscheck` | predicted A0 and output noise against ngspice at tt, and the unity-gain frequency at tt and ss |
+| cross-check | `vetstage crosscheck` | predicted A0, output noise, the stage's gain error and the noise of each phase against ngspice at tt, and the unity-gain frequency at tt and ss |
 | crossings | `make crossings` | the benches of `resamp` and `settle` of the stage at the crossings, outside CI (`build/crossings/`) |
 
 `make bench` prints the wall time of the sweeps and of the sizing.

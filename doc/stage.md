@@ -46,7 +46,7 @@ The `settle` testbench (`xschem/tb_stage_settle.sch`, netlisted to build/benches
 
 The run fails with an `Error:` line when the 2 µs value is more than 1 % from gA (Vin − Σ Δ_i x_i) computed from the bench's own stimulus, when an output leaves 0.4 V to 1.4 V in the last two amplify phases, or when the output common mode still moves by more than 1 mV per conversion. The input offset of resamp is represented by three sigma of it, as a differential shift of the input referred through (Ceq + CF + Cp)/Ceq. The sigma is 1.65 mV, from `op_offset_mv` of amp_ac over 30 fixed-seed mismatch samples at tt on the schematic (`signoff sim signoff/stage.toml amp_ac --schematic --samples 30`). That run was made on an earlier sizing of resamp (the same units, VCMI at 0.81 V, Cc 9 % larger). The same command on the current resamp gives 1.54 mV, so the bench keeps the larger value. The phase-1 state that the offset leaves is covered by the `reset` bench, which puts 5 mV (three sigma) at resamp's input.
 
-## Results
+### Results
 
 `signoff run signoff/stage.toml` runs `settle` at tt, ss and ff on the schematic, because the stage has no layout yet. Row 2 stays on the pending list until the extracted stage meets it.
 
@@ -78,3 +78,65 @@ The same bench ran once at the crossings, outside CI (`make crossings`, which wr
 | resistors low, capacitors high (lh) | plain | 0.0017 % | −0.041 % | 0.485 V, 1.362 V |
 
 Every crossing holds row 2 with a wide margin. The gain error grows to about −0.2 % at the slow and cold crossing, where the high output leaves about 0.26 V across the second-stage PMOS load at 1.62 V. It stays well inside the bench's 1 %, and the estimator removes a static gain error, but it is the first figure to watch when the output range grows.
+
+## Supply current (row 3)
+
+The `power` testbench (`xschem/tb_stage_power.sch`) runs 20 conversions so that resamp's CMFB settles, then eight measured conversions of a full-scale sine sampled at sin(2π(k + ½)/8), that is ±0.383 V and ±0.924 V differential. An ideal sub-ADC sets the selects of each conversion from the thresholds (k − 8)·125 mV, and the sixteenth unit carries a PN that alternates from +½. Each source's average current is taken over exactly eight periods, from the middle of one gap to the middle of another, so every clock edge counts once. IBIAS has a supply of its own, so its 5 µA is not counted in VDD's figure. The clocks enter through the stage's buffers, so every switch gate's charge is drawn from VDD (finding 13 of the review of the stage plan). A source that sinks current on average (VREFN) counts by its magnitude, because its buffer must carry it. The comparators and the ladder are not built yet, so their budget of 15 µA is added to the total until the sub-ADC is built. The run fails when an output leaves 0.4 V to 1.4 V or the output common mode still moves by more than 1 mV per conversion. `tests/test_power.py` checks each figure on a stand-in stage with known currents, and `vetstage emit` refuses a power testbench that leaves one of the six supply ports without a measured source.
+
+| Source (µA) | Predicted | tt | ss | ff |
+|---|---|---|---|---|
+| VDD | 75.6 | 66.69 | 66.62 | 66.24 |
+| IBIAS | 5.0 | 5.00 | 5.00 | 5.00 |
+| VREFP | 3.0 with VREFN | 0.73 | 0.78 | 0.65 |
+| VREFN (sinks) | | 0.66 | 0.76 | 0.57 |
+| VCM, VCMI | 0 | below 0.003 | below 0.004 | below 0.002 |
+| comparators and ladder (budget) | 15.0 | 15 | 15 | 15 |
+| Row 3 (at most 200 µA) | 98.6 | 88.08 | 88.16 | 87.47 |
+
+The prediction is build/sizing/report.md, and the measured figures are from `signoff run signoff/stage.toml` on the schematic. The sizing takes the amplifier's branches at the corner where they are largest, with the tail mirror's loss and the first-stage loop's shift of the second stage (35.5 µA for both sides at tt instead of the nominal 40 µA). The rest of the gap to VDD's figure is the clocked gates. A run of the same deck at ff with resamp on a supply of its own (an ngspice run outside signoff) gave 60.6 µA for resamp and 5.6 µA for the clock buffers, select logic and select inverters, against the 10.2 µA that the sizing charges for every clocked gate. The sizing charges each gate with its on-state capacitance through the whole supply, while a switch whose channel sits near 0.9 V forms its channel only over the top part of the swing. That estimate is an upper bound, and we keep it.
+
+An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs the same testbench on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. The samples draw 81.9 µA to 90.6 µA. Over those samples the output common mode moved by at most 0.33 mV in the last measured conversion.
+
+## Small-signal testbenches
+
+The `noise`, `psrr` and `gain` testbenches hold the stage in one phase with DC clocks and linearise it. The summing nodes, resamp's CMFB hold capacitors and (in phase 2) CF touch only plates, gates and open switches, so they have no DC operating point of their own. Each summing node therefore sits behind 1 TΩ at the voltage that nulls the differential output and holds the summing-node common mode at VCMI. Both of those loops are closed at DC only (1 TΩ into 1 F), so they add nothing above a fraction of a hertz. The common-mode loop is needed because the drain junction of the open VCMI switch leaks about as much current as 1 TΩ carries, and without it the summing nodes drifted down to 0.40 V at tt. The hold capacitors keep VCM − vbref through 100 MΩ, as in amp_ac. A testbench fails with an `Error:` line when the output common mode at its operating point leaves 0.8 V to 1.0 V or the differential output exceeds 10 mV. `tests/test_small_signal.py` runs all three on a linear stand-in with known answers, including cases just past each of those limits.
+
+The amplify-phase operating point sets X0 to X7 high for `noise`, which subtracts nothing, and every select high for `psrr` and `gain`. With every select high, all units of one side go to VREFP and all of the other to VREFN, so the reference pair drives Ceq differentially.
+
+## Noise (row 4)
+
+The `noise` testbench runs `.noise` twice. In phase 1 (PHI1 and PHI1E high) its output is a B source that forms the charge on each summing node over Ceq, (1 + (CF + Cp)/Ceq) v(sum) − Σ v(b_i)/16 − (CF/Ceq) v(out), which is exactly the charge that the node keeps when PHI1E opens it, referred to the input. In phase 2 its output is the differential residue, divided by gA = 4. The two parts add in power. Both are integrated from 244 Hz, one bin of the 8192-point FFT of row 6 at 2 MS/s, to 1 THz. Noise below one bin falls into the DC bin that the SNDR leaves out. The upper end is far out because the summing-node switch and the input gates have time constants near 100 ps. At 10 GHz the track part read 0.5 % (ss) to 6 % (ff) low, and going on to 10 THz adds less than 1 %. Starting at 10 kHz instead of 244 Hz lowered the amplify part at tt by 2 %, so flicker noise is a small part of it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Track phase, referred to the input | 85.6 µVrms | 86.0 µVrms | 79.0 µVrms |
+| Amplify phase, over gA | 159.7 µVrms | 165.9 µVrms | 148.6 µVrms |
+| Row 4, both in power (at most 250 µVrms) | 181.2 µVrms | 186.8 µVrms | 168.3 µVrms |
+
+These figures are from the schematic (`signoff sim signoff/stage.toml noise --schematic` at each corner). The sizing aimed at 200 µVrms at 85 °C, and predicted 99.7 µV and 172.7 µV for the two parts there. Over 10 fixed-seed mismatch samples at tt the total moves by less than 0.4 µV.
+
+The track part comes out below 2kT(Ceq + CF + Cp)/Ceq², by 6 % at tt (85.6 µV against 91.3 µV) and by 7 % at ss, where the capacitors' high corner brings the formula to 92.8 µV. The formula is a law of equilibrium and holds for any resistances, so the difference lies in the kit's channel noise. A lone 17.6 µm nfet switch at VDS = 0 into 1 pF gives 59.6 µVrms at tt against the 64.4 µV of kT/C, and a pfet of the same width 55.5 µV (ngspice runs of that switch alone). Widening the input gates a hundredfold moved the track part by less than 0.2 %. We keep the formula in the sizing, which makes the track share an upper bound. With the sizing's 99.7 µV (nominal capacitors at 85 °C) in place of the measured track part, row 4 at ss would be 193.6 µV.
+
+### Cross-check
+
+`make crosscheck` runs `noise` and `gain` on the stage schematic at tt and holds the sizing's predictions against them within a factor of 1.4. It fails on a planted factor of 2 either way (`tests/test_sizing.py`).
+
+| Figure at tt | Predicted | ngspice | Ratio |
+|---|---|---|---|
+| track-phase noise, 2kT(Ceq + CF + Cp)/Ceq² | 91.3 µVrms | 85.6 µVrms | 1.07 |
+| amplify-phase noise over gA | 158.1 µVrms | 159.7 µVrms | 0.99 |
+| closed-loop gain error against Ceq/CF | −0.0390 % | −0.0443 % | 0.88 |
+
+## Gain error
+
+The `gain` testbench drives the reference pair with 1 V differential at 1 kHz and reads the closed-loop gain, which is 3.99823 at tt against Ceq/CF = 4. The sizing first predicted −0.030 % from Ceq/(CF + (CF + Ceq + Cp)/A0). A series source between the summing node and resamp's input then measured 500 fF of input capacitance at low frequency against 66 fF of gate capacitance (an ngspice run of the gain deck at tt). The rest is the gate-drain overlap capacitance of the input device, 3.4 fF, multiplied by the first stage's gain of 124. At the end of the amplify phase the first-stage outputs stand still, so that Miller capacitance loads the summing node as fully as Cp does. The sizing now adds Cgd (1 + A1) from the gm/ID tables, which carry the overlap capacitance per µm, and predicts −0.039 %. The remaining 12 % comes mostly from A0, which the tables put 19 % above ngspice. The cross-check also fails when the sign of the error is flipped.
+
+## PSRR
+
+The `psrr` testbench puts 1 V at 1 kHz on VDD in the amplify phase and reads the differential residue. We report the rejection at the residue itself, which is 12 dB harder than the usual input-referred figure (`psrr_input_db`). A nominal stage is symmetric, so its rejection comes only from the selects, which put PMOS switches on one side and NMOS switches on the other.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| PSRR at the residue (stretch, at least 50 dB) | 114.8 dB | 112.0 dB | 116.3 dB |
+
+Mismatch sets the real figure. Over 10 fixed-seed samples at tt the worst is 87.8 dB (the stretch row `psrr_mismatch`, with its goal at 50 dB).
