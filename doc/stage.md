@@ -89,13 +89,13 @@ The `power` testbench (`xschem/tb_stage_power.sch`) runs 20 conversions so that 
 | IBIAS | 5.0 | 5.00 | 5.00 | 5.00 |
 | VREFP | 3.0 with VREFN | 0.73 | 0.78 | 0.65 |
 | VREFN (sinks) | | 0.66 | 0.76 | 0.57 |
-| VCM, VCMI | 0 | below 0.003 | below 0.004 | below 0.002 |
+| VCM, VCMI | 0 | below 0.002 | below 0.003 | below 0.001 |
 | comparators and ladder (budget) | 15.0 | 15 | 15 | 15 |
 | Row 3 (at most 200 µA) | 98.6 | 88.08 | 88.16 | 87.47 |
 
 The prediction is build/sizing/report.md, and the measured figures are from `signoff run signoff/stage.toml` on the schematic. The sizing takes the amplifier's branches at the corner where they are largest, with the tail mirror's loss and the first-stage loop's shift of the second stage (35.5 µA for both sides at tt instead of the nominal 40 µA). The rest of the gap to VDD's figure is the clocked gates. A run of the same deck at ff with resamp on a supply of its own (an ngspice run outside signoff) gave 60.6 µA for resamp and 5.6 µA for the clock buffers, select logic and select inverters, against the 10.2 µA that the sizing charges for every clocked gate. The sizing charges each gate with its on-state capacitance through the whole supply, while a switch whose channel sits near 0.9 V forms its channel only over the top part of the swing. That estimate is an upper bound, and we keep it.
 
-An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs the same testbench on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. The samples draw 81.9 µA to 90.6 µA. Over those samples the output common mode moved by at most 0.33 mV in the last measured conversion.
+An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs the same testbench on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. The samples draw 81.9 µA to 90.6 µA. Over those samples the output common mode moved by at most 0.72 mV per conversion once the measured conversions began, against the 1 mV at which the run fails.
 
 ## Small-signal testbenches
 
@@ -113,7 +113,7 @@ The `noise` testbench runs `.noise` twice. In phase 1 (PHI1 and PHI1E high) its 
 | Amplify phase, over gA | 159.7 µVrms | 165.9 µVrms | 148.6 µVrms |
 | Row 4, both in power (at most 250 µVrms) | 181.2 µVrms | 186.8 µVrms | 168.3 µVrms |
 
-These figures are from the schematic (`signoff sim signoff/stage.toml noise --schematic` at each corner). The sizing aimed at 200 µVrms at 85 °C, and predicted 99.7 µV and 172.7 µV for the two parts there. Over 10 fixed-seed mismatch samples at tt the total moves by less than 0.4 µV.
+These figures are from `signoff run signoff/stage.toml` on the schematic. The sizing aimed at 200 µVrms at 85 °C, and predicted 99.7 µV and 172.7 µV for the two parts there. Over 10 fixed-seed mismatch samples at tt the total moves by less than 0.4 µV (`signoff sim signoff/stage.toml noise --schematic --samples 10`).
 
 The track part comes out below 2kT(Ceq + CF + Cp)/Ceq², by 6 % at tt (85.6 µV against 91.3 µV) and by 7 % at ss, where the capacitors' high corner brings the formula to 92.8 µV. The formula is a law of equilibrium and holds for any resistances, so the difference lies in the kit's channel noise. A lone 17.6 µm nfet switch at VDS = 0 into 1 pF gives 59.6 µVrms at tt against the 64.4 µV of kT/C, and a pfet of the same width 55.5 µV (ngspice runs of that switch alone). Widening the input gates a hundredfold moved the track part by less than 0.2 %. We keep the formula in the sizing, which makes the track share an upper bound. With the sizing's 99.7 µV (nominal capacitors at 85 °C) in place of the measured track part, row 4 at ss would be 193.6 µV.
 
@@ -139,4 +139,4 @@ The `psrr` testbench puts 1 V at 1 kHz on VDD in the amplify phase and reads the
 |---|---|---|---|
 | PSRR at the residue (stretch, at least 50 dB) | 114.8 dB | 112.0 dB | 116.3 dB |
 
-Mismatch sets the real figure. Over 10 fixed-seed samples at tt the worst is 87.8 dB (the stretch row `psrr_mismatch`, with its goal at 50 dB).
+The figures are from `signoff run signoff/stage.toml` on the schematic. Mismatch sets the real figure. Over 10 fixed-seed samples at tt the worst is 87.8 dB (the stretch row `psrr_mismatch`, with its goal at 50 dB, in the same run).
