@@ -93,7 +93,7 @@ The `power` testbench (`xschem/tb_stage_power.sch`) runs 20 conversions so that 
 | comparators and ladder (budget) | 15.0 | 15 | 15 | 15 |
 | Row 3 (at most 200 µA) | 98.6 | 88.08 | 88.16 | 87.47 |
 
-The prediction is build/sizing/report.md, and the measured figures are from `signoff run signoff/stage.toml` on the schematic. The sizing takes the amplifier's branches at the corner where they are largest, with the tail mirror's loss and the first-stage loop's shift of the second stage (35.5 µA for both sides at tt instead of the nominal 40 µA). The rest of the gap to VDD's figure is the clocked gates. A run of the same deck at ff with resamp on a supply of its own (an ngspice run outside signoff) gave 60.6 µA for resamp and 5.6 µA for the clock buffers, select logic and select inverters, against the 10.2 µA that the sizing charges for every clocked gate. The sizing charges each gate with its on-state capacitance through the whole supply, while a switch whose channel sits near 0.9 V forms its channel only over the top part of the swing. That estimate is an upper bound, and we keep it.
+The prediction is build/sizing/report.md, and the measured figures are from `signoff run signoff/stage.toml` on the schematic. The sizing takes the amplifier's branches at the corner where they are largest, with the tail mirror's loss and the first-stage loop's shift of the second stage (35.5 µA for both sides at tt instead of the nominal 40 µA). A run of the same deck at ff with resamp on a supply of its own (an ngspice run outside signoff) gave 60.6 µA for resamp and 5.6 µA for the clock buffers, select logic and select inverters. Against the same corner the sizing predicts 63.2 µA for resamp's branches and charges 10.2 µA for every clocked gate, so of the 9.4 µA gap at VDD, 4.6 µA is in the clocked gates, 2.6 µA is resamp itself at ff, and the rest is the largest corner (ss) that the prediction takes. The sizing charges each gate with its on-state capacitance through the whole supply, while a switch whose channel sits near 0.9 V forms its channel only over the top part of the swing. That estimate is an upper bound, and we keep it.
 
 An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs the same testbench on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. The samples draw 81.9 µA to 90.6 µA. Over those samples the output common mode moved by at most 0.72 mV per conversion once the measured conversions began, against the 1 mV at which the run fails.
 
