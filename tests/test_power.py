@@ -35,9 +35,9 @@ FIGURES = ("vdd_ua", "ibias_ua", "vrefp_ua", "vrefn_ua", "vcm_ua", "vcmi_ua", "b
 
 
 def render(result=RESULT, spec=SPEC, **extra):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES / "benches"), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    template = environment.get_template("benches/power.sp.j2")
+    template = environment.get_template("power.sp.j2")
     return template.render(result=result, spec=spec, timing=spec["timing"], **extra)
 
 
@@ -256,6 +256,7 @@ def test_emit_checks_the_power_bench(tmp_path, monkeypatch):
     benches.mkdir()
     text = (TEMPLATES / "benches" / "power.sp.j2").read_text()
     (benches / "power.sp.j2").write_text(text)
+    (benches / "conversions.j2").write_text((TEMPLATES / "benches" / "conversions.j2").read_text())
     written = emit.emit(tmp_path / "good", sizes, arch, benches)
     assert "tb_stage_power.sch" in {path.name for path in written}
 

@@ -26,9 +26,9 @@ SPEC = {
 
 
 def render(result=RESULT, spec=SPEC):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES / "benches"), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    template = environment.get_template("benches/settle.sp.j2")
+    template = environment.get_template("settle.sp.j2")
     return template.render(result=result, spec=spec, timing=spec["timing"])
 
 

@@ -77,10 +77,17 @@ def test_operating_point_out_of_range_fails(tmp_path, bench, shiftp, shiftn, com
     assert (figures is None) == (common or differential)
 
 
-def test_noise_bench_without_its_track_part_fails(tmp_path):
+@pytest.mark.parametrize("cut", [False, True])
+def test_noise_bench_without_its_track_part_fails(tmp_path, cut):
     deck = emit.render_bench("noise", RESULT, ARCH)
-    start, end = deck.index("* track: PHI1"), deck.index("* amplify: PHI2")
-    title, body = (deck[:start] + deck[end:]).split("\n", 1)
-    text = f"{title}\n.param vdd=1.8\n.include {STANDIN}\n" + "".join(f".param {name}={value}\n" for name, value in PARAMETERS.items()) + body
-    with pytest.raises(ngspice.SimulationError):
-        ngspice.run(text, tmp_path / "run", figures=["track_noise_uvrms", "amplify_noise_uvrms"])
+    if cut:
+        deck = deck[:deck.index("* track: PHI1")] + deck[deck.index("* amplify: PHI2"):]
+    title, body = deck.split("\n", 1)
+    values = "".join(f".param {name}={value}\n" for name, value in PARAMETERS.items())
+    text = f"{title}\n.param vdd=1.8\n.include {STANDIN}\n{values}{body}"
+    figures = ["track_noise_uvrms", "amplify_noise_uvrms", "input_noise_uvrms"]
+    if not cut:
+        assert set(figures) <= set(ngspice.run(text, tmp_path / "run", figures=figures))
+        return
+    with pytest.raises(ngspice.SimulationError, match="noise4|track"):
+        ngspice.run(text, tmp_path / "run", figures=figures)

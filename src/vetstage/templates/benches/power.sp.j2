@@ -1,6 +1,7 @@
 {#- Render context: result, the whole sizing result, spec, the architecture choices, and timing,
     its [timing] table. warmup, step (ns), inputs (differential volts, one per conversion of the
     measured eight, repeated over the warm-up) and pn (+1 or -1 per conversion) may be given. -#}
+{%- import "conversions.j2" as clocking -%}
 {%- set warmup = warmup | default(20) -%}
 {%- set step = step | default(0.5) -%}
 {%- set caps, converter = result.capacitors, spec.converter -%}
@@ -42,9 +43,7 @@
 {%- set window_start = "%g" % (warmup * period - timing.gap_ns / 2) -%}
 {%- set window_end = "%g" % (warmup * period - timing.gap_ns / 2 + measured * period) -%}
 {%- set stop = conversions * period -%}
-{%- macro edge(time, before, after) -%}
-{{ "%g" % (time - 0.5) }}n {{ before }} {{ "%g" % (time + 0.5) }}n {{ after }}
-{%- endmacro -%}
+{%- set edge = clocking.edge -%}
 * power: average supply current of the stage over eight conversions of a full-scale sine
 * The ideal sub-ADC gives each conversion its selects; the residues lie within +-{{ "%g" % (gain * delta) }} V.
 *   conversion  input (V)  below  PN    residue (V)
@@ -68,18 +67,7 @@ Ibias bias_supply IBIAS {ibias}
 
 * Clocks into the stage's own buffers. Their sources are not measured, because the buffers
 * draw every switch gate's charge from VDD.
-Vphi1 PHI1 0 pwl(0 {vdd}
-{%- for k in range(conversions) %}
-+ {% if k > 0 %}{{ edge(k * period, 0, "{vdd}") }} {% endif %}{{ edge(k * period + timing.track_ns, "{vdd}", 0) }}
-{%- endfor %})
-Vphi1e PHI1E 0 pwl(0 {vdd}
-{%- for k in range(conversions) %}
-+ {% if k > 0 %}{{ edge(k * period, 0, "{vdd}") }} {% endif %}{{ edge(k * period + sampled_at, "{vdd}", 0) }}
-{%- endfor %})
-Vphi2 PHI2 0 pwl(0 0
-{%- for k in range(conversions) %}
-+ {{ edge(k * period + amplify_start, 0, "{vdd}") }} {{ edge(k * period + amplify_start + timing.amplify_ns, "{vdd}", 0) }}
-{%- endfor %})
+{{ clocking.clocks(conversions, timing) }}
 
 * input, stepped as each conversion starts
 {%- for side, half in (("P", 0.5), ("N", -0.5)) %}
@@ -90,18 +78,13 @@ Vin{{ side | lower }} VIN{{ side }} 0 pwl(0 {{ "{input_common_mode%+.6g}" % (hal
 {%- endfor %}
 
 * selects, set {{ select_time - sampled_at }} ns after PHI1E falls
-{%- for i in range(units) %}
 {%- set levels = [] %}
-{%- for entry in plan %}{% set _ = levels.append("{vdd}" if entry.selects[i] > 0 else 0) %}{% endfor %}
-{%- if levels | unique | list | length == 1 %}
-Vx{{ i }} X{{ i }} 0 {{ levels[0] }}
-{%- else %}
-Vx{{ i }} X{{ i }} 0 pwl(0 {{ levels[0] }}
-{%- for k in range(1, conversions) if levels[k] != levels[k - 1] %}
-+ {{ edge(k * period + select_time, levels[k - 1], levels[k]) }}
-{%- endfor %})
-{%- endif %}
+{%- for i in range(units) %}
+{%- set unit = [] %}
+{%- for entry in plan %}{% set _ = unit.append("{vdd}" if entry.selects[i] > 0 else 0) %}{% endfor %}
+{%- set _ = levels.append(unit) %}
 {%- endfor %}
+{{- clocking.selects(levels, period, select_time) }}
 
 * the next stage's sampling capacitors
 Cloadp VOUTP 0 {cload}

@@ -1,5 +1,6 @@
 {#- Render context: result, the whole sizing result, spec, the architecture choices, and timing,
     its [timing] table. warmup, the conversions before the measured pair, may be given. -#}
+{%- import "conversions.j2" as clocking -%}
 {%- set warmup = warmup | default(24) -%}
 {%- set caps, converter = result.capacitors, spec.converter -%}
 {#- VCMI as the sizing chose it, or the architecture's own where the sizing has not moved it -#}
@@ -20,9 +21,7 @@
 {%- set settled_at = last_start + amplify_start + timing.amplify_ns -%}
 {%- set final_at = last_start + amplify_start + 2000 -%}
 {%- set stop = final_at + 1 -%}
-{%- macro edge(time, before, after) -%}
-{{ "%g" % (time - 0.5) }}n {{ before }} {{ "%g" % (time + 0.5) }}n {{ after }}
-{%- endmacro -%}
+{%- set edge = clocking.edge -%}
 * settle: residue settling of the stage, largest positive residue right after the largest negative one
 * A residue of 0.85 V is beyond the 0.5 V that ideal comparators leave, as after a comparator
 * error of 87.5 mV, which the redundancy absorbs. It is not 1 V, because resamp resets its
@@ -52,18 +51,7 @@ Ibias VDD IBIAS {ibias}
 * The operating point can leave the outputs far from VCM, and the CMFB closes about a third of
 * the gap per conversion, so {{ warmup }} conversions come before the measured pair.
 * The last amplify phase is 2 us long.
-Vphi1 PHI1 0 pwl(0 {vdd}
-{%- for k in range(signs | length) %}
-+ {% if k > 0 %}{{ edge(k * period, 0, "{vdd}") }} {% endif %}{{ edge(k * period + timing.track_ns, "{vdd}", 0) }}
-{%- endfor %})
-Vphi1e PHI1E 0 pwl(0 {vdd}
-{%- for k in range(signs | length) %}
-+ {% if k > 0 %}{{ edge(k * period, 0, "{vdd}") }} {% endif %}{{ edge(k * period + timing.track_ns - timing.early_ns, "{vdd}", 0) }}
-{%- endfor %})
-Vphi2 PHI2 0 pwl(0 0
-{%- for k in range(signs | length) %}
-+ {{ edge(k * period + amplify_start, 0, "{vdd}") }}{% if k < last %} {{ edge(k * period + amplify_start + timing.amplify_ns, "{vdd}", 0) }}{% endif %}
-{%- endfor %})
+{{ clocking.clocks(signs | length, timing, held=true) }}
 
 * input, changed as each conversion starts
 {%- for side, half in (("P", "+"), ("N", "-")) %}
@@ -76,18 +64,13 @@ Vin{{ side | lower }} VIN{{ side }} 0 pwl(0 {input_common_mode {{ half }} vin_ne
 {%- endfor %}
 
 * selects, set {{ select_time - timing.track_ns + timing.early_ns }} ns after PHI1E falls
-{%- for i in range(units) %}
 {%- set levels = [] %}
-{%- for sign in signs %}{% set _ = levels.append("{vdd}" if i < codes[sign] else 0) %}{% endfor %}
-{%- if levels | unique | list | length == 1 %}
-Vx{{ i }} X{{ i }} 0 {{ levels[0] }}
-{%- else %}
-Vx{{ i }} X{{ i }} 0 pwl(0 {{ levels[0] }}
-{%- for k in range(1, signs | length) if levels[k] != levels[k - 1] %}
-+ {{ edge(k * period + select_time, levels[k - 1], levels[k]) }}
-{%- endfor %})
-{%- endif %}
+{%- for i in range(units) %}
+{%- set unit = [] %}
+{%- for sign in signs %}{% set _ = unit.append("{vdd}" if i < codes[sign] else 0) %}{% endfor %}
+{%- set _ = levels.append(unit) %}
 {%- endfor %}
+{{- clocking.selects(levels, period, select_time) }}
 
 * the DAC term sum Delta_i x_i of the selects, x_i = +-1/2
 Bdac dac 0 v='{{ "%.6g" % (delta / 2) }} * (0

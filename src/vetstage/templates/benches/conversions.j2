@@ -1,0 +1,37 @@
+{#- Clocks and selects of the stage's transient testbenches (settle, power), one conversion a period -#}
+
+{%- macro edge(time, before, after) -%}
+{{ "%g" % (time - 0.5) }}n {{ before }} {{ "%g" % (time + 0.5) }}n {{ after }}
+{%- endmacro %}
+
+{#- PHI1, PHI1E and PHI2 over count conversions; held keeps PHI2 high after the last one -#}
+{%- macro clocks(count, timing, held=false) -%}
+{%- set period = timing.track_ns + timing.amplify_ns + 2 * timing.gap_ns -%}
+{%- set amplify_start = timing.track_ns + timing.gap_ns -%}
+Vphi1 PHI1 0 pwl(0 {vdd}
+{%- for k in range(count) %}
++ {% if k > 0 %}{{ edge(k * period, 0, "{vdd}") }} {% endif %}{{ edge(k * period + timing.track_ns, "{vdd}", 0) }}
+{%- endfor %})
+Vphi1e PHI1E 0 pwl(0 {vdd}
+{%- for k in range(count) %}
++ {% if k > 0 %}{{ edge(k * period, 0, "{vdd}") }} {% endif %}{{ edge(k * period + timing.track_ns - timing.early_ns, "{vdd}", 0) }}
+{%- endfor %})
+Vphi2 PHI2 0 pwl(0 0
+{%- for k in range(count) %}
++ {{ edge(k * period + amplify_start, 0, "{vdd}") }}{% if not held or k < count - 1 %} {{ edge(k * period + amplify_start + timing.amplify_ns, "{vdd}", 0) }}{% endif %}
+{%- endfor %})
+{%- endmacro %}
+
+{#- select X{i} from levels[i], its level in each conversion, changed at select_time into the period -#}
+{%- macro selects(levels, period, select_time) -%}
+{%- for unit in levels %}
+{%- if unit | unique | list | length == 1 %}
+Vx{{ loop.index0 }} X{{ loop.index0 }} 0 {{ unit[0] }}
+{%- else %}
+Vx{{ loop.index0 }} X{{ loop.index0 }} 0 pwl(0 {{ unit[0] }}
+{%- for k in range(1, unit | length) if unit[k] != unit[k - 1] %}
++ {{ edge(k * period + select_time, unit[k - 1], unit[k]) }}
+{%- endfor %})
+{%- endif %}
+{%- endfor %}
+{%- endmacro %}
