@@ -74,8 +74,54 @@ def _crossings(arguments):
     print(text + "\n" + stage, end="")
 
 
+def _calibrate(arguments):
+    from vetstage.calibration import converter as model
+    from vetstage.calibration import options, report, run
+    from vetstage.calibration import weights as weights_file
+
+    stage = spec.load(arguments.spec, arguments.limits)
+    sizes = json.loads(Path(arguments.sizes).read_text()) if arguments.sizes else None
+    values = options.defaults(stage, sizes)
+    if arguments.config:
+        values.update(options.read_config(arguments.config))
+    given = {name: getattr(arguments, name) for name in options.PARAMETERS if getattr(arguments, name) is not None}
+    values.update(options.checked(given, "command line"))
+    converter, settings = options.build(stage, values, sizes)
+    if arguments.weights:
+        sides = weights_file.read(arguments.weights, converter.elements)
+    elif "unit_sigma_pct" not in values:
+        raise model.ConverterError("drawn weights need the unit mismatch: give --sizes or --unit-sigma-pct, or --weights")
+
+    out = Path(arguments.out)
+    results = []
+    for seed in range(values["seed"], values["seed"] + values["samples"]):
+        generator = run.streams(seed)[0]
+        if arguments.weights:
+            factor = 1.0
+        else:
+            sides, factor = model.draw_capacitors(converter, values["unit_sigma_pct"] / 100, generator)
+        stage_drawn = model.stage_from_sides(converter, sides, model.draw_offsets(converter, generator), factor)
+        result = run.run(converter, stage_drawn, settings, seed)
+        report.write_sample(out, result)
+        results.append(result)
+        print(f"calibrate: seed {seed}: raw {result.raw_db:.2f} dB, calibrated {result.calibrated_db:.2f} dB, "
+              f"converged after {result.converged_after / 1e6:.2f} M conversions, "
+              f"{settings.total / result.seconds / 1e6:.1f} M conversions/s")
+    report.write_summary(out, results, values)
+    report.plot(out, results, converter.step)
+    worst = min(results, key=lambda result: result.calibrated_db)
+    print(f"calibrate: worst calibrated SNDR {worst.calibrated_db:.2f} dB (seed {worst.seed}), "
+          f"worst raw {min(result.raw_db for result in results):.2f} dB over {len(results)} samples; wrote {out}")
+
+
 def _gmid(arguments):
     gmid.main(arguments.out, arguments.jobs, arguments.limits, arguments.spec)
+
+
+def calibration_parameters():
+    from vetstage.calibration import options
+
+    return options.PARAMETERS
 
 
 def main(argv=None):
@@ -123,6 +169,21 @@ def main(argv=None):
     command.add_argument("--out", default="build/gmid")
     command.add_argument("--jobs", type=int, default=None)
     command.set_defaults(run=_gmid)
+
+    command = commands.add_parser("calibrate", parents=[inputs], help="the estimator in the behavioural converter")
+    command.add_argument("--sizes", default=str(netlists.SIZES), help="sized stage; '' for none")
+    command.add_argument("--weights", help="DAC step sizes per side (element,p,n) instead of drawn ones")
+    command.add_argument("--config", help="TOML file of parameters")
+    command.add_argument("--out", default="build/calibration")
+    for name, (kind, about) in calibration_parameters().items():
+        flag = "--" + name.replace("_", "-")
+        if kind is bool:
+            command.add_argument(flag, action=argparse.BooleanOptionalAction, default=None, help=about)
+        elif kind is list:
+            command.add_argument(flag, type=float, nargs="+", default=None, help=about)
+        else:
+            command.add_argument(flag, type=kind, default=None, help=about)
+    command.set_defaults(run=_calibrate)
 
     arguments = parser.parse_args(argv)
     try:

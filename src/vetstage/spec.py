@@ -8,8 +8,9 @@ SPEC = Path("spec/stage.toml")
 LIMITS = Path("signoff/stage.limits.toml")
 KITS = ("sky130",)
 
-# rows of the specification that the sizing reads, and the bound it takes
-NEEDED = {"dc_gain": "min", "settling": "max", "supply_current": "max", "noise": "max", "comparator_offset": "max"}
+# rows of the specification that the tool reads, and the bound it takes
+NEEDED = {"dc_gain": "min", "settling": "max", "supply_current": "max", "noise": "max", "comparator_offset": "max",
+          "sndr": "min"}
 
 
 class SpecError(Exception):
@@ -51,7 +52,7 @@ def load(spec_path=SPEC, limits_path=LIMITS):
     arch = _read(spec_path, "specification")
     table = _read(limits_path, "limits file")
 
-    for section in ("converter", "supply", "stage", "timing", "sizing", "budget", "cells"):
+    for section in ("converter", "supply", "stage", "timing", "sizing", "calibration", "budget", "cells"):
         if not isinstance(arch.get(section), dict):
             raise SpecError(f"{spec_path}: section [{section}] missing")
     kit = arch.get("kit")
@@ -63,7 +64,7 @@ def load(spec_path=SPEC, limits_path=LIMITS):
     for name, bound in NEEDED.items():
         row = rows.get(name)
         if row is None or not isinstance(row.get(bound), (int, float)):
-            raise SpecError(f"{limits_path}: the sizing needs row {name} with a {bound} bound")
+            raise SpecError(f"{limits_path}: the tool needs row {name} with a {bound} bound")
         limits[name] = float(row[bound])
     corners = table.get("corner", [])
     if not corners:

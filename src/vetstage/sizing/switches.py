@@ -207,6 +207,18 @@ def input_switch(spec, caps, table, disagreement_limit):
             "band_hz": band}
 
 
+def track_delay(width, table, capacitance, middle, swing, points=41):
+    """Delay of the held differential value behind a moving input, against the differential level.
+
+    To first order each side holds its input less tau(level) times its slope, so the
+    differential value lags by the mean of the two sides' time constants. The
+    behavioural converter takes its track error from this table.
+    """
+    levels = np.linspace(-swing, swing, points)
+    delay = capacitance / (width * table.gate(middle + levels / 2)) + capacitance / (width * table.gate(middle - levels / 2))
+    return {"level_v": [float(level) for level in levels], "delay_s": [float(value) for value in delay / 2]}
+
+
 def ninth(load, level, duration, conductance, fraction):
     """Width for a time constant of duration/fraction into load at one level."""
     return load * fraction / (duration * conductance(level))
@@ -243,6 +255,8 @@ def switches(spec, caps, table, disagreement_limit, common_mode, input_row=None)
         result = {"input": input_switch(spec, caps, table, disagreement_limit)}
     else:
         result = {"input": scaled_input(input_row, caps.ceq_f)}
+    result["input"]["track_delay"] = track_delay(result["input"]["nfet_width_um"], table, caps.ceq_f,
+                                                 converter["input_common_mode_v"], converter["full_scale_v"] / 2)
     for name, (kind, level, load, duration, conductance) in rows.items():
         width = max(MINIMUM_UM, round(math.ceil(ninth(load, level, duration, conductance, fraction) / 0.05 - 1e-9) * 0.05, 2))
         result[name] = {"kind": kind, "level_v": level, "load_f": load, "phase_s": duration, "width_um": width,
