@@ -24,7 +24,7 @@ BENCHES := $(foreach testbench,$(TESTBENCHES),$(call bench_of,$(testbench)))
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_PATH := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 
-.PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck crossings bench test clean
+.PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck calibrate crossings bench test clean
 
 all: stage
 
@@ -81,17 +81,23 @@ signoff:
 crosscheck: netlists build/sizing/stage.json
 	$(VETSTAGE) crosscheck --sizes build/sizing/stage.json --netlist build/xschem/resamp.spice --stage-netlist build/xschem/stage.spice
 
+# the estimator in the behavioural converter on ten draws of the sized capacitors
+calibrate: build/sizing/stage.json
+	$(VETSTAGE) calibrate --sizes build/sizing/stage.json --samples 10 --out build/calibration
+
 # once before the corners count as closed, not in CI
 crossings: netlists
 	rm -rf build/crossings/runs
 	$(VETSTAGE) crossings --netlist build/xschem/resamp.spice --stage-netlist build/xschem/stage.spice --out build/crossings
 
-# wall time of the sweeps and the sizing, a benchmark rather than a test
+# wall time of the sweeps and the sizing, and conversions per second of the calibration;
+# a benchmark rather than a test
 bench: $(VENV)/ready
 	@rm -rf build/bench; start=$$(date +%s%N); \
 	$(VETSTAGE) gmid --out build/bench/gmid >/dev/null; middle=$$(date +%s%N); \
 	$(VETSTAGE) size --tables build/bench/gmid --out build/bench/sizing >/dev/null; end=$$(date +%s%N); \
-	echo "bench: gmid $$(( (middle - start) / 1000000 )) ms, size $$(( (end - middle) / 1000000 )) ms on $$(nproc) cores"
+	echo "bench: gmid $$(( (middle - start) / 1000000 )) ms, size $$(( (end - middle) / 1000000 )) ms on $$(nproc) cores"; \
+	PYTHONPATH=src $(PY) -m vetstage.calibration.bench
 
 test: $(VENV)/ready
 	PYTHONPATH=src $(PY) -m pytest -q

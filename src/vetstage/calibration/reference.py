@@ -7,8 +7,11 @@ run of both on the same draws checks the one against the other.
 import math
 
 
-def calibrate(converter, stage, level, slope, noise, pn, dither, weights, mu, block, start=0):
-    """Estimated step sizes after the conversions of the given draws, from the starting weights."""
+def calibrate(converter, stage, level, slope, noise, pn, dither, weights, mu, block, start=0, digitised_out=None):
+    """Estimated step sizes after the conversions of the given draws, from the starting weights.
+
+    digitised_out, a list, collects the digitised residue of every conversion.
+    """
     thresholds = [float(value) for value in converter.thresholds]
     offsets = [float(value) for value in stage.offsets]
     steps = [float(value) for value in stage.steps]
@@ -45,6 +48,8 @@ def calibrate(converter, stage, level, slope, noise, pn, dither, weights, mu, bl
         output = stage.gain * (held + converter.noise_sigma * noise[n] - dac)
         code = min(max(math.floor(output / step), -half), half - 1)
         digitised = (code + 0.5) * step / converter.gain
+        if digitised_out is not None:
+            digitised_out.append(digitised)
 
         # estimation errors (23) to (26) and the update (27)
         g = estimate[chosen - 1]

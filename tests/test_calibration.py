@@ -1,0 +1,201 @@
+"""The estimator and the behavioural converter against hand calculations, the lead paper and a second implementation."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vetstage import spec
+from vetstage.calibration import compiled, estimator, options, reference, run
+from vetstage.calibration import converter as model
+from vetstage.sizing import rules, switches
+
+ROOT = Path(__file__).parent.parent
+SWITCH_TABLE = Path(__file__).parent / "cases" / "gmid" / "switch.csv"
+
+
+@pytest.fixture(scope="module")
+def stage():
+    return spec.load(ROOT / "spec" / "stage.toml", ROOT / "signoff" / "stage.limits.toml")
+
+
+@pytest.fixture(scope="module")
+def sizes(stage):
+    """The sizing's figures that the converter reads, from the sized capacitors and the kit's switch table."""
+    caps = rules.capacitors(stage, 89.2e-15, 0.25)
+    table = switches.Conductance(SWITCH_TABLE)
+    gate = switches.input_switch(stage, caps, table, 0.093)
+    delay = switches.track_delay(gate["nfet_width_um"], table, caps.ceq_f, 0.9, 1.0)
+    return {"amplifier": {"gain_error_pct": -0.039}, "capacitors": {"unit_sigma_pct": caps.unit_sigma_pct},
+            "switches": {"input": dict(gate, track_delay=delay)}}
+
+
+def ideal(comparators=15, **changes):
+    converter = model.Converter(comparators=comparators, offset_sigma=0.0, noise_sigma=0.0, **changes)
+    sides = np.full((2, converter.elements), converter.step)
+    return converter, model.stage_from_sides(converter, sides, np.zeros(comparators))
+
+
+def drawn(converter, seed, unit_sigma):
+    generator = run.streams(seed)[0]
+    sides, factor = model.draw_capacitors(converter, unit_sigma, generator)
+    return model.stage_from_sides(converter, sides, model.draw_offsets(converter, generator), factor)
+
+
+# estimation error, (21) to (26) and Appendix C
+
+def uniform_residue(step, count=400_000, seed=5):
+    """Dres = -e_S - Δ_i PN, with e_S uniform over one threshold spacing, as in (9)."""
+    generator = np.random.default_rng(seed)
+    error = (generator.random(count) - 0.5) * 0.125
+    positive = generator.random(count) < 0.5
+    return -error - step * np.where(positive, 0.5, -0.5), positive
+
+
+@pytest.mark.parametrize("order", [(0.120, 0.130), (0.130, 0.120)])
+def test_estimation_error_takes_the_sign_of_the_step_less_the_weight(order):
+    digitised, positive = uniform_residue(0.125)
+    errors = estimator.estimation_error(digitised, positive, order)
+    for weight, error in zip(order, errors):
+        # (Δ - g) / ΔQS for a uniform e_S: +0.04 below the step, -0.04 above it
+        assert error == pytest.approx((0.125 - weight) / 0.125, abs=0.005)
+        assert (error > 0) == (weight < 0.125)
+
+
+def test_estimation_error_is_zero_at_the_step():
+    digitised, positive = uniform_residue(0.13)
+    assert abs(estimator.estimation_error(digitised, positive, [0.13])[0]) < 0.005
+
+
+@pytest.mark.parametrize("pn, digitised, change", [
+    (0.5, -0.1, 1), (0.5, -0.05, -1), (0.5, -0.0625, 1),
+    (-0.5, 0.1, 1), (-0.5, 0.05, -1), (-0.5, 0.0625, -1),
+])
+def test_sign_update_by_hand(pn, digitised, change):
+    # level -g/2 = -0.0625 for PN = +1/2 and +0.0625 for PN = -1/2; sgn(0) is +1
+    assert estimator.sign_step(0.125, pn, digitised, 0.0, 1e-3) == pytest.approx(0.125 + change * 1e-3, abs=1e-15)
+
+
+# the DES and the residue
+
+def test_selects_follow_equation_6():
+    converter, _ = ideal()
+    for chosen in range(converter.elements):
+        for count in range(converter.elements):
+            da = [0.5 if k < count else -0.5 for k in range(converter.comparators)]
+            x = [0.0 if i == chosen else da[i] if i < chosen else da[i - 1] for i in range(converter.elements)]
+            assert list(model.selects(converter, chosen, count)) == x
+
+
+@pytest.mark.parametrize("level, chosen, positive, expected", [
+    (0.9, 0, True, -0.4),
+    (0.9, 0, False, 0.1),
+    (-0.9, 0, True, -0.1),
+    (-0.9, 15, False, 0.4),
+    (0.3, 15, False, 0.2),
+    (-0.3, 4, True, -0.2),
+])
+def test_residue_by_hand(level, chosen, positive, expected):
+    # Vo = gA (Vin - Σ Δ_i x_i) with x_i = ±1/2, so at Vin = 0.9 with every select high it is -0.4
+    converter, stage = ideal()
+    held = np.array([level])
+    count = model.decisions(converter, stage, held)
+    output = model.residue(converter, stage, held, count, np.array([chosen]), np.array([0.5 if positive else -0.5]))
+    assert output[0] == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("positive, expected", [(True, -0.42), (False, 0.12)])
+def test_residue_of_one_unequal_element(positive, expected):
+    # Δ_1 = 0.135: Σ Δ_i x_i = (0.135 ± 15 * 0.125) / 2 at Vin = 0.9, all comparators high
+    converter, _ = ideal()
+    sides = np.full((2, 16), 0.125)
+    sides[:, 0] = 0.135
+    stage = model.stage_from_sides(converter, sides, np.zeros(15))
+    held = np.array([0.9])
+    output = model.residue(converter, stage, held, model.decisions(converter, stage, held), np.array([0]),
+                           np.array([0.5 if positive else -0.5]))
+    assert output[0] == pytest.approx(expected, abs=1e-12)
+
+
+def test_backend_is_a_mid_rise_quantiser_that_clips():
+    converter, _ = ideal(backend_bits=3)
+    codes = model.backend(converter, np.array([-2.0, -0.99, -0.01, 0.0, 0.26, 0.99, 2.0]))
+    assert list(codes) == [-0.875, -0.875, -0.125, 0.125, 0.375, 0.875, 0.875]
+
+
+# the compiled loop against the plain Python reference
+
+def test_compiled_loop_matches_the_reference(stage, sizes):
+    values = options.defaults(stage, sizes)
+    converter, settings = options.build(stage, values, sizes)
+    drawn_stage = drawn(converter, 3, 0.01)
+    generators = run.streams(3)[1]
+    level, noise, pn, dither = run.draws(generators, 20_000, converter, settings, True)
+    start = [converter.step + 0.002 * math.sin(index) for index in range(converter.elements)]
+
+    expected = reference.calibrate(converter, drawn_stage, level, np.zeros_like(level), noise, pn, dither, start,
+                                   1e-4, settings.block)
+    weights = np.array(start)
+    half = 2 ** (converter.backend_bits - 1)
+    compiled.calibrate(weights, model.select_table(converter, drawn_stage.steps), drawn_stage.steps,
+                       converter.thresholds + drawn_stage.offsets, drawn_stage.gain, converter.gain,
+                       converter.noise_sigma, converter.backend_step, half, level, noise, pn, dither, 0, settings.block,
+                       1e-4)
+    assert np.abs(weights - start).max() > 1e-3
+    assert np.abs(weights - np.array(expected)).max() < 1e-12
+
+
+def test_vectorised_conversions_match_the_reference_on_a_moving_input(stage, sizes):
+    converter, settings = options.build(stage, options.defaults(stage, sizes), sizes)
+    drawn_stage = drawn(converter, 4, 0.01)
+    level, slope, noise, pn = run.test_sine(converter, settings, run.streams(4)[2])
+    conversions = model.convert(converter, drawn_stage, level, slope, noise, pn, 0, settings.block)
+    digitised = []
+    reference.calibrate(converter, drawn_stage, level, slope, noise, pn, np.zeros_like(level),
+                        np.full(converter.elements, converter.step), 1e-6, settings.block, digitised_out=digitised)
+    assert np.array_equal(conversions.digitised, np.array(digitised))
+
+
+# wander and time constant of the sign update
+
+def test_wander_and_time_constant_against_a_run_of_the_loop():
+    converter, stage = ideal(gain_error=0.05)
+    mu = 1.6e-5
+    constant = run.time_constant(mu, converter.step, converter.elements)
+    settings = run.Settings(mu=(mu,), conversions=(int(32 * constant),), checkpoints=320)
+    weights, history = run.calibrate(converter, stage, settings, seed=11)
+    target = stage.steps * stage.gain / converter.gain
+    counts = np.array([count for count, _ in history])
+    errors = np.array([values - target for _, values in history])
+
+    # relaxed by 1/e after one time constant, from 5 % of an element
+    start = np.mean(errors[0])
+    at_constant = np.mean(errors[np.argmin(np.abs(counts - constant))])
+    assert at_constant / start == pytest.approx(math.exp(-1), rel=0.2)
+
+    # then wandering by sqrt(mu dQS / 2), 1e-3 here
+    settled = errors[counts >= 8 * constant]
+    assert np.std(settled) == pytest.approx(run.wander(mu, converter.step), rel=0.15)
+    assert abs(np.mean(settled)) < 0.3 * run.wander(mu, converter.step)
+
+
+# the converter over the stage gain (first review 1)
+
+@pytest.mark.parametrize("gain_error_pct", [-1.0, -0.5, 0.0, 0.5, 1.0])
+def test_gain_swept_over_one_percent_holds_row_6(stage, sizes, gain_error_pct):
+    values = dict(options.defaults(stage, sizes), gain_error_pct=gain_error_pct)
+    converter, settings = options.build(stage, values, sizes)
+    for seed in (1, 2):
+        result = run.run(converter, drawn(converter, seed, values["unit_sigma_pct"] / 100), settings, seed)
+        assert result.calibrated_db >= stage.limits["sndr"], (seed, result.raw_db, result.calibrated_db)
+
+
+def test_calibration_removes_a_large_mismatch(stage):
+    # 1 % units and a -1 % gain put the raw converter under row 6, near 52 dB by hand
+    values = dict(options.defaults(stage), gain_error_pct=-1.0, conversions=[4_000_000, 16_000_000])
+    converter, settings = options.build(stage, values)
+    result = run.run(converter, drawn(converter, 7, 0.01), settings, 7)
+    assert result.raw_db < stage.limits["sndr"]
+    assert result.calibrated_db > stage.limits["sndr"] + 2
+    assert np.abs(result.weights - result.target).max() < 4 * run.wander(settings.mu[-1], converter.step)
