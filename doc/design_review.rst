@@ -19,7 +19,7 @@ First review
      - The estimator's weights stop on the 8-bit backend's grid, because the residue moves in 1.95 mV steps and the noise hardly dithers it. Calibrated SNDR came out between 46.5 dB and 56.5 dB.
      - serious
      - A digital dither of one backend LSB on the comparison levels of the estimator.
-     - Not built yet: a gain sweep of ±1 % with fixed seeds, each point holding row 6 (``vetstage:estimator:*``).
+     - ``tests/test_calibration.py::test_gain_swept_over_one_percent_holds_row_6`` runs the behavioural converter with the sized capacitors, the sizing's track error, 8 mV comparator offsets and 250 µV of noise at stage gain errors of −1, −0.5, 0, +0.5 and +1 %, seeds 1 and 2, and holds each point at 56 dB calibrated. The study in ``doc/estimator.md`` shows the dither at work: without it the sized capacitors lose 6 dB to the calibration. Row 6 on weights measured from the stage netlist waits for the ``sndr`` bench (``stage:spec:sndr``).
    * - 2
      - The input transmission gate cannot follow a moving input at ss, −40 °C and 1.62 V. Its resistance changes by two orders of magnitude with the signal level.
      - serious
@@ -59,7 +59,7 @@ First review
      - The residue equation halved the DAC term under the ±1/2 select convention.
      - minor
      - Vo = gA (Vin − Σ Δ_i x_i) with x_i = ±1/2 everywhere.
-     - Not built yet: the behavioural model's residue test against a hand calculation.
+     - ``tests/test_calibration.py::test_residue_by_hand`` holds the behavioural residue at six hand-worked points of both signs (−0.4 at Vin = 0.9 with every select high, +0.1 with the PN low), and ``test_residue_of_one_unequal_element`` at an element 8 % high. The plain Python reference of the loop, written from (6) and (7), gives the same digitised residue as the vectorised model on a sine (``test_vectorised_conversions_match_the_reference_on_a_moving_input``).
    * - 10
      - The items of the stage-current budget did not add up to the stated total.
      - minor

@@ -199,3 +199,34 @@ def test_calibration_removes_a_large_mismatch(stage):
     assert result.raw_db < stage.limits["sndr"]
     assert result.calibrated_db > stage.limits["sndr"] + 2
     assert np.abs(result.weights - result.target).max() < 4 * run.wander(settings.mu[-1], converter.step)
+
+
+# convergence and the SNDR budget
+
+@pytest.mark.parametrize("figures, expected", [
+    ([50, 55, 58, 58, 58, 58, 58, 58], 2),
+    ([50, 58, 57, 58, 58, 58, 58, 58], 3),
+    ([58, 58, 58, 58, 58, 58, 58, 57.4], 0),
+    ([58, 58, 58, 58, 58, 58, 58, 50], None),
+])
+def test_conversions_to_converge(figures, expected):
+    counts = [index * 1000 for index in range(len(figures))]
+    assert run.converged(figures, counts, 0.5) == (None if expected is None else counts[expected])
+
+
+def test_sndr_of_an_ideal_stage_adds_its_error_powers(stage, sizes):
+    # quantiser, noise and track error in power against the converter with every weight exact
+    values = dict(options.defaults(stage, sizes), gain_error_pct=0.0, offset_sigma_mv=0.0)
+    converter, settings = options.build(stage, values, sizes)
+    _, ideal_stage = ideal()
+    level, slope, noise, pn = run.test_sine(converter, settings, run.streams(9)[2])
+    conversions = model.convert(converter, ideal_stage, level, slope, noise, pn, 0, settings.block)
+    figure = run.sndr(converter, settings, conversions, ideal_stage.steps)
+
+    signal = run.amplitude(settings.test_level_dbfs) ** 2 / 2
+    times = np.arange(settings.points) / converter.sample_rate
+    held = level + model.track_error(converter, level, slope)
+    track = signal / 10 ** (switches.sinad(held, settings.test_frequency, times)[0] / 10)
+    quantiser = (2 / 2 ** stage["converter"]["resolution_bits"]) ** 2 / 12
+    hand = 10 * math.log10(signal / (quantiser + converter.noise_sigma ** 2 + track))
+    assert figure == pytest.approx(hand, abs=0.3)

@@ -101,3 +101,26 @@ def test_input_switch_bound_by_the_step(stage):
     result = switches.input_switch(short, caps, table, 0.093)
     assert result["bound_by"] == "step"
     assert result["widths_um"]["step"] > result["widths_um"]["sinad"]
+
+
+def test_track_delay_gives_the_sampled_sinad_of_the_tracking_run(stage):
+    # the behavioural converter's first-order track error against the integrated tracking
+    table = switches.Conductance(TABLE)
+    caps = rules.capacitors(stage, 140e-15, 0.5)
+    gate = switches.input_switch(stage, caps, table, 0.093)
+    delay = switches.track_delay(gate["nfet_width_um"], table, caps.ceq_f, 0.9, 1.0)
+    times = np.arange(5000) * 2e-9
+    wave = np.sin(2 * math.pi * 1e5 * times)
+    slope = 2 * math.pi * 1e5 * np.cos(2 * math.pi * 1e5 * times)
+    held = wave - np.interp(wave, delay["level_v"], delay["delay_s"]) * slope
+    assert switches.sinad(held, 1e5, times)[0] == pytest.approx(gate["sinad_db"], abs=0.5)
+    assert np.abs(held - wave).max() == pytest.approx(gate["departure_v"], rel=0.1)
+
+
+def test_track_delay_is_the_mean_of_the_two_sides():
+    table = switches.Conductance(TABLE)
+    delay = switches.track_delay(10.0, table, 1e-12, 0.9, 1.0)
+    index = delay["level_v"].index(0.5)
+    expected = (1e-12 / (10 * table.gate(1.15)) + 1e-12 / (10 * table.gate(0.65))) / 2
+    assert delay["delay_s"][index] == pytest.approx(expected, rel=1e-12)
+    assert delay["delay_s"] == pytest.approx(delay["delay_s"][::-1], rel=1e-12)

@@ -104,8 +104,9 @@ def _calibrate(arguments):
         result = run.run(converter, stage_drawn, settings, seed)
         report.write_sample(out, result)
         results.append(result)
-        print(f"calibrate: seed {seed}: raw {result.raw_db:.2f} dB, calibrated {result.calibrated_db:.2f} dB, "
-              f"converged after {result.converged_after / 1e6:.2f} M conversions, "
+        settled = ("not settled by the last checkpoint" if result.converged_after is None
+                   else f"converged after {result.converged_after / 1e6:.2f} M conversions")
+        print(f"calibrate: seed {seed}: raw {result.raw_db:.2f} dB, calibrated {result.calibrated_db:.2f} dB, {settled}, "
               f"{settings.total / result.seconds / 1e6:.1f} M conversions/s")
     report.write_summary(out, results, values)
     report.plot(out, results, converter.step)

@@ -67,11 +67,11 @@ def read_config(path):
     """A TOML file of parameters; an unknown name or a wrong type fails."""
     path = Path(path)
     if not path.is_file():
-        raise model.ConverterError(f"converter file {path} not found")
+        raise model.ConverterError(f"parameter file {path} not found")
     try:
         values = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
-        raise model.ConverterError(f"converter file {path} is not valid TOML: {error}") from None
+        raise model.ConverterError(f"parameter file {path} is not valid TOML: {error}") from None
     return checked(values, str(path))
 
 

@@ -39,7 +39,8 @@ def summary(results, values):
         "worst_calibrated_sndr_db": round(worst.calibrated_db, 3),
         "worst_seed": worst.seed,
         "worst_raw_sndr_db": round(min(result.raw_db for result in results), 3),
-        "most_conversions_to_converge": max(result.converged_after for result in results),
+        "most_conversions_to_converge": None if any(result.converged_after is None for result in results)
+        else max(result.converged_after for result in results),
     }
 
 

@@ -29,11 +29,12 @@ class Settings:
     def __post_init__(self):
         if not isinstance(self.block, int) or self.block < 1:
             raise model.ConverterError(f"M must be a whole number of conversions, not {self.block!r}")
-        if len(self.mu) == 0 or len(self.mu) != len(self.conversions):
-            raise model.ConverterError("mu and conversions need one entry each per step of the schedule")
         for mu in self.mu:
             if not (isinstance(mu, (int, float)) and math.isfinite(mu) and mu > 0):
                 raise model.ConverterError(f"mu must be positive, not {mu!r}: the estimator would never move")
+        if len(self.mu) == 0 or len(self.mu) != len(self.conversions):
+            raise model.ConverterError(f"mu and conversions need one entry each per step of the schedule, "
+                                       f"not {len(self.mu)} and {len(self.conversions)}")
         for count in self.conversions:
             if not float(count).is_integer() or count < 1:
                 raise model.ConverterError(f"conversions must be positive whole numbers, not {count!r}")
@@ -55,7 +56,7 @@ class Result:
     target: np.ndarray
     raw_db: float
     calibrated_db: float
-    converged_after: int
+    converged_after: int | None
     history: list = field(default_factory=list)
     seconds: float = 0.0
 
@@ -155,13 +156,26 @@ def run(converter, stage, settings, seed):
     target = stage.steps * stage.gain / converter.gain
     record = [(count, sndr(converter, settings, frozen, values), float(np.sqrt(np.mean((values - target) ** 2))))
               for count, values in history]
-    final = record[-1][1]
-    converged = next(count for index, (count, figure, _) in enumerate(record)
-                     if all(abs(later[1] - final) <= settings.converged_db for later in record[index:]))
-    return Result(seed=seed, stage=stage, weights=weights, target=target, raw_db=record[0][1], calibrated_db=final,
-                  converged_after=converged, history=[(count, figure, error, values)
+    return Result(seed=seed, stage=stage, weights=weights, target=target, raw_db=record[0][1], calibrated_db=record[-1][1],
+                  converged_after=converged([figure for _, figure, _ in record], [count for count, _, _ in record],
+                                            settings.converged_db), history=[(count, figure, error, values)
                                                       for (count, figure, error), (_, values) in zip(record, history)],
                   seconds=time.monotonic() - started)
+
+
+def converged(figures, counts, margin):
+    """Conversions after which the SNDR never again falls more than margin below its plateau.
+
+    The plateau is the median of the last quarter of the checkpoints, so one lucky or
+    unlucky last checkpoint does not move it.
+    """
+    plateau = float(np.median(figures[-max(1, len(figures) // 4):]))
+    low = [index for index, figure in enumerate(figures) if figure < plateau - margin]
+    if not low:
+        return counts[0]
+    if low[-1] == len(figures) - 1:
+        return None
+    return counts[low[-1] + 1]
 
 
 def wander(mu, step):
