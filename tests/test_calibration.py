@@ -230,3 +230,18 @@ def test_sndr_of_an_ideal_stage_adds_its_error_powers(stage, sizes):
     quantiser = (2 / 2 ** stage["converter"]["resolution_bits"]) ** 2 / 12
     hand = 10 * math.log10(signal / (quantiser + converter.noise_sigma ** 2 + track))
     assert figure == pytest.approx(hand, abs=0.3)
+
+
+@pytest.mark.parametrize("shift, fails", [(0.1249, False), (0.1251, True)])
+def test_offsets_that_reorder_the_thresholds_fail(shift, fails):
+    # comparator 5's level moved past comparator 6's, which lies 0.125 higher
+    converter, _ = ideal()
+    offsets = np.zeros(15)
+    offsets[4] = shift
+    stage = model.stage_from_sides(converter, np.full((2, 16), 0.125), offsets)
+    settings = run.Settings(mu=(1e-5,), conversions=(1000,), checkpoints=1)
+    if fails:
+        with pytest.raises(model.ConverterError, match="out of order"):
+            run.calibrate(converter, stage, settings, seed=1)
+    else:
+        run.calibrate(converter, stage, settings, seed=1)
