@@ -207,6 +207,8 @@ def test_calibration_removes_a_large_mismatch(stage):
     ([50, 55, 58, 58, 58, 58, 58, 58], 2),
     ([50, 58, 57, 58, 58, 58, 58, 58], 3),
     ([58, 58, 58, 58, 58, 58, 58, 57.4], 0),
+    ([57.51, 58, 58, 58, 58, 58, 58, 58], 0),
+    ([57.49, 58, 58, 58, 58, 58, 58, 58], 1),
     ([58, 58, 58, 58, 58, 58, 58, 50], None),
 ])
 def test_conversions_to_converge(figures, expected):
@@ -245,3 +247,21 @@ def test_offsets_that_reorder_the_thresholds_fail(shift, fails):
             run.calibrate(converter, stage, settings, seed=1)
     else:
         run.calibrate(converter, stage, settings, seed=1)
+
+
+@pytest.mark.parametrize("changes, fails", [
+    ({"gain_error": 0.499}, False), ({"gain_error": 0.5}, True), ({"gain_error": -0.5}, True),
+    ({"backend_bits": 24}, False), ({"backend_bits": 25}, True), ({"backend_bits": 0}, True),
+    ({"gain": 16.0}, False), ({"gain": 16.001}, True), ({"gain": 0.0}, True),
+    ({"comparators": 1, "gain": 1.0}, False), ({"comparators": 0, "gain": 1.0}, True),
+    ({"offset_sigma": 0.0}, False), ({"offset_sigma": -1e-9}, True), ({"noise_sigma": math.nan}, True),
+    ({"track_levels": (-1.0, 1.0), "track_delays": (1e-9, 1e-9)}, False),
+    ({"track_levels": (1.0, -1.0), "track_delays": (1e-9, 1e-9)}, True),
+    ({"track_levels": (-1.0, 1.0), "track_delays": (1e-9,)}, True),
+])
+def test_converter_parameters_just_inside_and_past_their_bounds(changes, fails):
+    if fails:
+        with pytest.raises(model.ConverterError):
+            model.Converter(**changes)
+    else:
+        model.Converter(**changes)

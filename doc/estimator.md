@@ -1,0 +1,99 @@
+# The estimator of the DAC step sizes
+
+The first stage carries its DAC mismatch and its gain error into the digital output, and we remove both with the statistics-based estimator of *Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs* (section III). This note describes how we model it, how the step size and the run length were chosen, and what a study of the model shows. The package is `vetstage.calibration` and the command is `vetstage calibrate`.
+
+## How the estimator works
+
+Signals are normalised to the reference (Vr = 1.0 V differential), so the input range is [-1, 1] and the nominal step of each of the 16 DAC elements is ΔQS = 2/16 = 0.125.
+
+Each conversion, the 15 comparators give the thermometer code da_1 to da_15. The DES (section III-A, equation (6)) routes them to the 16 elements and puts a fair two-level PN (x = ±1/2) on element S. S moves on to the next element every M = 32 conversions and cycles through all 16. The residue is Vo = gA (Vin − Σ Δ_i x_i), and the ideal 8-bit backend digitises it. The digital output is Dout = Σ g_i x_i + Do1/gA, with the estimated step sizes g_i as the DMC weights.
+
+Only channel S of the SDME is active. It compares the digitised residue with −g_S/2 when the PN is +1/2 and with +g_S/2 when it is −1/2, and moves g_S by ±μ by the sign of the comparison (equations (23) to (27)). On average the move is μ (Δ_S − g_S)/ΔQS for a uniform quantisation error, so g_S settles on the true step, scaled by the actual over the nominal stage gain (equation (29)). Every g_i starts at ΔQS, as in Fig. 7.
+
+We add one thing to the lead paper. A digital dither, uniform over one backend LSB and drawn fresh every conversion, is added to the comparison level. Without it the digitised residue sits on the backend's grid (1.95 mV at the input), the mean update is a staircase in g_S, and the weights stop up to one LSB away from their true values.
+
+## The behavioural converter
+
+| Part | Model | Default and where it comes from |
+|---|---|---|
+| calibration input | a new level every conversion, uniform over ±0.944 (−0.5 dBFS) and settled, so it carries no track error | `[calibration]` in `spec/stage.toml` |
+| test input | coherent sine of 409 cycles in 8192 points at 2 MS/s (99.85 kHz), −0.5 dBFS | the specification's band and FFT length |
+| input switch | held value Vin − τ(Vin)·dVin/dt, with τ against the level from the sizing (3.7 ns at mid-scale, 17 ps at full scale) | `switches.input.track_delay` in the sizes, at ss, −40 °C and 1.62 V |
+| comparators | thresholds (k − 8)·0.125 for k = 1 to 15, each with its own Gaussian offset | 8 mV sigma, the row 5 limit |
+| DAC | 16 unit capacitors and a 4-unit CF per side, each drawn with the MIM mismatch; Δ_i = 2C_i/ΣC_j per side, and the differential step is the mean of the two sides | 0.073 % unit sigma, from the sizing report |
+| noise | Gaussian, added to the MDAC's sample only | 250 µVrms, the row 4 limit |
+| stage gain | gA (1 + ε), times the drawn Ceq/CF over its nominal 4 | ε = −0.039 %, the sizing's prediction at tt |
+| backend | ideal 8-bit mid-rise quantiser over [−1, 1], which clips | resolution less log2(gA) |
+
+Everything that does not depend on the weights is computed beforehand in numpy, or inside the compiled loop for the calibration input, and the SNDR is taken from the test sine with the weights frozen at each checkpoint. The raw SNDR is the one at the start, with every weight at ΔQS and the PN still injected.
+
+The comparators see the held input but not the sampling noise, and their own noise, kickback and a skew between their sampling and the MDAC's are not modelled. The compiled loop counts the comparators by their thresholds in rising order, so a draw whose offsets reorder two thresholds (more than 125 mV apart) fails rather than giving a wrong count.
+
+A stage with every weight exact shows what the converter can reach. The quantiser alone gives 61.47 dB at −0.5 dBFS, the track error of the sized switch 61.91 dB and the noise 68.53 dB, which add in power to 58.25 dB. The model gives 58.23 dB for that stage (seed 9) (`tests/test_calibration.py::test_sndr_of_an_ideal_stage_adds_its_error_powers`, which holds the two within 0.3 dB). So 58.2 dB is the ceiling of the sized converter, 2.2 dB above row 6, and the estimator can only lose from there.
+
+## Step size and run length
+
+The sign update moves g_S by exactly μ every conversion of its channel. Near the target the mean move is μ (Δ_S − g_S)/ΔQS, so g_S relaxes with a time constant of ΔQS/μ updates, which is 16·ΔQS/μ conversions because each channel is active one conversion in 16. It then wanders with a standard deviation of sqrt(μ·ΔQS/2).
+
+| μ | Time constant (conversions) | Wander | Wander as a share of ΔQS |
+|---|---|---|---|
+| 2·10⁻⁶ | 1.0 M | 3.5·10⁻⁴ | 0.28 % |
+| 1.25·10⁻⁷ | 16 M | 8.8·10⁻⁵ | 0.071 % |
+
+A run of the loop holds both figures (`tests/test_calibration.py::test_wander_and_time_constant_against_a_run_of_the_loop`, ideal stage, 5 % gain error, seed 11). At μ = 1.6·10⁻⁵ the mean error after one time constant is 0.353 of the starting one (e⁻¹ = 0.368), and the settled wander is 9.85·10⁻⁴ against 1.00·10⁻³. The same run at μ = 2·10⁻⁶ gives 0.351 and 3.50·10⁻⁴ against 3.54·10⁻⁴.
+
+The wander at the lead paper's μ = 2·10⁻⁶ is four times the unit mismatch of the sized capacitors (0.073 %), so it would add more error than it removes. A small μ alone is slow, because a gain error of 1 % is 8 wanders away and needs several of its 16 M-conversion time constants. We therefore run a schedule: μ = 2·10⁻⁶ for 4 M conversions (four time constants, enough for a few percent of gain error), then μ = 1.25·10⁻⁷ for 32 M conversions. The second step starts from the first step's wander and brings it under its own in two time constants. A run of 36 M conversions takes about 2 s.
+
+## Study
+
+Each row below is `vetstage calibrate --sizes build/sizing/stage.json --samples 5 OPTIONS`, seeds 1 to 5, with the code and sizes of commit 43a1356 and the defaults above. The raw and calibrated figures are the worst of the five seeds, and the median is of the calibrated figures. "Converged" is the largest number of conversions after which the calibrated SNDR of a seed never again falls more than 0.5 dB below its plateau (the median of its last 25 checkpoints). The weight error is the largest rms error of the final weights against their targets, as a share of ΔQS.
+
+The first group uses the sized capacitors. The second uses units with 1 % sigma and a −1 % gain error, which shows convergence from far away.
+
+| Options | Raw (dB) | Calibrated (dB) | Median (dB) | Converged (M) | Weight error |
+|---|---|---|---|---|---|
+| (defaults) | 58.15 | 58.12 | 58.17 | 14.4 | 0.079 % |
+| `--no-dither` | 58.15 | 52.18 | 53.69 | 18.0 | 0.802 % |
+| `--mu 2e-6 --conversions 36000000` | 58.15 | 56.57 | 57.30 | 35.6, one seed never | 0.340 % |
+| `--mu 1.25e-7 --conversions 36000000` | 58.15 | 58.13 | 58.19 | 0 | 0.084 % |
+| `--backend-bits 9` | 60.02 | 59.89 | 60.06 | 14.8 | 0.079 % |
+| `--backend-bits 10` | 60.62 | 60.55 | 60.69 | 15.1 | 0.077 % |
+| `--gain-error-pct 1` | 55.62 | 58.12 | 58.21 | 14.4 | 0.081 % |
+| `--gain-error-pct -1` | 55.62 | 58.08 | 58.14 | 14.4 | 0.079 % |
+| `--gain-error-pct -1 --no-dither` | 55.62 | 57.13 | 57.16 | 1.8 | 0.594 % |
+| `--gain-error-pct -2` | 52.10 | 58.03 | 58.08 | 14.4 | 0.081 % |
+| `--gain-error-pct -2 --no-dither` | 52.10 | 57.39 | 57.60 | 1.1 | 0.463 % |
+| `--unit-sigma-pct 1 --gain-error-pct -1` | 50.00 | 58.10 | 58.12 | 13.3 | 0.081 % |
+| the same with `--no-dither` | 50.00 | 52.67 | 53.78 | 0.4 | 0.882 % |
+| the same with `--mu 2e-6 --conversions 36000000` | 50.00 | 56.45 | 57.23 | 35.3, one seed never | 0.358 % |
+| the same with `--mu 8e-6 --conversions 36000000` | 50.00 | 53.39 | 55.28 | 36.0, one seed never | 0.730 % |
+| the same with `--mu 1.25e-7 --conversions 36000000` | 50.00 | 58.04 | 58.07 | 23.8 | 0.146 % |
+| the same with `--backend-bits 10` | 50.27 | 60.53 | 60.68 | 14.8 | 0.080 % |
+
+The dither matters most. Without it the weights stop 0.5 % to 0.9 % of a step away from their targets, on the backend's grid. With the sized capacitors, which are already matched to 0.073 %, that costs 6 dB and leaves the converter 3.8 dB below row 6, worse than not calibrating at all. With a gain error of 1 % to 2 % the locked weights still beat the raw converter, but they stay 0.6 dB to 1 dB under the dithered ones.
+
+The lead paper's μ = 2·10⁻⁶ on its own holds row 6 by only 0.5 dB in the worst seed, and its final weight error (0.34 % at worst) is close to the hand figure of 0.28 %. A larger μ is worse. A small μ alone is as good as the schedule for the sized capacitors, because they start next to their targets. From 1 % mismatch it is still 0.15 % away after 36 M conversions, about two of its time constants. The schedule reaches 0.08 % from both starts. Its convergence figure of about 14 M conversions is set by the first step's wander. For the sized capacitors that wander pulls the SNDR down from 58.15 dB to between 56.1 dB and 56.9 dB during the first 4 M conversions, and the second step then brings it back. Weights frozen during the first step would therefore be worse than none.
+
+The backend costs 2.5 dB at 8 bits. With 10 bits the converter is limited by the track error and the noise at 60.6 dB.
+
+The stage gain error is absorbed as the lead paper shows in section V. From −2 % to +1 % the calibrated SNDR stays within 0.1 dB of the figure at the predicted gain, while the raw one falls to 52 dB. The gain sweep of ±1 % on seeds 1 and 2 is also a test that holds row 6 (`tests/test_calibration.py::test_gain_swept_over_one_percent_holds_row_6`).
+
+## Speed
+
+`make bench` runs a whole calibration of 16 M conversions (draws, conversions and updates), the compiled loop alone on drawn conversions, and the plain Python reference, each on one thread. Three runs at commit 43a1356 on the 8-core development machine, with nothing else running, printed 18.5 to 25.2 M conversions per second for a whole run, 42 to 60 M per second for the compiled loop and 0.11 to 0.20 M per second for the reference. The spread is the machine's, since the same code varied that much between runs a minute apart. A whole run therefore meets the aim of 20 M conversions per second only some of the time. Drawing the Gaussian noise is about half of its cost.
+
+The reference is written from equations (6), (7) and (23) to (27) and shares no code with the vectorised conversions or the compiled loop. On the same draws the two give the same weights within 10⁻¹² after 20 000 conversions, and the same digitised residue of the test sine exactly (`tests/test_calibration.py`).
+
+## Files
+
+`vetstage calibrate` writes into `build/calibration/` by default:
+
+| File | Contents |
+|---|---|
+| `summary.json` | the parameters, and for each seed the raw and calibrated SNDR, the conversions to converge and the weight error; the worst seed |
+| `seed_N/dac_weights.csv` | the drawn step sizes of each side (`element,p,n`), which `--weights` reads back |
+| `seed_N/estimated.csv` | the final DMC weights against their targets |
+| `seed_N/convergence.csv` | SNDR, rms weight error and every weight at each checkpoint |
+| `convergence.png` | the SNDR and the weight error against conversions, for every seed |
+
+A weights file holds one row per element, numbered from 1, with the normalised step size of each side (nominal 2/(L + 1)). A missing, garbled, out-of-order or wrong-length file fails, as does a step more than 20 % from nominal. Parameters come from the specification and the sizes, then from a TOML file given with `--config` (the same names as the options, with underscores), then from the command line.
