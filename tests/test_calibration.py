@@ -149,7 +149,7 @@ def test_compiled_loop_matches_the_reference(stage, sizes):
 def test_vectorised_conversions_match_the_reference_on_a_moving_input(stage, sizes):
     converter, settings = options.build(stage, options.defaults(stage, sizes), sizes)
     drawn_stage = drawn(converter, 4, 0.01)
-    level, slope, noise, pn = run.test_sine(converter, settings, run.streams(4)[2])
+    level, slope, noise, pn = run.sine_input(converter, settings, run.streams(4)[2])
     conversions = model.convert(converter, drawn_stage, level, slope, noise, pn, 0, settings.block)
     digitised = []
     reference.calibrate(converter, drawn_stage, level, slope, noise, pn, np.zeros_like(level),
@@ -221,7 +221,7 @@ def test_sndr_of_an_ideal_stage_adds_its_error_powers(stage, sizes):
     values = dict(options.defaults(stage, sizes), gain_error_pct=0.0, offset_sigma_mv=0.0)
     converter, settings = options.build(stage, values, sizes)
     _, ideal_stage = ideal()
-    level, slope, noise, pn = run.test_sine(converter, settings, run.streams(9)[2])
+    level, slope, noise, pn = run.sine_input(converter, settings, run.streams(9)[2])
     conversions = model.convert(converter, ideal_stage, level, slope, noise, pn, 0, settings.block)
     figure = run.sndr(converter, settings, conversions, ideal_stage.steps)
 
@@ -258,6 +258,8 @@ def test_offsets_that_reorder_the_thresholds_fail(shift, fails):
     ({"track_levels": (-1.0, 1.0), "track_delays": (1e-9, 1e-9)}, False),
     ({"track_levels": (1.0, -1.0), "track_delays": (1e-9, 1e-9)}, True),
     ({"track_levels": (-1.0, 1.0), "track_delays": (1e-9,)}, True),
+    ({"track_levels": (-1.0, 1.0), "track_delays": (0.0, 1e-9)}, False),
+    ({"track_levels": (-1.0, 1.0), "track_delays": (-1e-12, 1e-9)}, True),
 ])
 def test_converter_parameters_just_inside_and_past_their_bounds(changes, fails):
     if fails:

@@ -1,10 +1,4 @@
-"""The behavioural 10-bit converter: the first stage with its DES, and an ideal backend.
-
-Signals are normalised to the reference, so the input range is [-1, 1]. A stage is the
-drawn instance of a converter: its DAC step sizes, comparator offsets and closed-loop
-gain. Every quantity of a conversion that does not depend on the estimated weights is
-computed here in numpy, so the estimator's loop only compares and updates one channel.
-"""
+"""The behavioural converter: the first stage with its DES, and an ideal backend."""
 
 from dataclasses import dataclass, field, replace
 import math
@@ -45,6 +39,8 @@ class Converter:
             raise ConverterError("the track delay table needs one delay per level")
         if len(self.track_levels) == 1 or np.any(np.diff(self.track_levels) <= 0):
             raise ConverterError("the track delay table needs two or more rising levels")
+        if not all(math.isfinite(delay) and delay >= 0 for delay in self.track_delays):
+            raise ConverterError("every track delay must be zero or positive")
 
     @property
     def elements(self):
@@ -72,10 +68,6 @@ class Stage:
     offsets: np.ndarray
     gain: float
     sides: np.ndarray = field(default=None)
-
-    @property
-    def elements(self):
-        return len(self.steps)
 
 
 def stage_from_sides(converter, sides, offsets, gain_factor=1.0):

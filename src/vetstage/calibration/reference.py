@@ -1,8 +1,4 @@
-"""A plain Python converter and estimator, one conversion at a time, written straight from the equations.
-
-It shares no code with the vectorised conversions and the compiled update, so a short
-run of both on the same draws checks the one against the other.
-"""
+"""The converter and estimator in plain Python, straight from the equations and apart from the compiled loop."""
 
 import math
 

@@ -62,8 +62,8 @@ class Result:
 
 
 def generator(sequence):
-    # SFC64 draws normals about half again as fast as the default PCG64, and the noise
-    # draw is the largest cost of a conversion
+    # SFC64 rather than the default PCG64, because it draws normals faster and the noise
+    # is the largest cost of a conversion
     return np.random.Generator(np.random.SFC64(sequence))
 
 
@@ -83,8 +83,7 @@ def amplitude(level_dbfs):
 def draws(generators, count, converter, settings, dither_on, buffers=None):
     """The random quantities of count conversions of the calibration input.
 
-    buffers, three float arrays of at least count, are filled in place rather than
-    allocated, which saves a tenth of a whole run.
+    buffers, three float arrays of at least count, are filled in place rather than allocated.
     """
     level, noise, dither = (np.empty(count) for _ in range(3)) if buffers is None else (
         buffer[:count] for buffer in buffers)
@@ -108,7 +107,7 @@ def bits(generator, count):
     return np.unpackbits(generator.integers(0, 256, (count + 7) // 8, dtype=np.uint8))[:count].astype(bool)
 
 
-def test_sine(converter, settings, generators):
+def sine_input(converter, settings, generators):
     """Conversions of the coherent test sine, which every checkpoint's weights are judged on."""
     spectrum.coherent_bin(settings.test_frequency, converter.sample_rate, settings.points)
     times = np.arange(settings.points) / converter.sample_rate
@@ -129,6 +128,7 @@ def calibrate(converter, stage, settings, seed, generators=None):
 
     The calibration input is a settled level each conversion, so the track error is left out here.
     """
+    # numba loads only for a run
     from vetstage.calibration import compiled
 
     if generators is None:
@@ -161,17 +161,18 @@ def run(converter, stage, settings, seed):
     """One sample: calibrate, then the raw and calibrated SNDR of the test sine with the weights frozen."""
     started = time.monotonic()
     _, calibration, test = streams(seed)
-    level, slope, noise, pn = test_sine(converter, settings, test)
+    level, slope, noise, pn = sine_input(converter, settings, test)
     frozen = model.convert(converter, stage, level, slope, noise, pn, 0, settings.block)
-    weights, history = calibrate(converter, stage, settings, seed, calibration)
+    weights, checkpoints = calibrate(converter, stage, settings, seed, calibration)
+
+    # SNDR and rms weight error at every checkpoint
     target = stage.steps * stage.gain / converter.gain
-    record = [(count, sndr(converter, settings, frozen, values), float(np.sqrt(np.mean((values - target) ** 2))))
-              for count, values in history]
-    return Result(seed=seed, stage=stage, weights=weights, target=target, raw_db=record[0][1], calibrated_db=record[-1][1],
-                  converged_after=converged([figure for _, figure, _ in record], [count for count, _, _ in record],
-                                            settings.converged_db), history=[(count, figure, error, values)
-                                                      for (count, figure, error), (_, values) in zip(record, history)],
-                  seconds=time.monotonic() - started)
+    history = [(count, sndr(converter, settings, frozen, values), float(np.sqrt(np.mean((values - target) ** 2))), values)
+               for count, values in checkpoints]
+    figures = [row[1] for row in history]
+    return Result(seed=seed, stage=stage, weights=weights, target=target, raw_db=figures[0], calibrated_db=figures[-1],
+                  converged_after=converged(figures, [row[0] for row in history], settings.converged_db),
+                  history=history, seconds=time.monotonic() - started)
 
 
 def converged(figures, counts, margin):
