@@ -1,4 +1,4 @@
-"""The estimator and the behavioural converter against hand calculations, the lead paper and a second implementation."""
+"""The estimator and the behavioural converter against hand calculations, the paper's equations and a second implementation."""
 
 import math
 from pathlib import Path
@@ -192,7 +192,7 @@ def test_gain_swept_over_one_percent_holds_row_6(stage, sizes, gain_error_pct):
 
 
 def test_calibration_removes_a_large_mismatch(stage):
-    # 1 % units and a -1 % gain put the raw converter under row 6, near 52 dB by hand
+    # 1 % units and a -1 % gain put the raw converter under row 6, near 52 dB from its error budget
     values = dict(options.defaults(stage), gain_error_pct=-1.0, conversions=[4_000_000, 16_000_000])
     converter, settings = options.build(stage, values)
     result = run.run(converter, drawn(converter, 7, 0.01), settings, 7)

@@ -104,7 +104,7 @@ def draw_offsets(converter, rng):
     return converter.offset_sigma * rng.standard_normal(converter.comparators)
 
 
-# the DES of the lead paper, section III-A, equation (6)
+# the DES, Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs, section III-A, equation (6)
 
 def selects(converter, selection, count):
     """x_i of every element but S, for selection S (0 based) and count comparators high.

@@ -1,4 +1,4 @@
-"""The SDME of the lead paper, section III-B: estimation errors (23) to (26) and the sign update (27)."""
+"""The SDME of Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs, section III-B: estimation errors (23) to (26) and the sign update (27)."""
 
 import numpy as np
 

@@ -10,7 +10,7 @@ Each conversion, the 15 comparators give the thermometer code da_1 to da_15. The
 
 Only channel S of the SDME is active. It compares the digitised residue with −g_S/2 when the PN is +1/2 and with +g_S/2 when it is −1/2, and moves g_S by ±μ by the sign of the comparison (equations (23) to (27)). On average the move is μ (Δ_S − g_S)/ΔQS for a uniform quantisation error, so g_S settles on the true step, scaled by the actual over the nominal stage gain (equation (29)). Every g_i starts at ΔQS, as in Fig. 7.
 
-We add one thing to the lead paper. A digital dither, uniform over one backend LSB and drawn fresh every conversion, is added to the comparison level. Without it the digitised residue sits on the backend's grid (1.95 mV at the input), the mean update is a staircase in g_S, and the weights stop up to one LSB away from their true values.
+We add one thing to the method of the paper. A digital dither, uniform over one backend LSB and drawn fresh every conversion, is added to the comparison level. Without it the digitised residue sits on the backend's grid (1.95 mV at the input), the mean update is a staircase in g_S, and the weights stop up to one LSB away from their true values.
 
 ## The behavioural converter
 
@@ -42,7 +42,7 @@ The sign update moves g_S by exactly μ every conversion of its channel. Near th
 
 A run of the loop holds both figures (`tests/test_calibration.py::test_wander_and_time_constant_against_a_run_of_the_loop`, ideal stage, 5 % gain error, seed 11). At μ = 1.6·10⁻⁵ the mean error after one time constant is 0.353 of the starting one (e⁻¹ = 0.368), and the settled wander is 9.85·10⁻⁴ against 1.00·10⁻³. The same run at μ = 2·10⁻⁶ gives 0.351 and 3.50·10⁻⁴ against 3.54·10⁻⁴.
 
-The wander at the lead paper's μ = 2·10⁻⁶ is four times the unit mismatch of the sized capacitors (0.073 %), so it would add more error than it removes. A small μ alone is slow, because a gain error of 1 % is 8 wanders away and needs several of its 16 M-conversion time constants. We therefore run a schedule: μ = 2·10⁻⁶ for 4 M conversions (four time constants, enough for a few percent of gain error), then μ = 1.25·10⁻⁷ for 32 M conversions. The second step starts from the first step's wander and brings it under its own in two time constants. A run of 36 M conversions takes about 2 s.
+The wander at μ = 2·10⁻⁶, the step of the paper's own simulations (section IV), is four times the unit mismatch of the sized capacitors (0.073 %), so it would add more error than it removes. A small μ alone is slow, because a gain error of 1 % is 14 of its wanders away and takes 2.6 of its 16 M-conversion time constants to come within one. We therefore run a schedule: μ = 2·10⁻⁶ for 4 M conversions (four time constants, which bring a gain error of a few percent within that step's wander), then μ = 1.25·10⁻⁷ for 32 M conversions. The second step starts from the first step's wander and brings it under its own in two time constants. A run of 36 M conversions takes about 2 s.
 
 ## Study
 
@@ -72,11 +72,11 @@ The first group uses the sized capacitors. The second uses units with 1 % sigma 
 
 The dither matters most. Without it the weights stop 0.5 % to 0.9 % of a step away from their targets, on the backend's grid. With the sized capacitors, which are already matched to 0.073 %, that costs 6 dB and leaves the converter 3.8 dB below row 6, worse than not calibrating at all. With a gain error of 1 % to 2 % the locked weights still beat the raw converter, but they stay 0.6 dB to 1 dB under the dithered ones.
 
-The lead paper's μ = 2·10⁻⁶ on its own holds row 6 by only 0.5 dB in the worst seed, and its final weight error (0.34 % at worst) is close to the hand figure of 0.28 %. A larger μ is worse. A small μ alone is as good as the schedule for the sized capacitors, because they start next to their targets. From 1 % mismatch it is still 0.15 % away after 36 M conversions, about two of its time constants. The schedule reaches 0.08 % from both starts. Its convergence figure of about 14 M conversions is set by the first step's wander. For the sized capacitors that wander pulls the SNDR down from 58.15 dB to between 56.1 dB and 56.9 dB during the first 4 M conversions, and the second step then brings it back. Weights frozen during the first step would therefore be worse than none.
+The paper's μ = 2·10⁻⁶ on its own holds row 6 by only 0.5 dB in the worst seed, and its final weight error (0.34 % at worst) is close to the hand figure of 0.28 %. A larger μ is worse. A small μ alone is as good as the schedule for the sized capacitors, because they start next to their targets. From 1 % mismatch it is still 0.15 % away after 36 M conversions, about two of its time constants. The schedule reaches 0.08 % from both starts. Its convergence figure of about 14 M conversions is set by the first step's wander. For the sized capacitors that wander pulls the SNDR down from 58.15 dB to between 56.1 dB and 56.9 dB during the first 4 M conversions, and the second step then brings it back. Weights frozen during the first step would therefore be worse than none.
 
 The backend costs 2.5 dB at 8 bits. With 10 bits the converter is limited by the track error and the noise at 60.6 dB.
 
-The stage gain error is absorbed as the lead paper shows in section V. From −2 % to +1 % the calibrated SNDR stays within 0.1 dB of the figure at the predicted gain, while the raw one falls to 52 dB. The gain sweep of ±1 % on seeds 1 and 2 is also a test that holds row 6 (`tests/test_calibration.py::test_gain_swept_over_one_percent_holds_row_6`).
+The stage gain error is absorbed, as *Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs* shows in section V. From −2 % to +1 % the calibrated SNDR stays within 0.1 dB of the figure at the predicted gain, while the raw one falls to 52 dB. The gain sweep of ±1 % on seeds 1 and 2 is also a test that holds row 6 (`tests/test_calibration.py::test_gain_swept_over_one_percent_holds_row_6`).
 
 ## Speed
 
