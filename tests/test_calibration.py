@@ -38,9 +38,9 @@ def ideal(comparators=15, **changes):
 
 
 def drawn(converter, seed, unit_sigma):
-    generator = run.streams(seed)[0]
-    sides, factor = model.draw_capacitors(converter, unit_sigma, generator)
-    return model.stage_from_sides(converter, sides, model.draw_offsets(converter, generator), factor)
+    generators = run.streams(seed)
+    sides, factor = model.draw_capacitors(converter, unit_sigma, generators["capacitors"])
+    return model.stage_from_sides(converter, sides, model.draw_offsets(converter, generators["offsets"]), factor)
 
 
 # estimation error, (21) to (26) and Appendix C
@@ -130,7 +130,7 @@ def test_compiled_loop_matches_the_reference(stage, sizes):
     values = options.defaults(stage, sizes)
     converter, settings = options.build(stage, values, sizes)
     drawn_stage = drawn(converter, 3, 0.01)
-    generators = run.streams(3)[1]
+    generators = run.streams(3)["calibration"]
     level, noise, pn, dither = run.draws(generators, 20_000, converter, settings, True)
     start = [converter.step + 0.002 * math.sin(index) for index in range(converter.elements)]
 
@@ -149,7 +149,7 @@ def test_compiled_loop_matches_the_reference(stage, sizes):
 def test_vectorised_conversions_match_the_reference_on_a_moving_input(stage, sizes):
     converter, settings = options.build(stage, options.defaults(stage, sizes), sizes)
     drawn_stage = drawn(converter, 4, 0.01)
-    level, slope, noise, pn = run.sine_input(converter, settings, run.streams(4)[2])
+    level, slope, noise, pn = run.sine_input(converter, settings, run.streams(4)["test"])
     conversions = model.convert(converter, drawn_stage, level, slope, noise, pn, 0, settings.block)
     digitised = []
     reference.calibrate(converter, drawn_stage, level, slope, noise, pn, np.zeros_like(level),
@@ -221,7 +221,7 @@ def test_sndr_of_an_ideal_stage_adds_its_error_powers(stage, sizes):
     values = dict(options.defaults(stage, sizes), gain_error_pct=0.0, offset_sigma_mv=0.0)
     converter, settings = options.build(stage, values, sizes)
     _, ideal_stage = ideal()
-    level, slope, noise, pn = run.sine_input(converter, settings, run.streams(9)[2])
+    level, slope, noise, pn = run.sine_input(converter, settings, run.streams(9)["test"])
     conversions = model.convert(converter, ideal_stage, level, slope, noise, pn, 0, settings.block)
     figure = run.sndr(converter, settings, conversions, ideal_stage.steps)
 

@@ -95,12 +95,13 @@ def _calibrate(arguments):
     out = Path(arguments.out)
     results = []
     for seed in range(values["seed"], values["seed"] + values["samples"]):
-        generator = run.streams(seed)[0]
+        generators = run.streams(seed)
         if arguments.weights:
             factor = 1.0
         else:
-            sides, factor = model.draw_capacitors(converter, values["unit_sigma_pct"] / 100, generator)
-        stage_drawn = model.stage_from_sides(converter, sides, model.draw_offsets(converter, generator), factor)
+            sides, factor = model.draw_capacitors(converter, values["unit_sigma_pct"] / 100, generators["capacitors"])
+        offsets = model.draw_offsets(converter, generators["offsets"])
+        stage_drawn = model.stage_from_sides(converter, sides, offsets, factor)
         result = run.run(converter, stage_drawn, settings, seed)
         report.write_sample(out, result)
         results.append(result)

@@ -15,11 +15,11 @@ REFERENCE_CONVERSIONS = 50_000
 
 def measure():
     converter = model.Converter()
-    generator, streams, _ = run.streams(1)
-    sides, factor = model.draw_capacitors(converter, 1e-3, generator)
-    stage = model.stage_from_sides(converter, sides, model.draw_offsets(converter, generator), factor)
+    generators = run.streams(1)
+    sides, factor = model.draw_capacitors(converter, 1e-3, generators["capacitors"])
+    stage = model.stage_from_sides(converter, sides, model.draw_offsets(converter, generators["offsets"]), factor)
     settings = run.Settings(mu=(2e-6,), conversions=(RUN_CONVERSIONS,), checkpoints=1)
-    level, noise, pn, dither = run.draws(streams, LOOP_CONVERSIONS, converter, settings, True)
+    level, noise, pn, dither = run.draws(generators["calibration"], LOOP_CONVERSIONS, converter, settings, True)
     weights = np.full(converter.elements, converter.step)
     arguments = (model.select_table(converter, stage.steps), stage.steps, converter.thresholds + stage.offsets,
                  stage.gain, converter.gain, converter.noise_sigma, converter.backend_step,

@@ -68,12 +68,16 @@ def generator(sequence):
 
 
 def streams(seed):
-    """Independent generators for the stage draw and for each quantity drawn per conversion."""
-    draw, calibration, test = np.random.SeedSequence(seed).spawn(3)
+    """Independent generators for the capacitors, the offsets and each quantity drawn per conversion.
+
+    The offsets have their own stream, so a stage given by a weights file meets the same
+    comparators, input and noise as the stage drawn with the same seed.
+    """
+    capacitors, offsets, calibration, test = np.random.SeedSequence(seed).spawn(4)
     names = ("level", "noise", "pn", "dither")
-    return (generator(draw),
-            dict(zip(names, map(generator, calibration.spawn(4)))),
-            dict(zip(names, map(generator, test.spawn(4)))))
+    return {"capacitors": generator(capacitors), "offsets": generator(offsets),
+            "calibration": dict(zip(names, map(generator, calibration.spawn(4)))),
+            "test": dict(zip(names, map(generator, test.spawn(4))))}
 
 
 def amplitude(level_dbfs):
@@ -132,7 +136,7 @@ def calibrate(converter, stage, settings, seed, generators=None):
     from vetstage.calibration import compiled
 
     if generators is None:
-        generators = streams(seed)[1]
+        generators = streams(seed)["calibration"]
     weights = np.full(converter.elements, converter.step)
     table = model.select_table(converter, stage.steps)
     levels = converter.thresholds + stage.offsets
@@ -160,10 +164,10 @@ def calibrate(converter, stage, settings, seed, generators=None):
 def run(converter, stage, settings, seed):
     """One sample: calibrate, then the raw and calibrated SNDR of the test sine with the weights frozen."""
     started = time.monotonic()
-    _, calibration, test = streams(seed)
-    level, slope, noise, pn = sine_input(converter, settings, test)
+    generators = streams(seed)
+    level, slope, noise, pn = sine_input(converter, settings, generators["test"])
     frozen = model.convert(converter, stage, level, slope, noise, pn, 0, settings.block)
-    weights, checkpoints = calibrate(converter, stage, settings, seed, calibration)
+    weights, checkpoints = calibrate(converter, stage, settings, seed, generators["calibration"])
 
     # SNDR and rms weight error at every checkpoint
     target = stage.steps * stage.gain / converter.gain

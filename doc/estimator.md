@@ -96,4 +96,4 @@ The reference is written from equations (6), (7) and (23) to (27) and shares no 
 | `seed_N/convergence.csv` | SNDR, rms weight error and every weight at each checkpoint |
 | `convergence.png` | the SNDR and the weight error against conversions, for every seed |
 
-A weights file holds one row per element, numbered from 1, with the normalised step size of each side (nominal 2/(L + 1)). A missing, garbled, out-of-order or wrong-length file fails, as does a step more than 20 % from nominal. Parameters come from the specification and the sizes, then from a TOML file given with `--config` (the same names as the options, with underscores), then from the command line.
+A weights file holds one row per element, numbered from 1, with the normalised step size of each side (nominal 2/(L + 1)). Given with `--weights`, it takes the place of the drawn capacitors, and the comparators, input and noise of each seed stay as they were drawn. CF is not in the file, so the stage gain is then the nominal one with its given error. A missing, garbled, out-of-order or wrong-length file fails, as does a step more than 20 % from nominal. Parameters come from the specification and the sizes, then from a TOML file given with `--config` (the same names as the options, with underscores), then from the command line.
