@@ -25,11 +25,11 @@ We add one thing to the method of the paper. A digital dither, uniform over one 
 | stage gain | gA (1 + ε), times the drawn Ceq/CF over its nominal 4 | ε = −0.039 %, the sizing's prediction at tt |
 | backend | ideal 8-bit mid-rise quantiser over [−1, 1], which clips | resolution less log2(gA) |
 
-Everything that does not depend on the weights is computed beforehand in numpy, or inside the compiled loop for the calibration input, and the SNDR is taken from the test sine with the weights frozen at each checkpoint. The raw SNDR is the one at the start, with every weight at ΔQS and the PN still injected.
+For the calibration input the compiled loop converts and updates one conversion at a time, from numbers drawn in numpy. The test sine is converted once in numpy, and its SNDR is taken with the weights of each checkpoint frozen. The raw SNDR is the one at the start, with every weight at ΔQS and the PN still injected.
 
 The comparators see the held input but not the sampling noise, and their own noise, kickback and a skew between their sampling and the MDAC's are not modelled. The compiled loop counts the comparators by their thresholds in rising order, so a draw whose offsets reorder two thresholds (more than 125 mV apart) fails rather than giving a wrong count.
 
-A stage with every weight exact shows what the converter can reach. The quantiser alone gives 61.47 dB at −0.5 dBFS, the track error of the sized switch 61.91 dB and the noise 68.53 dB, which add in power to 58.25 dB. The model gives 58.23 dB for that stage (seed 9) (`tests/test_calibration.py::test_sndr_of_an_ideal_stage_adds_its_error_powers`, which holds the two within 0.3 dB). So 58.2 dB is the ceiling of the sized converter, 2.2 dB above row 6, and the estimator can only lose from there.
+A stage with every weight exact shows what the converter can reach. The quantiser alone gives 61.47 dB at −0.5 dBFS, the track error of the sized switch 61.91 dB and the noise 68.53 dB, which add in power to 58.25 dB. The model gives 58.27 dB for that stage on seed 9, and `tests/test_calibration.py::test_sndr_of_an_ideal_stage_adds_its_error_powers` holds the two within 0.3 dB. So 58.2 dB is the ceiling of the sized converter, 2.2 dB above row 6, and the estimator can only lose from there.
 
 ## Step size and run length
 
@@ -40,41 +40,41 @@ The sign update moves g_S by exactly μ every conversion of its channel. Near th
 | 2·10⁻⁶ | 1.0 M | 3.5·10⁻⁴ | 0.28 % |
 | 1.25·10⁻⁷ | 16 M | 8.8·10⁻⁵ | 0.071 % |
 
-A run of the loop holds both figures (`tests/test_calibration.py::test_wander_and_time_constant_against_a_run_of_the_loop`, ideal stage, 5 % gain error, seed 11). At μ = 1.6·10⁻⁵ the mean error after one time constant is 0.353 of the starting one (e⁻¹ = 0.368), and the settled wander is 9.85·10⁻⁴ against 1.00·10⁻³. The same run at μ = 2·10⁻⁶ gives 0.351 and 3.50·10⁻⁴ against 3.54·10⁻⁴.
+A run of the loop holds both figures (`tests/test_calibration.py::test_wander_and_time_constant_against_a_run_of_the_loop`, ideal stage, 5 % gain error, seed 11). At μ = 1.6·10⁻⁵ the mean error after one time constant is 0.389 of the starting one (e⁻¹ = 0.368), and the settled wander is 9.64·10⁻⁴ against 1.00·10⁻³. The same run at μ = 2·10⁻⁶, outside the test, gives 0.345 and 3.30·10⁻⁴ against 3.54·10⁻⁴.
 
 The wander at μ = 2·10⁻⁶, the step of the paper's own simulations (section IV), is four times the unit mismatch of the sized capacitors (0.073 %), so it would add more error than it removes. A small μ alone is slow, because a gain error of 1 % is 14 of its wanders away and takes 2.6 of its 16 M-conversion time constants to come within one. We therefore run a schedule: μ = 2·10⁻⁶ for 4 M conversions (four time constants, which bring a gain error of a few percent within that step's wander), then μ = 1.25·10⁻⁷ for 32 M conversions. The second step starts from the first step's wander and brings it under its own in two time constants. A run of 36 M conversions takes about 2 s.
 
 ## Study
 
-Each row below is `vetstage calibrate --sizes build/sizing/stage.json --samples 5 OPTIONS`, seeds 1 to 5, with the code and sizes of commit 43a1356 and the defaults above. The raw and calibrated figures are the worst of the five seeds, and the median is of the calibrated figures. "Converged" is the largest number of conversions after which the calibrated SNDR of a seed never again falls more than 0.5 dB below its plateau (the median of its last 25 checkpoints). The weight error is the largest rms error of the final weights against their targets, as a share of ΔQS.
+Each row below is `vetstage calibrate --sizes build/sizing/stage.json --samples 5 OPTIONS`, seeds 1 to 5, with the code and sizes of commit 93b4a6f and the defaults above. The raw and calibrated figures are the worst of the five seeds, and the median is of the calibrated figures. "Converged" is the largest number of conversions after which the calibrated SNDR of a seed never again falls more than 0.5 dB below its plateau (the median of its last 25 checkpoints). It reads 0 where the SNDR never falls below its plateau, as when the calibration only makes it worse. The weight error is the largest rms error of the final weights against their targets, as a share of ΔQS.
 
 The first group uses the sized capacitors. The second uses units with 1 % sigma and a −1 % gain error, which shows convergence from far away.
 
 | Options | Raw (dB) | Calibrated (dB) | Median (dB) | Converged (M) | Weight error |
 |---|---|---|---|---|---|
-| (defaults) | 58.15 | 58.12 | 58.17 | 14.4 | 0.079 % |
-| `--no-dither` | 58.15 | 52.18 | 53.69 | 18.0 | 0.802 % |
-| `--mu 2e-6 --conversions 36000000` | 58.15 | 56.57 | 57.30 | 35.6, one seed never | 0.340 % |
-| `--mu 1.25e-7 --conversions 36000000` | 58.15 | 58.13 | 58.19 | 0 | 0.084 % |
-| `--backend-bits 9` | 60.02 | 59.89 | 60.06 | 14.8 | 0.079 % |
-| `--backend-bits 10` | 60.62 | 60.55 | 60.69 | 15.1 | 0.077 % |
-| `--gain-error-pct 1` | 55.62 | 58.12 | 58.21 | 14.4 | 0.081 % |
-| `--gain-error-pct -1` | 55.62 | 58.08 | 58.14 | 14.4 | 0.079 % |
-| `--gain-error-pct -1 --no-dither` | 55.62 | 57.13 | 57.16 | 1.8 | 0.594 % |
-| `--gain-error-pct -2` | 52.10 | 58.03 | 58.08 | 14.4 | 0.081 % |
-| `--gain-error-pct -2 --no-dither` | 52.10 | 57.39 | 57.60 | 1.1 | 0.463 % |
-| `--unit-sigma-pct 1 --gain-error-pct -1` | 50.00 | 58.10 | 58.12 | 13.3 | 0.081 % |
-| the same with `--no-dither` | 50.00 | 52.67 | 53.78 | 0.4 | 0.882 % |
-| the same with `--mu 2e-6 --conversions 36000000` | 50.00 | 56.45 | 57.23 | 35.3, one seed never | 0.358 % |
-| the same with `--mu 8e-6 --conversions 36000000` | 50.00 | 53.39 | 55.28 | 36.0, one seed never | 0.730 % |
-| the same with `--mu 1.25e-7 --conversions 36000000` | 50.00 | 58.04 | 58.07 | 23.8 | 0.146 % |
-| the same with `--backend-bits 10` | 50.27 | 60.53 | 60.68 | 14.8 | 0.080 % |
+| (defaults) | 58.11 | 58.07 | 58.15 | 10.1 | 0.119 % |
+| `--no-dither` | 58.11 | 50.71 | 52.69 | 0.0 | 0.826 % |
+| `--mu 2e-6 --conversions 36000000` | 58.11 | 55.89 | 57.57 | 34.2, two seeds never | 0.346 % |
+| `--mu 1.25e-7 --conversions 36000000` | 58.11 | 58.13 | 58.15 | 0.0 | 0.096 % |
+| `--backend-bits 9` | 60.00 | 59.83 | 60.05 | 12.6 | 0.120 % |
+| `--backend-bits 10` | 60.64 | 60.43 | 60.70 | 13.3 | 0.119 % |
+| `--gain-error-pct 1` | 55.59 | 58.09 | 58.21 | 9.7 | 0.120 % |
+| `--gain-error-pct -1` | 55.65 | 57.98 | 58.11 | 11.5 | 0.119 % |
+| `--gain-error-pct -1 --no-dither` | 55.65 | 57.04 | 57.11 | 2.5 | 0.594 % |
+| `--gain-error-pct -2` | 52.08 | 58.06 | 58.08 | 10.1 | 0.116 % |
+| `--gain-error-pct -2 --no-dither` | 52.08 | 57.40 | 57.64 | 1.1 | 0.459 % |
+| `--unit-sigma-pct 1 --gain-error-pct -1` | 50.00 | 58.12 | 58.20 | 9.7 | 0.123 % |
+| the same with `--no-dither` | 50.00 | 52.53 | 53.62 | 0.7 | 0.920 % |
+| the same with `--mu 2e-6 --conversions 36000000` | 50.00 | 55.86 | 57.55 | 33.8, two seeds never | 0.332 % |
+| the same with `--mu 8e-6 --conversions 36000000` | 50.00 | 52.54 | 55.49 | 35.3, two seeds never | 0.713 % |
+| the same with `--mu 1.25e-7 --conversions 36000000` | 50.00 | 58.05 | 58.14 | 25.6 | 0.155 % |
+| the same with `--backend-bits 10` | 50.28 | 60.46 | 60.71 | 12.6 | 0.118 % |
 
-The dither matters most. Without it the weights stop 0.5 % to 0.9 % of a step away from their targets, on the backend's grid. With the sized capacitors, which are already matched to 0.073 %, that costs 6 dB and leaves the converter 3.8 dB below row 6, worse than not calibrating at all. With a gain error of 1 % to 2 % the locked weights still beat the raw converter, but they stay 0.6 dB to 1 dB under the dithered ones.
+The dither matters most. Without it the weights stop 0.5 % to 0.9 % of a step away from their targets, on the backend's grid. With the sized capacitors, which are already matched to 0.073 %, that costs more than 7 dB and leaves the converter 5.3 dB below row 6, worse than not calibrating at all. With a gain error of 1 % to 2 % the locked weights still beat the raw converter, but they stay 0.7 dB to 0.9 dB under the dithered ones.
 
-The paper's μ = 2·10⁻⁶ on its own holds row 6 by only 0.5 dB in the worst seed, and its final weight error (0.34 % at worst) is close to the hand figure of 0.28 %. A larger μ is worse. A small μ alone is as good as the schedule for the sized capacitors, because they start next to their targets. From 1 % mismatch it is still 0.15 % away after 36 M conversions, about two of its time constants. The schedule reaches 0.08 % from both starts. Its convergence figure of about 14 M conversions is set by the first step's wander. For the sized capacitors that wander pulls the SNDR down from 58.15 dB to between 56.1 dB and 56.9 dB during the first 4 M conversions, and the second step then brings it back. Weights frozen during the first step would therefore be worse than none.
+The paper's μ = 2·10⁻⁶ on its own misses row 6 in the worst seed (55.9 dB), and two of the five seeds never settle. Its final weight error (0.35 % at worst) is close to the hand figure of 0.28 %. A larger μ is worse. A small μ alone is as good as the schedule for the sized capacitors, because they start next to their targets. From 1 % mismatch it is still 0.16 % away after 36 M conversions, about two of its time constants. The schedule reaches 0.12 % at worst from both starts, and 0.05 % to 0.08 % in four seeds of five. In the fifth (seed 3) two weights end 0.22 % and 0.29 % off, three to four times the wander. With the comparator offsets of that seed set to zero they end 0.20 % and 0.26 % off, so the offsets do not cause it. Its convergence figure of about 10 M conversions is set by the first step's wander. For the sized capacitors that wander pulls the SNDR down from 58.1 dB to between 56.2 dB and 56.9 dB during the first 4 M conversions, and the second step then brings it back. Weights frozen during the first step would therefore be worse than none.
 
-The backend costs 2.5 dB at 8 bits. With 10 bits the converter is limited by the track error and the noise at 60.6 dB.
+The backend costs 2.4 dB at 8 bits. With 10 bits the converter is limited by the track error and the noise at 60.4 dB.
 
 The stage gain error is absorbed, as *Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs* shows in section V. From −2 % to +1 % the calibrated SNDR stays within 0.1 dB of the figure at the predicted gain, while the raw one falls to 52 dB. The gain sweep of ±1 % on seeds 1 and 2 is also a test that holds row 6 (`tests/test_calibration.py::test_gain_swept_over_one_percent_holds_row_6`).
 
