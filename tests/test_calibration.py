@@ -267,3 +267,17 @@ def test_converter_parameters_just_inside_and_past_their_bounds(changes, fails):
             model.Converter(**changes)
     else:
         model.Converter(**changes)
+
+
+def test_other_converters_run_on_the_same_code(stage):
+    # a stage of 7 comparators and gain 2 with a 9-bit backend, and one of a single comparator;
+    # (L + 1) ΔQS is 2 for every L, so the default schedule serves them all
+    values = dict(options.defaults(stage), comparators=7, gain=2.0, backend_bits=9, gain_error_pct=-1.0)
+    converter, settings = options.build(stage, values)
+    result = run.run(converter, drawn(converter, 5, 0.01), settings, 5)
+    assert result.calibrated_db > result.raw_db + 3
+    assert np.abs(result.weights - result.target).max() < 4 * run.wander(settings.mu[-1], converter.step)
+
+    converter, settings = options.build(stage, dict(values, comparators=1, gain=1.0, conversions=[100_000, 100_000]))
+    weights, _ = run.calibrate(converter, drawn(converter, 5, 0.01), settings, seed=5)
+    assert np.all(weights != converter.step)

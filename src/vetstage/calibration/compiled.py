@@ -19,7 +19,7 @@ def calibrate(weights, table, steps, levels, stage_gain, nominal_gain, noise_sig
     """
     elements = len(weights)
     comparators = len(levels)
-    spacing = (levels[-1] - levels[0]) / max(comparators - 1, 1)
+    spacing = (levels[-1] - levels[0]) / (comparators - 1) if comparators > 1 else 1.0
 
     # S and the place in its block are counted rather than divided out, because two
     # integer divisions per conversion cost as much as the rest of it

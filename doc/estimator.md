@@ -80,7 +80,7 @@ The stage gain error is absorbed, as *Digital Calibration of DAC Unit Elements M
 
 ## Speed
 
-`make bench` runs a whole calibration of 16 M conversions (draws, conversions and updates), the compiled loop alone on drawn conversions, and the plain Python reference, each on one thread. Three runs at commit 93b4a6f on the 8-core development machine, with nothing else running, printed 21.6 to 26.7 M conversions per second for a whole run, 41 to 60 M per second for the compiled loop and 0.10 to 0.17 M per second for the reference. The spread is the machine's, since the same code varied that much between runs a minute apart. Three runs at the previous commit gave 18.5 to 25.2 M per second for a whole run, so a whole run meets the aim of 20 M conversions per second most of the time but not always. Drawing the Gaussian noise is about half of its cost.
+`make bench` runs a whole calibration of 16 M conversions (draws, conversions and updates), the compiled loop alone on drawn conversions, and the plain Python reference, each on one thread. Three runs at commit 93b4a6f on the 8-core development machine, with nothing else running, printed 21.6 to 26.7 M conversions per second for a whole run, 41 to 60 M per second for the compiled loop and 0.10 to 0.17 M per second for the reference. The spread is the machine's, since the same code varied that much between runs a minute apart. Three earlier runs at commit 43a1356, whose loop is the same, gave 18.5 to 25.2 M per second for a whole run, so a whole run meets the aim of 20 M conversions per second most of the time but not always. Drawing the Gaussian noise is about half of its cost.
 
 The reference is written from equations (6), (7) and (23) to (27) and shares no code with the vectorised conversions or the compiled loop. On the same draws the two give the same weights within 10⁻¹² after 20 000 conversions, and the same digitised residue of the test sine exactly (`tests/test_calibration.py`).
 
