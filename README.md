@@ -31,7 +31,7 @@ Run the tests:
 
     make test
 
-The first `make` makes its own virtual environment in `.venv`, with numba beside the packages of the specification, because the estimator's loop is compiled with it. `make` needs `PDK_ROOT` pointing at the kits (sky130A), and xschem, ngspice, Magic, Netgen and KLayout on the PATH.
+The first `make` makes its own virtual environment in `.venv`, with numba besides numpy, scipy, pandas, matplotlib, jinja2, klayout and pytest, because the estimator's loop is compiled with it. `make` needs `PDK_ROOT` pointing at the kits (sky130A), and xschem, ngspice, Magic, Netgen and KLayout on the PATH.
 
 ## Sign-off
 
