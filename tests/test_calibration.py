@@ -281,3 +281,16 @@ def test_other_converters_run_on_the_same_code(stage):
     converter, settings = options.build(stage, dict(values, comparators=1, gain=1.0, conversions=[100_000, 100_000]))
     weights, _ = run.calibrate(converter, drawn(converter, 5, 0.01), settings, seed=5)
     assert np.all(weights != converter.step)
+
+
+@pytest.mark.parametrize("changes, fails", [
+    ({"mu": (1e-12,)}, False), ({"mu": (0.0,)}, True), ({"mu": (True,)}, True), ({"mu": ("2e-6",)}, True),
+    ({"conversions": (1,)}, False), ({"conversions": (0,)}, True), ({"conversions": (1.5,)}, True),
+    ({"conversions": ("1000",)}, True), ({"conversions": (True,)}, True), ({"conversions": (math.inf,)}, True),
+])
+def test_schedule_entries_must_be_numbers(changes, fails):
+    if fails:
+        with pytest.raises(model.ConverterError):
+            run.Settings(**changes)
+    else:
+        run.Settings(**changes)

@@ -25,7 +25,7 @@ PARAMETERS = {
     "test_level_dbfs": (float, "level of the test sine"),
     "test_frequency_hz": (float, "coherent test frequency"),
     "checkpoints": (int, "checkpoints of the convergence record"),
-    "converged_db": (float, "distance from the final SNDR that counts as converged"),
+    "converged_db": (float, "distance below the SNDR plateau that still counts as converged"),
     "seed": (int, "seed of the first sample"),
     "samples": (int, "samples, with seeds counting up from seed"),
 }

@@ -30,13 +30,13 @@ class Settings:
         if not isinstance(self.block, int) or self.block < 1:
             raise model.ConverterError(f"M must be a whole number of conversions, not {self.block!r}")
         for mu in self.mu:
-            if not (isinstance(mu, (int, float)) and math.isfinite(mu) and mu > 0):
+            if not (_number(mu) and math.isfinite(mu) and mu > 0):
                 raise model.ConverterError(f"mu must be positive, not {mu!r}: the estimator would never move")
         if len(self.mu) == 0 or len(self.mu) != len(self.conversions):
             raise model.ConverterError(f"mu and conversions need one entry each per step of the schedule, "
                                        f"not {len(self.mu)} and {len(self.conversions)}")
         for count in self.conversions:
-            if not float(count).is_integer() or count < 1:
+            if not (_number(count) and math.isfinite(count) and float(count).is_integer() and count >= 1):
                 raise model.ConverterError(f"conversions must be positive whole numbers, not {count!r}")
         if not isinstance(self.checkpoints, int) or self.checkpoints < 1:
             raise model.ConverterError(f"checkpoints must be a positive whole number, not {self.checkpoints!r}")
@@ -46,6 +46,10 @@ class Settings:
     @property
     def total(self):
         return int(sum(self.conversions))
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
 @dataclass
