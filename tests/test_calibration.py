@@ -1,7 +1,11 @@
 """The estimator and the behavioural converter against hand calculations, the paper's equations and a second implementation."""
 
 import math
+import os
 from pathlib import Path
+import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -41,6 +45,18 @@ def drawn(converter, seed, unit_sigma):
     generators = run.streams(seed)
     sides, factor = model.draw_capacitors(converter, unit_sigma, generators["capacitors"])
     return model.stage_from_sides(converter, sides, model.draw_offsets(converter, generators["offsets"]), factor)
+
+
+def loop_and_reference(converter, stage, draws, start, mu, block, digitised=None):
+    """Weights of the compiled loop and of the reference after the same draws, from the same start."""
+    level, noise, pn, dither = draws
+    expected = reference.calibrate(converter, stage, level, np.zeros_like(level), noise, pn, dither, start, mu, block,
+                                   digitised_out=digitised)
+    weights = np.array(start)
+    table, levels = model.loop_tables(converter, stage)
+    compiled.calibrate(weights, table, stage.steps, levels, stage.gain, converter.gain, converter.noise_sigma,
+                       converter.backend_step, 2 ** (converter.backend_bits - 1), level, noise, pn, dither, 0, block, mu)
+    return weights, np.array(expected)
 
 
 # estimation error, (21) to (26) and Appendix C
@@ -134,16 +150,10 @@ def test_compiled_loop_matches_the_reference(stage, sizes):
     level, noise, pn, dither = run.draws(generators, 20_000, converter, settings, True)
     start = [converter.step + 0.002 * math.sin(index) for index in range(converter.elements)]
 
-    expected = reference.calibrate(converter, drawn_stage, level, np.zeros_like(level), noise, pn, dither, start,
-                                   1e-4, settings.block)
-    weights = np.array(start)
-    half = 2 ** (converter.backend_bits - 1)
-    compiled.calibrate(weights, model.select_table(converter, drawn_stage.steps), drawn_stage.steps,
-                       converter.thresholds + drawn_stage.offsets, drawn_stage.gain, converter.gain,
-                       converter.noise_sigma, converter.backend_step, half, level, noise, pn, dither, 0, settings.block,
-                       1e-4)
+    weights, expected = loop_and_reference(converter, drawn_stage, (level, noise, pn, dither), start, 1e-4,
+                                           settings.block)
     assert np.abs(weights - start).max() > 1e-3
-    assert np.abs(weights - np.array(expected)).max() < 1e-12
+    assert np.abs(weights - expected).max() < 1e-12
 
 
 def test_vectorised_conversions_match_the_reference_on_a_moving_input(stage, sizes):
@@ -155,6 +165,95 @@ def test_vectorised_conversions_match_the_reference_on_a_moving_input(stage, siz
     reference.calibrate(converter, drawn_stage, level, slope, noise, pn, np.zeros_like(level),
                         np.full(converter.elements, converter.step), 1e-6, settings.block, digitised_out=digitised)
     assert np.array_equal(conversions.digitised, np.array(digitised))
+
+
+@pytest.mark.parametrize("seed, reordered", [(1, False), (3, True), (4, True)])
+def test_offsets_of_the_papers_simulations_convert_like_the_reference(stage, sizes, seed, reordered):
+    # 50 mV sigma against the 125 mV spacing, as in section IV
+    values = dict(options.defaults(stage, sizes), offset_sigma_mv=50.0)
+    converter, settings = options.build(stage, values, sizes)
+    drawn_stage = drawn(converter, seed, 0.01)
+    levels = converter.thresholds + drawn_stage.offsets
+    assert bool(np.any(np.diff(levels) <= 0)) == reordered
+
+    level, noise, pn, dither = run.draws(run.streams(seed)["calibration"], 40_000, converter, settings, True)
+    high = level[:, None] >= levels[None, :]
+    out_of_turn = np.any(high[:, 1:] & ~high[:, :-1], axis=1)
+    assert (np.count_nonzero(out_of_turn) > 100) == reordered
+
+    start = [converter.step + 0.002 * math.sin(index) for index in range(converter.elements)]
+    digitised = []
+    weights, expected = loop_and_reference(converter, drawn_stage, (level, noise, pn, dither), start, 1e-4,
+                                           settings.block, digitised)
+    assert np.abs(weights - start).max() > 1e-3
+    assert np.abs(weights - expected).max() < 1e-12
+
+    conversions = model.convert(converter, drawn_stage, level, np.zeros_like(level), noise, pn, 0, settings.block)
+    assert np.array_equal(conversions.digitised, np.array(digitised))
+
+
+# comparator 1 raised past comparator 2, comparator 2 lowered past comparator 1, comparator 3 lowered past
+# comparator 2; Δ = (0.46, 0.50, 0.52, 0.52) and the levels of an ideal stage at -0.5, 0 and 0.5
+@pytest.mark.parametrize("offsets, held, chosen, positive, x", [
+    ((0.6, 0.0, 0.0), 0.05, 1, True, (-0.5, 0.5, 0.5, -0.5)),
+    ((0.0, -0.6, 0.0), -0.55, 0, True, (0.5, -0.5, 0.5, -0.5)),
+    ((0.0, 0.0, -0.6), -0.05, 2, False, (0.5, -0.5, -0.5, 0.5)),
+])
+def test_swapped_levels_by_hand(offsets, held, chosen, positive, x):
+    # da = (-1/2, +1/2, -1/2) in the first two rows and (+1/2, -1/2, +1/2) in the third; x_i is da_i
+    # below S, the PN on S and da_(i-1) above it, equation (6)
+    converter = model.Converter(comparators=3, offset_sigma=0.0, noise_sigma=0.0)
+    steps = np.array([0.46, 0.50, 0.52, 0.52])
+    stage = model.stage_from_sides(converter, np.array([steps, steps]), np.array(offsets))
+    dac = float(np.dot(steps, x))
+    assert dac == pytest.approx({1: 0.02, 0: -0.02, 2: -0.02}[chosen], abs=1e-15)
+    pn = 0.5 if positive else -0.5
+
+    # the model's x and its DAC sum, in the residue and in Dout
+    count = model.decisions(converter, stage, np.array([held]))
+    selected = model.selects(converter, chosen, count[0], model.rising(converter, stage))
+    selected[chosen] = pn
+    assert list(selected) == list(x)
+    output = model.residue(converter, stage, np.array([held]), count, np.array([chosen]), np.array([pn]))
+    assert held - output[0] / stage.gain == pytest.approx(dac, abs=1e-15)
+    conversions = model.convert(converter, stage, np.array([held]), np.zeros(1), np.zeros(1), np.array([positive]),
+                                chosen, 1)
+    assert model.digital_output(converter, conversions, steps)[0] - conversions.digitised[0] == pytest.approx(dac,
+                                                                                                            abs=1e-15)
+
+    # the compiled loop's tables: its count against the sorted levels, then the table
+    table, levels = model.loop_tables(converter, stage)
+    assert table[chosen, np.count_nonzero(levels <= held)] + steps[chosen] * pn == pytest.approx(dac, abs=1e-15)
+
+
+# the compiled loop follows the sources it is built from
+
+LOOP_SCRIPT = """
+import numpy as np
+from vetstage.calibration import converter as model, run
+converter = model.Converter(offset_sigma=0.0, noise_sigma=0.0, gain_error=0.05)
+stage = model.stage_from_sides(converter, np.full((2, 16), 0.125), np.zeros(15))
+weights, _ = run.calibrate(converter, stage, run.Settings(mu=(1e-4,), conversions=(32_000,), checkpoints=1), seed=1)
+print(np.mean(weights) - converter.step)
+"""
+
+
+def test_compiled_loop_follows_an_edit_of_the_estimator(tmp_path):
+    # a test patch meets a copy of the package with its caches, after a run of the unedited source
+    shutil.copytree(ROOT / "src" / "vetstage", tmp_path / "vetstage")
+
+    def mean_move():
+        done = subprocess.run([sys.executable, "-c", LOOP_SCRIPT], env=dict(os.environ, PYTHONPATH=str(tmp_path)),
+                              capture_output=True, text=True, check=True)
+        return float(done.stdout)
+
+    # weights rise towards a 5 % gain error, then fall away from it with the sign flipped
+    assert mean_move() > 0
+    source = tmp_path / "vetstage" / "calibration" / "estimator.py"
+    text = source.read_text()
+    assert text.count("return weight + mu") == 1
+    source.write_text(text.replace("return weight + mu", "return weight - mu"))
+    assert mean_move() < 0
 
 
 # wander and time constant of the sign update
@@ -234,19 +333,29 @@ def test_sndr_of_an_ideal_stage_adds_its_error_powers(stage, sizes):
     assert figure == pytest.approx(hand, abs=0.3)
 
 
-@pytest.mark.parametrize("shift, fails", [(0.1249, False), (0.1251, True)])
-def test_offsets_that_reorder_the_thresholds_fail(shift, fails):
-    # comparator 5's level moved past comparator 6's, which lies 0.125 higher
-    converter, _ = ideal()
+@pytest.mark.parametrize("shift, reordered", [(0.1249, False), (0.1251, True)])
+def test_offsets_that_reorder_the_thresholds_calibrate_like_the_reference(shift, reordered):
+    # comparator 5's level moved up to just short of, or just past, comparator 6's, which lies 0.125 higher
+    converter = model.Converter(offset_sigma=0.0, noise_sigma=0.0)
     offsets = np.zeros(15)
     offsets[4] = shift
-    stage = model.stage_from_sides(converter, np.full((2, 16), 0.125), offsets)
-    settings = run.Settings(mu=(1e-5,), conversions=(1000,), checkpoints=1)
-    if fails:
-        with pytest.raises(model.ConverterError, match="out of order"):
-            run.calibrate(converter, stage, settings, seed=1)
-    else:
-        run.calibrate(converter, stage, settings, seed=1)
+    sides, factor = model.draw_capacitors(converter, 0.01, run.streams(1)["capacitors"])
+    stage = model.stage_from_sides(converter, sides, offsets, factor)
+    levels = converter.thresholds + offsets
+    assert bool(levels[4] > levels[5]) == reordered
+
+    settings = run.Settings(mu=(1e-4,), conversions=(60_000,), checkpoints=1)
+    weights, _ = run.calibrate(converter, stage, settings, seed=1)
+    level, noise, pn, dither = run.draws(run.streams(1)["calibration"], 60_000, converter, settings, True)
+    between = np.count_nonzero((level >= levels[5]) & (level < levels[4]))
+    assert (between > 0) == reordered
+    digitised = []
+    expected = reference.calibrate(converter, stage, level, np.zeros_like(level), noise, pn, dither,
+                                   np.full(converter.elements, converter.step), 1e-4, settings.block,
+                                   digitised_out=digitised)
+    assert np.abs(weights - np.array(expected)).max() < 1e-12
+    conversions = model.convert(converter, stage, level, np.zeros_like(level), noise, pn, 0, settings.block)
+    assert np.array_equal(conversions.digitised, np.array(digitised))
 
 
 @pytest.mark.parametrize("changes, fails", [

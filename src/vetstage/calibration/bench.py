@@ -21,8 +21,8 @@ def measure():
     settings = run.Settings(mu=(2e-6,), conversions=(RUN_CONVERSIONS,), checkpoints=1)
     level, noise, pn, dither = run.draws(generators["calibration"], LOOP_CONVERSIONS, converter, settings, True)
     weights = np.full(converter.elements, converter.step)
-    arguments = (model.select_table(converter, stage.steps), stage.steps, converter.thresholds + stage.offsets,
-                 stage.gain, converter.gain, converter.noise_sigma, converter.backend_step,
+    table, levels = model.loop_tables(converter, stage)
+    arguments = (table, stage.steps, levels, stage.gain, converter.gain, converter.noise_sigma, converter.backend_step,
                  2 ** (converter.backend_bits - 1), level, noise, pn, dither)
 
     # compiled loop alone, on drawn conversions, after its compilation

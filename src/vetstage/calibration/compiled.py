@@ -9,13 +9,17 @@ from vetstage.calibration.estimator import sign_step
 _step = numba.njit(inline="always")(sign_step)
 
 
-@numba.njit(cache=True, nogil=True)
+# Compiled afresh in every process rather than cached on disk. Numba checks its cache against
+# this file alone, so an edit of the inlined sign_step would run a stale loop, and the
+# compile costs only about a second.
+@numba.njit(nogil=True)
 def calibrate(weights, table, steps, levels, stage_gain, nominal_gain, noise_sigma, backend_step, half,
               level, noise, pn, dither, start, block, mu):
     """Conversions of a settled input level, with the weights updated in place.
 
-    table[S, count] is Σ over i ≠ S of Δ_i x_i, levels the comparators' thresholds plus
-    their offsets in rising order, noise in units of noise_sigma, pn True for +1/2.
+    levels are the comparators' thresholds plus their offsets, sorted in rising order, and
+    table[S, count] is Σ over i ≠ S of Δ_i x_i with the lowest `count` of them high. noise
+    is in units of noise_sigma, and pn is True for +1/2.
     """
     elements = len(weights)
     comparators = len(levels)
@@ -29,7 +33,7 @@ def calibrate(weights, table, steps, levels, stage_gain, nominal_gain, noise_sig
     for n in range(len(level)):
         held = level[n]
 
-        # comparators high: a guess from the spacing, then the exact count from the levels
+        # comparators high: a guess from the spacing, then the exact count from the sorted levels
         count = min(max(math.floor((held - levels[0]) / spacing) + 1, 0), comparators)
         while count > 0 and held < levels[count - 1]:
             count -= 1

@@ -106,27 +106,41 @@ def draw_offsets(converter, rng):
 
 # the DES, Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs, section III-A, equation (6)
 
-def selects(converter, selection, count):
+def rising(converter, stage):
+    """The comparators in the order of their levels (threshold plus offset), lowest first.
+
+    A held value sets exactly the comparators whose level it reaches, so the high ones are
+    the first `count` of this order even where offsets put two thresholds out of order.
+    """
+    return np.argsort(converter.thresholds + stage.offsets, kind="stable")
+
+
+def selects(converter, selection, count, order=None):
     """x_i of every element but S, for selection S (0 based) and count comparators high.
 
-    The comparators are thermometer coded, so da_k = +1/2 for the lowest `count` of them.
-    Element S carries the PN and is returned as 0.
+    The high comparators are the first `count` of order, the rising order of their levels,
+    which is the thermometer order when it is not given. Element S carries the PN and is
+    returned as 0.
     """
-    elements = np.arange(converter.elements)
-    below = (elements < selection) & (elements < count)
-    above = (elements > selection) & (elements <= count)
-    x = np.where(below | above, 0.5, -0.5)
-    x[selection] = 0.0
-    return x
+    order = np.arange(converter.comparators) if order is None else order
+    da = np.full(converter.comparators, -0.5)
+    da[order[:count]] = 0.5
+    return np.concatenate([da[:selection], [0.0], da[selection:]])
 
 
-def select_table(converter, weights):
-    """Σ over i ≠ S of weights_i x_i, for every selection S and comparator count."""
+def select_table(converter, weights, order=None):
+    """Σ over i ≠ S of weights_i x_i, for every selection S and count of high comparators in order."""
     table = np.empty((converter.elements, converter.elements))
     for selection in range(converter.elements):
         for count in range(converter.elements):
-            table[selection, count] = selects(converter, selection, count) @ weights
+            table[selection, count] = selects(converter, selection, count, order) @ weights
     return table
+
+
+def loop_tables(converter, stage):
+    """The select table of the stage's steps and the comparators' levels, both in rising order, for the compiled loop."""
+    order = rising(converter, stage)
+    return select_table(converter, stage.steps, order), (converter.thresholds + stage.offsets)[order]
 
 
 def selection(converter, start, count, block):
@@ -136,14 +150,17 @@ def selection(converter, start, count, block):
 
 
 def decisions(converter, stage, held):
-    """How many comparators decide high, each against its threshold plus its offset."""
+    """How many comparators decide high, each against its threshold plus its offset.
+
+    The count fixes every decision through the rising order of the levels.
+    """
     levels = converter.thresholds + stage.offsets
     return (held[:, None] >= levels[None, :]).sum(axis=1)
 
 
 def residue(converter, stage, held, count, chosen, pn):
     """Vo = gA (Vin - Σ Δ_i x_i), with the PN (±1/2) on element S."""
-    dac = select_table(converter, stage.steps)[chosen, count] + stage.steps[chosen] * pn
+    dac = select_table(converter, stage.steps, rising(converter, stage))[chosen, count] + stage.steps[chosen] * pn
     return stage.gain * (held - dac)
 
 
@@ -164,12 +181,16 @@ def track_error(converter, level, slope):
 
 @dataclass
 class Conversions:
-    """Per-conversion quantities of a run: S, PN (True for +1/2), comparator count and digitised residue."""
+    """Per-conversion quantities of a run: S, PN (True for +1/2), comparator count and digitised residue.
+
+    order is the comparators' rising order, which the count is taken in.
+    """
 
     chosen: np.ndarray
     pn: np.ndarray
     count: np.ndarray
     digitised: np.ndarray
+    order: np.ndarray
 
 
 def convert(converter, stage, level, slope, noise, pn, start, block):
@@ -182,12 +203,13 @@ def convert(converter, stage, level, slope, noise, pn, start, block):
     count = decisions(converter, stage, held)
     chosen = selection(converter, start, len(level), block)
     output = residue(converter, stage, held + converter.noise_sigma * noise, count, chosen, np.where(pn, 0.5, -0.5))
-    return Conversions(chosen=chosen, pn=pn, count=count, digitised=backend(converter, output) / converter.gain)
+    return Conversions(chosen=chosen, pn=pn, count=count, digitised=backend(converter, output) / converter.gain,
+                       order=rising(converter, stage))
 
 
 def digital_output(converter, conversions, weights):
     """Dout = Dst1 + Dres, with the DMC weights of equation (8)."""
-    first = select_table(converter, weights)[conversions.chosen, conversions.count]
+    first = select_table(converter, weights, conversions.order)[conversions.chosen, conversions.count]
     first += weights[conversions.chosen] * np.where(conversions.pn, 0.5, -0.5)
     return first + conversions.digitised
 

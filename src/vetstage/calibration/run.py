@@ -142,11 +142,7 @@ def calibrate(converter, stage, settings, seed, generators=None):
     if generators is None:
         generators = streams(seed)["calibration"]
     weights = np.full(converter.elements, converter.step)
-    table = model.select_table(converter, stage.steps)
-    levels = converter.thresholds + stage.offsets
-    if np.any(np.diff(levels) <= 0):
-        raise model.ConverterError("comparator offsets put the thresholds out of order, which the thermometer "
-                                   "count of the compiled loop cannot follow")
+    table, levels = model.loop_tables(converter, stage)
     half = 2 ** (converter.backend_bits - 1)
     buffers = [np.empty(CHUNK) for _ in range(3)]
     interval = max(1, settings.total // settings.checkpoints)

@@ -6,7 +6,7 @@ The first stage carries its DAC mismatch and its gain error into the digital out
 
 Signals are normalised to the reference (Vr = 1.0 V differential), so the input range is [-1, 1] and the nominal step of each of the 16 DAC elements is ΔQS = 2/16 = 0.125.
 
-Each conversion, the 15 comparators give the thermometer code da_1 to da_15. The DES (section III-A, equation (6)) routes them to the 16 elements and puts a fair two-level PN (x = ±1/2) on element S. S moves on to the next element every M = 32 conversions and cycles through all 16. The residue is Vo = gA (Vin − Σ Δ_i x_i), and the ideal 8-bit backend digitises it. The digital output is Dout = Σ g_i x_i + Do1/gA, with the estimated step sizes g_i as the DMC weights.
+Each conversion, the 15 comparators give the decisions da_1 to da_15 (±1/2), a thermometer code unless offsets reorder two thresholds. The DES (section III-A, equation (6)) routes them to the 16 elements and puts a fair two-level PN (x = ±1/2) on element S. S moves on to the next element every M = 32 conversions and cycles through all 16. The residue is Vo = gA (Vin − Σ Δ_i x_i), and the ideal 8-bit backend digitises it. The digital output is Dout = Σ g_i x_i + Do1/gA, with the estimated step sizes g_i as the DMC weights.
 
 Only channel S of the SDME is active. It compares the digitised residue with −g_S/2 when the PN is +1/2 and with +g_S/2 when it is −1/2, and moves g_S by ±μ by the sign of the comparison (equations (23) to (27)). On average the move is μ (Δ_S − g_S)/ΔQS for a uniform quantisation error, so g_S settles on the true step, scaled by the actual over the nominal stage gain (equation (29)). Every g_i starts at ΔQS, as in Fig. 7.
 
@@ -27,7 +27,9 @@ We add one thing to the method of the paper. A digital dither, uniform over one 
 
 For the calibration input the compiled loop converts and updates one conversion at a time, from numbers drawn in numpy. The test sine is converted once in numpy, and its SNDR is taken with the weights of each checkpoint frozen. The raw SNDR is the one at the start, with every weight at ΔQS and the PN still injected.
 
-The comparators see the held input but not the sampling noise, and their own noise, kickback and a skew between their sampling and the MDAC's are not modelled. The compiled loop counts the comparators by their thresholds in rising order, so a draw whose offsets reorder two thresholds (more than 125 mV apart) fails rather than giving a wrong count.
+The comparators see the held input but not the sampling noise, and their own noise, kickback and a skew between their sampling and the MDAC's are not modelled. Each comparator decides against its own level, the threshold plus its offset, and the DES takes the decisions as they come.
+
+An offset difference of more than the 125 mV spacing puts two levels out of order. At the 8 mV sigma of row 5 that never happens in practice, but at the 50 mV sigma of the paper's section IV about 43 % of the draws have at least one such pair. A held value between the two levels then sets the upper comparator and not the lower one, so the decisions are no longer a thermometer code. The high comparators are still the lowest ones in the rising order of the levels, though. The model and the compiled loop therefore count the comparators against the sorted levels, and the select table is built over that order. For example, with 3 comparators and comparator 1 raised from −0.5 to 0.1, above comparator 2 at 0, a held value of 0.05 gives da = (−1/2, +1/2, −1/2), and with S = 2 the DES gives x = (−1/2, PN, +1/2, −1/2). The compiled loop and the vectorised conversions agree with the reference on such draws (`tests/test_calibration.py::test_offsets_of_the_papers_simulations_convert_like_the_reference`).
 
 A stage with every weight exact shows what the converter can reach. The quantiser alone gives 61.47 dB at −0.5 dBFS, the track error of the sized switch 61.91 dB and the noise 68.53 dB, which add in power to 58.25 dB. The model gives 58.27 dB for that stage on seed 9, and `tests/test_calibration.py::test_sndr_of_an_ideal_stage_adds_its_error_powers` holds the two within 0.3 dB. So 58.2 dB is the ceiling of the sized converter, 2.2 dB above row 6, and the estimator can only lose from there.
 
