@@ -32,3 +32,15 @@ def test_stage_report_keeps_every_case():
 def test_missing_stage_netlist_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         crossings.run_stage(tmp_path / "absent.spice", tmp_path / "runs", jobs=2)
+
+
+def test_startup_report():
+    table = {crossings.CROSSINGS[0]: {"startup_conversions": 19, "startup_step_mv": 0.2, "startup_common_mode_v": 0.903}}
+    lines = crossings.report_startup(table).splitlines()
+    assert len(lines) == 3
+    assert lines[2] == "| slow and cold | ss | -40 C | 1.62 V | 19 | 0.2 | 0.903 |"
+
+
+def test_missing_startup_netlist_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        crossings.run_startup(tmp_path / "absent.spice", tmp_path / "runs")

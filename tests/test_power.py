@@ -26,7 +26,7 @@ SPEC = {
     "timing": {"track_ns": 260, "gap_ns": 20, "amplify_ns": 200, "early_ns": 5},
 }
 PERIOD_NS = 500
-WARMUP = 20
+WARMUP = 4
 SINE = [0.382683, 0.923880, 0.923880, 0.382683, -0.382683, -0.923880, -0.923880, -0.382683]
 # stand-in currents in uA, each unlike the others so that a swapped or doubled source shows
 CURRENTS = {"vdd": 100.0, "clock": 20.0, "vrefp": 3.0, "vrefn": 1.5, "vcm": 0.4, "vcmi": 0.25}
@@ -44,7 +44,7 @@ def render(result=RESULT, spec=SPEC, **extra):
 def _log(tmp_path, currents=CURRENTS, **parameters):
     """Run log of the bench on the stand-in; the deck's own defaults come first, so these win."""
     values = {f"i_{name}": f"{value}u" for name, value in currents.items()}
-    values |= {"shiftp": 0, "shiftn": 0, "drift": 0, "kick": 0, "kick_at": 1, "i_pulse": 0, "pulse_from": 0,
+    values |= {"shiftp": 0, "shiftn": 0, "drift": 0, "kick": 0, "kick_at": 1, "second_kick": 0, "second_kick_at": 1, "i_pulse": 0, "pulse_from": 0,
                "pulse_to": 0} | parameters
     title, body = render().split("\n", 1)
     lines = "".join(f".param {name}={value}\n" for name, value in values.items())

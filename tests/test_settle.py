@@ -32,12 +32,12 @@ def render(result=RESULT, spec=SPEC):
     return template.render(result=result, spec=spec, timing=spec["timing"])
 
 
-def _log(tmp_path, **parameters):
+def _log(tmp_path, control="", **parameters):
     """Run log of the bench on the stand-in; the deck's own defaults come first, so these win."""
     values = {"tau": "25n", "scale": 1, "shiftp": 0, "shiftn": 0, "drift": 0, "offset_sigma": 0, "residue": 0.9} | parameters
     title, body = render().split("\n", 1)
     lines = "".join(f".param {name}={value}\n" for name, value in values.items())
-    body = body.replace(".control\n", lines + ".control\n", 1)
+    body = body.replace(".control\n", lines + ".control\n" + control, 1)
     deck = f"{title}\n.param vdd=1.8\n.include {STANDIN}\n{body}"
     try:
         ngspice.run(deck, tmp_path / "run")
@@ -111,6 +111,17 @@ def test_common_mode_still_moving(tmp_path, drift, fails):
     log = _log(tmp_path, drift=drift)
     assert (COMMON_ERROR in log) == fails
     assert _figures(log)["common_mode_step_mv"] == pytest.approx(drift * 500e-9 * 1e3, rel=1e-3)
+
+
+# The stand-in's ctrl is a bare capacitor, so it keeps whatever the start left on it, while the
+# drift moves the output common mode by 30 mV
+def test_cmfb_starts_in_its_steady_state_and_is_released(tmp_path):
+    probe = ("tran 0.5n 3u\nmeas tran ctrl_start find v(xdut.xresamp.ctrl) at=0\n"
+             "meas tran ctrl_late find v(xdut.xresamp.ctrl) at=3u\n")
+    log = _log(tmp_path, control=probe, shiftp=0.01, shiftn=0.03, drift=1e4)
+    found = dict(re.findall(rf"^(ctrl_start|ctrl_late)\s*=\s*({ngspice.NUMBER})", log, re.M))
+    assert float(found["ctrl_start"]) == pytest.approx(0.9 + 0.02 - 0.9 + 0.6, abs=1e-6)
+    assert float(found["ctrl_late"]) == pytest.approx(float(found["ctrl_start"]), abs=1e-6)
 
 
 def test_missing_sizing_fails():

@@ -19,6 +19,7 @@ FIGURES = {"amp_ac": ["dc_gain_db", "ugf_mhz", "phase_margin_deg", "op_vocm_v"],
 SETTLE = ["settling_error_pct", "gain_error_pct", "output_low_v", "output_high_v"]
 # cases of the stage at the slow and cold crossing beside the plain settle run: the ends of the
 # input common mode, and a small residue that leaves the outputs near 0.9 V to 1.0 V
+STARTUP = ["startup_conversions", "startup_step_mv", "startup_common_mode_v"]
 CASES = {"input common mode 0.8 V": {"input_common_mode": 0.8}, "input common mode 1.0 V": {"input_common_mode": 1.0},
          "residue 0.15 V": {"residue": 0.15}}
 
@@ -55,6 +56,22 @@ def run_stage(netlist, out_dir, benches=Path("build/benches"), jobs=None):
     with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
         results = list(pool.map(one, runs))
     return {(crossing, case): {name: figures[name] for name in SETTLE} for (crossing, case, _), figures in zip(runs, results)}
+
+
+def run_startup(netlist, out_dir, benches=Path("build/benches")):
+    """startup at the slow and cold crossing, where the CMFB's loop is slowest."""
+    name, corner, celsius, vdd = CROSSINGS[0]
+    deck = ngspice.bench_deck(Path(benches) / "startup.spice", netlist, corner, celsius, vdd)
+    figures = ngspice.run(deck, Path(out_dir) / f"{corner}_{celsius:g}_{vdd:g}" / "startup", figures=STARTUP)
+    return {CROSSINGS[0]: {figure: figures[figure] for figure in STARTUP}}
+
+
+def report_startup(table):
+    lines = ["| Crossing | Section | Temperature | Supply | " + " | ".join(STARTUP) + " |", "|" + "---|" * (4 + len(STARTUP))]
+    for (name, corner, celsius, vdd), figures in table.items():
+        lines.append(f"| {name} | {corner} | {celsius} C | {vdd} V | "
+                     + " | ".join(f"{figures[figure]:.4g}" for figure in STARTUP) + " |")
+    return "\n".join(lines) + "\n"
 
 
 def report_stage(table):

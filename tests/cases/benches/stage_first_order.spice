@@ -7,4 +7,11 @@ Csettle residue 0 {tau / 1k}
 Eoutp VOUTP 0 vol='v(VCM) + {shiftp} + {drift} * time + v(residue) / 2'
 Eoutn VOUTN 0 vol='v(VCM) + {shiftn} + {drift} * time - v(residue) / 2'
 Rbias IBIAS VSS 10k
+Xresamp VSS cmfb
+.ends
+
+* resamp's CMFB nodes, which the transient benches start in their switched steady state
+.subckt cmfb VSS
+Cctrl ctrl VSS 1p
+Vvbref vbref VSS 0.6
 .ends

@@ -35,3 +35,17 @@ Vx{{ loop.index0 }} X{{ loop.index0 }} 0 pwl(0 {{ unit[0] }}
 {%- endif %}
 {%- endfor %}
 {%- endmacro %}
+
+{#- Starts resamp's switched-capacitor CMFB in its switched steady state. At the operating point
+    the hold capacitors carry VCM - vbref, the charge that the sampling capacitors bring each
+    phase, so the CMFB moves no charge from the first conversion on. The battery sits between the
+    output common mode and ctrl through a switch that opens 1 ps into the run, and is derived
+    from the run's own corner and sample. -#}
+{%- macro steady_start() -%}
+* CMFB started in its switched steady state: ctrl one battery of VCM - vbref below the output
+* common mode at the operating point, released 1 ps into the run
+Estart start 0 vol='(v(VOUTP) + v(VOUTN)) / 2 - v(VCM) + v(xdut.xresamp.vbref)'
+Vrelease release 0 pwl(0 1 1p 0)
+Sstart start xdut.xresamp.ctrl release 0 starting
+.model starting sw vt=0.5 vh=0.1 ron=1 roff=1e15
+{%- endmacro %}

@@ -2,7 +2,7 @@
     its [timing] table. warmup, step (ns), inputs (differential volts, one per conversion of the
     measured eight, repeated over the warm-up) and pn (+1 or -1 per conversion) may be given. -#}
 {%- import "conversions.j2" as clocking -%}
-{%- set warmup = warmup | default(20) -%}
+{%- set warmup = warmup | default(4) -%}
 {%- set step = step | default(0.5) -%}
 {%- set caps, converter = result.capacitors, spec.converter -%}
 {%- set units = (caps.ceq_f / caps.unit_f) | round | int -%}
@@ -65,6 +65,8 @@ Vcmi VCMI 0 {vcmi}
 Vbias bias_supply 0 {vdd}
 Ibias bias_supply IBIAS {ibias}
 
+{{ clocking.steady_start() }}
+
 * Clocks into the stage's own buffers. Their sources are not measured, because the buffers
 * draw every switch gate's charge from VDD.
 {{ clocking.clocks(conversions, timing) }}
@@ -96,10 +98,7 @@ Xdut VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 {% for i i
 .options klu
 
 .control
-* The operating point leaves the outputs near 0 V, and the CMFB closes about 30 % of the gap
-* per conversion. After 19 conversions the common mode moved by at most 0.44, 0.45 and 0.77 mV
-* per conversion at tt, ss and ff on the schematic, and by 0.88 mV on one mismatch sample at
-* tt, so one more conversion is run for room.
+* The CMFB starts in its switched steady state, so {{ warmup }} conversions precede the measured eight.
 * Keep the 0.5 ns step, because with 1 ns the common mode jumped by up to 1.9 mV between
 * conversions at ff.
 tran {{ step }}n {{ stop }}n

@@ -1,7 +1,7 @@
 {#- Render context: result, the whole sizing result, spec, the architecture choices, and timing,
     its [timing] table. warmup, the conversions before the measured pair, may be given. -#}
 {%- import "conversions.j2" as clocking -%}
-{%- set warmup = warmup | default(24) -%}
+{%- set warmup = warmup | default(2) -%}
 {%- set caps, converter = result.capacitors, spec.converter -%}
 {#- VCMI as the sizing chose it, or the architecture's own where the sizing has not moved it -#}
 {%- set units = (caps.ceq_f / caps.unit_f) | round | int -%}
@@ -48,9 +48,9 @@ Vcm VCM 0 {vocm_nominal}
 Vcmi VCMI 0 {vcmi}
 Ibias VDD IBIAS {ibias}
 
-* The operating point can leave the outputs far from VCM, and the CMFB closes about a third of
-* the gap per conversion, so {{ warmup }} conversions come before the measured pair.
-* The last amplify phase is 2 us long.
+{{ clocking.steady_start() }}
+
+* {{ warmup }} conversions come before the measured pair, and the last amplify phase is 2 us long
 {{ clocking.clocks(signs | length, timing, held=true) }}
 
 * input, changed as each conversion starts
