@@ -68,6 +68,7 @@ def _crossings(arguments):
     out = Path(arguments.out)
     text = crossings.report(crossings.run(arguments.netlist, out / "runs", jobs=arguments.jobs))
     stage = crossings.report_stage(crossings.run_stage(arguments.stage_netlist, out / "runs", jobs=arguments.jobs))
+    stage += "\n" + crossings.report_startup(crossings.run_startup(arguments.stage_netlist, out / "runs"))
     out.mkdir(parents=True, exist_ok=True)
     (out / "resamp.md").write_text("Written by vetstage crossings.\n\n" + text)
     (out / "stage.md").write_text("Written by vetstage crossings.\n\n" + stage)
@@ -114,6 +115,33 @@ def _calibrate(arguments):
     worst = min(results, key=lambda result: result.calibrated_db)
     print(f"calibrate: worst calibrated SNDR {worst.calibrated_db:.2f} dB (seed {worst.seed}), "
           f"worst raw {min(result.raw_db for result in results):.2f} dB over {len(results)} samples; wrote {out}")
+
+
+def _sndr(arguments):
+    from vetstage.benches import sndr
+
+    lines, status = sndr.main(arguments.sizes, arguments.spec, arguments.limits)
+    print("\n".join(lines))
+    return status
+
+
+def _weights(arguments):
+    from vetstage.benches import compare
+
+    text, agree = compare.methods(arguments.sizes, arguments.spec, arguments.limits, arguments.netlist,
+                                  arguments.corner, arguments.seed, Path(arguments.out))
+    print(text, end="")
+    if not agree:
+        raise compare.stage_weights.WeightsError("the .ac and transient weights disagree; see " + arguments.out)
+
+
+def _spread(arguments):
+    from vetstage.benches import compare
+
+    text, within = compare.spread(arguments.sizes, arguments.runs, Path(arguments.out))
+    print(text, end="")
+    if not within:
+        raise compare.stage_weights.WeightsError("the weight spread lies outside its window; see " + arguments.out)
 
 
 def _gmid(arguments):
@@ -187,13 +215,32 @@ def main(argv=None):
             command.add_argument(flag, type=kind, default=None, help=about)
     command.set_defaults(run=_calibrate)
 
+    command = commands.add_parser("sndr", parents=[inputs], help="row 6 for one sample under signoff: weights, then the converter")
+    command.add_argument("--sizes", default=str(netlists.SIZES))
+    command.set_defaults(run=_sndr)
+
+    command = commands.add_parser("weights", parents=[inputs],
+                                  help="the stage's weights by .ac and by a transient on one mismatch sample, compared")
+    command.add_argument("--sizes", default=str(netlists.SIZES))
+    command.add_argument("--netlist", default="build/xschem/stage.spice")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--out", default="build/weights")
+    command.set_defaults(run=_weights)
+
+    command = commands.add_parser("weight-spread", parents=[inputs],
+                                  help="spread of the sndr bench's weights over the samples of each corner")
+    command.add_argument("runs", help="folder holding the sndr runs of signoff")
+    command.add_argument("--sizes", default=str(netlists.SIZES))
+    command.add_argument("--out", default="build/weights")
+    command.set_defaults(run=_spread)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        return arguments.run(arguments) or 0
     except FAILURES as error:
         print(f"{arguments.command}: FAIL: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

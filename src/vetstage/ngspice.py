@@ -143,11 +143,12 @@ def read_figures(stdout, run_dir):
     return printed
 
 
-def corner_models(process, res=None, cap=None, kit="sky130"):
+def corner_models(process, res=None, cap=None, kit="sky130", seed=None):
     """The kit's model files for a process corner with its resistor and capacitor corners, as .param and .include lines.
 
     The combined library's sections pair a process corner only with nominal passives,
     so a locked corner with its passives high or low is put together from the parts.
+    A seed switches the device mismatch on and fixes its draw, as a Monte Carlo sample.
     """
     library = model_library(kit)
     parts = library.parent / "continuous"
@@ -156,7 +157,10 @@ def corner_models(process, res=None, cap=None, kit="sky130"):
         raise ValueError(f"unknown resistor or capacitor corner {res!r}, {cap!r}")
     if not (parts / f"parameters_fet_{process}.spice").is_file():
         raise ValueError(f"unknown {kit} process corner {process!r}")
-    lines = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+    if seed is not None and (not isinstance(seed, int) or isinstance(seed, bool) or seed < 1):
+        raise ValueError(f"a mismatch seed must be a positive whole number, not {seed!r}")
+    mismatch = 0 if seed is None else 1
+    lines = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", mismatch), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
                                                           ("process_mc_factor", 1), ("mismatch_factor", 1))]
     files = [f"parameters_fet_{process}.spice", f"parameters_res_{names[res]}.spice", f"parameters_cap_{names[cap]}.spice",
              "models_global.spice", "models_fet.spice", "models_bjt.spice", "models_diodes.spice",
@@ -167,6 +171,8 @@ def corner_models(process, res=None, cap=None, kit="sky130"):
     lines += [f".include {library.parent / 'corners' / f'{process}.spice'}",
               f".include {library.parent / 'corners' / process / 'specialized_cells.spice'}",
               f".include {rescap}.spice", f".include {rescap}__lin.spice"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return "\n".join(lines)
 
 
