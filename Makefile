@@ -24,7 +24,7 @@ BENCHES := $(foreach testbench,$(TESTBENCHES),$(call bench_of,$(testbench)))
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_PATH := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 
-.PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck calibrate crossings bench test clean
+.PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck calibrate weights weight-spread mc-long crossings bench test clean
 
 all: stage
 
@@ -85,6 +85,20 @@ crosscheck: netlists build/sizing/stage.json
 calibrate: build/sizing/stage.json
 	$(VETSTAGE) calibrate --sizes build/sizing/stage.json --samples 10 --out build/calibration
 
+# the second simulation of row 6: the .ac weights against a transient of one conversion per
+# select pattern, at tt on mismatch seed 1
+weights: netlists build/sizing/stage.json
+	$(VETSTAGE) weights --sizes build/sizing/stage.json --netlist build/xschem/stage.spice --corner tt --seed 1 --out build/weights
+
+# the spread of the weights that the sndr runs of the last signoff run measured
+weight-spread: build/sizing/stage.json
+	$(VETSTAGE) weight-spread build/signoff/stage --sizes build/sizing/stage.json --out build/weights
+
+# row 6 on 200 mismatch samples per corner, and the spread of their weights, outside CI
+mc-long: netlists build/sizing/stage.json
+	signoff sim signoff/stage.toml sndr --schematic --samples 200
+	$(VETSTAGE) weight-spread build/signoff/stage.sim.sndr --sizes build/sizing/stage.json --out build/mc-long
+
 # once before the corners count as closed, not in CI
 crossings: netlists
 	rm -rf build/crossings/runs
@@ -99,8 +113,9 @@ bench: $(VENV)/ready
 	echo "bench: gmid $$(( (middle - start) / 1000000 )) ms, size $$(( (end - middle) / 1000000 )) ms on $$(nproc) cores"; \
 	PYTHONPATH=src $(PY) -m vetstage.calibration.bench
 
+# every case in a folder of its own, so the cases spread over the cores
 test: $(VENV)/ready
-	PYTHONPATH=src $(PY) -m pytest -q
+	PYTHONPATH=src $(PY) -m pytest -q -n auto
 
 clean:
 	rm -rf build
