@@ -94,10 +94,10 @@ weights: netlists build/sizing/stage.json
 weight-spread: build/sizing/stage.json
 	$(VETSTAGE) weight-spread build/signoff/stage --sizes build/sizing/stage.json --out build/weights
 
-# row 6 on 200 mismatch samples per corner, and the spread of their weights, outside CI
+# row 6 on 200 mismatch samples per corner, and the spread of every element's weight, outside CI
 mc-long: netlists build/sizing/stage.json
 	signoff sim signoff/stage.toml sndr --schematic --samples 200
-	$(VETSTAGE) weight-spread build/signoff/stage.sim.sndr --sizes build/sizing/stage.json --out build/mc-long
+	$(VETSTAGE) weight-spread build/signoff/stage.sim.sndr --each --sizes build/sizing/stage.json --out build/mc-long
 
 # once before the corners count as closed, not in CI
 crossings: netlists

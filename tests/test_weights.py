@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -210,3 +211,43 @@ def test_patterns_raise_and_lower_one_select_at_a_time():
     assert rows[0]["raise"] == [] and rows[0]["lower"] == []
     assert rows[2]["raise"] == [1] and rows[2]["lower"] == [0]
     assert rows[-1]["raise"] == [0, 1, 2] and rows[-1]["lower"] == []
+
+
+# each element's own spread
+
+def samples_with_element(ratio, element, count=200, seed=9):
+    """Samples whose every element spreads at exactly SIGMA, but element at ratio times it."""
+    rng = np.random.default_rng(seed)
+    deviations = rng.standard_normal((count, 16))
+    deviations -= deviations.mean(axis=0)
+    scale = np.full(16, SIGMA * STEP)
+    scale[element] *= ratio
+    deviations *= scale / deviations.std(axis=0, ddof=1)
+    return STEP + deviations
+
+
+@pytest.mark.parametrize("element", [0, 15])
+@pytest.mark.parametrize("ratio, within", [(1.399, True), (1.401, False), (1 / 1.399, True), (1 / 1.401, False)])
+def test_an_element_just_inside_and_past_its_window(element, ratio, within):
+    ratios, inside = stage_weights.element_spread(samples_with_element(ratio, element), SIGMA)
+    assert ratios[element] == pytest.approx(ratio, rel=1e-9)
+    assert np.delete(ratios, element) == pytest.approx(1.0, rel=1e-9)
+    assert inside is within
+
+
+def test_element_spread_of_too_few_or_garbled_samples_fails():
+    with pytest.raises(stage_weights.WeightsError, match="at least three samples"):
+        stage_weights.element_spread(np.full((2, 16), STEP), SIGMA)
+    with pytest.raises(stage_weights.WeightsError, match="not a finite number"):
+        stage_weights.element_spread(np.where(np.eye(3, 16) > 0, math.nan, STEP), SIGMA)
+
+
+@pytest.mark.parametrize("each, within", [(False, True), (True, False)])
+def test_a_long_run_holds_every_element(tmp_path, each, within):
+    sizes = tmp_path / "stage.json"
+    sizes.write_text(json.dumps(SIZES))
+    # one element at 1.6 sigma leaves the pooled ratio inside the window
+    _write_samples(tmp_path / "runs", "tt", samples_with_element(1.6, 4, count=30))
+    text, inside = compare.spread(sizes, tmp_path / "runs", tmp_path / "out", each=each)
+    assert inside is within
+    assert re.search(r"\(element \d+\), 1\.4[1-9]\d \(element 4\) \|", text)

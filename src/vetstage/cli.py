@@ -138,7 +138,7 @@ def _weights(arguments):
 def _spread(arguments):
     from vetstage.benches import compare
 
-    text, within = compare.spread(arguments.sizes, arguments.runs, Path(arguments.out))
+    text, within = compare.spread(arguments.sizes, arguments.runs, Path(arguments.out), arguments.each)
     print(text, end="")
     if not within:
         raise compare.stage_weights.WeightsError("the weight spread lies outside its window; see " + arguments.out)
@@ -231,6 +231,7 @@ def main(argv=None):
     command = commands.add_parser("weight-spread", parents=[inputs],
                                   help="spread of the sndr bench's weights over the samples of each corner")
     command.add_argument("runs", help="folder holding the sndr runs of signoff")
+    command.add_argument("--each", action="store_true", help="hold every element to the window too, for long runs")
     command.add_argument("--sizes", default=str(netlists.SIZES))
     command.add_argument("--out", default="build/weights")
     command.set_defaults(run=_spread)

@@ -60,18 +60,26 @@ def collect(runs):
     return corners
 
 
-def spread(sizes_path, runs, out):
-    """The pooled spread of each corner's samples against the sizing's sigma; report text and whether all lie within."""
+def spread(sizes_path, runs, out, each=False):
+    """The pooled spread of each corner's samples against the sizing's sigma; report text and whether all lie within.
+
+    each holds every element to the window as well, which only a long run can.
+    """
     sizes = json.loads(Path(sizes_path).read_text())
     sigma = stage_weights.deviation_sigma(sizes)
-    rows = ["| Corner | Samples | Spread (% of a step) | Predicted (% of a step) | Ratio |", "|---|---|---|---|---|"]
+    rows = ["| Corner | Samples | Spread (% of a step) | Predicted (% of a step) | Ratio | Elements, lowest and highest ratio |",
+            "|---|---|---|---|---|---|"]
     within = True
     for corner, samples in sorted(collect(runs).items()):
-        measured, ratio, inside = stage_weights.spread(np.array([samples[seed] for seed in sorted(samples)]), sigma)
-        within &= inside
-        rows.append(f"| {corner} | {len(samples)} | {measured * 100:.4f} | {sigma * 100:.4f} | {ratio:.3f} |")
+        steps = np.array([samples[seed] for seed in sorted(samples)])
+        measured, ratio, inside = stage_weights.spread(steps, sigma)
+        ratios, every = stage_weights.element_spread(steps, sigma)
+        within &= inside and (every or not each)
+        rows.append(f"| {corner} | {len(samples)} | {measured * 100:.4f} | {sigma * 100:.4f} | {ratio:.3f} | "
+                    f"{ratios.min():.3f} (element {int(ratios.argmin())}), {ratios.max():.3f} (element {int(ratios.argmax())}) |")
+    held = "the pooled ratio and every element's ratio" if each else "the pooled ratio"
     text = (f"Written by vetstage weight-spread from {runs}.\n\n" + "\n".join(rows) + "\n\n"
-            f"Every ratio must lie within {stage_weights.SPREAD_FACTOR:g} either way: "
+            f"For every corner, {held} must lie within {stage_weights.SPREAD_FACTOR:g} either way: "
             f"{'all do' if within else 'at least one does not'}.\n")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

@@ -175,6 +175,17 @@ def compare_methods(ac, transient, sigma, tolerance=METHOD_TOLERANCE):
     return float(gaps[worst]), worst, bool(gaps[worst] <= tolerance)
 
 
+def _checked_samples(samples, sigma):
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 3:
+        raise WeightsError(f"the spread needs at least three samples of every element, not {samples.shape[0] if samples.ndim == 2 else 0}")
+    if not np.all(np.isfinite(samples)):
+        raise WeightsError("a sample's step is not a finite number")
+    if not sigma > 0:
+        raise WeightsError(f"the predicted sigma must be positive, not {sigma}")
+    return samples
+
+
 def spread(samples, sigma, factor=SPREAD_FACTOR):
     """Spread of the deviations about each element's own mean over the samples, against sigma.
 
@@ -183,18 +194,23 @@ def spread(samples, sigma, factor=SPREAD_FACTOR):
     scatter their sigma by a quarter. Returns the spread relative to the nominal step, its
     ratio to sigma and whether the ratio lies within factor either way.
     """
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 2 or samples.shape[0] < 3:
-        raise WeightsError(f"the spread needs at least three samples of every element, not {samples.shape[0] if samples.ndim == 2 else 0}")
-    if not np.all(np.isfinite(samples)):
-        raise WeightsError("a sample's step is not a finite number")
-    if not sigma > 0:
-        raise WeightsError(f"the predicted sigma must be positive, not {sigma}")
+    samples = _checked_samples(samples, sigma)
     step = 2 / samples.shape[1]
     about = samples - samples.mean(axis=0)
     measured = float(np.sqrt((about ** 2).sum() / (samples.shape[1] * (samples.shape[0] - 1)))) / step
     ratio = measured / sigma
     return measured, ratio, bool(1 / factor <= ratio <= factor)
+
+
+def element_spread(samples, sigma, factor=SPREAD_FACTOR):
+    """Each element's own spread over the samples against sigma: the ratios, and whether every one lies within factor.
+
+    Only a long run can hold every element to the window. With ten samples an element's
+    sigma scatters by a quarter, so an intact stage would put one of 48 outside it.
+    """
+    samples = _checked_samples(samples, sigma)
+    ratios = samples.std(axis=0, ddof=1) / (2 / samples.shape[1]) / sigma
+    return ratios, bool(np.all((1 / factor <= ratios) & (ratios <= factor)))
 
 
 # files
