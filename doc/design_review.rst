@@ -1,7 +1,7 @@
 Design review
 =============
 
-Design reviews read the plan of the stage before design work. The first worked concrete failing cases through the plan and produced ten findings, all of which changed the plan. The second added three cases. A review of the revised stage plan (sizing at the slowest corner, the stage schematic, the measured settling gap) added five more. This table keeps each case with its severity, the fix, and the test or run that covers it. "Not built yet" means that the part is still on the pending list, together with the check that will cover the case.
+Design reviews read the plan of the stage before design work. The first worked concrete failing cases through the plan and produced ten findings, all of which changed the plan. The second added three cases. A review of the revised stage plan (sizing at the slowest corner, the stage schematic, the measured settling gap) added five more, and a review of the row 6 method and the budgets five after that. This table keeps each case with its severity, the fix, and the test or run that covers it. "Not built yet" means that the part is still on the pending list, together with the check that will cover the case.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - The estimator's weights stop on the 8-bit backend's grid, because the residue moves in 1.95 mV steps and the noise hardly dithers it. Calibrated SNDR came out between 46.5 dB and 56.5 dB.
      - serious
      - A digital dither of one backend LSB on the comparison levels of the estimator.
-     - ``tests/test_calibration.py::test_gain_swept_over_one_percent_holds_row_6`` runs the behavioural converter with the sized capacitors, the sizing's track error, 8 mV comparator offsets and 250 µV of noise at stage gain errors of −1, −0.5, 0, +0.5 and +1 %, seeds 1 and 2, and holds each point at 56 dB calibrated. The study in ``doc/estimator.md`` shows the dither at work: without it the sized capacitors lose 6 dB to the calibration. Row 6 on weights measured from the stage netlist waits for the ``sndr`` bench (``stage:spec:sndr``).
+     - ``tests/test_calibration.py::test_gain_swept_over_one_percent_holds_row_6`` runs the behavioural converter with the sized capacitors, the sizing's track error, 8 mV comparator offsets and 250 µV of noise at stage gain errors of −1, −0.5, 0, +0.5 and +1 %, seeds 1 and 2, and holds each point at 56 dB calibrated. The study in ``doc/estimator.md`` shows the dither at work: without it the sized capacitors lose 6 dB to the calibration. Row 6 on weights measured from the stage schematic holds at tt, ss and ff over ten mismatch samples each in ``signoff run`` (worst 57.96 dB calibrated, doc/estimator.md).
    * - 2
      - The input transmission gate cannot follow a moving input at ss, −40 °C and 1.62 V. Its resistance changes by two orders of magnitude with the signal level.
      - serious
@@ -29,7 +29,7 @@ First review
      - Small-signal benches have no operating point on nodes set by stored charge, so ``.ac`` linearises an amplifier that sits at a rail.
      - serious
      - Such nodes get a source at their switched steady-state voltage behind a large resistor, and each bench stops when the output common mode or differential output is out of range.
-     - ``amp_ac`` (hold capacitors of the output CMFB, operating-point check), and the stage's ``noise``, ``psrr`` and ``gain`` testbenches, which hold the summing nodes behind 1 TΩ at the voltage that nulls the output and keeps their common mode at VCMI, and fail when the output common mode leaves 0.8 V to 1.0 V or the differential output exceeds 10 mV at an operating point (``tests/test_small_signal.py``, just inside and past each limit). ``noise`` at tt, ss and ff in ``signoff run``, and on 10 mismatch samples at tt (``signoff sim signoff/stage.toml noise --schematic --samples 10``), where the differential output stays within 0.5 mV. The weight transient of row 6 is not built yet.
+     - ``amp_ac`` (hold capacitors of the output CMFB, operating-point check), and the stage's ``noise``, ``psrr`` and ``gain`` testbenches, which hold the summing nodes behind 1 TΩ at the voltage that nulls the output and keeps their common mode at VCMI, and fail when the output common mode leaves 0.8 V to 1.0 V or the differential output exceeds 10 mV at an operating point (``tests/test_small_signal.py``, just inside and past each limit). ``noise`` at tt, ss and ff in ``signoff run``, and on 10 mismatch samples at tt (``signoff sim signoff/stage.toml noise --schematic --samples 10``), where the differential output stays within 0.5 mV. Finding 16 moved the weights of row 6 from a transient to a one-point ``.ac`` behind the same holds, with the operating-point check at each sample. The one-hot weight transient stays as the second simulation: ``make weights`` in CI holds it against the ``.ac`` weights at tt on mismatch seed 1, within 0.2 of the deviation sigma on every element.
    * - 4
      - The amplifier is open loop in phase 1, so a 2 mV offset starts every amplify phase from a rail.
      - serious
@@ -39,7 +39,7 @@ First review
      - A patch that opens the amplifier output cannot fail row 2, since the static output reads as settled.
      - serious
      - The cut is inside ``resamp``, between the second stage and its output pins.
-     - The ``open_amp_output`` fault, which must fail row 1. Its row 6 entry waits for the ``sndr`` bench.
+     - The ``open_amp_output`` fault, which must fail row 1. Finding 19 dropped its second entry on row 6. The cut sits inside ``resamp``, where row 1 already catches it, and the specification asks for one row.
    * - 6
      - CI does not end within 60 minutes on two cores.
      - serious
@@ -131,3 +131,41 @@ Review of the stage plan
      - minor
      - The predicted unity-gain frequency must be within 10 % of ``.ac`` at tt and ss, and the settling target of the sizing keeps room for that error.
      - ``make crosscheck`` in CI (1.06 at tt, 1.05 at ss), with ``tests/test_sizing.py`` just past 10 % in both directions and a planted factor of 2.
+
+Review of the row 6 method and the budgets
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Weights taken from the operating point of each select pattern are all equal, because a DC operating point holds no charge, and the transient route alone costs three times the budget per sample.
+     - serious
+     - A one-point ``.ac`` at 1 kHz at each pattern's operating point, with the reference pair driven as in ``gain`` and the 1 TΩ holds. The one-hot transient is the second simulation.
+     - The ``sndr`` bench in ``signoff run`` (ten samples at tt, ss and ff), with ``tests/test_sndr.py`` on a stand-in stage of known elements, and ``make weights`` in CI.
+   * - 17
+     - A comparison of the two weight routes without mismatch compares zeros, so a factor of 2 or a swap passes.
+     - serious
+     - Compare at tt on one fixed mismatch seed, every element's deviation within 0.2 of its predicted sigma.
+     - ``make weights`` in CI (tt, seed 1, largest difference 0.007 sigma on the schematic), and ``tests/test_weights.py`` with a planted factor of 2, a swap of two elements in both orders, and cases just inside and past the bound.
+   * - 18
+     - Only the sum of unit i on both sides is observable, so a window around the unit sigma would fail an intact stage.
+     - major
+     - The spread of each element about its own mean is held within 1.4 either way of σu·sqrt(15/32), the sigma of that sum less the mean step.
+     - ``make weight-spread`` in CI pools the elements of the ten samples of each corner (ratios 0.98 to 1.01 of the prediction), and ``make mc-long`` holds every element over 200 samples per corner. Ten samples alone scatter one element's sigma by a quarter, so each element is held only in the long run. ``tests/test_weights.py`` plants ratios just past 1.4 both ways, pooled and for one element at either end of the array.
+   * - 19
+     - The CI budget could not close with serial steps and three faults on row 6.
+     - serious
+     - 120 core-minutes, 25 minutes on 8 cores and 90 on 2, pytest spread over the cores, and the opened amplifier output caught by row 1 alone.
+     - ``make test`` runs pytest on every core (pytest-xdist). The ``flipped_update`` fault fails row 6, and ``open_amp_output`` names row 1 alone. The CI time and core-minutes are stated at every landing.
+   * - 20
+     - Benches started in the steady state would pass a CMFB that cannot leave its power-up state.
+     - major
+     - A ``startup`` bench per corner from the plain operating point, with a conversion limit and a goal on the common-mode step, also at the slow and cold crossing. The steady-state values are derived per corner and sample.
+     - The ``startup`` bench and its stretch row in ``signoff run`` (at rest after 18 conversions at tt, ss and ff), its run in ``make crossings``, and ``tests/test_startup.py``. ``settle`` and ``power`` derive their start from the run's own operating point, so each corner and sample gets its own.

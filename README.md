@@ -2,7 +2,7 @@
 
 vetstage sizes the front stage of a 10-bit, 2 MS/s pipelined ADC on SKY130 and proves the sizing in ngspice 45 on the laid-out, extracted stage. The stage is a fully differential multi-bit switched-capacitor MDAC (cap_mim_m3_1 units on one summing node and a residue amplifier) with a row of dynamic comparators. Its DAC mismatch is calibrated by the statistics-based estimator of *Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs* (Mafi, Yavari, Shamsi).
 
-This release holds the sizing tool, the residue amplifier `resamp` it sizes with its schematic, layout and testbenches, and the stage schematic (`capdac`, the switches, select logic and clock buffers around `resamp`) with its testbenches for settling, supply current, noise and PSRR. It also holds the estimator of the DAC step sizes in a behavioural model of the whole converter (`vetstage calibrate`, described in `doc/estimator.md`). The stage is not laid out yet, and the comparators and the `sndr` bench follow. Everything not built or not met yet is listed in `signoff/pending`.
+This release holds the sizing tool, the residue amplifier `resamp` it sizes with its schematic, layout and testbenches, and the stage schematic (`capdac`, the switches, select logic and clock buffers around `resamp`) with its testbenches for settling, start-up, supply current, noise and PSRR. It also holds the estimator of the DAC step sizes in a behavioural model of the whole converter (`vetstage calibrate`, described in `doc/estimator.md`), and the `sndr` bench, which measures the step sizes and gain of each Monte Carlo sample of the stage and runs that converter on them (row 6). The stage is not laid out yet, and the comparators follow. Everything not built or not met yet is listed in `signoff/pending`.
 
 The flow reads like the Makefile:
 
@@ -17,7 +17,11 @@ The flow reads like the Makefile:
 | sign-off | `signoff run signoff/stage.toml` | `build/signoff/stage/` |
 | cross-check | `vetstage crosscheck` | predicted A0, output noise, the stage's gain error and the noise of each phase against ngspice at tt, and the unity-gain frequency at tt and ss |
 | calibration | `vetstage calibrate` | `build/calibration/`: the estimator in the behavioural converter on drawn or given DAC weights, with the raw and calibrated SNDR, the estimated weights, the convergence record and a plot (`make calibrate` runs ten seeds on the sized capacitors) |
-| crossings | `make crossings` | the benches of `resamp` and `settle` of the stage at the crossings, outside CI (`build/crossings/`) |
+| row 6 | `vetstage sndr` | one sample's step sizes and gain by `.ac` and the calibrated and raw SNDR; `signoff` runs it for each corner and sample |
+| weights | `make weights` | the `.ac` weights against a transient of one conversion per select pattern, at tt on one mismatch seed (`build/weights/methods.md`) |
+| weight spread | `make weight-spread` | the spread of the weights of the last sign-off run against the sizing's sigma (`build/weights/spread.md`) |
+| long Monte Carlo | `make mc-long` | row 6 on 200 samples per corner with every element's spread, outside CI (`build/mc-long/`) |
+| crossings | `make crossings` | the benches of `resamp`, and `settle` and `startup` of the stage, at the crossings, outside CI (`build/crossings/`) |
 
 `make bench` prints the wall time of the sweeps and of the sizing, and the conversions per second of the calibration: a whole run, its loop compiled by numba, and the plain Python reference of that loop.
 
@@ -27,11 +31,11 @@ Set up and build everything, including the sign-off run:
 
     make
 
-Run the tests:
+Run the tests, spread over the cores by pytest-xdist:
 
     make test
 
-The first `make` makes its own virtual environment in `.venv`, with numba besides numpy, scipy, pandas, matplotlib, jinja2, klayout and pytest, because the estimator's loop is compiled with it. `make` needs `PDK_ROOT` pointing at the kits (sky130A), and xschem, ngspice, Magic, Netgen and KLayout on the PATH.
+The first `make` makes its own virtual environment in `.venv`, with numba besides numpy, scipy, pandas, matplotlib, jinja2, klayout, pytest and pytest-xdist, because the estimator's loop is compiled with it. `make` needs `PDK_ROOT` pointing at the kits (sky130A), and xschem, ngspice, Magic, Netgen and KLayout on the PATH.
 
 ## Sign-off
 
@@ -42,7 +46,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 | Path | Contents |
 |---|---|
 | `spec/stage.toml` | the architecture choices; every limit is in `signoff/stage.limits.toml` |
-| `src/vetstage/` | the package: `spec`, `ngspice`, `gmid`, `sizing/`, `netlists`, `emit` with `templates/`, `layout/`, `calibration/`, `cli` |
+| `src/vetstage/` | the package: `spec`, `ngspice`, `gmid`, `sizing/`, `netlists`, `emit` with `templates/`, `layout/`, `calibration/`, `benches/` (the command benches and their weight checks), `cli` |
 | `xschem/` | symbols, schematics and testbenches written by `vetstage emit`, committed |
 | `signoff/` | `stage.toml`, the locked `stage.limits.toml`, `pending` |
 | `tests/` | pytest, with `cases/` for inputs we write, `faults/` for deliberate test bugs |

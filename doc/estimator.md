@@ -80,6 +80,44 @@ The backend costs 2.4 dB at 8 bits. With 10 bits the converter is limited by the
 
 The stage gain error is absorbed, as *Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs* shows in section V. From −2 % to +1 % the calibrated SNDR stays within 0.1 dB of the figure at the predicted gain, while the raw one falls to 52 dB. The gain sweep of ±1 % on seeds 1 and 2 is also a test that holds row 6 (`tests/test_calibration.py::test_gain_swept_over_one_percent_holds_row_6`).
 
+## Row 6 on the stage
+
+The `sndr` bench holds row 6 in `signoff run`. It is a command bench of cell `stage` (`vetstage sndr`), which signoff runs once for each corner and mismatch sample with that sample's model header and the stage netlist, the schematic until the stage is laid out. The bench first measures the step size of each element and the stage gain in one ngspice session (`src/vetstage/templates/weights/ac.sp.j2`). The stage sits in phase 2 with the 1 TΩ holds of the small-signal testbenches, the reference pair is driven with 1 V differential at 1 kHz as in `gain`, and a one-point `.ac` runs at the operating point of each select pattern: every select low, each select high alone, and every select high. Raising X_i moves unit i of both sides to VREFP, so the all-low response less the response with X_i high is G Δ_i, the stage gain times the sum of unit i on both sides. The steps are normalised to add up to 2, so G is half the sum of the sixteen differences, and the all-high pattern must move the output by that sum within 1 %. The behavioural converter then runs on the measured steps and gain, with comparator offsets drawn at the 8 mV of row 5 from the sample's seed, the 250 µVrms of row 4, the sizing's track error, the ideal 8-bit backend and the schedule above, and the bench prints `sndr_calibrated_db` and `sndr_raw_db`.
+
+A stage that gives no weights prints 0 dB for both figures with the reason on the next line: an output that does not fall when a select rises, a gain below half of Ceq/CF, an element more than 20 % from the nominal step, or an all-high pattern off by more than 1 %. A simulation that fails also exits non-zero. `tests/test_sndr.py` runs the bench on a stand-in stage with sixteen known elements (`tests/cases/benches/stage_weights.spice`) and holds the steps and gain to the hand values within 10⁻⁹.
+
+Every operating point of the `.ac` deck fails ngspice's first Newton pass and is found by gmin stepping. The deck skips that pass and steps gmin by a factor of 100, which with KLU halves the cost of a pattern. The selects move only switches, so the amplifier's operating point is checked once, at the all-low pattern.
+
+### Results
+
+`signoff run signoff/stage.toml` at commit 6398bb8, on the stage schematic, ten samples at each corner:
+
+| Corner | Calibrated, worst (dB) | Calibrated, median (dB) | Raw, worst (dB) | Raw, median (dB) | Stage gain error |
+|---|---|---|---|---|---|
+| tt | 57.96 | 58.17 | 58.12 | 58.19 | −0.066 % to −0.010 % |
+| ss | 57.97 | 58.17 | 58.13 | 58.20 | −0.072 % to −0.017 % |
+| ff | 57.96 | 58.17 | 58.10 | 58.19 | −0.065 % to −0.007 % |
+
+Row 6 holds with 2 dB to spare at every corner. The stage is already close to the 58.2 dB ceiling before calibration, because the elements of the sized capacitors deviate by 0.05 % of a step and the gain error is under 0.1 %. The calibration then costs 0.23 dB on sample 10 and between −0.12 dB and +0.04 dB on the others, which is the wander of the second step of the schedule. The study above found the same for drawn capacitors. The same seed draws the same mismatch at every corner, so the three columns are not independent samples.
+
+### Weight spread
+
+The kit's cap_mim_m3_1 draws its mismatch per instance, and an element is unit i of both sides. The sizing's unit sigma (0.0734 %) therefore predicts a sigma of σu·sqrt(15/32) = 0.0503 % of a step for each element's deviation from the mean step. `make weight-spread` pools the deviations of every element about its own mean over the ten samples of each corner, so a fixed offset of one element (as from wiring after extraction) drops out, and holds the pooled spread within a factor of 1.4 either way of the prediction. On the run above it gives:
+
+| Corner | Spread (% of a step) | Ratio to the prediction | Lowest and highest element |
+|---|---|---|---|
+| tt | 0.0499 | 0.993 | 0.352, 1.400 |
+| ss | 0.0492 | 0.978 | 0.347, 1.380 |
+| ff | 0.0507 | 1.008 | 0.357, 1.421 |
+
+The measured spread agrees with the sizing's sigma within 2.2 %, so neither the kit's mismatch nor the sizing's figure needs correcting. The check pools the elements because ten samples scatter one element's sigma by about a quarter. With the window at 1.4, an intact stage would then put one of the 48 elements of a run outside it, as element 4 at ff shows. `make mc-long` runs 200 samples per corner, where an element's sigma scatters by 5 %, and holds every element to the window as well.
+
+### Second simulation
+
+`make weights` measures the weights of one sample (tt, mismatch seed 1) twice: by the `.ac` deck and by a transient of two warm-up conversions, one conversion with every select low and one with each select high alone (`src/vetstage/templates/weights/tran.sp.j2`). The input sits at −1 + 2/16 of the reference, so the residue is 0.5 V with no select high and near zero with one, and each residue is read as PHI2 starts to fall. The two must agree on every element's deviation within 0.2 of the predicted deviation sigma. Tests plant a factor of 2 in the deviations and a swap of two elements, both of which fail, and cases just inside and just past the bound (`tests/test_weights.py`).
+
+On the schematic the largest difference is 0.007 sigma (element 0), and the gain is 3.999078 by `.ac` and 3.998936 by the transient (`vetstage weights` at commit 6398bb8, before the read-out moved half a nanosecond earlier to the start of the PHI2 edge). The transient costs about 220 s of one core, so CI runs it beside the sign-off run.
+
 ## Speed
 
 `make bench` runs a whole calibration of 16 M conversions (draws, conversions and updates), the compiled loop alone on drawn conversions, and the plain Python reference, each on one thread. Three runs at commit 93b4a6f on the 8-core development machine, with nothing else running, printed 21.6 to 26.7 M conversions per second for a whole run, 41 to 60 M per second for the compiled loop and 0.10 to 0.17 M per second for the reference. The spread is the machine's, since the same code varied that much between runs a minute apart. Three earlier runs at commit 43a1356, whose loop is the same, gave 18.5 to 25.2 M per second for a whole run, so a whole run meets the aim of 20 M conversions per second most of the time but not always. Drawing the Gaussian noise is about half of its cost.
