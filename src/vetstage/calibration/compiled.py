@@ -1,18 +1,25 @@
 """The calibration loop compiled by numba: one conversion of the first stage and one sign update at a time."""
 
+import hashlib
 import math
+from pathlib import Path
+import tempfile
 
 import numba
 
+from vetstage.calibration import estimator
 from vetstage.calibration.estimator import sign_step
 
 _step = numba.njit(inline="always")(sign_step)
 
+# Numba checks a cached loop against this file alone, so an edit of the inlined sign_step would
+# run a stale loop. The cache therefore sits in a folder named by both sources, and an edit of
+# either compiles afresh.
+_SOURCES = hashlib.sha256(Path(__file__).read_bytes() + Path(estimator.__file__).read_bytes()).hexdigest()[:16]
+numba.config.CACHE_DIR = str(Path(tempfile.gettempdir()) / "vetstage-numba" / _SOURCES)
 
-# Compiled afresh in every process rather than cached on disk. Numba checks its cache against
-# this file alone, so an edit of the inlined sign_step would run a stale loop, and the
-# compile costs only about a second.
-@numba.njit(nogil=True)
+
+@numba.njit(cache=True, nogil=True)
 def calibrate(weights, table, steps, levels, stage_gain, nominal_gain, noise_sigma, backend_step, half,
               level, noise, pn, dither, start, block, mu):
     """Conversions of a settled input level, with the weights updated in place.
