@@ -42,7 +42,7 @@ The selects X are due 25 ns after PHI1E falls. Of that time the comparator gets 
 
 ## Settling (row 2)
 
-The `settle` testbench (`xschem/tb_stage_settle.sch`, netlisted to build/benches/settle.spice) runs 24 conversions of alternating residues so that resamp's CMFB settles, then the largest negative residue, then the largest positive one with a last amplify phase of 2 µs. The settling error is the difference between the residue 200 ns into that phase and at 2 µs, in percent of the 2.0 V full scale. The largest residue is 0.85 V, which stands for an ideal 0.5 V plus a comparator error of 87.5 mV that the redundancy absorbs. A full 1 V would put an output within a few millivolts of the window below, because resamp resets its outputs about 20 mV above VCM.
+The `settle` testbench (`xschem/tb_stage_settle.sch`, netlisted to build/benches/settle.spice) runs two conversions of alternating residues, then the largest negative residue, then the largest positive one with a last amplify phase of 2 µs. resamp's CMFB starts in its switched steady state (see below), so the two conversions are enough. The settling error is the difference between the residue 200 ns into that phase and at 2 µs, in percent of the 2.0 V full scale. The largest residue is 0.85 V, which stands for an ideal 0.5 V plus a comparator error of 87.5 mV that the redundancy absorbs. A full 1 V would put an output within a few millivolts of the window below, because resamp resets its outputs about 20 mV above VCM.
 
 The run fails with an `Error:` line when the 2 µs value is more than 1 % from gA (Vin − Σ Δ_i x_i) computed from the bench's own stimulus, when an output leaves 0.4 V to 1.4 V in the last two amplify phases, or when the output common mode still moves by more than 1 mV per conversion. The input offset of resamp is represented by three sigma of it, as a differential shift of the input referred through (Ceq + CF + Cp)/Ceq. The sigma is 1.65 mV, from `op_offset_mv` of amp_ac over 30 fixed-seed mismatch samples at tt on the schematic (`signoff sim signoff/stage.toml amp_ac --schematic --samples 30`). That run was made on an earlier sizing of resamp (the same units, VCMI at 0.81 V, Cc 9 % larger). The same command on the current resamp gives 1.54 mV, so the bench keeps the larger value. The phase-1 state that the offset leaves is covered by the `reset` bench, which puts 5 mV (three sigma) at resamp's input.
 
@@ -79,9 +79,38 @@ The same bench ran once at the crossings, outside CI (`make crossings`, which wr
 
 Every crossing holds row 2 with a wide margin. The gain error grows to about −0.2 % at the slow and cold crossing, where the high output leaves about 0.26 V across the second-stage PMOS load at 1.62 V. It stays well inside the bench's 1 %, and the estimator removes a static gain error, but it is the first figure to watch when the output range grows.
 
+### Starting in the switched steady state
+
+From the plain operating point resamp's CMFB holds no charge, the outputs sit near 0 V, and the CMFB closes about a third of the gap per conversion. The transient benches used to spend most of their time there: 24 conversions before the measured pair in `settle` and 20 in `power`. They now start the CMFB where the switched loop ends up. In that state the hold capacitors (ctrl to each output) carry VCM − vbref, the charge that the sampling capacitors bring each phase 1, so the CMFB moves no charge. A source of the output common mode less VCM plus vbref drives ctrl through a switch that opens 1 ps into the run (`steady_start` in `src/vetstage/templates/benches/conversions.j2`). The operating point therefore solves the amplifier and its CMFB together at the run's own corner, temperature and mismatch sample. `settle` keeps two conversions before the measured pair and `power` four, and the common-mode step check (at most 1 mV per conversion) still guards the measured conversions.
+
+| Figure at tt | Started from the operating point (24 and 20 conversions) | Started in the steady state (2 and 4 conversions) |
+|---|---|---|
+| Settling error | 0.00035 % | 0.00035 % |
+| Gain error of the 2 µs value | −0.042244 % | −0.042244 % |
+| Common-mode step of `settle` | 0.0605 mV | 0.3685 mV |
+| Row 3, supply current | 88.084 µA | 88.084 µA |
+| Common-mode step of `power` | 0.2812 mV | 0.1851 mV |
+| ngspice time of `settle`, one core | 428 s | 122 s |
+| ngspice time of `power`, one core | 376 s | 173 s |
+
+The old figures are from the decks of commit 9602452 under `signoff sim` (settle at tt and ss, power at tt), the new ones from `signoff run signoff/stage.toml` at commit 6398bb8. The times are the user and system time of ngspice on the sign-off decks at tt, run again seven at a time on the 8-core development machine, so they are longer than on an idle machine. At ss, where row 2 is decided, the settling error was 0.006415 % before and is 0.00641 % now. The larger common-mode step of `settle` is the residue pattern's own pull on the common mode, which two conversions do not finish. Across every run of the sign-off, the largest step is 0.68 mV in `settle` and 0.60 mV in `power`, both at ff.
+
+### Start-up
+
+Starting in the steady state hides whether the CMFB can leave the power-up state at all (finding 20 of the review of the row 6 method). The `startup` testbench (`xschem/tb_stage_startup.sch`) therefore runs the stage from its plain operating point, with the alternating residues of `settle`, over a limit of 24 conversions. It reads the output common mode at the end of every reset and prints `startup_conversions`, the first conversion from which every step stays below 1 mV, or 25 when the common mode never comes to rest. The stretch row `startup` holds it to the limit with a goal, and `make crossings` runs it at the slow and cold crossing too. `tests/test_startup.py` checks the count on a stand-in stage with a known drift or common-mode steps, just inside and past 1 mV, with a large and a small step in either order.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Output common mode at the start | 0.9 mV | 1.2 mV | 0.4 mV |
+| Conversions to rest | 18 | 18 | 18 |
+| Last common-mode step | 0.116 mV | 0.114 mV | 0.138 mV |
+| Output common mode at the end | 0.922 V | 0.919 V | 0.925 V |
+
+These are from `signoff run signoff/stage.toml` at commit 6398bb8 on the schematic. The end values agree with the reset common mode of `settle` (0.922 V at tt and 0.920 V at ss), so the loop comes to the same point from 0 V as the steady start sets. A second stable point would show as a common mode at rest elsewhere.
+
 ## Supply current (row 3)
 
-The `power` testbench (`xschem/tb_stage_power.sch`) runs 20 conversions so that resamp's CMFB settles, then eight measured conversions of a full-scale sine sampled at sin(2π(k + ½)/8), that is ±0.383 V and ±0.924 V differential. An ideal sub-ADC sets the selects of each conversion from the thresholds (k − 8)·125 mV, and the sixteenth unit carries a PN that alternates from +½. Each source's average current is taken over exactly eight periods, from the middle of one gap to the middle of another, so every clock edge counts once. IBIAS has a supply of its own, so its 5 µA is not counted in VDD's figure. The clocks enter through the stage's buffers, so every switch gate's charge is drawn from VDD (finding 13 of the review of the stage plan). A source that sinks current on average (VREFN) counts by its magnitude, because its buffer must carry it. The comparators and the ladder are not built yet, so their budget of 15 µA is added to the total until the sub-ADC is built. The run fails when an output leaves 0.4 V to 1.4 V or the output common mode still moves by more than 1 mV per conversion. `tests/test_power.py` checks each figure on a stand-in stage with known currents, and `vetstage emit` refuses a power testbench that leaves one of the six supply ports without a measured source.
+The `power` testbench (`xschem/tb_stage_power.sch`) starts resamp's CMFB in its switched steady state, runs four conversions, then eight measured conversions of a full-scale sine sampled at sin(2π(k + ½)/8), that is ±0.383 V and ±0.924 V differential. An ideal sub-ADC sets the selects of each conversion from the thresholds (k − 8)·125 mV, and the sixteenth unit carries a PN that alternates from +½. Each source's average current is taken over exactly eight periods, from the middle of one gap to the middle of another, so every clock edge counts once. IBIAS has a supply of its own, so its 5 µA is not counted in VDD's figure. The clocks enter through the stage's buffers, so every switch gate's charge is drawn from VDD (finding 13 of the review of the stage plan). A source that sinks current on average (VREFN) counts by its magnitude, because its buffer must carry it. The comparators and the ladder are not built yet, so their budget of 15 µA is added to the total until the sub-ADC is built. The run fails when an output leaves 0.4 V to 1.4 V or the output common mode still moves by more than 1 mV per conversion. `tests/test_power.py` checks each figure on a stand-in stage with known currents, and `vetstage emit` refuses a power testbench that leaves one of the six supply ports without a measured source.
 
 | Source (µA) | Predicted | tt | ss | ff |
 |---|---|---|---|---|
@@ -95,7 +124,7 @@ The `power` testbench (`xschem/tb_stage_power.sch`) runs 20 conversions so that 
 
 The prediction is build/sizing/report.md, and the measured figures are from `signoff run signoff/stage.toml` on the schematic. The sizing takes the amplifier's branches at the corner where they are largest, with the tail mirror's loss and the first-stage loop's shift of the second stage (35.5 µA for both sides at tt instead of the nominal 40 µA). A run of the same deck at ff with resamp on a supply of its own (an ngspice run outside signoff) gave 60.6 µA for resamp and 5.6 µA for the clock buffers, select logic and select inverters. Against the same corner the sizing predicts 63.2 µA for resamp's branches and charges 10.2 µA for every clocked gate, so of the 9.4 µA gap at VDD, 4.6 µA is in the clocked gates, 2.6 µA is resamp itself at ff, and the rest is the largest corner (ss) that the prediction takes. The sizing charges each gate with its on-state capacitance through the whole supply, while a switch whose channel sits near 0.9 V forms its channel only over the top part of the swing. That estimate is an upper bound, and we keep it.
 
-An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs the same testbench on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. The samples draw 81.9 µA to 90.6 µA. Over those samples the output common mode moved by at most 0.72 mV per conversion once the measured conversions began, against the 1 mV at which the run fails.
+An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs the same testbench on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. The samples draw 81.9 µA to 90.6 µA. Over those samples the output common mode moved by at most 0.57 mV per conversion once the measured conversions began, against the 1 mV at which the run fails.
 
 ## Small-signal testbenches
 
