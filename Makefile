@@ -113,9 +113,10 @@ bench: $(VENV)/ready
 	echo "bench: gmid $$(( (middle - start) / 1000000 )) ms, size $$(( (end - middle) / 1000000 )) ms on $$(nproc) cores"; \
 	PYTHONPATH=src $(PY) -m vetstage.calibration.bench
 
-# every case in a folder of its own, so the cases spread over the cores
+# every case in a folder of its own, so the cases spread over the cores; a module stays on
+# one worker, so its fixtures are built once
 test: $(VENV)/ready
-	PYTHONPATH=src $(PY) -m pytest -q -n auto
+	PYTHONPATH=src $(PY) -m pytest -q -n auto --dist loadscope
 
 clean:
 	rm -rf build

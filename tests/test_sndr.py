@@ -53,7 +53,8 @@ def signoff_values(tmp_path, netlist=STANDIN, elements=ELEMENTS):
 
 def test_ac_weights_of_the_stand_in_by_hand(tmp_path, sizes):
     result = json.loads(sizes.read_text())
-    measured = stage_weights.measure_ac(result, spec.load(), header(tmp_path), STANDIN, 1.8, tmp_path / "run")
+    measured, cached = stage_weights.measure_ac(result, spec.load(), header(tmp_path), STANDIN, 1.8, tmp_path / "run")
+    assert not cached
     # low less X_i high is k_i, so the gain is half their sum and each step 2 k_i over it
     assert measured.gain == pytest.approx(COUPLING * ELEMENTS.sum() / 2, rel=1e-9)
     assert measured.steps == pytest.approx(2 * ELEMENTS / ELEMENTS.sum(), rel=1e-9)
@@ -71,6 +72,39 @@ def test_the_bench_prints_both_figures_and_keeps_the_weights(tmp_path, sizes):
     assert about == {"corner": "tt", "seed": 3, "gain": kept.gain, "steps": list(kept.steps),
                      "responses": kept.responses}
     assert kept.steps == pytest.approx(2 * ELEMENTS / ELEMENTS.sum(), rel=1e-9)
+
+
+def test_a_second_run_of_the_same_inputs_reads_the_kept_weights(tmp_path, sizes):
+    cache = tmp_path / "cache"
+    lines, _ = sndr.main(sizes, values=signoff_values(tmp_path / "first"), cache=cache)
+    assert "weights_cached = 0" in lines and len(list(cache.iterdir())) == 1
+
+    # the same header and netlist in another run folder: no ngspice run
+    again, _ = sndr.main(sizes, values=signoff_values(tmp_path / "second"), cache=cache)
+    assert "weights_cached = 1" in again
+    assert not (tmp_path / "second" / "run" / "weights").exists()
+    assert [line for line in again if line.startswith("stage_gain")] == [line for line in lines if line.startswith("stage_gain")]
+
+    # another element, another sample's seed line or another netlist runs afresh
+    changed = ELEMENTS.copy()
+    changed[3] *= 1.001
+    assert "weights_cached = 0" in sndr.main(sizes, values=signoff_values(tmp_path / "third", elements=changed), cache=cache)[0]
+    values = signoff_values(tmp_path / "fourth")
+    Path(values["SIGNOFF_HEADER"]).write_text(Path(values["SIGNOFF_HEADER"]).read_text() + ".option seed=2\n")
+    assert "weights_cached = 0" in sndr.main(sizes, values=values, cache=cache)[0]
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(STANDIN.read_text() + "* another netlist\n")
+    assert "weights_cached = 0" in sndr.main(sizes, values=signoff_values(tmp_path / "fifth", netlist), cache=cache)[0]
+    assert len(list(cache.iterdir())) == 4
+
+
+def test_a_garbled_kept_run_fails(tmp_path, sizes):
+    cache = tmp_path / "cache"
+    sndr.main(sizes, values=signoff_values(tmp_path / "first"), cache=cache)
+    kept, = cache.iterdir()
+    kept.write_text('{"steps": [0.1')
+    lines, status = sndr.main(sizes, values=signoff_values(tmp_path / "second"), cache=cache)
+    assert lines[:2] == ["sndr_calibrated_db = 0", "sndr_raw_db = 0"] and "unreadable" in lines[2]
 
 
 def test_a_stage_whose_output_does_not_move_prints_failing_figures(tmp_path, sizes):

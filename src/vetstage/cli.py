@@ -120,7 +120,7 @@ def _calibrate(arguments):
 def _sndr(arguments):
     from vetstage.benches import sndr
 
-    lines, status = sndr.main(arguments.sizes, arguments.spec, arguments.limits)
+    lines, status = sndr.main(arguments.sizes, arguments.spec, arguments.limits, cache=arguments.cache)
     print("\n".join(lines))
     return status
 
@@ -217,6 +217,7 @@ def main(argv=None):
 
     command = commands.add_parser("sndr", parents=[inputs], help="row 6 for one sample under signoff: weights, then the converter")
     command.add_argument("--sizes", default=str(netlists.SIZES))
+    command.add_argument("--cache", default=None, help="folder of earlier .ac runs by digest, read again where all inputs agree")
     command.set_defaults(run=_sndr)
 
     command = commands.add_parser("weights", parents=[inputs],

@@ -21,7 +21,7 @@ def methods(sizes_path, spec_path, limits_path, netlist, corner_name, seed, out)
                       + f"\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n")
 
     folder = out / f"{corner_name}_sample_{seed}"
-    ac = stage_weights.measure_ac(sizes, arch, header, netlist, corner["vdd"], folder / "ac")
+    ac, _ = stage_weights.measure_ac(sizes, arch, header, netlist, corner["vdd"], folder / "ac")
     transient = stage_weights.measure_transient(sizes, arch, header, netlist, folder / "transient")
     sigma = stage_weights.deviation_sigma(sizes)
     gap, element, agree = stage_weights.compare_methods(ac, transient, sigma)

@@ -50,8 +50,11 @@ def failed(reason):
     return [f"sndr_calibrated_db = {FAILED_DB:g}", f"sndr_raw_db = {FAILED_DB:g}", f"sndr: no weights: {reason}"]
 
 
-def main(sizes_path, spec_path=spec.SPEC, limits_path=spec.LIMITS, values=None):
-    """Lines to print and the exit status. A stage that gives no weights prints failing figures."""
+def main(sizes_path, spec_path=spec.SPEC, limits_path=spec.LIMITS, values=None, cache=None):
+    """Lines to print and the exit status. A stage that gives no weights prints failing figures.
+
+    cache is a folder of earlier .ac runs by digest, which a fault run on a copy reads again.
+    """
     arch = spec.load(spec_path, limits_path)
     sizes = json.loads(Path(sizes_path).read_text())
     given = environment(values)
@@ -59,8 +62,8 @@ def main(sizes_path, spec_path=spec.SPEC, limits_path=spec.LIMITS, values=None):
 
     started = time.monotonic()
     try:
-        measured = stage_weights.measure_ac(sizes, arch, given["header"], given["netlist"], given["vdd"],
-                                            folder / "weights")
+        measured, cached = stage_weights.measure_ac(sizes, arch, given["header"], given["netlist"], given["vdd"],
+                                                    folder / "weights", cache)
     except ngspice.SimulationError as error:
         return failed(f"simulation failed: {error.reason}"), 1
     except stage_weights.WeightsError as error:
@@ -81,6 +84,7 @@ def main(sizes_path, spec_path=spec.SPEC, limits_path=spec.LIMITS, values=None):
              f"weight_deviation_rms_pct = {float((deviations ** 2).mean() ** 0.5):.5f}",
              f"weight_deviation_max_pct = {float(abs(deviations).max()):.5f}",
              f"weights_seconds = {measuring:.1f}",
+             f"weights_cached = {int(cached)}",
              f"converter_seconds = {converting:.1f}"]
     if result.converged_after is None:
         lines.append("sndr: the calibrated SNDR had not settled by the last checkpoint")

@@ -1,10 +1,12 @@
 """DAC step sizes and gain of the stage netlist, by a one-point .ac per select pattern and by a transient."""
 
 from dataclasses import dataclass
+import hashlib
 import json
 import math
 from pathlib import Path
 import re
+import shutil
 
 import numpy as np
 
@@ -146,9 +148,30 @@ def read_transient(printed, result):
                           result)
 
 
-def measure_ac(result, arch, header, netlist, vdd, run_dir):
-    printed = ngspice.run(ac_deck(result, arch, header, netlist, vdd), run_dir)
-    return read_ac(printed, result)
+def digest(deck, header, netlist):
+    """A name for everything a run reads: the deck, the model header, the netlist and the ngspice it runs in."""
+    header, netlist = Path(header), Path(netlist)
+    text = deck.replace(str(header.resolve()), "HEADER").replace(str(netlist.resolve()), "NETLIST")
+    executable = Path(shutil.which("ngspice") or "ngspice")
+    identity = f"{executable.resolve()} {executable.stat().st_size if executable.is_file() else 0}"
+    parts = [text, header.read_text(), netlist.read_text(), identity]
+    return hashlib.sha256("\0".join(parts).encode()).hexdigest()
+
+
+def measure_ac(result, arch, header, netlist, vdd, run_dir, cache=None):
+    """The .ac weights, and whether they came from cache, a folder of earlier runs by digest.
+
+    A run whose deck, header, netlist and ngspice are those of an earlier one gives the same
+    weights, so a planted fault that leaves the stage alone reads them again.
+    """
+    deck = ac_deck(result, arch, header, netlist, vdd)
+    kept = None if cache is None else Path(cache) / f"{digest(deck, header, netlist)}.json"
+    if kept is not None and kept.is_file():
+        return read(kept)[1], True
+    weights = read_ac(ngspice.run(deck, run_dir), result)
+    if kept is not None:
+        write(kept, weights)
+    return weights, False
 
 
 def measure_transient(result, arch, header, netlist, run_dir):
@@ -221,6 +244,7 @@ def write(path, weights, **about):
     text = json.dumps({**about, "gain": weights.gain, "steps": [float(step) for step in weights.steps],
                        "responses": weights.responses}, indent=1)
     partial = path.with_suffix(".partial")
+    path.parent.mkdir(parents=True, exist_ok=True)
     partial.write_text(text)
     partial.replace(path)
     return path
