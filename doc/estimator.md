@@ -88,6 +88,8 @@ A stage that gives no weights prints 0 dB for both figures with the reason on th
 
 Every operating point of the `.ac` deck fails ngspice's first Newton pass and is found by gmin stepping. The deck skips that pass and steps gmin by a factor of 100, which with KLU halves the cost of a pattern. The selects move only switches, so the amplifier's operating point is checked once, at the all-low pattern.
 
+A run whose deck, model header, netlist and ngspice agree with an earlier one reads that run's weights again from `build/weights/cache` and prints `weights_cached = 1`. The `flipped_update` fault patches only the estimator, so its copy of the project measures the same stage, and its runs of row 6 cost the converter alone. A fault that changes the stage changes the netlist and is simulated afresh.
+
 ### Results
 
 `signoff run signoff/stage.toml` at commit 6398bb8, on the stage schematic, ten samples at each corner:
@@ -99,6 +101,10 @@ Every operating point of the `.ac` deck fails ngspice's first Newton pass and is
 | ff | 57.96 | 58.17 | 58.10 | 58.19 | −0.065 % to −0.007 % |
 
 Row 6 holds with 2 dB to spare at every corner. The stage is already close to the 58.2 dB ceiling before calibration, because the elements of the sized capacitors deviate by 0.05 % of a step and the gain error is under 0.1 %. The calibration then costs 0.23 dB on sample 10 and between −0.12 dB and +0.04 dB on the others, which is the wander of the second step of the schedule. The study above found the same for drawn capacitors. The same seed draws the same mismatch at every corner, so the three columns are not independent samples.
+
+### Cost
+
+One sample of `sndr` took 17.3 s of one core at tt and 24.1 s at ff, model loads, the 19 analyses and the converter included (user and system time of `vetstage sndr` on tt and ff sample 1 of the sign-off run, on one otherwise idle core while five others ran `make mc-long`). The converter's part was 3.4 s. The ff sample costs more because its operating points take about 290 gmin steps against 170 at tt. Both lie within the 30 s per sample, and tt meets the aim of 20 s.
 
 ### Weight spread
 
@@ -112,11 +118,23 @@ The kit's cap_mim_m3_1 draws its mismatch per instance, and an element is unit i
 
 The measured spread agrees with the sizing's sigma within 2.2 %, so neither the kit's mismatch nor the sizing's figure needs correcting. The check pools the elements because ten samples scatter one element's sigma by about a quarter. With the window at 1.4, an intact stage would then put one of the 48 elements of a run outside it, as element 4 at ff shows. `make mc-long` runs 200 samples per corner, where an element's sigma scatters by 5 %, and holds every element to the window as well.
 
+### Long Monte Carlo
+
+`make mc-long` runs row 6 on 200 samples per corner outside CI and holds every element's spread to the window. At commit c59f182 on the schematic it gave:
+
+| Corner | Calibrated, worst (dB) | Calibrated, median (dB) | Raw, worst (dB) | Raw, median (dB) | Pooled spread ratio | Elements, lowest and highest ratio |
+|---|---|---|---|---|---|---|
+| tt | 57.96 | 58.16 | 58.06 | 58.20 | 1.000 | 0.938, 1.086 |
+| ss | 57.97 | 58.16 | 58.05 | 58.20 | 0.986 | 0.924, 1.070 |
+| ff | 57.96 | 58.16 | 58.05 | 58.20 | 1.015 | 0.952, 1.102 |
+
+The worst sample of the long run is sample 10 again, which the sign-off run holds too. Every element spreads within 8 % of the sizing's sigma at every corner. The run took 2440 s on five cores of the development machine and 179 core-minutes (user and system time of `make mc-long`), about 18 s per sample. Row 5 joins the run once the comparator and its offset bench are built.
+
 ### Second simulation
 
 `make weights` measures the weights of one sample (tt, mismatch seed 1) twice: by the `.ac` deck and by a transient of two warm-up conversions, one conversion with every select low and one with each select high alone (`src/vetstage/templates/weights/tran.sp.j2`). The input sits at −1 + 2/16 of the reference, so the residue is 0.5 V with no select high and near zero with one, and each residue is read as PHI2 starts to fall. The two must agree on every element's deviation within 0.2 of the predicted deviation sigma. Tests plant a factor of 2 in the deviations and a swap of two elements, both of which fail, and cases just inside and just past the bound (`tests/test_weights.py`).
 
-On the schematic the largest difference is 0.007 sigma (element 0), and the gain is 3.999078 by `.ac` and 3.998936 by the transient (`vetstage weights` at commit 6398bb8, before the read-out moved half a nanosecond earlier to the start of the PHI2 edge). The transient costs about 220 s of one core, so CI runs it beside the sign-off run.
+On the schematic the largest difference is 0.007 sigma (element 0), and the gain is 3.999078 by `.ac` and 3.998935 by the transient (`make weights` in CI on a clean clone of commit ea587c7). The transient costs about 220 s of one core, so CI runs it beside the sign-off run.
 
 ## Speed
 
