@@ -168,4 +168,4 @@ Review of the row 6 method and the budgets
      - Benches started in the steady state would pass a CMFB that cannot leave its power-up state.
      - major
      - A ``startup`` bench per corner from the plain operating point, with a conversion limit and a goal on the common-mode step, also at the slow and cold crossing. The steady-state values are derived per corner and sample.
-     - The ``startup`` bench and its stretch row in ``signoff run`` (at rest after 18 conversions at tt, ss and ff), its run in ``make crossings``, and ``tests/test_startup.py``. ``settle`` and ``power`` derive their start from the run's own operating point, so each corner and sample gets its own.
+     - The ``startup`` bench and its stretch row in ``signoff run`` (at rest after 18 conversions at tt, ss and ff), its run at the slow and cold crossing in ``make crossings`` (at rest after 19), and ``tests/test_startup.py``. ``settle`` and ``power`` derive their start from the run's own operating point, so each corner and sample gets its own.

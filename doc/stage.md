@@ -106,7 +106,7 @@ Starting in the steady state hides whether the CMFB can leave the power-up state
 | Last common-mode step | 0.116 mV | 0.114 mV | 0.138 mV |
 | Output common mode at the end | 0.922 V | 0.919 V | 0.925 V |
 
-These are from `signoff run signoff/stage.toml` at commit 6398bb8 on the schematic. The end values agree with the reset common mode of `settle` (0.922 V at tt and 0.920 V at ss), so the loop comes to the same point from 0 V as the steady start sets. A second stable point would show as a common mode at rest elsewhere.
+These are from `signoff run signoff/stage.toml` at commit 6398bb8 on the schematic. At the slow and cold crossing (ss, −40 °C, 1.62 V) the common mode comes to rest after 19 conversions at 0.921 V, with a last step of 0.167 mV (`crossings.run_startup` at commit 79ffafa, as `make crossings` runs it). The end values agree with the reset common mode of `settle` (0.922 V at tt and 0.920 V at ss), so the loop comes to the same point from 0 V as the steady start sets. A second stable point would show as a common mode at rest elsewhere.
 
 ## Supply current (row 3)
 
