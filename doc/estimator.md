@@ -104,7 +104,7 @@ Row 6 holds with 2 dB to spare at every corner. The stage is already close to th
 
 ### Cost
 
-One sample of `sndr` took 17.3 s of one core at tt and 24.1 s at ff, model loads, the 19 analyses and the converter included (user and system time of `vetstage sndr` on tt and ff sample 1 of the sign-off run, on one otherwise idle core while five others ran `make mc-long`). The converter's part was 3.4 s. The ff sample costs more because its operating points take about 290 gmin steps against 170 at tt. Both lie within the 30 s per sample, and tt meets the aim of 20 s.
+One sample of `sndr` took 17.3 s of one core at tt and 24.1 s at ff, model loads, the 19 analyses and the converter included (user and system time of `vetstage sndr` on tt and ff sample 1 of the sign-off run, on one otherwise idle core while five others ran `make mc-long`). The converter's part was 3.4 s. The ff sample costs more because each of its operating points takes about 290 Newton iterations of gmin stepping against 170 at tt. Both lie within the 30 s per sample, and tt meets the aim of 20 s.
 
 ### Weight spread
 
@@ -128,7 +128,7 @@ The measured spread agrees with the sizing's sigma within 2.2 %, so neither the 
 | ss | 57.97 | 58.16 | 58.05 | 58.20 | 0.986 | 0.924, 1.070 |
 | ff | 57.96 | 58.16 | 58.05 | 58.20 | 1.015 | 0.952, 1.102 |
 
-The worst sample of the long run is sample 10 again, which the sign-off run holds too. Every element spreads within 8 % of the sizing's sigma at every corner. The run took 2440 s on five cores of the development machine and 179 core-minutes (user and system time of `make mc-long`), about 18 s per sample. Row 5 joins the run once the comparator and its offset bench are built.
+The worst sample of the long run is sample 10 again, which the sign-off run holds too. Every element spreads within 10 % of the sizing's sigma at every corner. The run took 2440 s on five cores of the development machine and 179 core-minutes (user and system time of `make mc-long`), about 18 s per sample. Row 5 joins the run once the comparator and its offset bench are built.
 
 ### Second simulation
 
