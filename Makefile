@@ -92,12 +92,12 @@ weights: netlists build/sizing/stage.json
 
 # the spread of the weights that the sndr runs of the last signoff run measured
 weight-spread: build/sizing/stage.json
-	$(VETSTAGE) weight-spread build/signoff/stage/spec/sndr --sizes build/sizing/stage.json --out build/weights
+	$(VETSTAGE) weight-spread build/signoff/stage/spec/sndr --corners tt,ss,ff --samples 10 --sizes build/sizing/stage.json --out build/weights
 
 # row 6 on 200 mismatch samples per corner, and the spread of every element's weight, outside CI
 mc-long: netlists build/sizing/stage.json
 	signoff sim signoff/stage.toml sndr --schematic --samples 200
-	$(VETSTAGE) weight-spread build/signoff/stage.sim.sndr/spec/sndr --each --sizes build/sizing/stage.json --out build/mc-long
+	$(VETSTAGE) weight-spread build/signoff/stage.sim.sndr/spec/sndr --each --corners tt,ss,ff --samples 200 --sizes build/sizing/stage.json --out build/mc-long
 
 # once before the corners count as closed, not in CI
 crossings: netlists

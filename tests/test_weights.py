@@ -251,3 +251,28 @@ def test_a_long_run_holds_every_element(tmp_path, each, within):
     text, inside = compare.spread(sizes, tmp_path / "runs", tmp_path / "out", each=each)
     assert inside is within
     assert re.search(r"\(element \d+\), 1\.4[1-9]\d \(element 4\) \|", text)
+
+
+# a run that misses a corner or a sample
+
+def test_spread_of_runs_missing_a_corner_or_a_sample_fails(tmp_path):
+    sizes = tmp_path / "stage.json"
+    sizes.write_text(json.dumps(SIZES))
+    for corner in ("tt", "ss"):
+        _write_samples(tmp_path / "runs", corner, samples_with(1.0))
+    compare.spread(sizes, tmp_path / "runs", tmp_path / "out", corners=["ss", "tt"], samples=10)
+    with pytest.raises(stage_weights.WeightsError, match="hold corners ss, tt, not ff, ss, tt"):
+        compare.spread(sizes, tmp_path / "runs", tmp_path / "out", corners=["tt", "ss", "ff"], samples=10)
+    with pytest.raises(stage_weights.WeightsError, match="do not hold samples 1 to 11"):
+        compare.spread(sizes, tmp_path / "runs", tmp_path / "out", corners=["ss", "tt"], samples=11)
+    (tmp_path / "runs" / "sndr" / "tt_sample_4" / "weights.json").unlink()
+    with pytest.raises(stage_weights.WeightsError, match="runs of tt do not hold samples 1 to 10"):
+        compare.spread(sizes, tmp_path / "runs", tmp_path / "out", corners=["ss", "tt"], samples=10)
+
+
+def test_ac_responses_without_every_select_high_fail():
+    values = {f"response_{name}": value for name, value in responses(np.full(16, STEP)).items()}
+    assert stage_weights.read_ac(values, SIZES).gain == pytest.approx(4.0)
+    del values["response_high"]
+    with pytest.raises(stage_weights.WeightsError, match="no response for pattern high"):
+        stage_weights.read_ac(values, SIZES)

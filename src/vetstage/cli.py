@@ -138,7 +138,9 @@ def _weights(arguments):
 def _spread(arguments):
     from vetstage.benches import compare
 
-    text, within = compare.spread(arguments.sizes, arguments.runs, Path(arguments.out), arguments.each)
+    corners = arguments.corners.split(",") if arguments.corners else None
+    text, within = compare.spread(arguments.sizes, arguments.runs, Path(arguments.out), arguments.each, corners,
+                                  arguments.samples)
     print(text, end="")
     if not within:
         raise compare.stage_weights.WeightsError("the weight spread lies outside its window; see " + arguments.out)
@@ -233,6 +235,8 @@ def main(argv=None):
                                   help="spread of the sndr bench's weights over the samples of each corner")
     command.add_argument("runs", help="folder holding the sndr runs of signoff")
     command.add_argument("--each", action="store_true", help="hold every element to the window too, for long runs")
+    command.add_argument("--corners", default=None, help="the corners the runs must hold, comma separated")
+    command.add_argument("--samples", type=int, default=None, help="the samples, 1 to N, that each corner must hold")
     command.add_argument("--sizes", default=str(netlists.SIZES))
     command.add_argument("--out", default="build/weights")
     command.set_defaults(run=_spread)

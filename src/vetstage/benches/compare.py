@@ -60,22 +60,29 @@ def collect(runs):
     return corners
 
 
-def spread(sizes_path, runs, out, each=False):
+def spread(sizes_path, runs, out, each=False, corners=None, samples=None):
     """The pooled spread of each corner's samples against the sizing's sigma; report text and whether all lie within.
 
-    each holds every element to the window as well, which only a long run can.
+    each holds every element to the window as well, which only a long run can. corners and
+    samples, where given, are the corners and the count of samples that the runs must hold.
     """
     sizes = json.loads(Path(sizes_path).read_text())
     sigma = stage_weights.deviation_sigma(sizes)
+    found = collect(runs)
+    if corners is not None and sorted(found) != sorted(corners):
+        raise stage_weights.WeightsError(f"the runs hold corners {', '.join(sorted(found))}, not {', '.join(sorted(corners))}")
+    short = [corner for corner, kept in sorted(found.items()) if samples is not None and sorted(kept) != list(range(1, samples + 1))]
+    if short:
+        raise stage_weights.WeightsError(f"the runs of {', '.join(short)} do not hold samples 1 to {samples}")
     rows = ["| Corner | Samples | Spread (% of a step) | Predicted (% of a step) | Ratio | Elements, lowest and highest ratio |",
             "|---|---|---|---|---|---|"]
     within = True
-    for corner, samples in sorted(collect(runs).items()):
-        steps = np.array([samples[seed] for seed in sorted(samples)])
+    for corner, kept in sorted(found.items()):
+        steps = np.array([kept[seed] for seed in sorted(kept)])
         measured, ratio, inside = stage_weights.spread(steps, sigma)
         ratios, every = stage_weights.element_spread(steps, sigma)
         within &= inside and (every or not each)
-        rows.append(f"| {corner} | {len(samples)} | {measured * 100:.4f} | {sigma * 100:.4f} | {ratio:.3f} | "
+        rows.append(f"| {corner} | {len(kept)} | {measured * 100:.4f} | {sigma * 100:.4f} | {ratio:.3f} | "
                     f"{ratios.min():.3f} (element {int(ratios.argmin())}), {ratios.max():.3f} (element {int(ratios.argmax())}) |")
     held = "the pooled ratio and every element's ratio" if each else "the pooled ratio"
     text = (f"Written by vetstage weight-spread from {runs}.\n\n" + "\n".join(rows) + "\n\n"

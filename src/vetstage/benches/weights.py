@@ -100,15 +100,16 @@ def transient_deck(result, arch, header, netlist):
 
 # reading
 
-def from_responses(responses, result):
+def from_responses(responses, result, whole=False):
     """Weights from the residue of each pattern: every select low and each one high alone.
 
     Raising X_i moves the DAC up by Δ_i, so the residue falls by G Δ_i. The steps are
     normalised to add up to 2, as Δ_i = 2 C_i / Σ C_j does, so the gain G is half the sum
-    of the falls. Where every select high was run too, its fall must match that sum.
+    of the falls. Where every select high was run too, its fall must match that sum, and
+    whole says that it must have been run.
     """
     units = units_of(result)
-    names = ["low"] + [f"x{index}" for index in range(units)]
+    names = ["low"] + [f"x{index}" for index in range(units)] + (["high"] if whole else [])
     missing = [name for name in names if name not in responses]
     if missing:
         raise WeightsError(f"no response for pattern {', '.join(missing)}")
@@ -139,7 +140,7 @@ def from_responses(responses, result):
 def read_ac(printed, result):
     prefix = "response_"
     return from_responses({name[len(prefix):]: value for name, value in printed.items() if name.startswith(prefix)},
-                          result)
+                          result, whole=True)
 
 
 def read_transient(printed, result):
