@@ -96,12 +96,11 @@ Xdut VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 {% for i i
 
 * KLU gave the same figures as the default solver in about three quarters of the time
 .options klu
+{{ clocking.accuracy() }}
 
 .control
 * The CMFB starts in its switched steady state, so {{ warmup }} conversions precede the measured eight.
-* Keep the 0.5 ns step, because with 1 ns the common mode jumped by up to 1.9 mV between
-* conversions at ff.
-tran {{ step }}n {{ stop }}n
+tran {{ step }}n {{ stop }}n 0 5n
 
 * average current that each source delivers over the eight measured periods, which start
 * and end in the middle of a gap, so every clock edge is counted exactly once

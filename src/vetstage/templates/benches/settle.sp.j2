@@ -82,8 +82,10 @@ Cloadn VOUTN 0 {cload}
 
 Xdut VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 {% for i in range(units) %}X{{ i }} {% endfor %}VDD VSS stage
 
+{{ clocking.accuracy() }}
+
 .control
-tran 0.5n {{ stop }}n
+tran 0.5n {{ stop }}n 0 5n
 let residue_diff = v(VOUTP) - v(VOUTN)
 let input_diff = v(VINP) - v(VINN)
 meas tran residue_settled find residue_diff at={{ settled_at }}n

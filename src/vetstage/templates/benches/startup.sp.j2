@@ -59,8 +59,10 @@ Cloadn VOUTN 0 {cload}
 
 Xdut VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 {% for i in range(units) %}X{{ i }} {% endfor %}VDD VSS stage
 
+{{ clocking.accuracy() }}
+
 .control
-tran 0.5n {{ conversions * period }}n
+tran 0.5n {{ conversions * period }}n 0 5n
 
 * output common mode at the end of every reset
 let common = (v(VOUTP) + v(VOUTN)) / 2
