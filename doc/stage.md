@@ -52,14 +52,14 @@ The run fails with an `Error:` line when the 2 µs value is more than 1 % from g
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Settling error (row 2, at most 0.05 %) | 0.00035 % | 0.0064 % | 0.00004 % |
-| Settling error with the input common mode at 0.8 V | 0.00018 % | 0.0049 % | 0.00004 % |
-| Settling error with the input common mode at 1.0 V | 0.0010 % | 0.0102 % | 0.00004 % |
-| Settling error for a residue of 0.15 V (ss only) | | 0.0005 % | |
-| Gain error of the 2 µs value against gA (Vin − Σ Δ_i x_i) | −0.042 % | −0.061 % | −0.060 % |
-| Lowest and highest output | 0.486 V, 1.363 V | 0.480 V, 1.356 V | 0.490 V, 1.369 V |
+| Settling error (row 2, at most 0.05 %) | 0.00031 % | 0.0063 % | 0.000035 % |
+| Settling error with the input common mode at 0.8 V | 0.00016 % | 0.0048 % | 0.000045 % |
+| Settling error with the input common mode at 1.0 V | 0.00092 % | 0.0100 % | 0.000045 % |
+| Settling error for a residue of 0.15 V (ss only) | | 0.00045 % | |
+| Gain error of the 2 µs value against gA (Vin − Σ Δ_i x_i) | −0.053 % | −0.060 % | −0.063 % |
+| Lowest and highest output | 0.486 V, 1.362 V | 0.481 V, 1.356 V | 0.487 V, 1.366 V |
 
-The deck runs at ngspice's default tolerances. With reltol at 1e-4 and 1e-5 the settling error moved from 0.00641 % to 0.00648 % and 0.00648 % at ss, and from 0.00035 % to 0.00035 % and 0.00035 % at tt (ngspice runs of the netlisted deck on the schematic), so the figure is not limited by the solver.
+These are from `signoff run signoff/stage.toml` at commit 575add9. The integration settings of the transient benches are described under "Transient accuracy" below.
 
 The input common-mode rows and the small residue are stretch rows of our own, each held by a goal at the row 2 limit (`signoff/stage.toml`). The sizing predicted 0.0005 %, 0.0053 % and 0.00002 % for the schematic at the three corners (build/sizing/report.md), so the model is within a factor of 1.3 at ss, where the row is decided.
 
@@ -93,7 +93,27 @@ From the plain operating point resamp's CMFB holds no charge, the outputs sit ne
 | ngspice time of `settle`, one core | 428 s | 122 s |
 | ngspice time of `power`, one core | 376 s | 173 s |
 
-The old figures are from the decks of commit 9602452 under `signoff sim` (settle at tt and ss, power at tt), the new ones from `signoff run signoff/stage.toml` at commit 6398bb8. The times are the user and system time of ngspice on the sign-off decks at tt, run again seven at a time on the 8-core development machine, so they are longer than on an idle machine. At ss, where row 2 is decided, the settling error was 0.006415 % before and is 0.00641 % now. The larger common-mode step of `settle` is the residue pattern's own pull on the common mode, which two conversions do not finish. Across every run of the sign-off, the largest step is 0.68 mV in `settle` and 0.60 mV in `power`, both at ff.
+The old figures are from the decks of commit 9602452 under `signoff sim` (settle at tt and ss, power at tt), the new ones from `signoff run signoff/stage.toml` at commit 6398bb8. The times are the user and system time of ngspice on the sign-off decks at tt, run again seven at a time on the 8-core development machine, so they are longer than on an idle machine. At ss, where row 2 is decided, the settling error was 0.006415 % before and is 0.00641 % now. The larger common-mode step of `settle` is the residue pattern's own pull on the common mode, which two conversions do not finish. Across every run of that sign-off, the largest step was 0.68 mV in `settle` and 0.60 mV in `power`, both at ff. With the integration settings below (commit 575add9) they are 0.33 mV and 0.26 mV.
+
+### Transient accuracy
+
+`power`, `settle` and `startup` hold ngspice's local truncation error at trtol = 1 instead of the default 7, and bound the step at 5 ns (`accuracy` in `conversions.j2`). They used to run at the default with a 0.5 ns bound. At ff that was not enough. The output common mode of `power` moved by 0.58 mV per conversion at a 0.5 ns bound, by 1.47 mV at 0.25 ns and by 1.71 mV at 1 ns, 2 ns and 5 ns, and its highest output lay 16 mV to 25 mV below the value that tighter settings agree on. With trtol = 1 the same deck gave 0.34 mV at a 0.5 ns bound and 0.26 mV at 5 ns, with highest outputs 0.05 mV apart. reltol = 1e-4 at the default trtol with a 2 ns bound gave 0.33 mV and a highest output 0.4 mV from theirs, and the gear method 0.29 mV. The common mode is what the switched-capacitor CMFB stores from conversion to conversion, so the trapezoidal rule's error at the switch edges added up there.
+
+| Figure | Default tolerances, 0.5 ns bound | trtol = 1, 5 ns bound |
+|---|---|---|
+| Settling error, tt | 0.00035 % | 0.00031 % |
+| Settling error, ss | 0.00641 % | 0.0063 % |
+| Settling error, ff | 0.00004 % | 0.000035 % |
+| Gain error of the 2 µs value, tt | −0.042 % | −0.053 % |
+| Row 3, tt | 88.08 µA | 88.01 µA |
+| Row 3, ff | 87.47 µA | 87.33 µA |
+| Common-mode step of `power`, ff | 0.58 mV | 0.26 mV |
+| Output common mode at the end of `startup`, ff | 0.925 V | 0.923 V |
+| Time of the `power` run at ff | 230 s | 81 s |
+| Time of the `settle` run at ss | 134 s | 31 s |
+| Time of the `startup` run at ff | 407 s | 194 s |
+
+The figures are from `signoff run signoff/stage.toml` at commit aeef2f7 and at commit 575add9 on the 8-core development machine, and the times are each run's wall time within them (from its deck's writing to its log's last line), with up to eight runs at once. The settling error at ss with trtol = 1 and a 0.5 ns bound was 0.0065 %. The gain error of `settle` moved by up to 0.006 % between the settings that agreed on the common mode, and by up to 0.015 % from the default, so we take it as known to about 0.01 %, against the 1 % at which the bench fails. These comparisons were ngspice runs of the sign-off decks of commit aeef2f7 with the settings edited in. The whole `signoff run` at commit 575add9 took 404 s and 39 core-minutes (user and system time) on that machine.
 
 ### Start-up
 
@@ -103,10 +123,10 @@ Starting in the steady state hides whether the CMFB can leave the power-up state
 |---|---|---|---|
 | Output common mode at the start | 0.9 mV | 1.2 mV | 0.4 mV |
 | Conversions to rest | 18 | 18 | 18 |
-| Last common-mode step | 0.116 mV | 0.114 mV | 0.138 mV |
-| Output common mode at the end | 0.922 V | 0.919 V | 0.925 V |
+| Last common-mode step | 0.123 mV | 0.116 mV | 0.148 mV |
+| Output common mode at the end | 0.921 V | 0.920 V | 0.923 V |
 
-These are from `signoff run signoff/stage.toml` at commit 6398bb8 on the schematic. At the slow and cold crossing (ss, −40 °C, 1.62 V) the common mode comes to rest after 19 conversions at 0.921 V, with a last step of 0.167 mV (`crossings.run_startup` at commit 79ffafa, as `make crossings` runs it). The end values agree with the reset common mode of `settle` (0.922 V at tt and 0.920 V at ss), so the loop comes to the same point from 0 V as the steady start sets. A second stable point would show as a common mode at rest elsewhere.
+These are from `signoff run signoff/stage.toml` at commit 575add9 on the schematic. At the slow and cold crossing (ss, −40 °C, 1.62 V) the common mode comes to rest after 19 conversions at 0.921 V, with a last step of 0.167 mV (`crossings.run_startup` at commit 79ffafa, as `make crossings` runs it). The end values agree with the reset common mode of `settle` (0.922 V at tt and 0.920 V at ss), so the loop comes to the same point from 0 V as the steady start sets. A second stable point would show as a common mode at rest elsewhere.
 
 ## Supply current (row 3)
 
@@ -114,17 +134,17 @@ The `power` testbench (`xschem/tb_stage_power.sch`) starts resamp's CMFB in its 
 
 | Source (µA) | Predicted | tt | ss | ff |
 |---|---|---|---|---|
-| VDD | 75.6 | 66.69 | 66.62 | 66.24 |
+| VDD | 75.6 | 66.66 | 66.57 | 66.14 |
 | IBIAS | 5.0 | 5.00 | 5.00 | 5.00 |
-| VREFP | 3.0 with VREFN | 0.73 | 0.78 | 0.65 |
-| VREFN (sinks) | | 0.66 | 0.76 | 0.57 |
-| VCM, VCMI | 0 | below 0.002 | below 0.003 | below 0.001 |
+| VREFP | 3.0 with VREFN | 0.70 | 0.77 | 0.63 |
+| VREFN (sinks) | | 0.66 | 0.77 | 0.55 |
+| VCM, VCMI | 0 | below 0.001 | below 0.001 | below 0.001 |
 | comparators and ladder (budget) | 15.0 | 15 | 15 | 15 |
-| Row 3 (at most 200 µA) | 98.6 | 88.08 | 88.16 | 87.47 |
+| Row 3 (at most 200 µA) | 98.6 | 88.01 | 88.12 | 87.33 |
 
-The prediction is build/sizing/report.md, and the measured figures are from `signoff run signoff/stage.toml` on the schematic. The sizing takes the amplifier's branches at the corner where they are largest, with the tail mirror's loss and the first-stage loop's shift of the second stage (35.5 µA for both sides at tt instead of the nominal 40 µA). A run of the same deck at ff with resamp on a supply of its own (an ngspice run outside signoff) gave 60.6 µA for resamp and 5.6 µA for the clock buffers, select logic and select inverters. Against the same corner the sizing predicts 63.2 µA for resamp's branches and charges 10.2 µA for every clocked gate, so of the 9.4 µA gap at VDD, 4.6 µA is in the clocked gates, 2.6 µA is resamp itself at ff, and the rest is the largest corner (ss) that the prediction takes. The sizing charges each gate with its on-state capacitance through the whole supply, while a switch whose channel sits near 0.9 V forms its channel only over the top part of the swing. That estimate is an upper bound, and we keep it.
+The prediction is build/sizing/report.md, and the measured figures are from `signoff run signoff/stage.toml` at commit 575add9 on the schematic. The sizing takes the amplifier's branches at the corner where they are largest, with the tail mirror's loss and the first-stage loop's shift of the second stage (35.5 µA for both sides at tt instead of the nominal 40 µA). A run of the same deck at ff with resamp on a supply of its own (an ngspice run outside signoff) gave 60.6 µA for resamp and 5.6 µA for the clock buffers, select logic and select inverters. Against the same corner the sizing predicts 63.2 µA for resamp's branches and charges 10.2 µA for every clocked gate, so of the 9.4 µA gap at VDD, 4.6 µA is in the clocked gates, 2.6 µA is resamp itself at ff, and the rest is the largest corner (ss) that the prediction takes. The sizing charges each gate with its on-state capacitance through the whole supply, while a switch whose channel sits near 0.9 V forms its channel only over the top part of the swing. That estimate is an upper bound, and we keep it.
 
-An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs the same testbench on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. The samples draw 81.9 µA to 90.6 µA. Over those samples the output common mode moved by at most 0.57 mV per conversion once the measured conversions began, against the 1 mV at which the run fails.
+An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs the same testbench on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. The samples draw 81.8 µA to 90.5 µA (commit 575add9). Over those samples the output common mode moved by at most 0.22 mV per conversion once the measured conversions began, against the 1 mV at which the run fails.
 
 ## Small-signal testbenches
 
