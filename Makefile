@@ -24,7 +24,7 @@ BENCHES := $(foreach testbench,$(TESTBENCHES),$(call bench_of,$(testbench)))
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_PATH := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 
-.PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck calibrate weights weight-spread mc-long crossings bench test clean
+.PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck calibrate weights weight-spread offset-check mc-long crossings bench test clean
 
 all: stage
 
@@ -94,10 +94,16 @@ weights: netlists build/sizing/stage.json
 weight-spread: build/sizing/stage.json
 	$(VETSTAGE) weight-spread build/signoff/stage/spec/sndr --corners tt,ss,ff --samples 10 --sizes build/sizing/stage.json --out build/weights
 
-# row 6 on 200 mismatch samples per corner, and the spread of every element's weight, outside CI
+# row 6 on 200 mismatch samples per corner, and the spread of every element's weight, and row 5
+# on 400, outside CI
 mc-long: netlists build/sizing/stage.json
+	signoff sim signoff/stage.toml offset --schematic --samples 400
 	signoff sim signoff/stage.toml sndr --schematic --samples 200
 	$(VETSTAGE) weight-spread build/signoff/stage.sim.sndr/spec/sndr --each --corners tt,ss,ff --samples 200 --sizes build/sizing/stage.json --out build/mc-long
+
+# row 5's offset sigma at tt in the last signoff run against the one that sizing rule 3 predicts
+offset-check: build/sizing/stage.json
+	$(VETSTAGE) offset-check --sizes build/sizing/stage.json --values build/signoff/stage/spec/values.csv --out build/sizing/offset_check.json
 
 # once before the corners count as closed, not in CI
 crossings: netlists

@@ -41,6 +41,19 @@ def _size(arguments):
     print(f"wrote {path} and its report in {time.monotonic() - started:.1f} s")
 
 
+def _offset_check(arguments):
+    from vetstage.benches import offset
+    try:
+        report = offset.check(arguments.sizes, arguments.values, arguments.out, arguments.corner, arguments.samples)
+    except offset.OffsetError as error:
+        raise SystemExit(f"offset-check: {error}")
+    print(f"offset-check {report['corner']}: predicted {report['predicted_sigma_mv']:.3f} mV, measured "
+          f"{report['measured_sigma_mv']:.3f} mV over {report['samples']} samples (mean {report['measured_mean_mv']:+.3f} mV), "
+          f"ratio {report['ratio']:.2f}")
+    if not report["agree"]:
+        raise SystemExit(f"offset-check: the ratio lies outside 1/{report['tolerance']:g} to {report['tolerance']:g}")
+
+
 def _crosscheck(arguments):
     stage = spec.load(arguments.spec, arguments.limits)
     result = json.loads(Path(arguments.sizes).read_text())
@@ -184,6 +197,14 @@ def main(argv=None):
     command.add_argument("--stage-netlist", default="build/xschem/stage.spice")
     command.add_argument("--out", default="build/sizing")
     command.set_defaults(run=_crosscheck)
+
+    command = commands.add_parser("offset-check", help="row 5's offset sigma from the sign-off run against sizing rule 3")
+    command.add_argument("--sizes", default=str(netlists.SIZES))
+    command.add_argument("--values", default="build/signoff/stage/spec/values.csv")
+    command.add_argument("--out", default="build/sizing/offset_check.json")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--samples", type=int, default=40)
+    command.set_defaults(run=_offset_check)
 
     command = commands.add_parser("crossings", help="the benches of resamp and the stage at the crossings, outside CI")
     command.add_argument("--stage-netlist", default="build/xschem/stage.spice")

@@ -31,6 +31,11 @@ STAGE_PORTS = [
     ("PHI1", "in"), ("PHI1E", "in"), ("PHI2", "in"), *[(f"X{i}", "in") for i in range(UNITS)],
     ("VDD", "inout"), ("VSS", "inout"),
 ]
+COMPARATOR_PORTS = [
+    ("VINP", "in"), ("VINN", "in"), ("REFP", "in"), ("REFN", "in"), ("VCM", "in"),
+    ("PHI1", "in"), ("PHI1B", "in"), ("PHI1E", "in"), ("PHI2", "in"), ("PHI2B", "in"),
+    ("D", "out"), ("VDD", "inout"), ("VSS", "inout"),
+]
 GRID_UM = 0.005
 FINGER_UM = 5.0
 
@@ -203,6 +208,55 @@ def capdac(result):
     return devices
 
 
+def comparator(result, logic):
+    """StrongARM behind two threshold capacitors a side, with a NOR latch on its buffered outputs."""
+    size = result["comparator"]
+    side, switch, reset = size["threshold_side_um"], size["input_switch_um"], size["reset_switch_um"]
+    devices = [
+        # bottom plates: the input in phase 1, the threshold tap until phase 1 starts again
+        *_gate("SIP", "bp", "VINP", "PHI1", "PHI1B", switch),
+        *_gate("SIN", "bn", "VINN", "PHI1", "PHI1B", switch),
+        *_gate("SRP", "bp", "REFP", "PHI1B", "PHI1", switch),
+        *_gate("SRN", "bn", "REFN", "PHI1B", "PHI1", switch),
+
+        # top plates on the latch inputs, reset to VCM in phase 2
+        *_gate("SCP", "gp", "VCM", "PHI2", "PHI2B", reset),
+        *_gate("SCN", "gn", "VCM", "PHI2", "PHI2B", reset),
+    ]
+    for letter, top, bottom in (("P", "gp", "bp"), ("N", "gn", "bn")):
+        devices += [Device(f"C{letter}{i}", "mim", {"c0": top, "c1": bottom}, side, side)
+                    for i in range(size["threshold_units"])]
+
+    # It decides when PHI1E falls and resets when PHI2 rises, so the latch inputs are released
+    # at the end of phase 2 with both sides in reset, whatever the last decision was.
+    devices += _nor("CK", "PHI1E", "PHI2", "clk", logic)
+
+    pair, latch_n, latch_p, tail, pull = (size[key] for key in ("pair", "latch_nfet", "latch_pfet", "tail", "reset_pfet"))
+    count, finger = _fingers(pair[0])
+    devices += [
+        _nfet("MT", "tail", "clk", "VSS", *tail, role="tail"),
+        _nfet("M1P", "p", "gp", "tail", finger, pair[1], count, role="pair"),
+        _nfet("M1N", "q", "gn", "tail", finger, pair[1], count, role="pair"),
+        _nfet("M2P", "x", "y", "p", *latch_n, role="latch"),
+        _nfet("M2N", "y", "x", "q", *latch_n, role="latch"),
+        _pfet("M3P", "x", "y", "VDD", *latch_p, role="latch"),
+        _pfet("M3N", "y", "x", "VDD", *latch_p, role="latch"),
+        _pfet("MRX", "x", "clk", "VDD", *pull, role="reset"),
+        _pfet("MRY", "y", "clk", "VDD", *pull, role="reset"),
+        _pfet("MRP", "p", "clk", "VDD", *pull, role="reset"),
+        _pfet("MRQ", "q", "clk", "VDD", *pull, role="reset"),
+    ]
+
+    # Inverters first, because a latch gate on x and y would load them by the held decision
+    # (a NAND latch there gave 9.8 mV of offset without mismatch). x falls when VINP wins.
+    width, length = logic["nfet_width_um"], logic["length_um"]
+    devices += _inverter("IX", "x", "xb", width, logic["pfet_width_um"], length)
+    devices += _inverter("IY", "y", "yb", width, logic["pfet_width_um"], length)
+    devices += _nor("LB", "xb", "D", "db", logic)
+    devices += _nor("LD", "yb", "db", "D", logic)
+    return devices
+
+
 def _inverter(name, a, y, nfet_width, pfet_width, length):
     n_count, n_finger = _fingers(nfet_width)
     p_count, p_finger = _fingers(pfet_width)
@@ -347,5 +401,6 @@ def subcircuits(name, result, written=None):
 CELLS = {
     "resamp": {"ports": RESAMP_PORTS, "devices": lambda result: resamp(result["resamp"])},
     "capdac": {"ports": CAPDAC_PORTS, "devices": capdac},
+    "comparator": {"ports": COMPARATOR_PORTS, "devices": lambda result: comparator(result, result["stage"]["logic"])},
     "stage": {"ports": STAGE_PORTS, "devices": lambda result: stage(result)},
 }

@@ -6,7 +6,7 @@ import math
 from pathlib import Path
 
 from vetstage import gmid, netlists
-from vetstage.sizing import amplifier, mirror, rules, switches
+from vetstage.sizing import amplifier, comparator, mirror, rules, switches
 
 ITERATIONS = 8
 CROSSING = "cold"
@@ -169,7 +169,7 @@ def _noise(spec, sized):
     return caps.track_noise_v, amplify, math.hypot(caps.track_noise_v, amplify)
 
 
-def size(spec, tables, switch_table):
+def size(spec, tables, switch_table, coefficients):
     """The noise split, and with it Ceq, Cc and the amplifier, that draws the least stage current."""
     sizing = spec["sizing"]
     passive = passives(spec)
@@ -206,10 +206,11 @@ def size(spec, tables, switch_table):
     total = sum(branches.values())
     if total > limit:
         raise rules.InfeasibleError(f"the stage draws {total * 1e6:.0f} uA, above the {limit * 1e6:.0f} uA allowed")
-    return _result(spec, sized, noise, widths, branches, total, offset, redundancy, tried)
+    comparators = comparator.size(spec, coefficients, offset)
+    return _result(spec, sized, noise, widths, branches, total, offset, redundancy, tried, comparators)
 
 
-def _result(spec, sized, noise, widths, branches, total, offset, redundancy, tried):
+def _result(spec, sized, noise, widths, branches, total, offset, redundancy, tried, comparators):
     sizing = spec["sizing"]
     caps, drawn, figures = sized.caps, sized.drawn, {figure.name: figure for figure in sized.figures}
     typical = figures[amplifier.DESIGN_CORNER]
@@ -251,7 +252,7 @@ def _result(spec, sized, noise, widths, branches, total, offset, redundancy, tri
             "layout_allowance": sizing["layout_allowance"],
             "corners": {name: amplifier.as_dict(figure) for name, figure in figures.items()},
         },
-        "comparator": {"offset_sigma_v": offset, "redundancy_v": redundancy},
+        "comparator": {"offset_sigma_v": offset, "redundancy_v": redundancy, **comparators},
         "switches": widths,
         "noise": {"track_v": noise[0], "amplify_v": noise[1], "total_v": noise[2],
                   "track_share_v": caps.track_share_v, "amplify_share_v": share, "splits": tried},

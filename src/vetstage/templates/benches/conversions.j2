@@ -52,9 +52,9 @@ Sstart start xdut.xresamp.ctrl release 0 starting
 
 {#- Integration of the transient benches that switch the stage (power, settle, startup). -#}
 {%- macro accuracy() -%}
-* Local truncation error held at trtol = 1 (the default is 7) and the step bounded at 5 ns by
-* each tran line. With the default the trapezoidal rule let the output common mode at ff move
-* by 0.6 to 1.7 mV per conversion at step bounds from 0.25 ns to 5 ns; with trtol = 1 it moved
-* by 0.26 to 0.34 mV at 0.5 ns and 5 ns alike, in a third of the time of the old 0.5 ns bound.
+* Local truncation error held at trtol = 1 (the default is 7), with the step bound on each tran
+* line. With the default the trapezoidal rule let the output common mode at ff move by 0.6 to
+* 1.7 mV per conversion at step bounds from 0.25 ns to 5 ns; with trtol = 1 it moved by 0.26 to
+* 0.34 mV at 0.5 ns and 5 ns alike.
 .options trtol=1
 {%- endmacro %}

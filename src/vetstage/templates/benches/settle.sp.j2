@@ -85,7 +85,10 @@ Xdut VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 {% for i i
 {{ clocking.accuracy() }}
 
 .control
-tran 0.5n {{ stop }}n 0 5n
+* The step is bounded at 2 ns, not the 5 ns of power and startup, because the trapezoidal rule's
+* error on a decaying residue grows with the square of the step: at 5 ns the settling error of a
+* 25 ns first-order stand-in came out 2.3 % below its exact value.
+tran 0.5n {{ stop }}n 0 2n
 let residue_diff = v(VOUTP) - v(VOUTN)
 let input_diff = v(VINP) - v(VINN)
 meas tran residue_settled find residue_diff at={{ settled_at }}n
