@@ -39,7 +39,7 @@ stage: size emitted netlists layouts check-layout signoff crosscheck
 gmid: build/gmid/nfet_tt.csv
 size: build/sizing/stage.json
 
-build/gmid/nfet_tt.csv: signoff/stage.limits.toml $(VENV)/ready
+build/gmid/nfet_tt.csv: signoff/stage.limits.toml $(wildcard src/vetstage/sweeps/*.py) $(VENV)/ready
 	$(VETSTAGE) gmid --out build/gmid
 
 build/sizing/stage.json: build/gmid/nfet_tt.csv spec/stage.toml $(wildcard src/vetstage/sizing/*.py)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vetstage import cli, gmid, ngspice, spec
+from vetstage import cli, ngspice, spec
 from vetstage import sizing
 from vetstage.sizing import amplifier, loop, mirror, rules, switches
 

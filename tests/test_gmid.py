@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vetstage import cli, gmid, ngspice
+from vetstage import cli, ngspice
 from vetstage.ngspice import SimulationError
+from vetstage.sweeps import gmid
 
 CASES = Path(__file__).parent / "cases" / "gmid"
 TABLE = CASES / "nfet_tt.csv"

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from vetstage import cli, emit, gmid, ngspice, sizing, spec
+from vetstage import cli, emit, ngspice, sizing, spec
 from vetstage.sizing import crosscheck, rules, switches
 
 ROOT = Path(__file__).parent.parent

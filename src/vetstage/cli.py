@@ -6,10 +6,11 @@ import sys
 import time
 from pathlib import Path
 
-from vetstage import emit, gmid, netlists, sizing, spec
+from vetstage import emit, netlists, sizing, spec
 from vetstage.layout import check
 from vetstage.ngspice import SimulationError
 from vetstage.sizing import crosscheck, rules, switches
+from vetstage.sweeps import gmid, switches as switch_sweep
 
 # what a command reports as its own failure, in one line and with exit status 1
 FAILURES = (spec.SpecError, rules.InfeasibleError, sizing.TableError, netlists.SizesError, check.LayoutError, SimulationError,
@@ -35,7 +36,7 @@ def _size(arguments):
     started = time.monotonic()
     stage = spec.load(arguments.spec, arguments.limits)
     tables = sizing.load_tables(arguments.tables, stage)
-    switch = switches.Conductance(switches.table_path(arguments.tables))
+    switch = switches.Conductance(switch_sweep.table_path(arguments.tables))
     result = sizing.size(stage, tables, switch)
     path = sizing.write(result, arguments.out)
     print(f"wrote {path} and its report in {time.monotonic() - started:.1f} s")

@@ -5,8 +5,9 @@ import json
 import math
 from pathlib import Path
 
-from vetstage import gmid, netlists
+from vetstage import netlists
 from vetstage.sizing import amplifier, mirror, rules, switches
+from vetstage.sweeps import gmid
 
 ITERATIONS = 8
 CROSSING = "cold"

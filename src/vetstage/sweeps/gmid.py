@@ -13,8 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from vetstage import ngspice
+from vetstage import ngspice, spec
 from vetstage.ngspice import SimulationError
+from vetstage.sweeps import mirror, switches
 
 LIMITS = Path("signoff/stage.limits.toml")
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
@@ -406,9 +407,6 @@ def _branch(path, length, rows):
 def main(out="build/gmid", jobs=None, limits=LIMITS, spec_path=None):
     """The device and switch tables at every corner, and the device tables at the slow and cold crossing
     that spec/stage.toml names (as corner "cold")."""
-    from vetstage import spec
-    from vetstage.sizing import mirror, switches
-
     started = time.monotonic()
     kit, corners = load_corners(limits)
     sizing = spec.load(spec_path or spec.SPEC, limits)["sizing"]

@@ -1,4 +1,4 @@
-"""Reading and writing the small CSV tables of the sizing sweeps."""
+"""Reading and writing the small CSV tables of the mirror and switch sweeps."""
 
 import os
 from pathlib import Path
