@@ -198,7 +198,7 @@ def main(argv=None):
     command.add_argument("--cell", default="resamp")
     command.set_defaults(run=_check_layout)
 
-    command = commands.add_parser("gmid", parents=[inputs], help="sweep the gm/ID tables of the 1.8 V devices")
+    command = commands.add_parser("gmid", parents=[inputs], help="sweep the gm/ID tables and the threshold mismatch of the 1.8 V devices")
     command.add_argument("--out", default="build/gmid")
     command.add_argument("--jobs", type=int, default=None)
     command.set_defaults(run=_gmid)

@@ -15,10 +15,9 @@ import numpy as np
 
 from vetstage import ngspice, spec
 from vetstage.ngspice import SimulationError
-from vetstage.sweeps import mirror, switches
+from vetstage.sweeps import DEVICES, mirror, mismatch, switches
 
 LIMITS = Path("signoff/stage.limits.toml")
-DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4)
 WIDTH = 10
 # fingers of 2.5 um, near the drawn ones, whose current per um is some 6 % below a 10 um finger's
@@ -405,18 +404,23 @@ def _branch(path, length, rows):
 # command
 
 def main(out="build/gmid", jobs=None, limits=LIMITS, spec_path=None):
-    """The device and switch tables at every corner, and the device tables at the slow and cold crossing
-    that spec/stage.toml names (as corner "cold")."""
+    """The device and switch tables at every corner, the device tables at the slow and cold crossing
+    that spec/stage.toml names (as corner "cold"), and the threshold mismatch at tt."""
     started = time.monotonic()
     kit, corners = load_corners(limits)
     sizing = spec.load(spec_path or spec.SPEC, limits)["sizing"]
     corners.append(Corner(CROSSING, sizing["switch_corner"], sizing["switch_vdd_v"], sizing["switch_temperature_c"]))
     with ThreadPoolExecutor(max_workers=2) as side:
+        # the mismatch sweep goes first, because its two sessions are the longest
+        pairs = side.submit(mismatch.sweep, out, tuple(DEVICES), kit=kit)
         crossing = side.submit(switches.sweep, out, sizing, kit)
         mirrors = [side.submit(mirror.sweep, out, corner, sizing["bias_length_um"], kit) for corner in corners]
         paths = sweep(out, corners, jobs=jobs, kit=kit, report=print)
         path, seconds = crossing.result()
         mirror_paths = [future.result()[0] for future in mirrors]
+        mismatch_path, mismatch_seconds = pairs.result()
     print(f"switch: {path} in {seconds:.1f} s")
-    print(f"gmid: {len(paths) + 1 + len(mirror_paths)} sessions in {time.monotonic() - started:.1f} s")
-    return paths + [path] + mirror_paths
+    print(f"mismatch: {mismatch_path} in {mismatch_seconds:.1f} s")
+    sessions = len(paths) + 1 + len(mirror_paths) + len(DEVICES)
+    print(f"gmid: {sessions} sessions in {time.monotonic() - started:.1f} s")
+    return paths + [path] + mirror_paths + [mismatch_path]

@@ -46,7 +46,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 | Path | Contents |
 |---|---|
 | `spec/stage.toml` | the architecture choices; every limit is in `signoff/stage.limits.toml` |
-| `src/vetstage/` | the package: `spec`, `ngspice`, `sweeps/` (the gm/ID, mirror and switch sweeps of the kit), `sizing/` (which reads their tables), `netlists`, `emit` with `templates/`, `layout/`, `calibration/`, `benches/` (the command benches and their weight checks), `cli` |
+| `src/vetstage/` | the package: `spec`, `ngspice`, `sweeps/` (the gm/ID, mirror, switch and threshold mismatch sweeps of the kit), `sizing/` (which reads their tables), `netlists`, `emit` with `templates/`, `layout/`, `calibration/`, `benches/` (the command benches and their weight checks), `cli` |
 | `xschem/` | symbols, schematics and testbenches written by `vetstage emit`, committed |
 | `signoff/` | `stage.toml`, the locked `stage.limits.toml`, `pending` |
 | `tests/` | pytest, with `cases/` for inputs we write, `faults/` for deliberate test bugs |
