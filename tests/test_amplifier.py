@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vetstage import cli, gmid, ngspice, spec
+from vetstage import cli, ngspice, spec
 from vetstage import sizing
 from vetstage.sizing import amplifier, loop, mirror, rules, switches
+from vetstage.sweeps import mismatch
 
 ROOT = Path(__file__).parent.parent
 TABLES = Path(__file__).parent / "cases" / "tables"
@@ -164,7 +165,7 @@ def test_settling_target_is_the_smaller_of_aim_and_tolerance(stage, tables, swit
 # the search
 
 def test_search_keeps_the_least_current(stage, tables, switch_table):
-    result = sizing.size(stage, tables, switch_table)
+    result = sizing.size(stage, tables, switch_table, mismatch.load(TABLES))
     chosen = result["amplifier"]
     caps = rules.Capacitors(**result["capacitors"])
     levels = amplifier.Levels(**result["levels"])
@@ -202,7 +203,7 @@ def test_infeasible_split_fails(stage, tables, switch_table):
     changed = copy.deepcopy(stage)
     changed.arch["sizing"]["slew_ns"] = 1
     with pytest.raises(rules.InfeasibleError, match="no split of the noise"):
-        sizing.size(changed, tables, switch_table)
+        sizing.size(changed, tables, switch_table, mismatch.load(TABLES))
 
 
 def test_corner_without_capacitor_corner_fails(stage, tables, switch_table):
@@ -210,7 +211,7 @@ def test_corner_without_capacitor_corner_fails(stage, tables, switch_table):
     changed.corners = [dict(corner) for corner in stage.corners]
     del changed.corners[1]["cap"]
     with pytest.raises(rules.InfeasibleError, match="capacitor corner"):
-        sizing.size(changed, tables, switch_table)
+        sizing.size(changed, tables, switch_table, mismatch.load(TABLES))
 
 
 def test_missing_corner_table_fails(tmp_path, stage, capsys):
@@ -294,7 +295,7 @@ echo "overlap = $&overlap"
 
 
 def test_miller_capacitance_counts_the_first_stage_gain(stage, tables, switch_table):
-    result = sizing.size(stage, tables, switch_table)
+    result = sizing.size(stage, tables, switch_table, mismatch.load(TABLES))
     amplifier_ = result["amplifier"]
     typical = amplifier_["corners"]["tt"]
     caps = result["capacitors"]

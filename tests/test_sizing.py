@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from vetstage import cli, emit, gmid, ngspice, sizing, spec
+from vetstage import cli, emit, ngspice, sizing, spec
 from vetstage.sizing import crosscheck, rules, switches
+from vetstage.sweeps import mismatch
 
 ROOT = Path(__file__).parent.parent
 TABLES = Path(__file__).parent / "cases" / "tables"
@@ -25,7 +26,7 @@ def stage():
 
 @pytest.fixture(scope="module")
 def tables(stage):
-    return sizing.load_tables(TABLES, stage), switches.Conductance(TABLES / "switch.csv")
+    return sizing.load_tables(TABLES, stage), switches.Conductance(TABLES / "switch.csv"), mismatch.load(TABLES)
 
 
 @pytest.fixture(scope="module")

@@ -71,7 +71,8 @@ def test_stage_ports():
 
 
 def test_cells_registered_in_netlist_order():
-    assert list(netlists.CELLS) == ["resamp", "capdac", "stage"]
+    assert list(netlists.CELLS) == ["resamp", "capdac", "comparator", "stage"]
+    assert netlists.CELLS["comparator"]["ports"] is netlists.COMPARATOR_PORTS
     assert netlists.CELLS["capdac"]["ports"] is netlists.CAPDAC_PORTS
     assert netlists.CELLS["stage"]["ports"] is netlists.STAGE_PORTS
 

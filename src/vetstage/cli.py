@@ -6,10 +6,11 @@ import sys
 import time
 from pathlib import Path
 
-from vetstage import emit, gmid, netlists, sizing, spec
+from vetstage import emit, netlists, sizing, spec
 from vetstage.layout import check
 from vetstage.ngspice import SimulationError
 from vetstage.sizing import crosscheck, rules, switches
+from vetstage.sweeps import gmid, mismatch, switches as switch_sweep
 
 # what a command reports as its own failure, in one line and with exit status 1
 FAILURES = (spec.SpecError, rules.InfeasibleError, sizing.TableError, netlists.SizesError, check.LayoutError, SimulationError,
@@ -35,8 +36,12 @@ def _size(arguments):
     started = time.monotonic()
     stage = spec.load(arguments.spec, arguments.limits)
     tables = sizing.load_tables(arguments.tables, stage)
-    switch = switches.Conductance(switches.table_path(arguments.tables))
-    result = sizing.size(stage, tables, switch)
+    switch = switches.Conductance(switch_sweep.table_path(arguments.tables))
+    try:
+        coefficients = mismatch.load(arguments.tables)
+    except ValueError as error:
+        raise SystemExit(f"size: {error}")
+    result = sizing.size(stage, tables, switch, coefficients)
     path = sizing.write(result, arguments.out)
     print(f"wrote {path} and its report in {time.monotonic() - started:.1f} s")
 
@@ -218,7 +223,7 @@ def main(argv=None):
     command.add_argument("--cell", default="resamp")
     command.set_defaults(run=_check_layout)
 
-    command = commands.add_parser("gmid", parents=[inputs], help="sweep the gm/ID tables of the 1.8 V devices")
+    command = commands.add_parser("gmid", parents=[inputs], help="sweep the gm/ID tables and the threshold mismatch of the 1.8 V devices")
     command.add_argument("--out", default="build/gmid")
     command.add_argument("--jobs", type=int, default=None)
     command.set_defaults(run=_gmid)

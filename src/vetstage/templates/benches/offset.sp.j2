@@ -47,7 +47,7 @@ Vphi1e PHI1E 0 pwl(0 0 {{ edge(track_start, 0, "{vdd}") }} {{ edge(decide, "{vdd
 Xdut VINP VINN REFP REFN VCM PHI1 PHI1B PHI1E PHI2 PHI2B D VDD VSS comparator
 
 * every run starts with the latch holding a low decision
-.ic v(xdut.d)=0 v(xdut.db)={vdd}
+.ic v(D)=0 v(xdut.db)={vdd}
 .options trtol=1
 
 .control
