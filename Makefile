@@ -108,7 +108,7 @@ offset-check: build/sizing/stage.json
 # once before the corners count as closed, not in CI
 crossings: netlists
 	rm -rf build/crossings/runs
-	$(VETSTAGE) crossings --netlist build/xschem/resamp.spice --stage-netlist build/xschem/stage.spice --out build/crossings
+	$(VETSTAGE) crossings --netlist build/xschem/resamp.spice --stage-netlist build/xschem/stage.spice --comparator-netlist build/xschem/comparator.spice --out build/crossings
 
 # wall time of the sweeps and the sizing, and conversions per second of the calibration;
 # a benchmark rather than a test

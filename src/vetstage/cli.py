@@ -87,10 +87,12 @@ def _crossings(arguments):
     text = crossings.report(crossings.run(arguments.netlist, out / "runs", jobs=arguments.jobs))
     stage = crossings.report_stage(crossings.run_stage(arguments.stage_netlist, out / "runs", jobs=arguments.jobs))
     stage += "\n" + crossings.report_startup(crossings.run_startup(arguments.stage_netlist, out / "runs"))
+    comparator = crossings.report_offset(crossings.run_offset(arguments.comparator_netlist, out / "runs", jobs=arguments.jobs))
     out.mkdir(parents=True, exist_ok=True)
     (out / "resamp.md").write_text("Written by vetstage crossings.\n\n" + text)
     (out / "stage.md").write_text("Written by vetstage crossings.\n\n" + stage)
-    print(text + "\n" + stage, end="")
+    (out / "comparator.md").write_text("Written by vetstage crossings.\n\n" + comparator)
+    print(text + "\n" + stage + "\n" + comparator, end="")
 
 
 def _calibrate(arguments):
@@ -213,6 +215,7 @@ def main(argv=None):
 
     command = commands.add_parser("crossings", help="the benches of resamp and the stage at the crossings, outside CI")
     command.add_argument("--stage-netlist", default="build/xschem/stage.spice")
+    command.add_argument("--comparator-netlist", default="build/xschem/comparator.spice")
     command.add_argument("--netlist", default="build/xschem/resamp.spice")
     command.add_argument("--out", default="build/crossings")
     command.add_argument("--jobs", type=int, default=None)

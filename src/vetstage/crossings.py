@@ -66,6 +66,32 @@ def run_startup(netlist, out_dir, benches=Path("build/benches")):
     return {CROSSINGS[0]: {figure: figures[figure] for figure in STARTUP}}
 
 
+OFFSET = ["offset_mv", "decision_ns", "kickback_mv", "tap_peak_mv"]
+
+
+def run_offset(netlist, out_dir, benches=Path("build/benches"), jobs=None):
+    """The comparator's offset bench at every crossing, without mismatch: its built-in offset at the
+    outermost threshold, its decision time and what it leaves on the taps."""
+    out_dir = Path(out_dir)
+
+    def one(crossing):
+        _, corner, celsius, vdd = crossing
+        deck = ngspice.bench_deck(Path(benches) / "offset.spice", netlist, corner, celsius, vdd)
+        return ngspice.run(deck, out_dir / f"{corner}_{celsius:g}_{vdd:g}" / "offset", figures=OFFSET)
+
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        results = list(pool.map(one, CROSSINGS))
+    return {crossing: {name: figures[name] for name in OFFSET} for crossing, figures in zip(CROSSINGS, results)}
+
+
+def report_offset(table):
+    lines = ["| Crossing | Section | Temperature | Supply | " + " | ".join(OFFSET) + " |", "|" + "---|" * (4 + len(OFFSET))]
+    for (name, corner, celsius, vdd), figures in table.items():
+        lines.append(f"| {name} | {corner} | {celsius} C | {vdd} V | "
+                     + " | ".join(f"{figures[figure]:.4g}" for figure in OFFSET) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def report_startup(table):
     lines = ["| Crossing | Section | Temperature | Supply | " + " | ".join(STARTUP) + " |", "|" + "---|" * (4 + len(STARTUP))]
     for (name, corner, celsius, vdd), figures in table.items():

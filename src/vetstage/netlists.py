@@ -227,9 +227,13 @@ def comparator(result, logic):
         devices += [Device(f"C{letter}{i}", "mim", {"c0": top, "c1": bottom}, side, side)
                     for i in range(size["threshold_units"])]
 
-    # It decides when PHI1E falls and resets when PHI2 rises, so the latch inputs are released
-    # at the end of phase 2 with both sides in reset, whatever the last decision was.
-    devices += _nor("CK", "PHI1E", "PHI2", "clk", logic)
+    # It decides when PHI1E falls and resets when PHI2 rises, so the latch inputs are released at
+    # the end of phase 2 with both sides in reset, whatever the last decision was. PHI1E and PHI2
+    # are both low in either gap, so a latch armed in phase 1 and cleared in phase 2 tells them
+    # apart: fired in the gap after phase 2, the latch pulled the threshold taps by 4 mV.
+    devices += _nor("AR", "PHI2", "armedb", "armed", logic)
+    devices += _nor("AB", "PHI1", "armed", "armedb", logic)
+    devices += _nor("CK", "PHI1E", "armedb", "clk", logic)
 
     pair, latch_n, latch_p, tail, pull = (size[key] for key in ("pair", "latch_nfet", "latch_pfet", "tail", "reset_pfet"))
     count, finger = _fingers(pair[0])

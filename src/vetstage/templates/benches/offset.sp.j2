@@ -54,21 +54,19 @@ Xdut VINP VINN REFP REFN VCM PHI1 PHI1B PHI1E PHI2 PHI2B D VDD VSS comparator
 * binary search over +-{{ bracket }} mV: {{ trials }} trials leave {{ "%.3g" % (2 * bracket / 2 ** trials) }} mV
 let low = -{{ bracket / 1000 }}
 let high = {{ bracket / 1000 }}
-let trial = 0
-while trial < {{ trials }}
-  let middle = (low + high) / 2
-  alter vover dc = $&middle
-  tran 0.1n {{ track_end + timing.gap_ns }}n 0 5n
-  meas tran decision find v(D) at={{ track_end + timing.gap_ns - 1 }}n
-  meas tran supply find v(VDD) at={{ track_end + timing.gap_ns - 1 }}n
-  if decision > supply / 2
-    let high = middle
-  else
-    let low = middle
-  end
-  destroy all
-  let trial = trial + 1
+{%- for trial in range(trials) %}
+let middle = (low + high) / 2
+alter vover dc = $&middle
+tran 0.1n {{ track_end + timing.gap_ns }}n 0 5n
+meas tran decision_{{ trial }} find v(D) at={{ track_end + timing.gap_ns - 1 }}n
+meas tran supply_{{ trial }} find v(VDD) at={{ track_end + timing.gap_ns - 1 }}n
+if decision_{{ trial }} > supply_{{ trial }} / 2
+  let high = middle
+else
+  let low = middle
 end
+destroy all
+{%- endfor %}
 let offset_mv = (low + high) / 2 * 1000
 echo "offset_mv = $&offset_mv"
 if low <= -{{ bracket / 1000 }} | high >= {{ bracket / 1000 }}

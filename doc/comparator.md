@@ -1,6 +1,47 @@
 # Comparators
 
-The sub-ADC of the stage has 15 comparators, one at each threshold (k − 8)·125 mV for k = 1 to 15. The sizing reserves four sigma of comparator offset out of the stage's redundancy (`comparator_sigmas` in spec/stage.toml), and row 5 of the specification (`comparator_offset` in signoff/stage.limits.toml) holds the offset sigma to at most 8 mV over 40 mismatch samples at every corner. A comparator's offset is usually set by the threshold mismatch of its input pair, so sizing rule 3 starts from the kit's mismatch coefficient. The comparator cell itself is not drawn yet.
+The sub-ADC of the stage has 15 comparators, one at each threshold t_k = (k − 8)·125 mV for k = 1 to 15. Each is a StrongARM latch behind two small MIM capacitors a side, followed by a set-reset latch that holds the decision. The capacitors subtract the threshold, so every comparator decides at the same common mode, and the outermost ones (k = 1 and 15) work like the middle one. Row 5 of the specification holds the offset sigma to at most 8 mV over 40 mismatch samples at tt, ss and ff, judged on the comparator cell. The cell is not laid out yet, so `signoff run` measures it on its schematic, and the threshold ladder and the row of comparators are not in the stage schematic yet.
+
+## Circuit
+
+| Port | Direction | Purpose |
+|---|---|---|
+| VINP, VINN | in | the stage input |
+| REFP, REFN | in | threshold taps of the ladder, VCM ± t_k / 2 |
+| VCM | in | common mode of the latch inputs |
+| PHI1, PHI1B | in | track phase and its complement |
+| PHI1E | in | early end of the track phase, when the comparator decides |
+| PHI2, PHI2B | in | amplify phase and its complement |
+| D | out | high when VINP − VINN > t_k |
+| VDD, VSS | supply | 1.8 V and ground |
+
+The bottom plates of the threshold capacitors follow VINP and VINN through transmission gates in phase 1 and sit on REFP and REFN at every other time. Their top plates are the gates of the input pair, and they are reset to VCM in phase 2. The reference gates therefore stay closed until phase 1 begins, after the reset switches have opened, so the charge that the reset leaves does not depend on the tap voltage. When PHI1E falls, each gate sits at VCM + α (VIN − REF) with α = C / (C + Cgate + Cp), and the StrongARM fires.
+
+The StrongARM fires when PHI1E falls and resets when PHI2 rises, so at the end of phase 2 its inputs are released with both sides in reset, whatever the last decision was. PHI1E and PHI2 are both low in either gap, so a small set-reset latch of NOR gates, set by PHI1 and cleared by PHI2, tells the gap after phase 1 from the gap after phase 2. With a plain NOR of PHI1E and PHI2 the StrongARM also fired in the gap after phase 2, while the bottom plates were on the taps, and left 4 mV on them when phase 1 began (ss at 85 °C). Its outputs x and y drive one inverter each, and the inverters drive a NOR latch whose output is D. The plan had a NAND latch straight on x and y, but that loads x and y by the held decision. Without any mismatch it gave an offset of 9.8 mV (an earlier sizing at tt), because the gate that holds a high output presents a different Miller load from the one that holds a low output.
+
+## Sizing rule 3
+
+The offset target is the smaller of the row 5 limit and the redundancy over four sigma. With PN injection the residue before amplification spans ±Δ, so the redundancy is (1 − IOR) Vr / gA = 125 mV and four sigma of it is 31 mV. The row's 8 mV is the smaller, and the tool aims at 6 mV (`offset_aim_mv` in spec/stage.toml).
+
+The input-referred offset sigma is modelled as
+
+σ = sqrt(σ_pair² + (σ_latch,n / G)² + (σ_latch,p / G)²) / α
+
+where each σ is A / sqrt(W·L) of that device pair, with the coefficient A from the mismatch sweep below, and G is the gain of the input pair to the latch before it regenerates. G is about (gm/ID)·VT of the latch nfet, some 6 /V times 0.5 V, and the tool takes 3 (`latch_gain`). For a given offset the threshold capacitance is least at α = 1/2, and a little above it the input pair shrinks faster than the capacitors grow, so the tool holds α at 0.6 and draws the capacitors as two units a side on the 0.05 µm grid. It then widens the input pair at L = 0.5 µm until σ meets the aim. The model has no corner in it, because the kit's mismatch coefficients are the same at every corner and G is taken as a constant, so it predicts the same sigma at tt, ss and ff.
+
+| Figure | Value |
+|---|---|
+| A of nfet_01v8, pfet_01v8 | 6.62 mV·µm, 8.43 mV·µm |
+| input pair | 8.8/0.5 µm, two fingers |
+| latch nfet, latch pfet | 4/1 µm, 8/0.5 µm |
+| tail | 0.5/1 µm |
+| gate capacitance of one input device | 36.5 fF |
+| threshold capacitors a side | two units of 3.7 µm, 59.3 fF |
+| α | 0.606 |
+| input pair, latch nfet, latch pfet terms | 3.16 mV, 1.10 mV, 1.40 mV |
+| predicted offset sigma | 5.98 mV at tt, ss and ff |
+
+These come from build/sizing/report.md. The latch devices are larger than a fast latch would need, because with G at 3 their terms would otherwise take most of the budget (at 3/0.5 µm and 4/0.5 µm the pair grew to 15 µm and the capacitors to 98 fF a side). The threshold capacitors of fifteen comparators add 0.9 pF to each input, beside the 1.31 pF of Ceq, and that load is not yet in the stage.
 
 ## Mismatch of the input devices
 
@@ -10,26 +51,40 @@ The kit draws the shift of each instance as sw_mm_vth0 · N(0, 1) / sqrt(W·L) w
 
 | Device | W/L (µm) | W·L (µm²) | σ(ΔVT) (mV) | σ(ΔVGS) (mV) | kit (mV) |
 |---|---|---|---|---|---|
-| nfet_01v8 | 1/0.15 | 0.15 | 31.11 | 29.75 | 28.87 |
-| nfet_01v8 | 1/0.5 | 0.5 | 8.974 | 8.845 | 10.11 |
-| nfet_01v8 | 2/0.5 | 1 | 6.753 | 6.669 | 6.10 |
-| nfet_01v8 | 4/1 | 4 | 2.536 | 2.510 | 2.61 |
-| nfet_01v8 | 2/2 | 4 | 2.681 | 2.671 | 2.68 |
-| pfet_01v8 | 1/0.15 | 0.15 | 20.69 | 18.57 | 21.38 |
-| pfet_01v8 | 1/0.5 | 0.5 | 10.42 | 10.36 | 11.71 |
-| pfet_01v8 | 2/0.5 | 1 | 9.169 | 9.130 | 8.28 |
-| pfet_01v8 | 4/1 | 4 | 4.030 | 4.033 | 4.14 |
-| pfet_01v8 | 2/2 | 4 | 4.147 | 4.173 | 4.14 |
+| nfet_01v8 | 1/0.5 | 0.5 | 10.85 | 10.69 | 10.11 |
+| nfet_01v8 | 2/0.5 | 1 | 5.42 | 5.35 | 6.10 |
+| nfet_01v8 | 6/0.5 | 3 | 3.49 | 3.44 | 3.14 |
+| nfet_01v8 | 4/1 | 4 | 2.54 | 2.51 | 2.61 |
+| nfet_01v8 | 2/2 | 4 | 2.68 | 2.67 | 2.68 |
+| pfet_01v8 | 1/0.5 | 0.5 | 12.59 | 12.52 | 11.71 |
+| pfet_01v8 | 2/0.5 | 1 | 7.36 | 7.33 | 8.28 |
+| pfet_01v8 | 6/0.5 | 3 | 5.29 | 5.27 | 4.78 |
+| pfet_01v8 | 4/1 | 4 | 4.03 | 4.03 | 4.14 |
+| pfet_01v8 | 2/2 | 4 | 4.15 | 4.17 | 4.14 |
 
-The fit of σ(ΔVT) = A_VT / sqrt(W·L) by least squares on 1/sqrt(W·L) through the origin gives the coefficients below. The residual is the largest difference between the fit and a measured sigma, relative to that sigma.
+The fit of σ(ΔVT) = A / sqrt(W·L) by least squares on 1/sqrt(W·L) through the origin gives 6.62 mV·µm for the nfet, with a largest residual of 31 % (relative to the measured sigma), and 8.43 mV·µm for the pfet, with 15 %. The sizes are those of the comparator's devices, at 0.5 µm and longer. An earlier set that began at 1/0.15 µm fitted the nfet at 10.07 mV·µm with a residual of 98 %, because the size factor makes the short device's sigma 2.4 times what the law would carry from the longer ones, and the shortest device has the largest weight in the fit. That run measured the 2/0.5 µm nfet at 6.75 mV against 5.42 mV here, which is more than the sampling error allows, so we take the coefficients as known to about 20 %. `mismatch.load` returns the fitted A of each device, and fails on a missing or garbled file, a missing device, a coefficient that is not positive, or a summary that no longer fits its table.
 
-| Device | A_VT (mV·µm) | Largest residual | sqrt(2) · sw_mm_vth0 (mV·µm) |
-|---|---|---|---|
-| nfet_01v8 | 10.07 | 98.5 % (at 4/1) | 4.75 |
-| pfet_01v8 | 8.008 | 12.7 % (at 2/0.5) | 8.28 |
+The figures are from `vetstage gmid --out build/gmid` at commit aae3497. The two mismatch sessions took 55 s of wall time beside the gm/ID sweeps. `tests/test_mismatch.py` runs the 1/0.15 µm and 4/1 µm nfet against the kit's formula, size factor included, in about 13 s.
 
-The pfet follows the Pelgrom law to within about twice the sampling error. The nfet does not, because of the size factor. Its fit is set by the 1/0.15 µm pair, which has the largest 1/sqrt(W·L), so the fitted A_VT is 1.5 to 2 times what the devices of 1 µm² and more show (6.75, 5.07 and 5.36 mV·µm, against 4.75 × 1.1 to 1.3 from the kit). An nfet input pair should therefore be checked against the row of its own size, or against the kit's formula, rather than against the fitted A_VT. `mismatch.load` returns the fitted A_VT of each device, and fails on a missing or garbled file, a missing device, or a coefficient that is not positive.
+## The offset bench (row 5)
 
-Note that σ(ΔVGS) is within a few percent of σ(ΔVT) down to L = 0.5 µm, as expected for a pure threshold shift at a fixed current. At L = 0.15 µm it is 4 % to 10 % lower, because a diode's VDS rises with its VGS, and the low gm/gds of the short device lets it reach its current with a little less overdrive.
+The `offset` testbench (`xschem/tb_comparator_offset.sch`) holds the comparator at its outermost threshold, k = 15, t = 0.875 V, with both taps driven through 25 kΩ, the largest source resistance of the ladder (100 kΩ between VREFP and VREFN for 10 µA, seen from its middle tap). It starts at the end of a phase 2, whose state the operating point already holds, then runs a gap and a whole phase 1 with PHI1E falling 5 ns before its end. The input is the threshold plus an overdrive, and D is read 19 ns after phase 1 ends. Eleven such runs in one ngspice session search the overdrive over ±40 mV by halving, which leaves 0.039 mV, and the middle of the last interval is printed as `offset_mv`. A trip point outside the bracket prints an `Error:` line.
 
-The figures are from `vetstage gmid --out build/gmid --jobs 1` at commit f2d894e. The two mismatch sessions took 45 s on one core, and `tests/test_mismatch.py` repeats the 1/0.15 µm and 4/1 µm nfet sizes against the kit's formula in about 13 s.
+Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time from PHI1E falling to D rising through half the supply. With a full-scale input the other way (−1 V), the bottom plates swing furthest when they return to the taps in the gap after phase 1, and `kickback_mv` is the larger tap error when the next phase 1 begins, which is what the threshold carries. `tap_peak_mv` is the largest tap error during that time and is printed for information only; it is the bottom plates' charge arriving through the 25 kΩ, and it decays within about 10 ns. Every run starts with the latch holding a low decision.
+
+`signoff run` runs the bench on 40 mismatch samples at tt, ss and ff for row 5, and once at each corner without mismatch for the stretch rows `kickback` (locked, at most 2 mV) and `decision_time` (our own, with a goal at the 15 ns that the comparator gets before the DES). `make offset-check` then holds the measured sigma at tt within a factor of 1.4 either way of the predicted one. `tests/test_offset.py` runs the bench on a stand-in comparator with a known offset, an RC on D and known tap currents: offsets of both signs, a trip point just inside and just past the bracket either way, the decision time against its RC by hand, and the larger of two unequal tap errors in both orders. `tests/test_comparator_cell.py` runs the cell on the kit at tt and checks that the StrongARM fires only from PHI1E falling to PHI2 rising and that D holds its decision through phase 2.
+
+A sample costs about 12 s of one core, 8 s of it loading the models.
+
+## Crossings
+
+`make crossings` runs the bench without mismatch at the six crossings (build/crossings/comparator.md). At commit aae3497 with the clock latch above:
+
+| Crossing | Offset | Decision time | Kickback | Tap peak |
+|---|---|---|---|---|
+| slow and cold (ss, −40 °C, 1.62 V) | 1.58 mV | 13.5 ns | 0.012 mV | 441 mV |
+| fast and hot at low supply (ff, 85 °C, 1.62 V) | 0.96 mV | 6.2 ns | 0.021 mV | 458 mV |
+| typical devices, capacitors high (hh, lh) | 2.56 mV | 3.6 ns | 0.016 mV | 528 mV |
+| typical devices, capacitors low (ll, hl) | 1.97 mV | 6.6 ns | 0.015 mV | 512 mV |
+
+The comparator holds no resistor, so the resistor corner changes nothing. At the slow and cold crossing the decision takes 13.5 ns of the 15 ns, the least margin of any figure here. The offset without mismatch is the comparator's built-in offset at k = 15, where the input gate on the P side passes 1.34 V mostly through its pfet and the one on the N side 0.46 V mostly through its nfet, so the two sides see the latch's kickback through different resistances.
