@@ -78,7 +78,7 @@ A sample costs about 12 s of one core, 8 s of it loading the models.
 
 ## Crossings
 
-`make crossings` runs the bench without mismatch at the six crossings (build/crossings/comparator.md). At commit aae3497 with the clock latch above:
+`make crossings` runs the bench without mismatch at the six crossings (build/crossings/comparator.md). These are from `crossings.run_offset` on the comparator of commit dfca00b:
 
 | Crossing | Offset | Decision time | Kickback | Tap peak |
 |---|---|---|---|---|
