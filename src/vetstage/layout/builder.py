@@ -90,17 +90,22 @@ class Builder:
         self.pins.append((net, [(MET2, shape)]))
         return shape
 
-    def gate_column(self, pad):
-        """The grid column nearest the middle of a gate pad, or its middle where no column fits."""
+    def gate_column(self, pad, flip=False):
+        """The grid column nearest the middle of a gate pad, or its middle where no column fits.
+
+        A tie goes to the left, or to the right for a mirror image.
+        """
         columns = [c * PITCH for c in _lines(pad.left + 130, pad.right - 130)]
         middle = (pad.left + pad.right) // 2
-        return min(columns, key=lambda c: abs(c - middle)) if columns else middle - middle % 5
+        if not columns:
+            return middle - middle % 5
+        return min(columns, key=lambda c: (abs(c - middle), -c if flip else c))
 
-    def gate(self, net, pad, strip_top):
+    def gate(self, net, pad, strip_top, flip=False):
         """A via above the gate contact, on the first row clear of the strips."""
         pad = _nm_box(pad)
         row = ceil((strip_top + 300) / PITCH)
-        x = self.gate_column(pad)
+        x = self.gate_column(pad, flip)
         self.rect(MET1, x - 130, pad.bottom, x + 130, row * PITCH)
         self.strap(net, [x], row)
 
@@ -117,23 +122,26 @@ class Builder:
             return -635, 1270
         return 40, device.fingers * (nm(device.length) + 280) + 290
 
-    def transistor(self, device, column, base, flip=False):
+    def transistor(self, device, column, base, flip=False, shift=0):
         # The first strip sits 0.185 um right of a column and a grid row runs
         # 0.25 um over the diffusion's bottom edge, so that even a single
         # 0.5 um finger has a row for its vias and a free column on each side.
-        x0, y0 = column * PITCH + 40, base * PITCH - 250
+        x0, y0 = column * PITCH + 40 + shift, base * PITCH - 250
         drawn = mos(self.cell, device.kind[0], device.width, device.length, device.fingers,
                     x=x0 / 1000, y=y0 / 1000, nwell=False)
-        self.terminals(drawn, device.pins, y0, y0 + nm(device.width), flip and device.fingers % 2)
+        self.terminals(drawn, device.pins, y0, y0 + nm(device.width), flip)
         self.placed.append(device.name)
 
     def terminals(self, drawn, nets, y0, y1, flip=False):
-        """Straps on the strips, the source's lowest; flip puts the source on the right-hand strips."""
+        """Straps on the strips, the source's lowest; flip draws the mirror image.
+
+        With an odd count of fingers the mirror image has its source on the right-hand strips.
+        """
         rows = _lines(y0 + 160, y1 - 160)
         sources = [_centre(box) for box in drawn.source]
         drains = [_centre(box) for box in drawn.drain]
         sides = ("left", "right")
-        if flip:
+        if flip and len(sources) == len(drains):
             sources, drains, sides = drains, sources, ("right", "left")
         if len(rows) > 1:
             self.strap(nets["S"], sources, rows[0])
@@ -142,9 +150,9 @@ class Builder:
             self.strap(nets["S"], sources, rows[0], side=sides[0])
             self.strap(nets["D"], drains, rows[0], side=sides[1])
         strip_top = max(round(box.top * 1000) for box in drawn.source + drawn.drain)
-        self.gate(nets["G"], drawn.gate[0], strip_top)
+        self.gate(nets["G"], drawn.gate[0], strip_top, flip)
 
-    def pair(self, names, column, base, unit=2):
+    def pair(self, names, column, base, unit=2, shift=0):
         """ABBA on one diffusion, each letter unit fingers, all sharing the source.
 
         With unit 2 each letter's fingers share a drain (AABBBBAA for four a side);
@@ -157,7 +165,7 @@ class Builder:
                 or unit not in (1, 2) or a.fingers % 2:
             raise ValueError(f"{a.name} and {b.name} do not interdigitate")
         pitch = nm(a.length) + 280
-        x0, y0 = column * PITCH + 40, base * PITCH - 250
+        x0, y0 = column * PITCH + 40 + shift, base * PITCH - 250
         y1 = y0 + nm(a.width)
         pattern = _abba(2 * a.fingers // unit)
         active = x0 + pitch + 290 + DIFF_SPACE
@@ -192,15 +200,16 @@ class Builder:
         self.strap(a.pins["S"], sorted(tails), rows[0])
         for dummy in dummies:
             self.strap(a.pins["B"], dummy, rows[0])
-        self.strap(a.pins["D"], sorted(drains["A"]), rows[len(rows) // 2])
-        self.strap(b.pins["D"], sorted(drains["B"]), rows[-1])
+        straps = {a.pins["D"]: self.strap(a.pins["D"], sorted(drains["A"]), rows[len(rows) // 2]),
+                  b.pins["D"]: self.strap(b.pins["D"], sorted(drains["B"]), rows[-1])}
         strip_top = max(round(box.top * 1000) for box in strips)
         if unit == 2:
             for net, pad in gates:
                 self.gate(net, pad, strip_top)
         else:
-            self.gate_rows(gates, strip_top)
+            straps.update(self.gate_rows(gates, strip_top))
         self.placed.extend(names)
+        return straps
 
     def gate_rows(self, gates, strip_top):
         """Gates too close for a strap each: one strap per net, a row each, in the order first met."""
@@ -213,8 +222,7 @@ class Builder:
             row = first + nets.index(net)
             self.rect(MET1, x - 130, pad.bottom, x + 130, row * PITCH)
             straps.setdefault(net, []).append(x)
-        for net, xs in straps.items():
-            self.strap(net, xs, first + nets.index(net))
+        return {net: self.strap(net, xs, first + nets.index(net)) for net, xs in straps.items()}
 
     def resistor(self, device, column, base):
         x, y0 = column * PITCH, base * PITCH - 250
@@ -240,13 +248,18 @@ class Builder:
         self.strap(net, xs, base - 1)
         return tap_bottom
 
-    def row(self, kind, items, columns, base, flipped=(), unit=2):
-        """Devices at their columns over one body tap; names in flipped are drawn as mirror images."""
-        spans, body = [], set()
-        for item, column in zip(items, columns):
+    def row(self, kind, items, columns, base, flipped=(), unit=2, shifts=None):
+        """Devices at their columns over one body tap; returns the straps of a pair in it.
+
+        Names in flipped are drawn as mirror images, and shifts moves each device
+        by so many nm off its column.
+        """
+        spans, body, straps = [], set(), {}
+        for item, column, shift in zip(items, columns, shifts or [0] * len(items)):
             offset, width = self.footprint(item)
+            offset += shift
             if isinstance(item, tuple):
-                self.pair(item, column, base, unit)
+                straps = self.pair(item, column, base, unit, shift)
                 body.update(self.devices[name].pins["B"] for name in item)
             elif self.devices[item].kind == "res":
                 self.resistor(self.devices[item], column, base)
@@ -255,7 +268,7 @@ class Builder:
                 device = self.devices[item]
                 if device.kind != ("nfet" if kind == "n" else "pfet"):
                     raise ValueError(f"{device.name} is a {device.kind} in a row of kind {kind}")
-                self.transistor(device, column, base, item in flipped)
+                self.transistor(device, column, base, item in flipped, shift)
                 body.add(device.pins["B"])
             spans.append((column * PITCH + offset, column * PITCH + offset + width))
         if len(body) != 1:
@@ -268,6 +281,7 @@ class Builder:
             top = max(base * PITCH - 250 + nm(self.devices[name].width)
                       for item in items for name in (item if isinstance(item, tuple) else (item,)))
             self.rect(NWELL, left - 180, tap_bottom - 180, right + 180, top + 180)
+        return straps
 
     def columns(self, items):
         """Columns of a row packed from column 0, and its left and right edges in nm."""
@@ -323,9 +337,11 @@ class Builder:
         return tab, land
 
     # frame
-    def guard(self, net):
-        """The p+ guard ring on grid lines around all drawn so far; returns its pin."""
+    def guard(self, net, symmetric=False):
+        """The p+ guard ring on grid lines around all drawn so far, or symmetric about x = 0; returns its pin."""
         box = self.cell.bbox()
+        if symmetric:
+            box = db.Box(min(box.left, -box.right), box.bottom, max(box.right, -box.left), box.top)
         left = floor((box.left - RING_MARGIN) / PITCH)
         bottom = floor((box.bottom - RING_MARGIN) / PITCH)
         right = ceil((box.right + RING_MARGIN) / PITCH)
@@ -378,20 +394,30 @@ class Builder:
                 if layer == other_layer and net != other and gap(box, other_box) < SPACE[layer]:
                     raise ValueError(f"pins of {net} and {other} too close at {box} and {other_box}")
 
-    def wire(self):
+    def wire(self, shielded=(), mirrored=(), axis=None, guarded=(), reach=1):
+        """Route every net, those in shielded first and with no other net on the track beside them.
+
+        With an axis, x = axis nm, the second net of each pair in mirrored is routed as the
+        first's mirror image, every other net as its own mirror image as far as its pins
+        allow, and nothing else comes within reach tracks of the nets in guarded.
+        """
         left, bottom, right, top = self.frame
         router = Router(db.Box(left * PITCH, bottom * PITCH, right * PITCH, top * PITCH))
         for net, shapes in self.pins:
             router.pin(net, shapes)
         for layer, box, space, allow in self.keep_outs:
             router.keep_out(layer, box, space, allow)
+        router.shield(shielded)
+        if axis is not None:
+            router.mirror(mirrored, axis)
         router.settle()
+        router.guard(guarded, reach)
         boxes = {}
         for net, shapes in self.pins:
             for _, box in shapes:
                 boxes.setdefault(net, db.Box())
                 boxes[net] += box
-        nets = sorted(router.pins, key=lambda net: boxes[net].width() + boxes[net].height())
+        nets = sorted(router.pins, key=lambda net: (net not in shielded, boxes[net].width() + boxes[net].height()))
         router.route(nets)
         router.draw(self.cell)
 

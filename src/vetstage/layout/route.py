@@ -14,6 +14,7 @@ LAYERS = (MET2, MET3)
 PAD = {MET2: (185, 160), MET3: (170, 170)}
 SPACE = {MET2: 140, MET3: 300}
 VIA_COST = 3
+HALO_COST = 6
 RETRIES = 30
 ACCESS_NODES = 3
 
@@ -55,6 +56,16 @@ class Router:
         self.pin_nodes = []
         self.used = {}
         self.routes = {}
+        self.shielded = set()
+        self.shield_nodes = set()
+        self.halo = set()
+        self.partners = {}
+        self.flip = None
+        self.sensitive = set()
+        self.reach = 1
+        self.guarded = set()
+        self.exclusion = set()
+        self.lopsided = False
 
     # nodes
     def pad(self, node):
@@ -94,6 +105,55 @@ class Router:
             if touches(pad, box) or gap(pad, box) < space:
                 self.closed.setdefault(node, set()).add(allow)
 
+    def shield(self, nets):
+        """Keep other nets off the track beside the routes of nets and their long pins, where a way round exists.
+
+        A wire beside a shielded net would couple into it; a crossing costs nothing more.
+        Such a track costs HALO_COST a node rather than being closed, because a device's
+        other terminals beside a shielded pin may have no other way out.
+        """
+        self.shielded = set(nets)
+        for net, shapes in self.pin_shapes:
+            if net in self.shielded:
+                for layer_name, box in shapes:
+                    if max(box.width(), box.height()) < 2 * PITCH:
+                        continue
+                    layer = LAYERS.index(layer_name)
+                    self.shield_nodes.update(node for node in self._around(layer, box, PITCH)
+                                             if gap(self.pad(node), box) < PITCH)
+
+    def mirror(self, pairs, axis):
+        """Route the second net of each pair as the mirror image of the first about x = axis nm.
+
+        axis must lie on a grid line or halfway between two, and the pins of the
+        two nets must be mirror images.
+        """
+        if (2 * axis) % PITCH:
+            raise ValueError(f"a mirror at x = {axis} nm maps no grid line onto another")
+        self.flip = 2 * axis // PITCH
+        for a, b in pairs:
+            self.partners[a], self.partners[b] = b, a
+
+    def guard(self, nets, tracks=1):
+        """Keep every part of a route that is not its own mirror image so many tracks clear of nets.
+
+        Only a net's mirror-image part may come near a route or a pin of nets, so that
+        whatever couples into one side couples into the other alike.
+        """
+        self.sensitive = set(nets)
+        self.reach = tracks
+        for net, shapes in self.pin_shapes:
+            if net in self.sensitive:
+                for layer_name, box in shapes:
+                    for layer in (0, 1):
+                        self.guarded.update(node for node in self._around(layer, box, tracks * PITCH)
+                                            if gap(self.pad(node), box) < tracks * PITCH)
+        self.exclusion = set(self.guarded)
+
+    def image(self, node):
+        layer, i, j = node
+        return (layer, self.flip - i, j)
+
     def settle(self):
         """Decide the owner of every node near a shape; every pin must keep one node."""
         self.blocked = set()
@@ -128,6 +188,8 @@ class Router:
     # search
     def _open(self, node, net):
         _, i, j = node
+        if self.lopsided and node in self.exclusion and net not in self.sensitive:
+            return False
         return (self.i0 <= i <= self.i1 and self.j0 <= j <= self.j1 and node not in self.blocked
                 and self.owner.get(node, net) == net and self.used.get(node, net) == net)
 
@@ -141,7 +203,13 @@ class Router:
             yield (1, i, j + 1), 1
         yield (1 - layer, i, j), VIA_COST
 
-    def _search(self, net, tree, targets):
+    def _open_both(self, node, net, partner):
+        image = self.image(node)
+        if partner == net:
+            return self._open(node, net) and (image == node or self._open(image, net)) and node[1] <= self.flip / 2
+        return image != node and self._open(node, net) and self._open(image, partner)
+
+    def _search(self, net, tree, targets, partner=None):
         cost = {node: 0 for node in tree}
         came = {}
         queue = [(0, node) for node in tree]
@@ -156,9 +224,11 @@ class Router:
                     path.append(came[path[-1]])
                 return path
             for step, price in self._steps(node):
-                if not self._open(step, net):
+                if not (self._open_both(step, net, partner) if partner else self._open(step, net)):
                     continue
                 total = spent + price
+                if net not in self.shielded and (step in self.halo or step in self.shield_nodes):
+                    total += HALO_COST
                 if total < cost.get(step, total + 1):
                     cost[step] = total
                     came[step] = node
@@ -166,15 +236,30 @@ class Router:
         return None
 
     def connect(self, net):
-        """Join every pin of net by a tree of shortest paths, nearest pin first."""
+        """Join every pin of net by a tree of shortest paths, nearest pin first.
+
+        A net with a partner is routed together with the partner's mirror image.
+        """
+        partner = self.partners.get(net)
+        self.lopsided = False
+        if partner in self.routes:
+            return
         pins = self.pins.get(net, [])
         if len(pins) < 2:
             return
-        tree = set(self.pin_nodes[pins[0]])
-        waiting = {node: index for index in pins[1:] for node in self.pin_nodes[index]}
+        usable = (lambda node: self._open_both(node, net, partner)) if partner else (lambda node: True)
         nodes, edges = set(), []
+        pairs = self._self_pairs(net) if not partner and self.flip is not None else []
+        if pairs:
+            tree = self._symmetric_tree(net, pins, pairs, nodes, edges)
+            waiting = {node: index for index in pins for node in self.pin_nodes[index] if not self.pin_nodes[index] & tree}
+            self.lopsided = True
+        else:
+            tree = {node for node in self.pin_nodes[pins[0]] if usable(node)}
+            waiting = {node: index for index in pins[1:] for node in self.pin_nodes[index] if usable(node)}
+            self.lopsided = not partner
         while waiting:
-            path = self._search(net, tree, waiting)
+            path = self._search(net, tree, waiting, partner)
             if path is None:
                 raise RoutingError(f"net {net} has pins that no path reaches", net)
             reached = waiting[path[0]]
@@ -183,23 +268,95 @@ class Router:
             tree.update(path)
             tree.update(self.pin_nodes[reached])
             waiting = {node: index for node, index in waiting.items() if index != reached}
+        self.lopsided = False
+        if any(not self.pin_nodes[index] & (tree | nodes) for index in pins[1:]):
+            raise RoutingError(f"net {net} has pins that no path reaches", net)
+        self._commit(net, nodes, edges)
+        if partner:
+            images = {self.image(node) for node in nodes}
+            missed = [index for index in self.pins.get(partner, []) if not self.pin_nodes[index] & (images | {self.image(node) for node in tree})]
+            if missed:
+                raise RoutingError(f"net {partner} has pins that are not the mirror images of {net}'s", partner)
+            self._commit(partner, images, [(self.image(a), self.image(b)) for a, b in edges])
+
+    def _self_pairs(self, net):
+        """Pins of net that are mirror images, of each other or of themselves, the left one first,
+        with the nodes of the left one whose images touch the right one."""
+        pins = self.pins.get(net, [])
+        found = []
+        for k in pins:
+            for m in pins:
+                nodes = {node for node in self.pin_nodes[k] if self.image(node) in self.pin_nodes[m] and node[1] <= self.flip / 2}
+                if nodes and (m != k or any(node[1] < self.flip / 2 for node in nodes)):
+                    found.append((k, m, nodes))
+        return found
+
+    def _symmetric_tree(self, net, pins, pairs, nodes, edges):
+        """Join the left pins of pairs and the axis by paths whose mirror images are routed too."""
+        # Both halves meet on the axis, outside the guarded nets' surroundings where the rest
+        # of the net must still reach the tree.
+        paired = {index for k, m, _ in pairs for index in (k, m)}
+        lopsided = any(index not in paired for index in pins)
+        axis = {(layer, self.flip // 2, j) for layer in (0, 1) for j in range(self.j0, self.j1 + 1) if self.flip % 2 == 0}
+        axis = {node for node in axis if self._open(node, net) and not (lopsided and node in self.exclusion)}
+        if not axis:
+            raise RoutingError(f"net {net}: no node on the mirror's axis where both halves can meet", net)
+        tree = {node for node in pairs[0][2] if self._open_image(node, net)}
+        waiting = {node: k for k, _, usable in pairs[1:] for node in usable if self._open_image(node, net)}
+        waiting.update({node: "axis" for node in axis})
+        left = {pairs[0][0]} if tree else set()
+        while waiting:
+            path = self._search(net, tree, waiting, net)
+            if path is None:
+                break
+            reached = waiting[path[0]]
+            nodes.update(path)
+            edges.extend(zip(path, path[1:]))
+            tree.update(path)
+            tree.update(node for node, k in waiting.items() if k == reached and reached != "axis")
+            left.add(reached)
+            waiting = {node: k for node, k in waiting.items() if k != reached}
+        if waiting or any(k not in left for k, _, _ in pairs):
+            raise RoutingError(f"net {net} has mirrored pins that no mirrored path reaches", net)
+        images = {self.image(node) for node in nodes}
+        edges.extend([(self.image(a), self.image(b)) for a, b in edges])
+        nodes.update(images)
+        for k, m, _ in pairs:
+            tree.update(self.pin_nodes[k] | self.pin_nodes[m])
+        return tree | nodes
+
+    def _open_image(self, node, net):
+        image = self.image(node)
+        return image == node or (self._open(node, net) and self._open(image, net))
+
+    def _commit(self, net, nodes, edges):
         for node in nodes:
             self.used[node] = net
+        if net in self.shielded:
+            for layer, i, j in nodes:
+                self.halo.update((layer, i + di, j + dj) for di, dj in ((-1, 0), (1, 0), (0, -1), (0, 1)))
+        if net in self.sensitive:
+            reach = range(-self.reach, self.reach + 1)
+            for layer, i, j in nodes:
+                self.exclusion.update((other, i + di, j + dj) for other in (0, 1) for di in reach for dj in reach
+                                      if abs(di) + abs(dj) <= self.reach)
         self.routes[net] = (nodes, edges)
 
     def route(self, order):
         """Route nets in order; a net that fails moves to the front and all start again."""
-        order = list(order)
+        order, failed = list(order), None
         for _ in range(RETRIES):
-            self.used, self.routes = {}, {}
+            self.used, self.routes, self.halo, self.exclusion = {}, {}, set(), set(self.guarded)
             try:
                 for net in order:
                     self.connect(net)
                 return order
             except RoutingError as error:
-                order.remove(error.net)
-                order.insert(0, error.net)
-        raise RoutingError(f"no order of {len(order)} nets routes; last to fail: {order[0]}")
+                # shielded nets stay ahead of the rest, so that their halo holds for every other net
+                failed = error.net
+                order.remove(failed)
+                order.insert(0 if failed in self.shielded else len(self.shielded & set(order)), failed)
+        raise RoutingError(f"no order of {len(order)} nets routes; last to fail: {failed}")
 
     # drawing
     def draw(self, cell):
