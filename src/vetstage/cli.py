@@ -24,12 +24,14 @@ def _emit(arguments):
 
 
 def _layout(arguments):
-    from vetstage.layout import resamp
+    from vetstage.layout import comparator, resamp
 
-    devices = netlists.resamp(netlists.load_sizes(arguments.sizes))
+    result = netlists.load_result(arguments.sizes)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    print(f"wrote {resamp.write(out / 'resamp.gds', devices)}")
+    for name, module in (("resamp", resamp), ("comparator", comparator)):
+        devices = netlists.CELLS[name]["devices"](result)
+        print(f"wrote {module.write(out / f'{name}.gds', devices)}")
 
 
 def _size(arguments):
@@ -76,8 +78,11 @@ def _crosscheck(arguments):
 
 
 def _check_layout(arguments):
-    check.check(arguments.gds, arguments.cell)
-    print(f"check-layout: {arguments.cell}: guard ring closed")
+    results = check.check(arguments.gds, arguments.cell)
+    found = ["guard ring closed"]
+    if "interdigitation" in results:
+        found.append(f"input pair {results['interdigitation']} with a dummy at each end")
+    print(f"check-layout: {arguments.cell}: {', '.join(found)}")
 
 
 def _crossings(arguments):

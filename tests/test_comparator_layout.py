@@ -1,0 +1,61 @@
+"""The comparator's layout from its device list: its own checks, its capacitors and its mirror image."""
+
+import klayout.db as db
+import pytest
+
+from vetstage import netlists
+from vetstage.layout import builder, check, comparator, primitives
+
+SIZES = {"comparator": {"threshold_side_um": 3.7, "input_switch_um": 1.0, "reset_switch_um": 0.5, "threshold_units": 2,
+                        "pair": [8.8, 0.5], "latch_nfet": [4.0, 1.0], "latch_pfet": [8.0, 0.5], "tail": [0.5, 1.0],
+                        "reset_pfet": [1.0, 0.15]},
+         "stage": {"logic": {"nfet_width_um": 0.42, "pfet_width_um": 0.84, "length_um": 0.15}}}
+
+
+def _devices():
+    return netlists.CELLS["comparator"]["devices"](SIZES)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return comparator.write(tmp_path_factory.mktemp("comparator") / "comparator.gds", _devices())
+
+
+def test_layout_passes_its_checks(drawn):
+    results = check.check(drawn, "comparator")
+    assert results["guard_ring"].holes() == 1
+    assert results["interdigitation"] == "-ABBA-"
+
+
+def test_capacitors_run_p_n_n_p_the_same_way_round(drawn):
+    layout, cell = check.load(drawn, "comparator")
+    nets = check._Nets(layout, cell)
+    sides = {nets.named("gp"): "P", nets.named("gn"): "N"}
+    plates = sorted((polygon.bbox() for polygon in check._region(layout, cell, primitives.CAPM).each()), key=lambda box: box.left)
+    bottoms = check._region(layout, cell, primitives.MET3)
+    assert "".join(sides[nets.at(primitives.MET4, plate.center())] for plate in plates) == "PNNP"
+    assert len({(plate.bottom, plate.width(), plate.height()) for plate in plates}) == 1
+    outlines = [next(bottoms.interacting(db.Region(plate)).each()).bbox() for plate in plates]
+    assert len({(outline.left - plate.left, outline.right - plate.right) for outline, plate in zip(outlines, plates)}) == 1
+    assert len({b.left - a.left for a, b in zip(plates, plates[1:])}) == 1
+
+
+def test_pair_drawn_aabb_fails_the_check(tmp_path, monkeypatch):
+    monkeypatch.setattr(builder, "_abba", lambda count: ("AABB" * count)[:count])
+    with pytest.raises(check.LayoutError, match="AABB, not ABBA"):
+        check.check(comparator.write(tmp_path / "comparator.gds", _devices()), "comparator")
+
+
+def test_unmatched_mirror_device_is_refused():
+    devices = _devices()
+    for device in devices:
+        if device.name == "SRNN":
+            device.width = 1.5
+    with pytest.raises(ValueError, match="SRNN is not the mirror image of SRPN"):
+        comparator.draw(devices)
+
+
+def test_missing_device_is_refused():
+    devices = [device for device in _devices() if device.name != "MRQ"]
+    with pytest.raises(ValueError, match="has no MRQ"):
+        comparator.draw(devices)
