@@ -74,6 +74,7 @@ layouts: build/sizing/stage.json
 
 check-layout: layouts
 	$(VETSTAGE) check-layout build/gds/resamp.gds --cell resamp
+	$(VETSTAGE) check-layout build/gds/comparator.gds --cell comparator
 
 signoff:
 	signoff run signoff/stage.toml
