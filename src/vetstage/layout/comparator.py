@@ -27,12 +27,14 @@ MIRROR = {
 }
 NETS = {"VINP": "VINN", "REFP": "REFN", "bp": "bn", "gp": "gn", "p": "q", "x": "y", "xb": "yb", "db": "D", "lbm": "ldm"}
 
-# The latch inputs float through phase 1 and the StrongARM's inner nodes set its offset, so
-# no other net runs on the track beside them, where a clock would couple into one side only.
-# The N side of gp and p is routed as the mirror image of the P side. x and y cross each
-# other to the latch's gates, which no pair of mirror images can do.
+# The latch inputs float through phase 1, and a clock that couples 0.1 fF more into one of
+# them than into the other moves the offset by about 4 mV. So the N side of each of these
+# nets is routed as the mirror image of the P side (x and y only up to where they cross to
+# the latch gates), every other net as its own mirror image as far as its pins allow, no
+# net runs beside the StrongARM's nodes where it can go round, and no part of a route that
+# is not mirrored comes within REACH tracks of gp and gn.
 SHIELDED = ["gp", "gn", "p", "q", "x", "y"]
-MIRRORED = [("gp", "gn"), ("p", "q"), ("bp", "bn"), ("VINP", "VINN"), ("REFP", "REFN")]
+MIRRORED = [("gp", "gn"), ("p", "q"), ("x", "y"), ("bp", "bn"), ("VINP", "VINN"), ("REFP", "REFN")]
 GUARDED = ["gp", "gn"]
 REACH = 2
 
@@ -87,7 +89,7 @@ def _columns(builder, left, middle):
     """
     places = []
     if len(middle) == 1 and isinstance(middle[0], tuple):
-        offset, width = builder.footprint(middle[0])
+        _, width = builder.footprint(middle[0])
         places.append(_place(-(width // 2)))
         inner = -(width // 2)
     elif middle:
@@ -146,7 +148,7 @@ def _stubs(builder, straps):
 def _buses(builder, leads, exit_row):
     """Each plate's lead down to the lowest bus with a via2 on its own, and the four buses of one length.
 
-    The top plates' buses meet the router only through their stubs.
+    The buses meet the router only through their stubs, which are mirror images.
     """
     rows = {net: exit_row - 2 - k for k, net in enumerate(BUSES)}
     bottom = min(rows.values()) * PITCH - 170

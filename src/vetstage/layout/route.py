@@ -245,22 +245,29 @@ class Router:
         if partner in self.routes:
             return
         pins = self.pins.get(net, [])
+        if partner:
+            self._connect_pair(net, partner)
+            return
         if len(pins) < 2:
             return
-        usable = (lambda node: self._open_both(node, net, partner)) if partner else (lambda node: True)
         nodes, edges = set(), []
-        pairs = self._self_pairs(net) if not partner and self.flip is not None else []
+        pairs = self._self_pairs(net) if self.flip is not None else []
         if pairs:
             tree = self._symmetric_tree(net, pins, pairs, nodes, edges)
             waiting = {node: index for index in pins for node in self.pin_nodes[index] if not self.pin_nodes[index] & tree}
-            self.lopsided = True
         else:
-            tree = {node for node in self.pin_nodes[pins[0]] if usable(node)}
-            waiting = {node: index for index in pins[1:] for node in self.pin_nodes[index] if usable(node)}
-            self.lopsided = not partner
+            tree = set(self.pin_nodes[pins[0]])
+            waiting = {node: index for index in pins[1:] for node in self.pin_nodes[index]}
+        self.lopsided = True
+        self._grow(net, tree, waiting, nodes, edges)
+        self._commit(net, nodes, edges)
+
+    def _grow(self, net, tree, waiting, nodes, edges, partner=None):
+        """Paths from tree to every pin in waiting ({node: pin}), added to nodes and edges."""
         while waiting:
             path = self._search(net, tree, waiting, partner)
             if path is None:
+                self.lopsided = False
                 raise RoutingError(f"net {net} has pins that no path reaches", net)
             reached = waiting[path[0]]
             nodes.update(path)
@@ -269,15 +276,39 @@ class Router:
             tree.update(self.pin_nodes[reached])
             waiting = {node: index for node, index in waiting.items() if index != reached}
         self.lopsided = False
-        if any(not self.pin_nodes[index] & (tree | nodes) for index in pins[1:]):
-            raise RoutingError(f"net {net} has pins that no path reaches", net)
+        return tree
+
+    def _connect_pair(self, net, partner):
+        """net's pins on the left joined with the partner's on the right as mirror images, then
+        each net's pins on the far side joined to its own tree, where the two cannot mirror."""
+        near = [index for index in self.pins.get(net, []) if all(i < self.flip / 2 for _, i, _ in self.pin_nodes[index])]
+        nodes, edges, tree = set(), [], set()
+        if near:
+            usable = lambda node: self._open_both(node, net, partner)
+            tree = {node for node in self.pin_nodes[near[0]] if usable(node)}
+            waiting = {node: index for index in near[1:] for node in self.pin_nodes[index] if usable(node)}
+            self._grow(net, tree, waiting, nodes, edges, partner)
+            if any(not self.pin_nodes[index] & tree for index in near):
+                raise RoutingError(f"net {net} has pins that no mirrored path reaches", net)
+        images = {self.image(node) for node in tree}
+        image_edges = [(self.image(a), self.image(b)) for a, b in edges]
         self._commit(net, nodes, edges)
-        if partner:
-            images = {self.image(node) for node in nodes}
-            missed = [index for index in self.pins.get(partner, []) if not self.pin_nodes[index] & (images | {self.image(node) for node in tree})]
-            if missed:
-                raise RoutingError(f"net {partner} has pins that are not the mirror images of {net}'s", partner)
-            self._commit(partner, images, [(self.image(a), self.image(b)) for a, b in edges])
+        self._commit(partner, {self.image(node) for node in nodes}, image_edges)
+
+        # the far side, lopsided
+        for name, grown in ((net, tree), (partner, images)):
+            far = {node: index for index in self.pins.get(name, []) for node in self.pin_nodes[index]
+                   if not self.pin_nodes[index] & grown}
+            if not far:
+                continue
+            if not grown:
+                first = far[next(iter(far))]
+                grown = set(self.pin_nodes[first])
+                far = {node: index for node, index in far.items() if index != first}
+            more, more_edges = set(), []
+            self.lopsided = True
+            self._grow(name, grown, far, more, more_edges)
+            self._commit(name, more, more_edges)
 
     def _self_pairs(self, net):
         """Pins of net that are mirror images, of each other or of themselves, the left one first,
@@ -330,6 +361,7 @@ class Router:
         return image == node or (self._open(node, net) and self._open(image, net))
 
     def _commit(self, net, nodes, edges):
+        """Take nodes for net, adding to any route it has."""
         for node in nodes:
             self.used[node] = net
         if net in self.shielded:
@@ -340,7 +372,8 @@ class Router:
             for layer, i, j in nodes:
                 self.exclusion.update((other, i + di, j + dj) for other in (0, 1) for di in reach for dj in reach
                                       if abs(di) + abs(dj) <= self.reach)
-        self.routes[net] = (nodes, edges)
+        old_nodes, old_edges = self.routes.get(net, (set(), []))
+        self.routes[net] = (old_nodes | nodes, old_edges + edges)
 
     def route(self, order):
         """Route nets in order; a net that fails moves to the front and all start again."""
