@@ -44,8 +44,9 @@ CAPS = ["CP0", "CN0", "CN1", "CP1"]
 BUSES = ["bp", "gp", "gn", "bn"]
 
 # The pair's drains and gates, and the plates' buses, reach the router only through met3
-# stubs at mirrored columns, each crossing the other side's strap or bus once.
-PAIR_STUBS = {"p": 2, "gp": 1}
+# stubs at mirrored columns, each crossing the other side's strap or bus once. The drains'
+# stubs run down, towards the reset and latch devices, the gates' up to the capacitors.
+PAIR_STUBS = {"p": (2, "down"), "gp": (1, "up")}
 BUS_STUBS = {"gp": 4, "bp": 8}
 
 # room between devices and between rows for the router
@@ -128,13 +129,20 @@ def _unpin(builder, net, shape, layer):
     builder.keep_outs.append((layer, shape, SPACE[layer], None))
 
 
-def _stubs(builder, straps):
-    """Straps of the pair's drains and gates made one length, each pair of nets given mirrored met3 stubs."""
-    top = max(box.top for box in straps.values()) + 2 * PITCH
-    for net, column in PAIR_STUBS.items():
+def _stubs(builder, straps, base):
+    """Straps of the pair's drains and gates made one length, each pair of nets given mirrored met3 stubs.
+
+    base is the pair's row; a stub running down ends two rows under it.
+    """
+    for net, (column, way) in PAIR_STUBS.items():
         partner = _mirrored(net)
         reach = max([column * PITCH + 185] + [max(-straps[name].left, straps[name].right) for name in (net, partner)])
-        bottom = min(straps[net].bottom, straps[partner].bottom)
+        if way == "up":
+            bottom = min(straps[net].bottom, straps[partner].bottom)
+            top = max(box.top for box in straps.values()) + 2 * PITCH
+        else:
+            bottom = (base - 2) * PITCH - 170
+            top = max(straps[net].top, straps[partner].top)
         for name, x in ((net, -column * PITCH), (partner, column * PITCH)):
             strap = straps[name]
             _unpin(builder, name, strap, MET2)
@@ -186,15 +194,17 @@ def draw(devices=None):
     _check_mirror(builder.devices)
 
     # transistor rows about the pair's axis
-    base, straps, switch_row = 0, {}, None
+    base, straps, switch_row, pair_row = 0, {}, None, None
     for kind, left, middle in ROWS:
         if "SIPP" in left:
             switch_row = base
+        if any(isinstance(item, tuple) for item in middle):
+            pair_row = base
         items = left + middle + [MIRROR[name] for name in reversed(left)]
         columns, shifts = zip(*_columns(builder, left, middle))
         straps.update(builder.row(kind, items, columns, base, set(MIRROR.values()), 1, shifts))
         base = ceil((builder.cell.bbox().top + CHANNEL + 990) / PITCH)
-    _stubs(builder, {net: straps[net] for pair in PAIR_STUBS.items() for net in (pair[0], _mirrored(pair[0]))})
+    _stubs(builder, {net: straps[net] for name in PAIR_STUBS for net in (name, _mirrored(name))}, pair_row)
 
     # capacitors and their buses
     exit_row = ceil((builder.cell.bbox().top + BUS_CHANNEL) / PITCH) + len(BUSES) + 1
