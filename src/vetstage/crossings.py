@@ -84,20 +84,20 @@ def run_offset(netlist, out_dir, benches=Path("build/benches"), jobs=None):
     return {crossing: {name: figures[name] for name in OFFSET} for crossing, figures in zip(CROSSINGS, results)}
 
 
-def report_offset(table):
-    lines = ["| Crossing | Section | Temperature | Supply | " + " | ".join(OFFSET) + " |", "|" + "---|" * (4 + len(OFFSET))]
+def _per_crossing(table, names):
+    lines = ["| Crossing | Section | Temperature | Supply | " + " | ".join(names) + " |", "|" + "---|" * (4 + len(names))]
     for (name, corner, celsius, vdd), figures in table.items():
         lines.append(f"| {name} | {corner} | {celsius} C | {vdd} V | "
-                     + " | ".join(f"{figures[figure]:.4g}" for figure in OFFSET) + " |")
+                     + " | ".join(f"{figures[figure]:.4g}" for figure in names) + " |")
     return "\n".join(lines) + "\n"
+
+
+def report_offset(table):
+    return _per_crossing(table, OFFSET)
 
 
 def report_startup(table):
-    lines = ["| Crossing | Section | Temperature | Supply | " + " | ".join(STARTUP) + " |", "|" + "---|" * (4 + len(STARTUP))]
-    for (name, corner, celsius, vdd), figures in table.items():
-        lines.append(f"| {name} | {corner} | {celsius} C | {vdd} V | "
-                     + " | ".join(f"{figures[figure]:.4g}" for figure in STARTUP) + " |")
-    return "\n".join(lines) + "\n"
+    return _per_crossing(table, STARTUP)
 
 
 def report_stage(table):
@@ -110,10 +110,4 @@ def report_stage(table):
 
 
 def report(table):
-    names = [name for names in FIGURES.values() for name in names]
-    lines = ["| Crossing | Section | Temperature | Supply | " + " | ".join(names) + " |",
-             "|" + "---|" * (4 + len(names))]
-    for (name, corner, celsius, vdd), figures in table.items():
-        lines.append(f"| {name} | {corner} | {celsius} C | {vdd} V | "
-                     + " | ".join(f"{figures[figure]:.4g}" for figure in names) + " |")
-    return "\n".join(lines) + "\n"
+    return _per_crossing(table, [name for names in FIGURES.values() for name in names])
