@@ -103,7 +103,7 @@ mc-long: netlists build/sizing/stage.json
 
 # row 5's offset sigma at tt in the last signoff run against the one that sizing rule 3 predicts
 offset-check: build/sizing/stage.json
-	$(VETSTAGE) offset-check --sizes build/sizing/stage.json --values build/signoff/stage/spec/values.csv --out build/sizing/offset_check.json
+	$(VETSTAGE) offset-check --sizes build/sizing/stage.json --runs build/signoff/stage/spec/offset --out build/sizing/offset_check.json
 
 # once before the corners count as closed, not in CI
 crossings: netlists

@@ -4,8 +4,8 @@ import pytest
 
 from vetstage import netlists, ngspice
 
-SIZES = {"comparator": {"threshold_side_um": 3.7, "input_switch_um": 1.0, "reset_switch_um": 0.5, "threshold_units": 2,
-                        "pair": [8.8, 0.5], "latch_nfet": [4.0, 1.0], "latch_pfet": [8.0, 0.5], "tail": [0.5, 1.0],
+SIZES = {"comparator": {"threshold_side_um": 2.15, "input_switch_um": 1.0, "reset_switch_um": 0.5, "threshold_units": 2,
+                        "pair": [7.1, 0.5], "latch_nfet": [2.0, 0.5], "latch_pfet": [4.0, 0.5], "tail": [0.5, 1.0],
                         "reset_pfet": [1.0, 0.15]}}
 LOGIC = {"nfet_width_um": 0.42, "pfet_width_um": 0.84, "length_um": 0.15}
 # phase 2 to 200 ns, phase 1 from 220 ns with PHI1E falling at 475 ns, phase 2 again from 500 ns to 700 ns

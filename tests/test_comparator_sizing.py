@@ -6,10 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from vetstage import spec
+from vetstage import sizing, spec
 from vetstage.sizing import comparator, rules
+from vetstage.sweeps import gmid
 
 ROOT = Path(__file__).parent.parent
+TABLES = Path(__file__).parent / "cases" / "tables"
 KIT = {"nfet": 6.6221, "pfet": 8.4284}
 
 
@@ -18,63 +20,105 @@ def stage():
     return spec.load(ROOT / "spec" / "stage.toml", ROOT / "signoff" / "stage.limits.toml")
 
 
+@pytest.fixture(scope="module")
+def tables(stage):
+    return sizing.load_tables(TABLES, stage)
+
+
+@pytest.fixture(scope="module")
+def sized(stage, tables):
+    return comparator.size(stage, tables, KIT, 8e-3)
+
+
 def test_pelgrom_by_hand():
     # 5 mV um over sqrt(4 um x 1 um)
     assert comparator.pelgrom(5.0, 4.0, 1.0) == pytest.approx(2.5e-3)
 
 
-def test_latch_input_node_by_hand(stage):
-    choices, sizing = stage["comparator"], stage["sizing"]
-    gate, side, threshold, attenuation = comparator.latch_input_node(8.8, choices, sizing)
-    assert gate == pytest.approx(choices["gate_f_per_um2"] * 8.8 * choices["pair_length_um"])
-    assert threshold == pytest.approx(choices["threshold_units"] * sizing["mim_f_per_um2"] * (side + sizing["mim_edge_um"]) ** 2)
-    assert attenuation == pytest.approx(threshold / (threshold + gate + choices["node_parasitic_f"]))
-    # the unit is the smallest on the grid that reaches the chosen attenuation
-    assert attenuation >= choices["attenuation"]
-    smaller = (side - rules.GRID + sizing["mim_edge_um"]) ** 2 * sizing["mim_f_per_um2"] * choices["threshold_units"]
-    assert smaller / (smaller + gate + choices["node_parasitic_f"]) < choices["attenuation"]
+def test_operating_point_by_hand(stage, tables):
+    choices, nfet = stage["comparator"], tables["tt"][0]
+    point = comparator.operating_point(nfet, 7.0, choices, 1.8)
+
+    # the gate at the edge of conduction: gm / (2 pi fT) per um at the highest gm/ID
+    edge = nfet.at(0.5, nfet.gm_id_range(0.5)[1])
+    assert point["gate_f"] == pytest.approx(edge.gm_id * edge.id_per_um / (2 * math.pi * edge.ft_hz) * 7.0)
+    assert 0.5e-15 < point["gate_f"] / 7.0 < 3e-15
+
+    # the tail's current at VGS = VDD shared by the pair, and the gain of that pair to a latch threshold
+    tail = nfet.at_vgs(choices["tail"][1], 1.8).id_per_um * choices["tail"][0]
+    assert point["tail_a"] == pytest.approx(tail)
+    assert point["pair_gm_id"] == pytest.approx(nfet.at_density(0.5, tail / 2 / 7.0).gm_id)
+    assert point["latch_gain"] == pytest.approx(point["pair_gm_id"] * point["latch_threshold_v"])
+    assert 0.4 < point["latch_threshold_v"] < 0.9
 
 
-def test_prediction_by_hand(stage):
-    result = comparator.size(stage, KIT, 8e-3)
-    width, length = result["pair"]
+def test_vgs_lookup_agrees_with_the_gm_id_lookup(tables):
+    nfet = tables["tt"][0]
+    point = nfet.at(0.5, 12.0)
+    again = nfet.at_vgs(0.5, point.vgs)
+    assert again.gm_id == pytest.approx(12.0, rel=1e-3)
+    assert again.id_per_um == pytest.approx(point.id_per_um, rel=1e-3)
+
+
+@pytest.mark.parametrize("vgs", [0.1, gmid.VGS_STOP + 0.01])
+def test_vgs_outside_the_table_fails(tables, vgs):
+    with pytest.raises(ValueError, match="outside"):
+        tables["tt"][0].at_vgs(0.5, vgs)
+
+
+def test_prediction_by_hand(stage, tables, sized):
+    width, length = sized["pair"]
+    corner = sized["corners"]["ss"]
     terms = [KIT["nfet"] / math.sqrt(width * length),
-             KIT["nfet"] / math.sqrt(4.0 * 1.0) / stage["comparator"]["latch_gain"],
-             KIT["pfet"] / math.sqrt(8.0 * 0.5) / stage["comparator"]["latch_gain"]]
-    hand = math.sqrt(sum(term ** 2 for term in terms)) / result["attenuation"] * 1e-3
-    assert result["predicted_offset_v"] == pytest.approx(hand, rel=1e-9)
+             KIT["nfet"] / math.sqrt(2.0 * 0.5) / corner["latch_gain"],
+             KIT["pfet"] / math.sqrt(4.0 * 0.5) / corner["latch_gain"]]
+    attenuation = sized["threshold_f"] / (sized["threshold_f"] + corner["gate_f"] + stage["comparator"]["node_parasitic_f"])
+    hand = math.sqrt(sum(term ** 2 for term in terms)) / attenuation * 1e-3
+    assert corner["offset_v"] == pytest.approx(hand, rel=1e-9)
 
 
-def test_narrowest_pair_that_meets_the_aim(stage):
-    result = comparator.size(stage, KIT, 8e-3)
+def test_worst_corner_is_the_prediction(sized):
+    worst = max(sized["corners"].values(), key=lambda corner: corner["offset_v"])
+    assert sized["predicted_offset_v"] == worst["offset_v"]
+    assert sized["corners"][sized["predicted_corner"]] is worst
+    assert set(sized["corners"]) == {"tt", "ss", "ff"}
+
+
+def test_narrowest_pair_that_meets_the_aim(stage, tables, sized):
     aim = stage["comparator"]["offset_aim_mv"] * 1e-3
-    assert result["offset_aim_v"] == pytest.approx(aim)
-    assert result["predicted_offset_v"] <= aim
-    narrower, _ = comparator.offset_sigma(result["pair"][0] - comparator.GRID, stage["comparator"], stage["sizing"], KIT)
-    assert narrower > aim
+    assert sized["predicted_offset_v"] <= aim
+    narrower = comparator._corners(stage, tables, sized["pair"][0] - comparator.GRID, stage["comparator"], stage["sizing"], KIT)[2]
+    assert max(corner["offset_v"] for corner in narrower.values()) > aim
+
+
+def test_capacitors_reach_the_attenuation(stage, sized):
+    choices, sizing_choices = stage["comparator"], stage["sizing"]
+    gate = max(corner["gate_f"] for corner in sized["corners"].values())
+    fixed = gate + choices["node_parasitic_f"]
+    assert sized["threshold_f"] / (sized["threshold_f"] + fixed) >= choices["attenuation"]
+    smaller = choices["threshold_units"] * rules.mim_capacitance(sized["threshold_side_um"] - rules.GRID, sizing_choices)
+    assert smaller / (smaller + fixed) < choices["attenuation"]
 
 
 @pytest.mark.parametrize("target_mv", [5.9, 6.1])
-def test_aim_is_the_lower_of_target_and_aim(stage, target_mv):
-    result = comparator.size(stage, KIT, target_mv * 1e-3)
+def test_aim_is_the_lower_of_target_and_aim(stage, tables, target_mv):
+    result = comparator.size(stage, tables, KIT, target_mv * 1e-3)
     assert result["offset_aim_v"] == pytest.approx(min(target_mv, 6.0) * 1e-3)
 
 
-def test_a_larger_coefficient_widens_the_pair(stage):
-    low = comparator.size(stage, KIT, 8e-3)["pair"][0]
-    high = comparator.size(stage, KIT | {"nfet": 7.0}, 8e-3)["pair"][0]
-    assert high > low
+def test_a_larger_coefficient_widens_the_pair(stage, tables, sized):
+    assert comparator.size(stage, tables, KIT | {"nfet": 7.0}, 8e-3)["pair"][0] > sized["pair"][0]
 
 
 @pytest.mark.parametrize("coefficients", [{"nfet": 0, "pfet": 8.4}, {"nfet": -1, "pfet": 8.4}, {"nfet": float("nan"), "pfet": 8.4},
-                                          {"pfet": 8.4}, {"nfet": 6.6, "pfet": "8.4"}])
-def test_a_bad_coefficient_fails(stage, coefficients):
+                                          {"pfet": 8.4}, {"nfet": 6.6, "pfet": "8.4"}, {"nfet": True, "pfet": 8.4}])
+def test_a_bad_coefficient_fails(stage, tables, coefficients):
     with pytest.raises(rules.InfeasibleError, match="mismatch coefficient"):
-        comparator.size(stage, coefficients, 8e-3)
+        comparator.size(stage, tables, coefficients, 8e-3)
 
 
-def test_an_unreachable_aim_fails(stage):
+def test_an_unreachable_aim_fails(stage, tables):
     changed = copy.deepcopy(stage)
     changed["comparator"]["offset_aim_mv"] = 1.0
     with pytest.raises(rules.InfeasibleError, match="no input pair"):
-        comparator.size(changed, KIT, 8e-3)
+        comparator.size(changed, tables, KIT, 8e-3)

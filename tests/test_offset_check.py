@@ -7,19 +7,20 @@ import pytest
 from vetstage import cli
 from vetstage.benches import offset
 
-HEADER = "row,where,value,unit,netlist\n"
+
+def _runs(tmp_path, offsets, corner="tt", line="offset_mv = {value}"):
+    runs = tmp_path / "offset"
+    for index, value in enumerate(offsets, 1):
+        folder = runs / f"{corner}_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"decision_0 = 1.8\n{line.format(value=value)}\ndecision_ns = 5.1\n")
+    (runs / corner).mkdir(parents=True, exist_ok=True)
+    return runs
 
 
-def _values(tmp_path, offsets, corner="tt", extra=""):
-    lines = [f"comparator_offset,{corner} sample {index},{value},mV,schematic" for index, value in enumerate(offsets, 1)]
-    path = tmp_path / "values.csv"
-    path.write_text(HEADER + "settling,tt,0.0003,%,schematic\n" + "\n".join(lines) + "\n" + extra)
-    return path
-
-
-def _sizes(tmp_path, predicted_mv):
+def _sizes(tmp_path, predicted_mv, corner="tt"):
     path = tmp_path / "stage.json"
-    path.write_text(json.dumps({"comparator": {"predicted_offset_v": predicted_mv / 1000}}))
+    path.write_text(json.dumps({"comparator": {"corners": {corner: {"offset_v": predicted_mv / 1000}}}}))
     return path
 
 
@@ -34,39 +35,43 @@ def test_ratio_either_way(ratio, agree):
 
 
 def test_check_reads_the_samples_of_its_corner(tmp_path):
-    values = _values(tmp_path, [8.0, 10.0, 12.0], extra="comparator_offset,ss sample 1,99,mV,schematic\n")
-    report = offset.check(_sizes(tmp_path, 2.0), values, tmp_path / "check.json", samples=3)
+    runs = _runs(tmp_path, [8.0, 10.0, 12.0])
+    _runs(tmp_path / "other", [99.0, -99.0, 0.0], corner="ss")
+    report = offset.check(_sizes(tmp_path, 2.0), runs, tmp_path / "check.json", samples=3)
     assert report["measured_sigma_mv"] == pytest.approx(2.0)
     assert report["measured_mean_mv"] == pytest.approx(10.0)
     assert report["agree"]
 
 
+def test_the_prediction_of_another_corner_is_not_taken(tmp_path):
+    with pytest.raises(offset.OffsetError, match="at tt"):
+        offset.check(_sizes(tmp_path, 2.0, corner="ss"), _runs(tmp_path, [8.0, 10.0, 12.0]), tmp_path / "check.json", samples=3)
+
+
 def test_a_missing_sample_fails(tmp_path):
-    with pytest.raises(offset.OffsetError, match="2 samples"):
-        offset.read_offsets(_values(tmp_path, [1.0, 2.0]), samples=3)
+    with pytest.raises(offset.OffsetError, match="2 of 3 samples"):
+        offset.read_offsets(_runs(tmp_path, [1.0, 2.0]), samples=3)
 
 
-def test_a_garbled_value_fails(tmp_path):
-    path = _values(tmp_path, [1.0, 2.0], extra="comparator_offset,tt sample 3,n/a,mV,schematic\n")
-    with pytest.raises(offset.OffsetError, match="no number"):
-        offset.read_offsets(path, samples=3)
+def test_an_extra_sample_fails(tmp_path):
+    with pytest.raises(offset.OffsetError, match="more than 2"):
+        offset.read_offsets(_runs(tmp_path, [1.0, 2.0, 3.0]), samples=2)
 
 
-def test_a_missing_table_fails(tmp_path):
+@pytest.mark.parametrize("line", ["offset_mv = n/a", "offset_mv = nan", "offset_mv = {value} mV", "no figure here"])
+def test_a_garbled_log_fails(tmp_path, line):
+    with pytest.raises(offset.OffsetError):
+        offset.read_offsets(_runs(tmp_path, [1.0, 2.0], line=line), samples=2)
+
+
+def test_missing_runs_fail(tmp_path):
     with pytest.raises(offset.OffsetError, match="not found"):
-        offset.read_offsets(tmp_path / "values.csv")
-
-
-def test_a_table_without_columns_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("something else\n1,2\n")
-    with pytest.raises(offset.OffsetError, match="not a values table"):
-        offset.read_offsets(path)
+        offset.read_offsets(tmp_path / "offset")
 
 
 def test_command_fails_outside_the_tolerance(tmp_path):
-    values = _values(tmp_path, [8.0, 10.0, 12.0])
-    arguments = ["offset-check", "--sizes", str(_sizes(tmp_path, 1.0)), "--values", str(values),
+    runs = _runs(tmp_path, [8.0, 10.0, 12.0])
+    arguments = ["offset-check", "--sizes", str(_sizes(tmp_path, 1.0)), "--runs", str(runs),
                  "--out", str(tmp_path / "check.json"), "--samples", "3"]
     with pytest.raises(SystemExit, match="outside"):
         cli.main(arguments)

@@ -49,7 +49,7 @@ def _size(arguments):
 def _offset_check(arguments):
     from vetstage.benches import offset
     try:
-        report = offset.check(arguments.sizes, arguments.values, arguments.out, arguments.corner, arguments.samples)
+        report = offset.check(arguments.sizes, arguments.runs, arguments.out, arguments.corner, arguments.samples)
     except offset.OffsetError as error:
         raise SystemExit(f"offset-check: {error}")
     print(f"offset-check {report['corner']}: predicted {report['predicted_sigma_mv']:.3f} mV, measured "
@@ -207,7 +207,7 @@ def main(argv=None):
 
     command = commands.add_parser("offset-check", help="row 5's offset sigma from the sign-off run against sizing rule 3")
     command.add_argument("--sizes", default=str(netlists.SIZES))
-    command.add_argument("--values", default="build/signoff/stage/spec/values.csv")
+    command.add_argument("--runs", default="build/signoff/stage/spec/offset")
     command.add_argument("--out", default="build/sizing/offset_check.json")
     command.add_argument("--corner", default="tt")
     command.add_argument("--samples", type=int, default=40)

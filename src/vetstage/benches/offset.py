@@ -1,11 +1,12 @@
 """Row 5's offsets from the sign-off run against the offset sigma that sizing rule 3 predicts."""
 
-import csv
 import json
 import math
+import re
 from pathlib import Path
 
-ROW = "comparator_offset"
+from vetstage import ngspice
+
 TOLERANCE = 1.4
 
 
@@ -13,29 +14,27 @@ class OffsetError(Exception):
     pass
 
 
-def read_offsets(values_path, corner="tt", samples=40, row=ROW):
-    """The offsets in mV of every mismatch sample of `row` at `corner`, from signoff's values.csv."""
-    path = Path(values_path)
-    if not path.is_file():
-        raise OffsetError(f"{path} not found; run signoff run signoff/stage.toml first")
-    offsets = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise OffsetError(f"{path}: not a values table (no row, where and value columns)")
-        for line in reader:
-            if line["row"] != row or not line["where"].startswith(f"{corner} sample "):
-                continue
-            try:
-                value = float(line["value"])
-            except ValueError:
-                raise OffsetError(f"{path}: {line['where']} has no number but {line['value']!r}") from None
-            if not math.isfinite(value):
-                raise OffsetError(f"{path}: {line['where']} is {value}")
-            offsets[line["where"]] = value
-    if len(offsets) != samples:
-        raise OffsetError(f"{path}: {len(offsets)} samples of {row} at {corner}, not {samples}")
-    return list(offsets.values())
+def read_offsets(runs, corner="tt", samples=40):
+    """The offset in mV that each mismatch sample's run at `corner` printed, from signoff's run folders
+    (build/signoff/stage/spec/offset/CORNER_sample_N/run.log)."""
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise OffsetError(f"{runs} not found; run signoff run signoff/stage.toml first")
+    offsets = []
+    for sample in range(1, samples + 1):
+        log = runs / f"{corner}_sample_{sample}" / "run.log"
+        if not log.is_file():
+            raise OffsetError(f"{log} not found; the run has {len(offsets)} of {samples} samples at {corner}")
+        printed = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("offset_mv")]
+        if len(printed) != 1:
+            raise OffsetError(f"{log}: {len(printed)} offset_mv lines, not one")
+        match = re.fullmatch(rf"offset_mv = ({ngspice.NUMBER})", printed[0].strip())
+        if not match or not math.isfinite(float(match[1])):
+            raise OffsetError(f"{log}: unreadable line {printed[0].strip()!r}")
+        offsets.append(float(match[1]))
+    if (runs / f"{corner}_sample_{samples + 1}").exists():
+        raise OffsetError(f"{runs} holds more than {samples} samples at {corner}")
+    return offsets
 
 
 def sigma(values):
@@ -52,13 +51,13 @@ def compare(predicted_mv, measured_mv, tolerance=TOLERANCE):
     return ratio, 1 / tolerance <= ratio <= tolerance
 
 
-def check(sizes_path, values_path, out_path, corner="tt", samples=40):
+def check(sizes_path, runs, out_path, corner="tt", samples=40):
     sizes = json.loads(Path(sizes_path).read_text())
     try:
-        predicted = sizes["comparator"]["predicted_offset_v"] * 1e3
+        predicted = sizes["comparator"]["corners"][corner]["offset_v"] * 1e3
     except (KeyError, TypeError):
-        raise OffsetError(f"{sizes_path}: no predicted comparator offset; size the stage again") from None
-    offsets = read_offsets(values_path, corner, samples)
+        raise OffsetError(f"{sizes_path}: no predicted comparator offset at {corner}; size the stage again") from None
+    offsets = read_offsets(runs, corner, samples)
     measured = sigma(offsets)
     ratio, agree = compare(predicted, measured)
     mean = sum(offsets) / len(offsets)

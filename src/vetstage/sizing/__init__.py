@@ -207,7 +207,7 @@ def size(spec, tables, switch_table, coefficients):
     total = sum(branches.values())
     if total > limit:
         raise rules.InfeasibleError(f"the stage draws {total * 1e6:.0f} uA, above the {limit * 1e6:.0f} uA allowed")
-    comparators = comparator.size(spec, coefficients, offset)
+    comparators = comparator.size(spec, tables, coefficients, offset)
     return _result(spec, sized, noise, widths, branches, total, offset, redundancy, tried, comparators)
 
 

@@ -3,6 +3,7 @@
 import math
 
 from vetstage.sizing import rules
+from vetstage.sweeps import gmid
 
 GRID = 0.05
 
@@ -12,58 +13,88 @@ def pelgrom(coefficient_mv_um, width, length):
     return coefficient_mv_um * 1e-3 / math.sqrt(width * length)
 
 
-def latch_input_node(width, choices, sizing):
-    """Gate capacitance of one input device, the node's parasitics, and the threshold capacitance
-    that gives the chosen attenuation, drawn as units of a whole side."""
-    gate = choices["gate_f_per_um2"] * width * choices["pair_length_um"]
+def operating_point(nfet, width, choices, vdd):
+    """What the corner's nfet table gives the StrongARM: the gate capacitance of one input device
+    when the comparator fires, and the pair's gain to the latch before it regenerates.
+
+    Until PHI1E falls the tail is off and the pair's sources float up to the edge of conduction,
+    so the latch inputs see the gate capacitance at the table's highest gm/ID, overlaps included.
+    Once it fires, the tail's current (gate at VDD, which the tables reach up to 1.8 V) flows
+    through the pair, and the drains fall by about a threshold of the latch nfet before it
+    regenerates, so the gain is the pair's gm/ID times that threshold. The threshold is taken
+    where gm/ID has fallen to half its weak-inversion value.
+    """
+    length = choices["pair_length_um"]
+    edge = nfet.at(length, nfet.gm_id_range(length)[1])
+    gate = edge.gm_id * edge.id_per_um / (2 * math.pi * edge.ft_hz) * width
+
+    tail_width, tail_length = choices["tail"]
+    tail = nfet.at_vgs(tail_length, min(vdd, gmid.VGS_STOP)).id_per_um * tail_width
+    pair = nfet.at_density(length, tail / 2 / width)
+    latch_length = choices["latch_nfet"][1]
+    threshold = nfet.at(latch_length, nfet.gm_id_range(latch_length)[1] / 2).vgs
+    return {"gate_f": gate, "tail_a": tail, "pair_gm_id": pair.gm_id, "latch_threshold_v": threshold,
+            "latch_gain": pair.gm_id * threshold}
+
+
+def threshold_capacitors(gate, choices, sizing):
+    """The units a side that give at least the chosen attenuation, on the grid, and their capacitance."""
     fixed = gate + choices["node_parasitic_f"]
     wanted = choices["attenuation"] / (1 - choices["attenuation"]) * fixed
     side = rules.up(max(rules.mim_side(wanted / choices["threshold_units"], sizing), 1.0))
-    threshold = choices["threshold_units"] * rules.mim_capacitance(side, sizing)
-    return gate, side, threshold, threshold / (threshold + fixed)
+    return side, choices["threshold_units"] * rules.mim_capacitance(side, sizing)
 
 
-def offset_sigma(width, choices, sizing, coefficients):
-    """Input-referred offset sigma of a pair of this width and the terms it is made of."""
-    length = choices["pair_length_um"]
-    pair = pelgrom(coefficients["nfet"], width, length)
-    latch_n = pelgrom(coefficients["nfet"], *choices["latch_nfet"]) / choices["latch_gain"]
-    latch_p = pelgrom(coefficients["pfet"], *choices["latch_pfet"]) / choices["latch_gain"]
-    _, _, _, attenuation = latch_input_node(width, choices, sizing)
+def offset_sigma(width, threshold_f, point, choices, coefficients):
+    """Input-referred offset sigma of a pair of this width at one corner, and its terms."""
+    pair = pelgrom(coefficients["nfet"], width, choices["pair_length_um"])
+    latch_n = pelgrom(coefficients["nfet"], *choices["latch_nfet"]) / point["latch_gain"]
+    latch_p = pelgrom(coefficients["pfet"], *choices["latch_pfet"]) / point["latch_gain"]
+    attenuation = threshold_f / (threshold_f + point["gate_f"] + choices["node_parasitic_f"])
     total = math.sqrt(pair ** 2 + latch_n ** 2 + latch_p ** 2) / attenuation
     return total, {"pair_v": pair, "latch_nfet_v": latch_n, "latch_pfet_v": latch_p, "attenuation": attenuation}
 
 
-def size(spec, coefficients, target_v, highest_um=40.0):
-    """The narrowest input pair whose offset sigma meets the aim, and the capacitors it needs."""
+def _corners(spec, tables, width, choices, sizing, coefficients):
+    points = {corner["name"]: operating_point(tables[corner["name"]][0], width, choices, corner["vdd"])
+              for corner in spec.corners}
+    side, threshold = threshold_capacitors(max(point["gate_f"] for point in points.values()), choices, sizing)
+    figures = {}
+    for name, point in points.items():
+        sigma, terms = offset_sigma(width, threshold, point, choices, coefficients)
+        figures[name] = {"offset_v": sigma, **terms, **point}
+    return side, threshold, figures
+
+
+def size(spec, tables, coefficients, target_v, highest_um=40.0):
+    """The narrowest input pair whose offset sigma meets the aim at every corner, and its capacitors."""
     choices, sizing = spec["comparator"], spec["sizing"]
     for device in ("nfet", "pfet"):
         value = coefficients.get(device)
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
             raise rules.InfeasibleError(f"no usable mismatch coefficient for the {device}: {value!r}")
     aim = min(target_v, choices["offset_aim_mv"] * 1e-3)
 
     width = GRID * 10
     while width <= highest_um:
-        sigma, terms = offset_sigma(width, choices, sizing, coefficients)
-        if sigma <= aim:
+        side, threshold, figures = _corners(spec, tables, width, choices, sizing, coefficients)
+        if max(figure["offset_v"] for figure in figures.values()) <= aim:
             break
         width = round(width + GRID, 4)
     else:
         raise rules.InfeasibleError(f"no input pair up to {highest_um:g} um meets an offset sigma of {aim * 1e3:.2f} mV")
 
-    gate, side, threshold, attenuation = latch_input_node(width, choices, sizing)
+    worst = max(figures, key=lambda name: figures[name]["offset_v"])
     return {
         "offset_target_v": target_v,
         "offset_aim_v": aim,
-        "predicted_offset_v": sigma,
-        "terms": terms,
+        "predicted_offset_v": figures[worst]["offset_v"],
+        "predicted_corner": worst,
+        "corners": figures,
         "coefficients_mv_um": {device: coefficients[device] for device in ("nfet", "pfet")},
         "pair": [width, choices["pair_length_um"]],
-        "gate_f": gate,
         "threshold_side_um": side,
         "threshold_f": threshold,
-        "attenuation": attenuation,
         "threshold_units": choices["threshold_units"],
         "latch_nfet": list(choices["latch_nfet"]),
         "latch_pfet": list(choices["latch_pfet"]),

@@ -127,20 +127,16 @@ def text(result):
         f"Offset sigma target {comparator['offset_sigma_v'] * 1e3:.2f} mV, from a redundancy of {comparator['redundancy_v'] * 1e3:.1f} mV, "
         f"and an aim of {comparator['offset_aim_v'] * 1e3:.2f} mV. The threshold mismatch coefficients are "
         f"{comparator['coefficients_mv_um']['nfet']:.3g} mV um (nfet) and {comparator['coefficients_mv_um']['pfet']:.3g} mV um (pfet). "
-        "The model has no corner in it, so the prediction holds for tt, ss and ff alike.",
+        f"Input pair {comparator['pair'][0]:g}/{comparator['pair'][1]:g} um, threshold capacitors "
+        f"{comparator['threshold_units']} of {comparator['threshold_side_um']:g} um a side ({comparator['threshold_f'] * 1e15:.1f} fF).",
         "",
-        "| Figure | Value |",
-        "|---|---|",
-        _rows([
-            ("input pair W/L", f"{comparator['pair'][0]:g}/{comparator['pair'][1]:g} um"),
-            ("gate capacitance of one input device", f"{comparator['gate_f'] * 1e15:.1f} fF"),
-            ("threshold capacitors a side", f"{comparator['threshold_units']} of {comparator['threshold_side_um']:g} um, {comparator['threshold_f'] * 1e15:.1f} fF"),
-            ("attenuation to the latch inputs", f"{comparator['attenuation']:.3f}"),
-            ("input pair", f"{comparator['terms']['pair_v'] * 1e3:.2f} mV"),
-            ("latch nfet, referred to the pair", f"{comparator['terms']['latch_nfet_v'] * 1e3:.2f} mV"),
-            ("latch pfet, referred to the pair", f"{comparator['terms']['latch_pfet_v'] * 1e3:.2f} mV"),
-            ("predicted offset sigma at the input", f"{comparator['predicted_offset_v'] * 1e3:.2f} mV"),
-        ]),
+        "| Corner | Gate (fF) | Attenuation | Tail (uA) | Pair gm/ID (1/V) | Latch VT (V) | Gain to the latch "
+        "| Pair (mV) | Latch nfet (mV) | Latch pfet (mV) | Offset sigma (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+        *(f"| {name} | {corner['gate_f'] * 1e15:.1f} | {corner['attenuation']:.3f} | {corner['tail_a'] * 1e6:.1f} | "
+          f"{corner['pair_gm_id']:.1f} | {corner['latch_threshold_v']:.3f} | {corner['latch_gain']:.2f} | "
+          f"{corner['pair_v'] * 1e3:.2f} | {corner['latch_nfet_v'] * 1e3:.2f} | {corner['latch_pfet_v'] * 1e3:.2f} | "
+          f"{corner['offset_v'] * 1e3:.2f} |" for name, corner in comparator["corners"].items()),
         "",
         "## Stage current",
         "",

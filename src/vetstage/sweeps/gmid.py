@@ -311,6 +311,17 @@ class Table:
         values = [a + weight * (b - a) for a, b in zip(below, above)]
         return Point(l, values[0], *values[1:])
 
+    def at_vgs(self, l, vgs):
+        """Point at gate-source voltage `vgs` (V) and length `l` (um), on the branch that the lookup by gm/ID uses."""
+        l, vgs = float(l), float(vgs)
+        lower, upper = self._neighbours(l)
+        below = self._along_vgs(lower, vgs)
+        if upper == lower:
+            return Point(l, *below)
+        above = self._along_vgs(upper, vgs)
+        weight = (l - lower) / (upper - lower)
+        return Point(l, *(a + weight * (b - a) for a, b in zip(below, above)))
+
     def size(self, gm, gm_id, l):
         """Width in um for transconductance `gm` (S) at gm/ID `gm_id` (1/V) and length `l` (um)."""
         if not gm > 0:
@@ -338,6 +349,17 @@ class Table:
         key = math.log(density)
         gm_id = float(np.interp(key, densities[::-1], gm_ids[::-1]))
         vgs, _, gm_gds, ft, cgd = (float(np.interp(key, densities[::-1], column[::-1])) for column in values)
+        return gm_id, vgs, density, gm_gds, ft, cgd
+
+    def _along_vgs(self, length, vgs):
+        gm_ids, values = self._branches[length]
+        # VGS falls as gm/ID rises along the branch, so both are reversed for interp
+        voltages = values[0][::-1]
+        if not voltages[0] <= vgs <= voltages[-1]:
+            raise ValueError(f"VGS = {vgs:g} V is outside {voltages[0]:.4g} to {voltages[-1]:.4g} V "
+                             f"at L = {length:g} um in {self.path.name}")
+        gm_id = float(np.interp(vgs, voltages, gm_ids[::-1]))
+        _, density, gm_gds, ft, cgd = (float(np.interp(vgs, voltages, column[::-1])) for column in values)
         return gm_id, vgs, density, gm_gds, ft, cgd
 
     def _along(self, length, gm_id):
