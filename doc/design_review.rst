@@ -54,7 +54,7 @@ First review
      - A four-input comparator stops being differential at the outer thresholds, where one pair is cut off.
      - major
      - Each comparator samples its threshold on small capacitors, so its latch always works at one common mode.
-     - Not built yet: row 5 at k = 15.
+     - The ``offset`` bench holds the comparator at k = 15 with both taps behind the ladder's largest source resistance, and row 5 runs it on 40 mismatch samples at tt, ss and ff in ``signoff run``, on the schematic until the comparator is laid out (doc/comparator.md). ``make crossings`` runs it at the six crossings.
    * - 9
      - The residue equation halved the DAC term under the ±1/2 select convention.
      - minor
@@ -87,7 +87,7 @@ Second review
      - No row drives the DAC from the extracted comparators, so swapped comparator inputs, or a comparator slower than the 25 ns before the selects are due, pass every row.
      - serious
      - The 25 ns after PHI1E falls are split into 15 ns for the comparator decision and 10 ns for the DES and the select drivers, as stated in doc/stage.md.
-     - Not built yet: a bench that derives X from the extracted D through a DES model with that delay, around every threshold, at every corner and at the slow and cold crossing (``vetstage:review:subadc_to_dac``).
+     - The ``offset`` bench prints the decision time for 1 mV past the trip point, and a goal holds it to 15 ns at tt, ss and ff on the comparator's schematic. It is 11.2 ns at the slow and cold crossing (doc/comparator.md). Not built yet: a bench that derives X from the extracted D through a DES model with that delay, around every threshold, at every corner and at the slow and cold crossing (``vetstage:review:subadc_to_dac``).
    * - 3
      - The input common mode is not specified. A sensor at 1.0 V moves the summing node down by 76 mV, which at ss and −40 °C leaves the tail of the plan's amplifier almost no headroom.
      - serious

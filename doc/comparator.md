@@ -23,25 +23,26 @@ The StrongARM fires when PHI1E falls and resets when PHI2 rises, so at the end o
 
 The offset target is the smaller of the row 5 limit and the redundancy over four sigma. With PN injection the residue before amplification spans ±Δ, so the redundancy is (1 − IOR) Vr / gA = 125 mV and four sigma of it is 31 mV. The row's 8 mV is the smaller, and the tool aims at 6 mV (`offset_aim_mv` in spec/stage.toml).
 
-The input-referred offset sigma is modelled as
+The input-referred offset sigma is modelled at each corner as
 
 σ = sqrt(σ_pair² + (σ_latch,n / G)² + (σ_latch,p / G)²) / α
 
-where each σ is A / sqrt(W·L) of that device pair, with the coefficient A from the mismatch sweep below, and G is the gain of the input pair to the latch before it regenerates. G is about (gm/ID)·VT of the latch nfet, some 6 /V times 0.5 V, and the tool takes 3 (`latch_gain`). For a given offset the threshold capacitance is least at α = 1/2, and a little above it the input pair shrinks faster than the capacitors grow, so the tool holds α at 0.6 and draws the capacitors as two units a side on the 0.05 µm grid. It then widens the input pair at L = 0.5 µm until σ meets the aim. The model has no corner in it, because the kit's mismatch coefficients are the same at every corner and G is taken as a constant, so it predicts the same sigma at tt, ss and ff.
+where each σ is A / sqrt(W·L) of that device pair, with the coefficient A from the mismatch sweep below. The other two terms come from the corner's nfet table:
 
-| Figure | Value |
-|---|---|
-| A of nfet_01v8, pfet_01v8 | 6.62 mV·µm, 8.43 mV·µm |
-| input pair | 8.8/0.5 µm, two fingers |
-| latch nfet, latch pfet | 4/1 µm, 8/0.5 µm |
-| tail | 0.5/1 µm |
-| gate capacitance of one input device | 36.5 fF |
-| threshold capacitors a side | two units of 3.7 µm, 59.3 fF |
-| α | 0.606 |
-| input pair, latch nfet, latch pfet terms | 3.16 mV, 1.10 mV, 1.40 mV |
-| predicted offset sigma | 5.98 mV at tt, ss and ff |
+- α = C / (C + Cgate + Cp) is the share of the threshold capacitors in the latch-input node. Until PHI1E falls the tail is off and the pair's sources float up to the edge of conduction, so Cgate is the gate capacitance at the table's highest gm/ID (gm / 2πfT, overlaps included), not Cox·W·L.
+- G is the gain of the pair to the latch before it regenerates. Once the tail (gate at VDD) turns on, its current flows through the pair, and the drains fall by about one threshold of the latch nfet before the latch takes over, so G = (gm/ID of the pair at that current) × VT. VT is taken where the latch nfet's gm/ID has fallen to half its weak-inversion value. The tables stop at VGS = 1.8 V, so at ff the tail is taken at 1.8 V instead of 1.98 V.
 
-These come from build/sizing/report.md. The latch devices are larger than a fast latch would need, because with G at 3 their terms would otherwise take most of the budget (at 3/0.5 µm and 4/0.5 µm the pair grew to 15 µm and the capacitors to 98 fF a side). The threshold capacitors of fifteen comparators add 0.9 pF to each input, beside the 1.31 pF of Ceq, and that load is not yet in the stage.
+For a given offset the threshold capacitance is least at α = 1/2, and a little above it the input pair shrinks faster than the capacitors grow, so the tool holds α at 0.6 and draws the capacitors as two units a side on the 0.05 µm grid. It then widens the input pair at L = 0.5 µm until σ meets the aim at every corner.
+
+| Corner | Cgate | α | Tail current | Pair gm/ID | Latch VT | G | Pair | Latch nfet | Latch pfet | σ |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 11.1 fF | 0.618 | 62.0 µA | 13.1 /V | 0.744 V | 9.73 | 3.51 mV | 0.68 mV | 0.61 mV | 5.88 mV |
+| ss | 11.6 fF | 0.609 | 38.9 µA | 13.5 /V | 0.753 V | 10.18 | 3.51 mV | 0.65 mV | 0.59 mV | 5.94 mV |
+| ff | 10.8 fF | 0.623 | 83.0 µA | 13.8 /V | 0.741 V | 10.25 | 3.51 mV | 0.65 mV | 0.58 mV | 5.81 mV |
+
+The sized comparator has an input pair of 7.1/0.5 µm (two fingers), latch devices of 2/0.5 µm (nfet) and 4/0.5 µm (pfet), a tail of 0.5/1 µm, and two threshold units of 2.15 µm a side (21.2 fF). These come from build/sizing/report.md at commit 26e6960. Fifteen comparators add 0.32 pF to each input of the stage, which is not in the stage yet.
+
+The first version of the rule took Cgate as Cox·W·L and G as a constant 3. It predicted 5.98 mV for the comparator it sized (an 8.8/0.5 µm pair, 59 fF a side), and `signoff run` at commit aae3497 measured 2.95 mV, 2.95 mV and 3.00 mV at tt, ss and ff, half of it. On that comparator the latch inputs moved by 0.85 of the input, against the 0.61 the rule had assumed, and with the tail's real current the pair's gm/ID is about 13 /V, not the 6 /V behind G = 3. Both errors pointed the same way, so the rule was mended before the circuit was touched. The remaining gap is in the table below: α measured 0.70 at tt against the 0.62 predicted (ngspice on the sized cell, ±10 mV at the input), and the fitted A gives the 7.1/0.5 µm pair 3.51 mV where the kit's own formula gives 2.87 mV.
 
 ## Mismatch of the input devices
 
@@ -74,17 +75,17 @@ Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time fro
 
 `signoff run` runs the bench on 40 mismatch samples at tt, ss and ff for row 5, and once at each corner without mismatch for the stretch rows `kickback` (locked, at most 2 mV) and `decision_time` (our own, with a goal at the 15 ns that the comparator gets before the DES). `make offset-check` then holds the measured sigma at tt within a factor of 1.4 either way of the predicted one. `tests/test_offset.py` runs the bench on a stand-in comparator with a known offset, an RC on D and known tap currents: offsets of both signs, a trip point just inside and just past the bracket either way, the decision time against its RC by hand, and the larger of two unequal tap errors in both orders. `tests/test_comparator_cell.py` runs the cell on the kit at tt and checks that the StrongARM fires only from PHI1E falling to PHI2 rising and that D holds its decision through phase 2.
 
-A sample costs about 12 s of one core, 8 s of it loading the models.
+`signoff sim signoff/stage.toml offset --schematic --samples 40` ran the 123 runs of the three corners in 327 s of user time on the development machine, 2.7 s a run. A run of the same deck with the whole combined model library (`.lib ... tt_mm`) takes about 12 s, most of it loading the models, so the bench relies on the sign-off header's shorter model list.
 
 ## Crossings
 
-`make crossings` runs the bench without mismatch at the six crossings (build/crossings/comparator.md). These are from `crossings.run_offset` on the comparator of commit dfca00b:
+`make crossings` runs the bench without mismatch at the six crossings (build/crossings/comparator.md). These are from `crossings.run_offset` on the comparator of commit 26e6960:
 
 | Crossing | Offset | Decision time | Kickback | Tap peak |
 |---|---|---|---|---|
-| slow and cold (ss, −40 °C, 1.62 V) | 1.58 mV | 13.5 ns | 0.012 mV | 441 mV |
-| fast and hot at low supply (ff, 85 °C, 1.62 V) | 0.96 mV | 6.2 ns | 0.021 mV | 458 mV |
-| typical devices, capacitors high (hh, lh) | 2.56 mV | 3.6 ns | 0.016 mV | 528 mV |
-| typical devices, capacitors low (ll, hl) | 1.97 mV | 6.6 ns | 0.015 mV | 512 mV |
+| slow and cold (ss, −40 °C, 1.62 V) | 0.53 mV | 11.2 ns | 0.007 mV | 364 mV |
+| fast and hot at low supply (ff, 85 °C, 1.62 V) | 0.68 mV | 5.0 ns | 0.016 mV | 394 mV |
+| typical devices, capacitors high (hh, lh) | 1.97 mV | 5.1 ns | 0.010 mV | 461 mV |
+| typical devices, capacitors low (ll, hl) | 0.92 mV | 6.5 ns | 0.008 mV | 430 mV |
 
-The comparator holds no resistor, so the resistor corner changes nothing. At the slow and cold crossing the decision takes 13.5 ns of the 15 ns, the least margin of any figure here. The offset without mismatch is the comparator's built-in offset at k = 15, where the input gate on the P side passes 1.34 V mostly through its pfet and the one on the N side 0.46 V mostly through its nfet, so the two sides see the latch's kickback through different resistances.
+The comparator holds no resistor, so the resistor corner changes nothing. At the slow and cold crossing the decision takes 11.2 ns of the 15 ns, the least margin of any figure here. The offset without mismatch is the comparator's built-in offset at k = 15, where the input gate on the P side passes 1.34 V mostly through its pfet and the one on the N side 0.46 V mostly through its nfet, so the two sides see the latch's kickback through different resistances.

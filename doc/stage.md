@@ -52,14 +52,14 @@ The run fails with an `Error:` line when the 2 µs value is more than 1 % from g
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Settling error (row 2, at most 0.05 %) | 0.00031 % | 0.0063 % | 0.000035 % |
-| Settling error with the input common mode at 0.8 V | 0.00016 % | 0.0048 % | 0.000045 % |
-| Settling error with the input common mode at 1.0 V | 0.00092 % | 0.0100 % | 0.000045 % |
-| Settling error for a residue of 0.15 V (ss only) | | 0.00045 % | |
-| Gain error of the 2 µs value against gA (Vin − Σ Δ_i x_i) | −0.053 % | −0.060 % | −0.063 % |
-| Lowest and highest output | 0.486 V, 1.362 V | 0.481 V, 1.356 V | 0.487 V, 1.366 V |
+| Settling error (row 2, at most 0.05 %) | 0.00035 % | 0.0065 % | 0.000035 % |
+| Settling error with the input common mode at 0.8 V | 0.00018 % | 0.0049 % | 0.000045 % |
+| Settling error with the input common mode at 1.0 V | 0.00097 % | 0.0102 % | 0.000045 % |
+| Settling error for a residue of 0.15 V (ss only) | | 0.00047 % | |
+| Gain error of the 2 µs value against gA (Vin − Σ Δ_i x_i) | −0.052 % | −0.061 % | −0.063 % |
+| Lowest and highest output | 0.486 V, 1.362 V | 0.481 V, 1.356 V | 0.487 V, 1.365 V |
 
-These are from `signoff run signoff/stage.toml` at commit 575add9. The integration settings of the transient benches are described under "Transient accuracy" below.
+These are from `signoff run signoff/stage.toml` at commit aae3497. The integration settings of the transient benches are described under "Transient accuracy" below.
 
 The input common-mode rows and the small residue are stretch rows of our own, each held by a goal at the row 2 limit (`signoff/stage.toml`). The sizing predicted 0.0005 %, 0.0053 % and 0.00002 % for the schematic at the three corners (build/sizing/report.md), so the model is within a factor of 1.3 at ss, where the row is decided.
 
@@ -97,23 +97,25 @@ The old figures are from the decks of commit 9602452 under `signoff sim` (settle
 
 ### Transient accuracy
 
-`power`, `settle` and `startup` hold ngspice's local truncation error at trtol = 1 instead of the default 7, and bound the step at 5 ns (`accuracy` in `conversions.j2`). They used to run at the default with a 0.5 ns bound. At ff that was not enough. The output common mode of `power` moved by 0.58 mV per conversion at a 0.5 ns bound, by 1.47 mV at 0.25 ns and by 1.71 mV at 1 ns, 2 ns and 5 ns, and its highest output lay 16 mV to 25 mV below the value that tighter settings agree on. With trtol = 1 the same deck gave 0.34 mV at a 0.5 ns bound and 0.26 mV at 5 ns, with highest outputs 0.05 mV apart. reltol = 1e-4 at the default trtol with a 2 ns bound gave 0.33 mV and a highest output 0.4 mV from theirs, and the gear method 0.29 mV. The common mode is what the switched-capacitor CMFB stores from conversion to conversion, so the trapezoidal rule's error at the switch edges added up there.
+`power`, `settle` and `startup` hold ngspice's local truncation error at trtol = 1 instead of the default 7 (`accuracy` in `conversions.j2`), and bound the step at 5 ns in `power` and `startup` and at 2 ns in `settle`. They used to run at the default with a 0.5 ns bound. At ff that was not enough. The output common mode of `power` moved by 0.58 mV per conversion at a 0.5 ns bound, by 1.47 mV at 0.25 ns and by 1.71 mV at 1 ns, 2 ns and 5 ns, and its highest output lay 16 mV to 25 mV below the value that tighter settings agree on. With trtol = 1 the same deck gave 0.34 mV at a 0.5 ns bound and 0.26 mV at 5 ns, with highest outputs 0.05 mV apart. reltol = 1e-4 at the default trtol with a 2 ns bound gave 0.33 mV and a highest output 0.4 mV from theirs, and the gear method 0.29 mV. The common mode is what the switched-capacitor CMFB stores from conversion to conversion, so the trapezoidal rule's error at the switch edges added up there.
 
-| Figure | Default tolerances, 0.5 ns bound | trtol = 1, 5 ns bound |
+| Figure | Default tolerances, 0.5 ns bound | trtol = 1, 5 ns bound (2 ns in `settle`) |
 |---|---|---|
-| Settling error, tt | 0.00035 % | 0.00031 % |
-| Settling error, ss | 0.00641 % | 0.0063 % |
+| Settling error, tt | 0.00035 % | 0.000345 % |
+| Settling error, ss | 0.00641 % | 0.00645 % |
 | Settling error, ff | 0.00004 % | 0.000035 % |
-| Gain error of the 2 µs value, tt | −0.042 % | −0.053 % |
+| Gain error of the 2 µs value, tt | −0.042 % | −0.052 % |
 | Row 3, tt | 88.08 µA | 88.01 µA |
 | Row 3, ff | 87.47 µA | 87.33 µA |
 | Common-mode step of `power`, ff | 0.58 mV | 0.26 mV |
 | Output common mode at the end of `startup`, ff | 0.925 V | 0.923 V |
 | Time of the `power` run at ff | 230 s | 81 s |
-| Time of the `settle` run at ss | 134 s | 31 s |
+| Time of the `settle` run at ss | 134 s | 58 s |
 | Time of the `startup` run at ff | 407 s | 194 s |
 
-The figures are from `signoff run signoff/stage.toml` at commit aeef2f7 and at commit 575add9 on the 8-core development machine, and the times are each run's wall time within them (from its deck's writing to its log's last line), with up to eight runs at once. The settling error at ss with trtol = 1 and a 0.5 ns bound was 0.0065 %. The gain error of `settle` moved by up to 0.006 % between the settings that agreed on the common mode, and by up to 0.015 % from the default, so we take it as known to about 0.01 %, against the 1 % at which the bench fails. These comparisons were ngspice runs of the sign-off decks of commit aeef2f7 with the settings edited in. The whole `signoff run` at commit 575add9 took 404 s and 39 core-minutes (user and system time) on that machine.
+The figures are from `signoff run signoff/stage.toml` at commit aeef2f7 and at commit 575add9 (`settle` at aae3497) on the 8-core development machine, and the times are each run's wall time within them (from its deck's writing to its log's last line), with up to eight runs at once. The settling error at ss with trtol = 1 and a 0.5 ns bound was 0.0065 %. The gain error of `settle` moved by up to 0.006 % between the settings that agreed on the common mode, and by up to 0.015 % from the default, so we take it as known to about 0.01 %, against the 1 % at which the bench fails. These comparisons were ngspice runs of the sign-off decks of commit aeef2f7 with the settings edited in. The whole `signoff run` at commit 575add9 took 404 s and 39 core-minutes (user and system time) on that machine.
+
+`settle` keeps a 2 ns bound because the trapezoidal rule's error on a decaying residue grows with the square of the step. On the first-order stand-in of `tests/test_settle.py` (a 25 ns time constant) the 5 ns bound gave a settling error 2.3 % below the exact value, outside the test's 1 %, and at ss the stage's settling error read 0.0063 % against 0.00645 % at 2 ns and 0.0065 % at 0.5 ns.
 
 ### Start-up
 
