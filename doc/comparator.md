@@ -77,6 +77,21 @@ Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time fro
 
 `signoff sim signoff/stage.toml offset --schematic --samples 40` ran the 123 runs of the three corners in 327 s of user time on the development machine, 2.7 s a run. A run of the same deck with the whole combined model library (`.lib ... tt_mm`) takes about 12 s, most of it loading the models, so the bench relies on the sign-off header's shorter model list.
 
+## Results
+
+`signoff run signoff/stage.toml` on the comparator's schematic, at commit 26e6960 in a CI run on a clean clone:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Row 5, offset sigma of 40 samples (at most 8 mV) | 4.77 mV | 4.61 mV | 5.09 mV |
+| Predicted by sizing rule 3 | 5.88 mV | 5.94 mV | 5.81 mV |
+| Mean offset of the 40 samples | +2.09 mV | +0.96 mV | +2.18 mV |
+| Offset without mismatch | +1.54 mV | +0.37 mV | +1.58 mV |
+| Decision time for 1 mV (goal at most 15 ns) | 5.7 ns | 6.7 ns | 5.9 ns |
+| Kickback on the threshold tap (at most 2 mV) | 0.009 mV | 0.011 mV | 0.007 mV |
+
+The samples spread from −8.7 mV to +14.0 mV. `make offset-check` took the ratio of measured to predicted sigma at tt as 0.81, within the factor of 1.4. Row 5 stays on the pending list only because it must be met on the extracted comparator.
+
 ## Crossings
 
 `make crossings` runs the bench without mismatch at the six crossings (build/crossings/comparator.md). These are from `crossings.run_offset` on the comparator of commit 26e6960:
