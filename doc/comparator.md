@@ -92,6 +92,18 @@ Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time fro
 
 The samples spread from −8.7 mV to +14.0 mV. `make offset-check` took the ratio of measured to predicted sigma at tt as 0.81, within the factor of 1.4. Row 5 stays on the pending list only because it must be met on the extracted comparator.
 
+## Long Monte Carlo
+
+`make mc-long` runs row 5 on 400 samples per corner outside CI (`signoff sim signoff/stage.toml offset --schematic --samples 400`, at commit 26e6960's comparator). It took 461 s on the 8-core development machine and 54 core-minutes.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Offset sigma of 400 samples | 4.47 mV | 4.26 mV | 4.80 mV |
+| Mean | +1.86 mV | +0.67 mV | +1.94 mV |
+| Lowest and highest sample | −11.8 mV, +14.5 mV | −12.4 mV, +12.6 mV | −12.6 mV, +15.6 mV |
+
+The 40 samples of CI read 4 % to 8 % higher than the 400, within the sampling error of a sigma from 40 samples (11 %).
+
 ## Crossings
 
 `make crossings` runs the bench without mismatch at the six crossings (build/crossings/comparator.md). These are from `crossings.run_offset` on the comparator of commit 26e6960:
