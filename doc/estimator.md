@@ -128,7 +128,7 @@ The measured spread agrees with the sizing's sigma within 2.2 %, so neither the 
 | ss | 57.97 | 58.16 | 58.05 | 58.20 | 0.986 | 0.924, 1.070 |
 | ff | 57.96 | 58.16 | 58.05 | 58.20 | 1.015 | 0.952, 1.102 |
 
-The worst sample of the long run is sample 10 again, which the sign-off run holds too. Every element spreads within 10 % of the sizing's sigma at every corner. The run took 2440 s on five cores of the development machine and 179 core-minutes (user and system time of `make mc-long`), about 18 s per sample. The row 5 part of `make mc-long` is described in doc/comparator.md.
+The worst sample of the long run is sample 10 again, which the sign-off run holds too. Every element spreads within 10 % of the sizing's sigma at every corner. Before row 5 joined it, the run took 2440 s on five cores of the development machine and 179 core-minutes (user and system time of `make mc-long`), about 18 s per sample. The row 5 part of `make mc-long` is described in doc/comparator.md.
 
 ### Second simulation
 
