@@ -236,7 +236,8 @@ def comparator(result, logic):
     devices += _nor("CK", "PHI1E", "armedb", "clk", logic)
 
     pair, latch_n, latch_p, tail, pull = (size[key] for key in ("pair", "latch_nfet", "latch_pfet", "tail", "reset_pfet"))
-    count, finger = _fingers(pair[0])
+    count = size["pair_fingers"]
+    finger = round(math.ceil(pair[0] / count / GRID_UM - 1e-6) * GRID_UM, 3)
     devices += [
         _nfet("MT", "tail", "clk", "VSS", *tail, role="tail"),
         _nfet("M1P", "p", "gp", "tail", finger, pair[1], count, role="pair"),

@@ -152,7 +152,7 @@ class Builder:
         strip_top = max(round(box.top * 1000) for box in drawn.source + drawn.drain)
         self.gate(nets["G"], drawn.gate[0], strip_top, flip)
 
-    def pair(self, names, column, base, unit=2, shift=0):
+    def pair(self, names, column, base, unit=2, shift=0, join_gates=False):
         """ABBA on one diffusion, each letter unit fingers, all sharing the source.
 
         With unit 2 each letter's fingers share a drain (AABBBBAA for four a side);
@@ -203,7 +203,7 @@ class Builder:
         straps = {a.pins["D"]: self.strap(a.pins["D"], sorted(drains["A"]), rows[len(rows) // 2]),
                   b.pins["D"]: self.strap(b.pins["D"], sorted(drains["B"]), rows[-1])}
         strip_top = max(round(box.top * 1000) for box in strips)
-        if unit == 2:
+        if unit == 2 and not join_gates:
             for net, pad in gates:
                 self.gate(net, pad, strip_top)
         else:
@@ -248,7 +248,7 @@ class Builder:
         self.strap(net, xs, base - 1)
         return tap_bottom
 
-    def row(self, kind, items, columns, base, flipped=(), unit=2, shifts=None):
+    def row(self, kind, items, columns, base, flipped=(), unit=2, shifts=None, join_gates=False):
         """Devices at their columns over one body tap; returns the straps of a pair in it.
 
         Names in flipped are drawn as mirror images, and shifts moves each device
@@ -259,7 +259,7 @@ class Builder:
             offset, width = self.footprint(item)
             offset += shift
             if isinstance(item, tuple):
-                straps = self.pair(item, column, base, unit, shift)
+                straps = self.pair(item, column, base, unit, shift, join_gates)
                 body.update(self.devices[name].pins["B"] for name in item)
             elif self.devices[item].kind == "res":
                 self.resistor(self.devices[item], column, base)

@@ -202,7 +202,7 @@ def draw(devices=None):
             pair_row = base
         items = left + middle + [MIRROR[name] for name in reversed(left)]
         columns, shifts = zip(*_columns(builder, left, middle))
-        straps.update(builder.row(kind, items, columns, base, set(MIRROR.values()), 1, shifts))
+        straps.update(builder.row(kind, items, columns, base, set(MIRROR.values()), 2, shifts, join_gates=True))
         base = ceil((builder.cell.bbox().top + CHANNEL + 990) / PITCH)
     _stubs(builder, {net: straps[net] for name in PAIR_STUBS for net in (name, _mirrored(name))}, pair_row)
 

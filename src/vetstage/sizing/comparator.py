@@ -75,7 +75,8 @@ def size(spec, tables, coefficients, target_v, highest_um=40.0):
             raise rules.InfeasibleError(f"no usable mismatch coefficient for the {device}: {value!r}")
     aim = min(target_v, choices["offset_aim_mv"] * 1e-3)
 
-    width = GRID * 10
+    # the pair's straps need fingers of at least min_pair_finger_um, as in resamp
+    width = max(GRID * 10, choices["pair_fingers"] * sizing["min_pair_finger_um"])
     while width <= highest_um:
         side, threshold, figures = _corners(spec, tables, width, choices, sizing, coefficients)
         if max(figure["offset_v"] for figure in figures.values()) <= aim:
@@ -93,6 +94,7 @@ def size(spec, tables, coefficients, target_v, highest_um=40.0):
         "corners": figures,
         "coefficients_mv_um": {device: coefficients[device] for device in ("nfet", "pfet")},
         "pair": [width, choices["pair_length_um"]],
+        "pair_fingers": choices["pair_fingers"],
         "threshold_side_um": side,
         "threshold_f": threshold,
         "threshold_units": choices["threshold_units"],
