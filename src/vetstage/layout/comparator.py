@@ -179,6 +179,14 @@ def _buses(builder, leads, exit_row):
         stub = builder.rect(MET3, x - 170, (min(rows.values()) - 1) * PITCH - 170, x + 170, max(rows.values()) * PITCH + 170)
         builder.pins.append((net, [(MET3, stub)]))
 
+    # The leads are not mirror images, since the capacitors all face one way, so a wire
+    # among them couples more into one plate net than into its partner. Keep every route
+    # out from the lowest bus up to the plates, leaving only the stubs' lowest nodes open.
+    reach = max(abs(x) for _, x in leads) + PITCH
+    area = db.Box(-reach, min(rows.values()) * PITCH - 200, reach, builder.cell.bbox().top)
+    for layer in (MET2, MET3):
+        builder.keep_outs.append((layer, area, 0, None))
+
 
 def draw(devices=None):
     """The comparator cell drawn and wired from the device list."""
