@@ -15,7 +15,7 @@ import numpy as np
 
 from vetstage import ngspice, spec
 from vetstage.ngspice import SimulationError
-from vetstage.sweeps import DEVICES, mirror, mismatch, switches
+from vetstage.sweeps import DEVICES, mirror, mismatch, switches, tables
 
 LIMITS = Path("signoff/stage.limits.toml")
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4)
@@ -371,22 +371,14 @@ def _read_table(path):
     if not path.is_file():
         raise FileNotFoundError(f"gm/ID table not found: {path}")
 
-    header, rows = None, []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = [field.strip() for field in line.split(",")]
-        if header is None:
-            if tuple(fields) != COLUMNS:
-                raise ValueError(f"{path}:{number}: header {line.strip()!r}, expected {','.join(COLUMNS)}")
-            header = fields
-            continue
+    rows = []
+    for number, line, fields in tables.data_lines(path, COLUMNS):
         try:
             row = [float(field) for field in fields]
         except ValueError:
             row = []
         if len(row) != len(COLUMNS) or not all(math.isfinite(value) for value in row):
-            raise ValueError(f"{path}:{number}: unreadable row {line.strip()!r}")
+            raise ValueError(f"{path}:{number}: unreadable row {line!r}")
         rows.append(row)
     if not rows:
         raise ValueError(f"{path}: no rows")

@@ -231,26 +231,18 @@ def read(folder):
     if not path.is_file():
         raise ValueError(f"mismatch table not found: {path}; run vetstage gmid first")
 
-    header, result = None, {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = [field.strip() for field in line.split(",")]
-        if header is None:
-            if tuple(fields) != COLUMNS:
-                raise ValueError(f"{path}:{number}: header {line.strip()!r}, expected {','.join(COLUMNS)}")
-            header = fields
-            continue
+    result = {}
+    for number, line, fields in tables.data_lines(path, COLUMNS):
         try:
             if len(fields) != len(COLUMNS):
                 raise ValueError
             device, pairs = fields[0], int(fields[3])
             width, length, sigma_dvt, sigma_dvgs = (float(fields[index]) for index in (1, 2, 4, 5))
         except ValueError:
-            raise ValueError(f"{path}:{number}: unreadable row {line.strip()!r}") from None
+            raise ValueError(f"{path}:{number}: unreadable row {line!r}") from None
         if device not in DEVICES or pairs < 2 \
                 or not all(math.isfinite(value) and value > 0 for value in (width, length, sigma_dvt, sigma_dvgs)):
-            raise ValueError(f"{path}:{number}: unreadable row {line.strip()!r}")
+            raise ValueError(f"{path}:{number}: unreadable row {line!r}")
         rows = result.setdefault(device, [])
         if any((row.w_um, row.l_um) == (width, length) for row in rows):
             raise ValueError(f"{path}:{number}: {device} W {width:g} um, L {length:g} um appears twice")

@@ -47,3 +47,19 @@ def read(path, columns, what):
     if rows.ndim != 2 or rows.shape[1] != len(columns) or not np.all(np.isfinite(rows)):
         raise ValueError(f"{path}: garbled or empty {what} table")
     return rows
+
+
+def data_lines(path, columns):
+    """(line number, text, fields) of each data row of a CSV table whose first other line is the
+    header `columns`; blank lines and lines starting with # are skipped."""
+    header = None
+    for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = [field.strip() for field in line.split(",")]
+        if header is None:
+            if tuple(fields) != tuple(columns):
+                raise ValueError(f"{path}:{number}: header {line.strip()!r}, expected {','.join(columns)}")
+            header = fields
+            continue
+        yield number, line.strip(), fields
