@@ -4,9 +4,9 @@ import pytest
 
 from vetstage import netlists, ngspice
 
-SIZES = {"comparator": {"threshold_side_um": 2.15, "input_switch_um": 1.0, "reset_switch_um": 0.5, "threshold_units": 2,
-                        "pair": [7.1, 0.5], "latch_nfet": [2.0, 0.5], "latch_pfet": [4.0, 0.5], "tail": [0.5, 1.0],
-                        "reset_pfet": [1.0, 0.15]}}
+SIZES = {"comparator": {"threshold_side_um": 2.5, "input_switch_um": 1.0, "reset_switch_um": 0.5, "threshold_units": 2,
+                        "pair": [10.0, 0.5], "pair_fingers": 4, "latch_nfet": [2.0, 0.5], "latch_pfet": [4.0, 0.5],
+                        "tail": [1.5, 1.0], "reset_pfet": [1.0, 0.15]}}
 LOGIC = {"nfet_width_um": 0.42, "pfet_width_um": 0.84, "length_um": 0.15}
 # phase 2 to 200 ns, phase 1 from 220 ns with PHI1E falling at 475 ns, phase 2 again from 500 ns to 700 ns
 TIMES_NS = {"phase 2": 100, "gap after phase 2": 210, "phase 1": 400, "decision": 478, "gap after phase 1": 490,

@@ -6,9 +6,9 @@ import pytest
 from vetstage import netlists
 from vetstage.layout import builder, check, comparator, primitives
 
-SIZES = {"comparator": {"threshold_side_um": 3.7, "input_switch_um": 1.0, "reset_switch_um": 0.5, "threshold_units": 2,
-                        "pair": [8.8, 0.5], "latch_nfet": [4.0, 1.0], "latch_pfet": [8.0, 0.5], "tail": [0.5, 1.0],
-                        "reset_pfet": [1.0, 0.15]},
+SIZES = {"comparator": {"threshold_side_um": 2.5, "input_switch_um": 1.0, "reset_switch_um": 0.5, "threshold_units": 2,
+                        "pair": [10.0, 0.5], "pair_fingers": 4, "latch_nfet": [2.0, 0.5], "latch_pfet": [4.0, 0.5],
+                        "tail": [1.5, 1.0], "reset_pfet": [1.0, 0.15]},
          "stage": {"logic": {"nfet_width_um": 0.42, "pfet_width_um": 0.84, "length_um": 0.15}}}
 
 
@@ -24,7 +24,7 @@ def drawn(tmp_path_factory):
 def test_layout_passes_its_checks(drawn):
     results = check.check(drawn, "comparator")
     assert results["guard_ring"].holes() == 1
-    assert results["interdigitation"] == "-ABBA-"
+    assert results["interdigitation"] == "-AABBBBAA-"
 
 
 def test_capacitors_run_p_n_n_p_the_same_way_round(drawn):
@@ -42,7 +42,7 @@ def test_capacitors_run_p_n_n_p_the_same_way_round(drawn):
 
 def test_pair_drawn_aabb_fails_the_check(tmp_path, monkeypatch):
     monkeypatch.setattr(builder, "_abba", lambda count: ("AABB" * count)[:count])
-    with pytest.raises(check.LayoutError, match="AABB, not ABBA"):
+    with pytest.raises(check.LayoutError, match="AAAABBBB, not ABBA"):
         check.check(comparator.write(tmp_path / "comparator.gds", _devices()), "comparator")
 
 

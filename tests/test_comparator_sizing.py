@@ -84,11 +84,22 @@ def test_worst_corner_is_the_prediction(sized):
     assert set(sized["corners"]) == {"tt", "ss", "ff"}
 
 
-def test_narrowest_pair_that_meets_the_aim(stage, tables, sized):
+def _floor(stage):
+    return stage["comparator"]["pair_fingers"] * stage["sizing"]["min_pair_finger_um"]
+
+
+@pytest.mark.parametrize("nfet", [6.6221, 9.0])
+def test_narrowest_pair_that_meets_the_aim(stage, tables, nfet):
+    # the kit's coefficient leaves the pair at the fingers' floor, a larger one sets it by the offset
+    result = comparator.size(stage, tables, KIT | {"nfet": nfet}, 8e-3)
     aim = stage["comparator"]["offset_aim_mv"] * 1e-3
-    assert sized["predicted_offset_v"] <= aim
-    narrower = comparator._corners(stage, tables, sized["pair"][0] - comparator.GRID, stage["comparator"], stage["sizing"], KIT)[2]
-    assert max(corner["offset_v"] for corner in narrower.values()) > aim
+    assert result["predicted_offset_v"] <= aim
+    if nfet < 7:
+        assert result["pair"][0] == pytest.approx(_floor(stage))
+    else:
+        assert result["pair"][0] > _floor(stage)
+        narrower = comparator._corners(stage, tables, result["pair"][0] - comparator.GRID, stage["comparator"], stage["sizing"], KIT | {"nfet": nfet})[2]
+        assert max(corner["offset_v"] for corner in narrower.values()) > aim
 
 
 def test_capacitors_reach_the_attenuation(stage, sized):
@@ -106,8 +117,9 @@ def test_aim_is_the_lower_of_target_and_aim(stage, tables, target_mv):
     assert result["offset_aim_v"] == pytest.approx(min(target_mv, 6.0) * 1e-3)
 
 
-def test_a_larger_coefficient_widens_the_pair(stage, tables, sized):
-    assert comparator.size(stage, tables, KIT | {"nfet": 7.0}, 8e-3)["pair"][0] > sized["pair"][0]
+def test_a_larger_coefficient_widens_the_pair(stage, tables):
+    narrow = comparator.size(stage, tables, KIT | {"nfet": 9.0}, 8e-3)["pair"][0]
+    assert comparator.size(stage, tables, KIT | {"nfet": 10.0}, 8e-3)["pair"][0] > narrow
 
 
 @pytest.mark.parametrize("coefficients", [{"nfet": 0, "pfet": 8.4}, {"nfet": -1, "pfet": 8.4}, {"nfet": float("nan"), "pfet": 8.4},
