@@ -98,7 +98,7 @@ weight-spread: build/sizing/stage.json
 # row 6 on 200 mismatch samples per corner, and the spread of every element's weight, and row 5
 # on 400, outside CI
 mc-long: netlists build/sizing/stage.json
-	signoff sim signoff/stage.toml offset --schematic --samples 400
+	signoff sim signoff/stage.toml offset --samples 400
 	signoff sim signoff/stage.toml sndr --schematic --samples 200
 	$(VETSTAGE) weight-spread build/signoff/stage.sim.sndr/spec/sndr --each --corners tt,ss,ff --samples 200 --sizes build/sizing/stage.json --out build/mc-long
 

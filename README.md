@@ -2,7 +2,7 @@
 
 vetstage sizes the front stage of a 10-bit, 2 MS/s pipelined ADC on SKY130 and proves the sizing in ngspice 45 on the laid-out, extracted stage. The stage is a fully differential multi-bit switched-capacitor MDAC (cap_mim_m3_1 units on one summing node and a residue amplifier) with a row of dynamic comparators. Its DAC mismatch is calibrated by the statistics-based estimator of *Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs* (Mafi, Yavari, Shamsi).
 
-This release holds the sizing tool, the residue amplifier `resamp` it sizes with its schematic, layout and testbenches, and the stage schematic (`capdac`, the switches, select logic and clock buffers around `resamp`) with its testbenches for settling, start-up, supply current, noise and PSRR. It also holds the estimator of the DAC step sizes in a behavioural model of the whole converter (`vetstage calibrate`, described in `doc/estimator.md`), and the `sndr` bench, which measures the step sizes and gain of each Monte Carlo sample of the stage and runs that converter on them (row 6). The comparator of the sub-ADC has its schematic, its sizing from the kit's threshold mismatch, and the `offset` bench of row 5 (`doc/comparator.md`). Neither the stage nor the comparator is laid out yet, and the threshold ladder and the row of comparators are not in the stage schematic yet. Everything not built or not met yet is listed in `signoff/pending`.
+This release holds the sizing tool, the residue amplifier `resamp` it sizes with its schematic, layout and testbenches, and the stage schematic (`capdac`, the switches, select logic and clock buffers around `resamp`) with its testbenches for settling, start-up, supply current, noise and PSRR. It also holds the estimator of the DAC step sizes in a behavioural model of the whole converter (`vetstage calibrate`, described in `doc/estimator.md`), and the `sndr` bench, which measures the step sizes and gain of each Monte Carlo sample of the stage and runs that converter on them (row 6). The comparator of the sub-ADC has its schematic, its sizing from the kit's threshold mismatch, its layout, and the `offset` bench of row 5, which `signoff run` runs on the extracted comparator (`doc/comparator.md`). The stage is not laid out yet, and the threshold ladder and the row of comparators are not in the stage schematic yet. Everything not built or not met yet is listed in `signoff/pending`.
 
 The flow reads like the Makefile:
 
@@ -12,8 +12,8 @@ The flow reads like the Makefile:
 | sizing | `vetstage size` | `build/sizing/stage.json` and `report.md` |
 | schematics | `vetstage emit` | `xschem/`: each cell's symbol and schematic, and a testbench `tb_CELL_BENCH.sch` for each bench template (committed; the build compares a fresh copy) |
 | netlists | `make netlists` | `build/xschem/CELL.spice`, and the decks `build/benches/BENCH.spice` that xschem writes from the testbenches |
-| layout | `vetstage layout` | `build/gds/resamp.gds` |
-| layout rules | `vetstage check-layout` | guard ring of `resamp` |
+| layout | `vetstage layout` | `build/gds/resamp.gds` and `build/gds/comparator.gds` |
+| layout rules | `vetstage check-layout` | the guard ring of `resamp` and of `comparator`, and the interdigitation of their input pairs |
 | sign-off | `signoff run signoff/stage.toml` | `build/signoff/stage/` |
 | cross-check | `vetstage crosscheck` | predicted A0, output noise, the stage's gain error and the noise of each phase against ngspice at tt, and the unity-gain frequency at tt and ss |
 | calibration | `vetstage calibrate` | `build/calibration/`: the estimator in the behavioural converter on drawn or given DAC weights, with the raw and calibrated SNDR, the estimated weights, the convergence record and a plot (`make calibrate` runs ten seeds on the sized capacitors) |

@@ -1,6 +1,6 @@
 # Comparators
 
-The sub-ADC of the stage has 15 comparators, one at each threshold t_k = (k − 8)·125 mV for k = 1 to 15. Each is a StrongARM latch behind two small MIM capacitors a side, followed by a set-reset latch that holds the decision. The capacitors subtract the threshold, so every comparator decides at the same common mode, and the outermost ones (k = 1 and 15) work like the middle one. Row 5 of the specification holds the offset sigma to at most 8 mV over 40 mismatch samples at tt, ss and ff, judged on the comparator cell. The cell is not laid out yet, so `signoff run` measures it on its schematic, and the threshold ladder and the row of comparators are not in the stage schematic yet.
+The sub-ADC of the stage has 15 comparators, one at each threshold t_k = (k − 8)·125 mV for k = 1 to 15. Each is a StrongARM latch behind two small MIM capacitors a side, followed by a set-reset latch that holds the decision. The capacitors subtract the threshold, so every comparator decides at the same common mode, and the outermost ones (k = 1 and 15) work like the middle one. Row 5 of the specification holds the offset sigma to at most 8 mV over 40 mismatch samples at tt, ss and ff, judged on the comparator cell. `signoff run` measures it on the extracted layout. The threshold ladder and the row of comparators are not in the stage schematic yet.
 
 ## Circuit
 
@@ -32,17 +32,17 @@ where each σ is A / sqrt(W·L) of that device pair, with the coefficient A from
 - α = C / (C + Cgate + Cp) is the share of the threshold capacitors in the latch-input node. Until PHI1E falls the tail is off and the pair's sources float up to the edge of conduction, so Cgate is the gate capacitance at the table's highest gm/ID (gm / 2πfT, overlaps included), not Cox·W·L.
 - G is the gain of the pair to the latch before it regenerates. Once the tail (gate at VDD) turns on, its current flows through the pair, and the drains fall by about one threshold of the latch nfet before the latch takes over, so G = (gm/ID of the pair at that current) × VT. VT is taken where the latch nfet's gm/ID has fallen to half its weak-inversion value. The tables stop at VGS = 1.8 V, so at ff the tail is taken at 1.8 V instead of 1.98 V.
 
-For a given offset the threshold capacitance is least at α = 1/2, and a little above it the input pair shrinks faster than the capacitors grow, so the tool holds α at 0.6 and draws the capacitors as two units a side on the 0.05 µm grid. It then widens the input pair at L = 0.5 µm until σ meets the aim at every corner.
+For a given offset the threshold capacitance is least at α = 1/2, and a little above it the input pair shrinks faster than the capacitors grow, so the tool holds α at 0.6 and draws the capacitors as two units a side on the 0.05 µm grid. The input pair is drawn as four fingers a side, AABBBBAA, so that p and q get the same drain junctions and neighbours, and a finger must be at least 2.5 µm wide to carry its straps, as in resamp. The pair therefore starts at 10/0.5 µm, and the tool widens it until σ meets the aim at every corner. With the kit's coefficients it stays at 10 µm, below the aim.
 
 | Corner | Cgate | α | Tail current | Pair gm/ID | Latch VT | G | Pair | Latch nfet | Latch pfet | σ |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.1 fF | 0.618 | 62.0 µA | 13.1 /V | 0.744 V | 9.73 | 3.51 mV | 0.68 mV | 0.61 mV | 5.88 mV |
-| ss | 11.6 fF | 0.609 | 38.9 µA | 13.5 /V | 0.753 V | 10.18 | 3.51 mV | 0.65 mV | 0.59 mV | 5.94 mV |
-| ff | 10.8 fF | 0.623 | 83.0 µA | 13.8 /V | 0.741 V | 10.25 | 3.51 mV | 0.65 mV | 0.58 mV | 5.81 mV |
+| tt | 15.6 fF | 0.615 | 186 µA | 9.6 /V | 0.744 V | 7.14 | 2.96 mV | 0.93 mV | 0.83 mV | 5.23 mV |
+| ss | 16.3 fF | 0.606 | 117 µA | 10.5 /V | 0.753 V | 7.87 | 2.96 mV | 0.84 mV | 0.76 mV | 5.23 mV |
+| ff | 15.2 fF | 0.620 | 249 µA | 10.0 /V | 0.741 V | 7.41 | 2.96 mV | 0.89 mV | 0.80 mV | 5.16 mV |
 
-The sized comparator has an input pair of 7.1/0.5 µm (two fingers), latch devices of 2/0.5 µm (nfet) and 4/0.5 µm (pfet), a tail of 0.5/1 µm, and two threshold units of 2.15 µm a side (21.2 fF). These come from build/sizing/report.md at commit 26e6960. Fifteen comparators add 0.32 pF to each input of the stage, which is not in the stage yet.
+The sized comparator has an input pair of 10/0.5 µm (four fingers a side), latch devices of 2/0.5 µm (nfet) and 4/0.5 µm (pfet), a tail of 1.5/1 µm, and two threshold units of 2.5 µm a side (28.1 fF). These come from build/sizing/report.md at commit 5757598. The tail was 0.5/1 µm until the extracted cell took 14.6 ns to decide at ss, against 6.7 ns on the schematic, because of the wiring on x, y, p, q and D. Fifteen comparators add 0.42 pF to each input of the stage, which is not in the stage yet.
 
-The first version of the rule took Cgate as Cox·W·L and G as a constant 3. It predicted 5.98 mV for the comparator it sized (an 8.8/0.5 µm pair, 59 fF a side), and `signoff run` at commit aae3497 measured 2.95 mV, 2.95 mV and 3.00 mV at tt, ss and ff, half of it. On that comparator the latch inputs moved by 0.85 of the input, against the 0.61 the rule had assumed, and with the tail's real current the pair's gm/ID is about 13 /V, not the 6 /V behind G = 3. Both errors pointed the same way, so the rule was mended before the circuit was touched. The remaining gap is in the table below: α measured 0.70 at tt against the 0.62 predicted (ngspice on the sized cell, ±10 mV at the input), and the fitted A gives the 7.1/0.5 µm pair 3.51 mV where the kit's own formula gives 2.87 mV.
+The first version of the rule took Cgate as Cox·W·L and G as a constant 3. It predicted 5.98 mV for the comparator it sized (an 8.8/0.5 µm pair, 59 fF a side), and `signoff run` at commit aae3497 measured 2.95 mV, 2.95 mV and 3.00 mV at tt, ss and ff, half of it. On that comparator the latch inputs moved by 0.85 of the input, against the 0.61 the rule had assumed, and with the tail's real current the pair's gm/ID is about 13 /V, not the 6 /V behind G = 3. Both errors pointed the same way, so the rule was mended before the circuit was touched. On the comparator of commit 26e6960 (a 7.1/0.5 µm pair) the mended rule predicted 5.88 mV at tt and the bench measured 4.77 mV. The remaining gap is in two places: α measured 0.70 at tt against the 0.62 predicted (ngspice on that cell, ±10 mV at the input), and the fitted A gives that pair 3.51 mV where the kit's own formula gives 2.87 mV.
 
 ## Mismatch of the input devices
 
@@ -67,6 +67,12 @@ The fit of σ(ΔVT) = A / sqrt(W·L) by least squares on 1/sqrt(W·L) through th
 
 The figures are from `vetstage gmid --out build/gmid` at commit aae3497. The two mismatch sessions took 55 s of wall time beside the gm/ID sweeps. `tests/test_mismatch.py` runs the 1/0.15 µm and 4/1 µm nfet against the kit's formula, size factor included, in about 13 s.
 
+## Layout
+
+The comparator is drawn by `src/vetstage/layout/comparator.py` from its device list, with the row builder (`layout/builder.py`) and router that resamp uses. It is 2180 µm² inside one p+ guard ring on VSS, and signoff finds 238 fF of wiring in it. The rows are mirrored about the input pair's axis. From the bottom they hold the NOR latch with the clock latch in the middle, then the input switches with the tail, then the reset, latch and switch pfets, and at the top the input pair with the latch nfets and the top-plate reset switches. The pair is one row of fingers AABBBBAA with a dummy at each end, and `vetstage check-layout` reads that order back from the GDS. The four threshold capacitors sit above the pair in one row, P N N P, all the same way round. Their plates run down to four met2 buses of one length, and every lead crosses every bus. The ports are low on both sides, each P-side port level with its N-side one.
+
+The latch inputs float through phase 1, so 0.1 fF more coupling from a clock into one of them than into the other moves the offset by about 4 mV. The router therefore draws the N side of gp, p, x, bp and the inputs as the mirror image of the P side. It routes every other net as its own mirror image as far as its pins allow, and keeps all other wiring two tracks clear of gp and gn. No route may run among the capacitors' leads either. Before that keep-out, PHI2 dropped past the lead of one N-side plate and VCM past a P-side one, and the extracted cell had an offset of −27 mV without mismatch. Equalising the couplings of gp and gn in a copy of the extracted netlist brought it to +4.6 mV, which pointed at the leads. Note that the capacitors all face the same way, so their leads are not mirror images, and gp still sees 0.5 fF more to VSS and 0.4 fF more to bn than gn does.
+
 ## The offset bench (row 5)
 
 The `offset` testbench (`xschem/tb_comparator_offset.sch`) holds the comparator at its outermost threshold, k = 15, t = 0.875 V, with both taps driven through 25 kΩ, the largest source resistance of the ladder (100 kΩ between VREFP and VREFN for 10 µA, seen from its middle tap). It starts at the end of a phase 2, whose state the operating point already holds, then runs a gap and a whole phase 1 with PHI1E falling 5 ns before its end. The input is the threshold plus an overdrive, and D is read 19 ns after phase 1 ends. Eleven such runs in one ngspice session search the overdrive over ±40 mV by halving, which leaves 0.039 mV, and the middle of the last interval is printed as `offset_mv`. A trip point outside the bracket prints an `Error:` line.
@@ -79,40 +85,42 @@ Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time fro
 
 ## Results
 
-`signoff run signoff/stage.toml` on the comparator's schematic, at commit 26e6960 in a CI run on a clean clone:
+`signoff run signoff/stage.toml` on the extracted comparator, at commit 5757598 in a CI run on a clean clone:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Row 5, offset sigma of 40 samples (at most 8 mV) | 4.77 mV | 4.61 mV | 5.09 mV |
-| Predicted by sizing rule 3 | 5.88 mV | 5.94 mV | 5.81 mV |
-| Mean offset of the 40 samples | +2.09 mV | +0.96 mV | +2.18 mV |
-| Offset without mismatch | +1.54 mV | +0.37 mV | +1.58 mV |
-| Decision time for 1 mV (goal at most 15 ns) | 5.7 ns | 6.7 ns | 5.9 ns |
-| Kickback on the threshold tap (at most 2 mV) | 0.009 mV | 0.011 mV | 0.007 mV |
+| Row 5, offset sigma of 40 samples (at most 8 mV) | 5.47 mV | 5.09 mV | 6.04 mV |
+| Predicted by sizing rule 3 | 5.23 mV | 5.23 mV | 5.16 mV |
+| Mean offset of the 40 samples | +6.40 mV | +2.53 mV | +8.94 mV |
+| Offset without mismatch | +6.07 mV | +2.25 mV | +8.73 mV |
+| Decision time for 1 mV (goal at most 15 ns) | 7.5 ns | 8.5 ns | 7.3 ns |
+| Kickback on the threshold tap (at most 2 mV) | 0.019 mV | 0.020 mV | 0.010 mV |
 
-The samples spread from −8.7 mV to +14.0 mV. `make offset-check` took the ratio of measured to predicted sigma at tt as 0.81, within the factor of 1.4. Row 5 stays on the pending list only because it must be met on the extracted comparator.
+The samples spread from −7.9 mV to +25.4 mV. `make offset-check` took the ratio of measured to predicted sigma at tt as 1.05, within the factor of 1.4. The offset without mismatch is 1.9 mV above the schematic's at tt (+4.2 mV) and 0.7 mV at ss (+1.6 mV). With four sigma of 6.04 mV and the 8.7 mV offset at ff, a threshold can still move by 33 mV of the 125 mV of redundancy.
+
+On the schematic of the comparator of commit 26e6960 (a 7.1/0.5 µm pair in two fingers, a 0.5/1 µm tail), the same run gave 4.77 mV, 4.61 mV and 5.09 mV, with decision times of 5.7 ns, 6.7 ns and 5.9 ns.
 
 ## Long Monte Carlo
 
-`make mc-long` runs row 5 on 400 samples per corner outside CI (`signoff sim signoff/stage.toml offset --schematic --samples 400`, at commit 26e6960's comparator). It took 461 s on the 8-core development machine and 54 core-minutes.
+`make mc-long` runs row 5 on 400 samples per corner outside CI (`signoff sim signoff/stage.toml offset --samples 400`), on the extracted comparator. At commit 5757598 it took 572 s on the 8-core development machine and 74 core-minutes.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Offset sigma of 400 samples | 4.47 mV | 4.26 mV | 4.80 mV |
-| Mean | +1.86 mV | +0.67 mV | +1.94 mV |
-| Lowest and highest sample | −11.8 mV, +14.5 mV | −12.4 mV, +12.6 mV | −12.6 mV, +15.6 mV |
+| Offset sigma of 400 samples | 5.56 mV | 5.21 mV | 6.19 mV |
+| Mean | +5.64 mV | +1.80 mV | +8.13 mV |
+| Lowest and highest sample | −9.1 mV, +21.0 mV | −11.5 mV, +15.9 mV | −8.7 mV, +25.4 mV |
 
-The 40 samples of CI read 4 % to 8 % higher than the 400, within the sampling error of a sigma from 40 samples (11 %).
+The 40 samples of CI read 2 % to 3 % lower than the 400, within the sampling error of a sigma from 40 samples (11 %). The schematic of commit 26e6960's comparator gave 4.47 mV, 4.26 mV and 4.80 mV over 400 samples.
 
 ## Crossings
 
-`make crossings` runs the bench without mismatch at the six crossings (build/crossings/comparator.md). These are from `crossings.run_offset` on the comparator of commit 26e6960:
+`make crossings` runs the bench without mismatch at the six crossings (build/crossings/comparator.md), on the comparator's schematic. These are from `crossings.run_offset` at commit 5757598:
 
 | Crossing | Offset | Decision time | Kickback | Tap peak |
 |---|---|---|---|---|
-| slow and cold (ss, −40 °C, 1.62 V) | 0.53 mV | 11.2 ns | 0.007 mV | 364 mV |
-| fast and hot at low supply (ff, 85 °C, 1.62 V) | 0.68 mV | 5.0 ns | 0.016 mV | 394 mV |
-| typical devices, capacitors high (hh, lh) | 1.97 mV | 5.1 ns | 0.010 mV | 461 mV |
-| typical devices, capacitors low (ll, hl) | 0.92 mV | 6.5 ns | 0.008 mV | 430 mV |
+| slow and cold (ss, −40 °C, 1.62 V) | 3.57 mV | 8.1 ns | 0.012 mV | 434 mV |
+| fast and hot at low supply (ff, 85 °C, 1.62 V) | 2.01 mV | 3.4 ns | 0.021 mV | 438 mV |
+| typical devices, capacitors high (hh, lh) | 5.33 mV | 3.5 ns | 0.016 mV | 515 mV |
+| typical devices, capacitors low (ll, hl) | 3.22 mV | 4.5 ns | 0.014 mV | 481 mV |
 
-The comparator holds no resistor, so the resistor corner changes nothing. At the slow and cold crossing the decision takes 11.2 ns of the 15 ns, the least margin of any figure here. The offset without mismatch is the comparator's built-in offset at k = 15, where the input gate on the P side passes 1.34 V mostly through its pfet and the one on the N side 0.46 V mostly through its nfet, so the two sides see the latch's kickback through different resistances.
+The comparator holds no resistor, so the resistor corner changes nothing. The offset without mismatch is the comparator's built-in offset at k = 15, where the input gate on the P side passes 1.34 V mostly through its pfet and the one on the N side 0.46 V mostly through its nfet, so the two sides see the latch's kickback through different resistances.
