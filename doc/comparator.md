@@ -63,7 +63,7 @@ The kit draws the shift of each instance as sw_mm_vth0 · N(0, 1) / sqrt(W·L) w
 | pfet_01v8 | 4/1 | 4 | 4.03 | 4.03 | 4.14 |
 | pfet_01v8 | 2/2 | 4 | 4.15 | 4.17 | 4.14 |
 
-The fit of σ(ΔVT) = A / sqrt(W·L) by least squares on 1/sqrt(W·L) through the origin gives 6.62 mV·µm for the nfet, with a largest residual of 31 % (relative to the measured sigma), and 8.43 mV·µm for the pfet, with 15 %. The sizes are those of the comparator's devices, at 0.5 µm and longer. An earlier set that began at 1/0.15 µm fitted the nfet at 10.07 mV·µm with a residual of 98 %, because the size factor makes the short device's sigma 2.4 times what the law would carry from the longer ones, and the shortest device has the largest weight in the fit. That run measured the 2/0.5 µm nfet at 6.75 mV against 5.42 mV here. Four sweeps of that size alone with seeds 1 to 4 gave 5.86, 6.14, 6.55 and 6.0 mV against 6.10 mV by the kit's formula, so the 5.42 mV of this table is a low draw, some two sampling sigmas down. One seed sets each fit, so we take the coefficients as known to about 10 %. `mismatch.load` returns the fitted A of each device, and fails on a missing or garbled file, a missing device, a coefficient that is not positive, or a summary that no longer fits its table.
+The fit of σ(ΔVT) = A / sqrt(W·L) by least squares on 1/sqrt(W·L) through the origin gives 6.62 mV·µm for the nfet, with a largest residual of 31 % (relative to the measured sigma), and 8.43 mV·µm for the pfet, with 15 %. The sizes are those of the comparator's devices, at 0.5 µm and longer. An earlier set that began at 1/0.15 µm fitted the nfet at 10.07 mV·µm with a residual of 98 %, because the size factor makes the short device's sigma 2.4 times what the law would carry from the longer ones, and the shortest device has the largest weight in the fit. That run measured the 2/0.5 µm nfet at 6.75 mV against 5.42 mV here. Four sweeps of that size alone (`mismatch.sweep` with the sizes 2/0.5 µm and 1/0.5 µm, 200 pairs, seeds 1 to 4) gave 6.55, 5.96, 6.14 and 5.86 mV against 6.10 mV by the kit's formula, so the 5.42 mV of this table is a low draw, some two sampling sigmas down. One seed sets each fit, so we take the coefficients as known to about 10 %. `mismatch.load` returns the fitted A of each device, and fails on a missing or garbled file, a missing device, a coefficient that is not positive, or a summary that no longer fits its table.
 
 The figures are from `vetstage gmid --out build/gmid` at commit aae3497. The two mismatch sessions took 55 s of wall time beside the gm/ID sweeps. `tests/test_mismatch.py` runs the 1/0.15 µm and 4/1 µm nfet against the kit's formula, size factor included, in about 13 s.
 
