@@ -59,6 +59,7 @@ def test_search_finds_the_offset(tmp_path, offset_mv):
 def test_a_trip_point_outside_the_bracket_fails(tmp_path, offset_mv, fails):
     log = _log(tmp_path, offset=offset_mv * 1e-3)
     assert (BRACKET_ERROR in log) == fails
+    assert ("offset_mv" in _figures(log)) != fails
 
 
 def test_decision_time_against_hand_calculation(tmp_path):

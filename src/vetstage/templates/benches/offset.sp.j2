@@ -67,10 +67,12 @@ else
 end
 destroy all
 {%- endfor %}
+* a trip point at the bracket's edge prints no figure, so the run gives no value
 let offset_mv = (low + high) / 2 * 1000
-echo "offset_mv = $&offset_mv"
 if low <= -{{ bracket / 1000 }} | high >= {{ bracket / 1000 }}
   echo "Error: the trip point lies outside +-{{ bracket }} mV"
+else
+  echo "offset_mv = $&offset_mv"
 end
 
 * decision time for 1 mV above the trip point, PHI1E falling to D rising
