@@ -24,7 +24,7 @@ def _emit(arguments):
 
 
 def _layout(arguments):
-    from vetstage.layout import comparator, resamp
+    from vetstage.layout import capdac, comparator, resamp
 
     result = netlists.load_result(arguments.sizes)
     out = Path(arguments.out)
@@ -32,6 +32,7 @@ def _layout(arguments):
     for name, module in (("resamp", resamp), ("comparator", comparator)):
         devices = netlists.CELLS[name]["devices"](result)
         print(f"wrote {module.write(out / f'{name}.gds', devices)}")
+    print(f"wrote {capdac.write(out / 'capdac.gds', result)}")
 
 
 def _size(arguments):
