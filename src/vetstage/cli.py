@@ -79,9 +79,16 @@ def _crosscheck(arguments):
 
 def _check_layout(arguments):
     results = check.check(arguments.gds, arguments.cell)
-    found = ["guard ring closed"]
+    found = []
+    if "guard_ring" in results:
+        found.append("guard ring closed")
     if "interdigitation" in results:
         found.append(f"input pair {results['interdigitation']} with a dummy at each end")
+    if "dummy_ring" in results:
+        found.append(f"dummy ring complete ({results['dummy_ring']})")
+    if "centroid" in results:
+        offsets = ", ".join(f"{title} {x:+.3f}/{y:+.3f}" for title, (x, y) in results["centroid"].items())
+        found.append(f"centroids within 0.1 pitch of the array centre (x/y pitches: {offsets})")
     print(f"check-layout: {arguments.cell}: {', '.join(found)}")
 
 

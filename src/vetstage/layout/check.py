@@ -1,9 +1,11 @@
 """Layout rules that the kit's decks do not see: guard ring, dummies, centroid."""
 
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
 
+from vetstage import netlists
 from vetstage.layout import primitives
 
 
@@ -202,11 +204,135 @@ def interdigitation(layout, cell):
     return "-" + "".join(letters) + "-"
 
 
-CHECKS = {"guard_ring": guard_ring, "interdigitation": interdigitation}
+# capdac's groups of active units by the net of their bottom plates, and the summing node of their top plates
+GROUPS = {"BP": ("P DAC", "SUMP"), "BN": ("N DAC", "SUMN"), "FP": ("P feedback", "SUMP"), "FN": ("N feedback", "SUMN")}
+_BOTTOMS = {name: name.rstrip("0123456789") for name, _ in netlists.CAPDAC_PORTS if not name.startswith("SUM")}
+
+
+def _pitch(places):
+    places = sorted(set(places))
+    steps = {high - low for low, high in zip(places, places[1:])}
+    return steps.pop() if len(steps) == 1 else None
+
+
+class _Array:
+    """The capm units of capdac by grid place (column, row), each a group of GROUPS, "dummy" or "other"."""
+
+    def __init__(self, layout, cell):
+        self.name, self.dbu = cell.name, layout.dbu
+
+        # units and grid
+        plates = list(_region(layout, cell, primitives.CAPM).each())
+        if not plates:
+            raise LayoutError(f"{self.name}: no capm unit")
+        boxes = [plate.bbox() for plate in plates]
+        sizes = {(box.width(), box.height()) for box in boxes}
+        if len(sizes) > 1 or not all(plate.is_box() for plate in plates):
+            drawn = ", ".join(f"{width * self.dbu:g} x {height * self.dbu:g}" for width, height in sorted(sizes))
+            raise LayoutError(f"{self.name}: the capm units are not rectangles of one size ({drawn} um)")
+        self.size = sizes.pop()
+        self.pitch = (_pitch(box.left for box in boxes), _pitch(box.bottom for box in boxes))
+        if None in self.pitch:
+            raise LayoutError(f"{self.name}: the capm units do not sit on one regular grid")
+        left, bottom = min(box.left for box in boxes), min(box.bottom for box in boxes)
+
+        # plates' nets
+        nets = _Nets(layout, cell)
+        names = {}
+        for text, metal, point in nets.labels:
+            names.setdefault(nets.at(metal, point), set()).add(text)
+        names.pop(None, None)
+        self.kinds, problems = {}, {}
+        for box in boxes:
+            place = ((box.left - left) // self.pitch[0], (box.bottom - bottom) // self.pitch[1])
+            below = names.get(nets.at(primitives.MET3, box.center()), set())
+            above = names.get(nets.at(primitives.CAPM, box.center()), set())
+            groups = {_BOTTOMS[name] for name in below if name in _BOTTOMS}
+            group = groups.pop() if len(groups) == 1 else None
+            if group is None:
+                problems[place] = f"has its bottom plate on {' and '.join(sorted(below)) or 'no labelled net'}, " \
+                                  "not on one of BP0-15, BN0-15, FP, FN or VSS"
+            elif group == "VSS":
+                self.kinds[place] = "dummy" if "VSS" in above else "other"
+            elif GROUPS[group][1] not in above:
+                problems[place] = f"is a {GROUPS[group][0]} unit whose top plate is not on {GROUPS[group][1]}"
+            else:
+                self.kinds[place] = group
+
+        # active block, with places counted from the lower left of the ring around it
+        active = [place for place, kind in self.kinds.items() if kind in GROUPS]
+        shift = [max(0, 1 - min((place[axis] for place in active), default=1)) for axis in (0, 1)]
+        self.origin = (left - shift[0] * self.pitch[0], bottom - shift[1] * self.pitch[1])
+        if problems:
+            column, row = min(problems, key=lambda place: place[::-1])
+            raise LayoutError(f"{self.name}: the unit at {self.where(column + shift[0], row + shift[1])} "
+                              f"{problems[column, row]}")
+        if not active:
+            raise LayoutError(f"{self.name}: no active unit (no bottom plate on BP, BN, FP or FN)")
+        self.kinds = {(column + shift[0], row + shift[1]): kind for (column, row), kind in self.kinds.items()}
+        columns = [column + shift[0] for column, _ in active]
+        rows = [row + shift[1] for _, row in active]
+        self.block = (min(columns), min(rows), max(columns), max(rows))
+
+    def where(self, column, row):
+        x = (self.origin[0] + column * self.pitch[0] + self.size[0] / 2) * self.dbu
+        y = (self.origin[1] + row * self.pitch[1] + self.size[1] / 2) * self.dbu
+        return f"column {column}, row {row} (x {x:g}, y {y:g} um)"
+
+
+def dummy_ring(layout, cell):
+    """Returns the dummies and grid, or raises where a place of the ring or of the active block is wrong.
+
+    The ring is every place one grid step around the block of active units, and each must hold
+    a dummy, a unit of the same size with both plates on VSS. Every place of the block holds an
+    active unit.
+    """
+    array = _Array(layout, cell)
+    left, bottom, right, top = array.block
+    for row in range(bottom - 1, top + 2):
+        for column in range(left - 1, right + 2):
+            kind = array.kinds.get((column, row))
+            if left <= column <= right and bottom <= row <= top:
+                if kind not in GROUPS:
+                    held = "is empty" if kind is None else "holds a dummy"
+                    raise LayoutError(f"{array.name}: {array.where(column, row)} inside the active block {held}")
+            elif kind != "dummy":
+                held = "is empty" if kind is None else "holds a unit not on VSS at both plates"
+                raise LayoutError(f"{array.name}: the dummy ring is broken, {array.where(column, row)} {held}")
+    columns, rows = right - left + 3, top - bottom + 3
+    return f"{columns * rows - (columns - 2) * (rows - 2)} dummies, grid {columns} x {rows}"
+
+
+def centroid(layout, cell):
+    """Returns each group's centroid less the array centre in pitches (x, y), or raises when one is past 0.1.
+
+    The array centre is the centre of the active block, and the x offset counts in x pitches,
+    the y offset in y pitches.
+    """
+    array = _Array(layout, cell)
+    left, bottom, right, top = array.block
+    offsets = {}
+    for group, (title, _) in GROUPS.items():
+        places = [place for place, kind in array.kinds.items() if kind == group]
+        if not places:
+            raise LayoutError(f"{array.name}: no unit of the {title} ({group})")
+        offsets[title] = (Fraction(sum(column for column, _ in places), len(places)) - Fraction(left + right, 2),
+                          Fraction(sum(row for _, row in places), len(places)) - Fraction(bottom + top, 2))
+    worst = max(offsets, key=lambda title: max(map(abs, offsets[title])))
+    if max(map(abs, offsets[worst])) > Fraction(1, 10):
+        x, y = offsets[worst]
+        raise LayoutError(f"{array.name}: the {worst} centroid is {float(x):+.3f} x, {float(y):+.3f} y pitches "
+                          "from the array centre, more than 0.1")
+    return {title: (float(x), float(y)) for title, (x, y) in offsets.items()}
+
+
+CHECKS = {"guard_ring": guard_ring, "interdigitation": interdigitation, "dummy_ring": dummy_ring, "centroid": centroid}
 
 
 def checks_of(cell_name):
-    """The checks that a cell must pass: every cell its guard ring, a cell with an input pair its interdigitation."""
+    """The checks that a cell must pass: capdac its dummy ring and centroids, any other its guard ring and input pair."""
+    if cell_name == "capdac":
+        return ["dummy_ring", "centroid"]
     return ["guard_ring"] + (["interdigitation"] if cell_name in PAIRS else [])
 
 
