@@ -85,6 +85,15 @@ def _check_layout(arguments):
     print(f"check-layout: {arguments.cell}: {', '.join(found)}")
 
 
+def _capdac_steps(arguments):
+    from vetstage.layout import steps
+
+    result = steps.run(arguments.netlist, arguments.sizes, spec.load(arguments.spec, arguments.limits), arguments.out)
+    print(steps.table(result))
+    if result["failures"]:
+        raise steps.StepsError("; ".join(result["failures"]))
+
+
 def _crossings(arguments):
     from vetstage import crossings
 
@@ -230,6 +239,12 @@ def main(argv=None):
     command.add_argument("gds")
     command.add_argument("--cell", default="resamp")
     command.set_defaults(run=_check_layout)
+
+    command = commands.add_parser("capdac-steps", parents=[inputs], help="DAC step sizes of the extracted capdac, with one ngspice check")
+    command.add_argument("--netlist", default="build/signoff/stage/netlists/capdac.spice")
+    command.add_argument("--sizes", default=str(netlists.SIZES))
+    command.add_argument("--out", default="build/steps")
+    command.set_defaults(run=_capdac_steps)
 
     command = commands.add_parser("gmid", parents=[inputs], help="sweep the gm/ID tables and the threshold mismatch of the 1.8 V devices")
     command.add_argument("--out", default="build/gmid")
