@@ -24,7 +24,7 @@ BENCHES := $(foreach testbench,$(TESTBENCHES),$(call bench_of,$(testbench)))
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_PATH := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 
-.PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck calibrate weights weight-spread offset-check mc-long crossings bench test clean
+.PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck calibrate weights weight-spread offset-check capdac-steps mc-long crossings bench test clean
 
 all: stage
 
@@ -75,6 +75,7 @@ layouts: build/sizing/stage.json
 check-layout: layouts
 	$(VETSTAGE) check-layout build/gds/resamp.gds --cell resamp
 	$(VETSTAGE) check-layout build/gds/comparator.gds --cell comparator
+	$(VETSTAGE) check-layout build/gds/capdac.gds --cell capdac
 
 signoff:
 	signoff run signoff/stage.toml
@@ -101,6 +102,10 @@ mc-long: netlists build/sizing/stage.json
 	signoff sim signoff/stage.toml offset --samples 400
 	signoff sim signoff/stage.toml sndr --schematic --samples 200
 	$(VETSTAGE) weight-spread build/signoff/stage.sim.sndr/spec/sndr --each --corners tt,ss,ff --samples 200 --sizes build/sizing/stage.json --out build/mc-long
+
+# the step sizes and summing-node wiring of the capdac that the last signoff run extracted
+capdac-steps: build/sizing/stage.json
+	$(VETSTAGE) capdac-steps --netlist build/signoff/stage/netlists/capdac.spice --sizes build/sizing/stage.json --out build/steps
 
 # row 5's offset sigma at tt in the last signoff run against the one that sizing rule 3 predicts
 offset-check: build/sizing/stage.json

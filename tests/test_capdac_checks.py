@@ -88,6 +88,13 @@ def test_dummy_with_floating_top_plate_fails(tmp_path):
         check.check(_capdac(tmp_path, floating={(5, 2)}), "capdac", ["dummy_ring"])
 
 
+@pytest.mark.parametrize("missing, floating", [((5, 3), (0, 0)), ((0, 0), (5, 3))])
+def test_missing_dummy_named_before_a_floating_one(tmp_path, missing, floating):
+    where = {(5, 3): "column 5, row 3", (0, 0): "column 0, row 0"}[missing]
+    with pytest.raises(check.LayoutError, match=f"{where} .* is empty"):
+        check.check(_capdac(tmp_path, missing=[missing], floating=[floating]), "capdac", ["dummy_ring"])
+
+
 @pytest.mark.parametrize("picture, held", [(["NpnP", "Pn.N"], "is empty"), (["NpnP", "PndN"], "holds a dummy")])
 def test_gap_in_active_block_fails(tmp_path, picture, held):
     with pytest.raises(check.LayoutError, match=f"column 3, row 1 .* inside the active block {held}"):

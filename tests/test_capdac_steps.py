@@ -91,12 +91,12 @@ def test_stand_in_by_hand(tmp_path):
 
 
 @pytest.mark.parametrize("factor, passes", [(0.99, True), (1.01, False)])
-def test_dac_spread_at_the_random_sigma(tmp_path, factor, passes):
-    # one unit d above fifteen equal ones: spread = d / (C + w + d / 16)
+def test_dac_sigma_at_the_random_sigma(tmp_path, factor, passes):
+    # one unit d above fifteen equal ones: sigma = d / 4 / (C + w + d / 16)
     share = CAPACITORS["unit_sigma_pct"] / 100 * factor
-    extra = share * (UNIT + 1.5e-15) / (1 - share / 16)
+    extra = share * (UNIT + 1.5e-15) / (0.25 - share / 16)
     result = _report(_variant(tmp_path, {**_flat(), _pair("BP7", "SUMP"): 1.5e-15 + extra}))
-    assert result["groups"]["P DAC"]["spread_pct"] == pytest.approx(CAPACITORS["unit_sigma_pct"] * factor, rel=1e-6)
+    assert result["groups"]["P DAC"]["sigma_pct"] == pytest.approx(CAPACITORS["unit_sigma_pct"] * factor, rel=1e-6)
     assert result["groups"]["P DAC"]["highest"] == "BP7"
     assert (result["failures"] == []) == passes
 
@@ -110,7 +110,7 @@ def test_summing_extra_at_the_limit(tmp_path, factor, passes):
 
 @pytest.mark.parametrize("high, low", [("P", "N"), ("N", "P")])
 def test_worst_group_and_side_named(tmp_path, high, low):
-    wiring = {**_flat(), _pair(f"B{high}3", f"SUM{high}"): 1.7e-15, _pair(f"B{low}3", f"SUM{low}"): 1.6e-15,
+    wiring = {**_flat(), _pair(f"B{high}3", f"SUM{high}"): 2.0e-15, _pair(f"B{low}3", f"SUM{low}"): 1.9e-15,
               _pair(f"SUM{high}", "VSS"): 25e-15, _pair(f"SUM{low}", "VSS"): 24e-15,
               _pair(f"F{high}", f"SUM{high}"): 5e-15, _pair(f"F{low}", f"SUM{low}"): 4e-15}
     result = _report(_variant(tmp_path, wiring))
@@ -127,6 +127,7 @@ def test_worst_group_and_side_named(tmp_path, high, low):
     (None, "no such netlist"),
     ([(r"(?s).*", "")], "empty netlist"),
     ([(r"^Cw7 .*$", "Cw7 BP1 SUMP")], "unknown line"),
+    ([(r"^Rsubstrate .*$", "Rwire BP1 BP2 10")], "unknown line"),
     ([(r"^(X\d+ SUMP BP5 ).*$", r"\1sky130_fd_pr__cap_mim_m3_1 l=6.25")], "not a sky130_fd_pr__cap_mim_m3_1"),
     ([(r"^X\d+ SUMP BP5 .*\n", "")], "BP5 has 0 unit"),
     ([(r" BN3 ", " ")], "lacks the port(s) BN3"),
@@ -145,9 +146,9 @@ def test_unreadable_netlist_fails_without_output(tmp_path, capsys, edits, reason
 
 def test_failing_check_exits_with_its_reason(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(steps, "simulate", lambda netlist, extracted, side, kit, run_dir: {"BP0": UNIT + 1.5e-15, "bare": UNIT})
-    status, errors = _cli(tmp_path, _variant(tmp_path, {**_flat(), _pair("BN7", "SUMN"): 1.6e-15}), capsys)
+    status, errors = _cli(tmp_path, _variant(tmp_path, {**_flat(), _pair("BN7", "SUMN"): 1.9e-15}), capsys)
     assert status == 1
-    assert len(errors) == 1 and "N DAC spread" in errors[0]
+    assert len(errors) == 1 and "N DAC sigma" in errors[0]
     assert json.loads((tmp_path / "out" / "capdac_steps.json").read_text())["worst_dac"] == "N DAC"
 
 

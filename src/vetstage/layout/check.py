@@ -289,9 +289,15 @@ def dummy_ring(layout, cell):
     """
     array = _Array(layout, cell)
     left, bottom, right, top = array.block
-    for row in range(bottom - 1, top + 2):
-        for column in range(left - 1, right + 2):
+    places = [(column, row) for row in range(bottom - 1, top + 2) for column in range(left - 1, right + 2)]
+
+    # A missing unit is named before a miswired one, because a missing row can also leave the
+    # dummies beside it floating.
+    for wrong in (lambda kind: kind is None, lambda kind: kind is not None):
+        for column, row in places:
             kind = array.kinds.get((column, row))
+            if not wrong(kind):
+                continue
             if left <= column <= right and bottom <= row <= top:
                 if kind not in GROUPS:
                     held = "is empty" if kind is None else "holds a dummy"

@@ -15,6 +15,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
 NUMBER = re.compile(rf"^({ngspice.NUMBER})([afp]?)$", re.IGNORECASE)
 SUMMING_MARGIN = 1.1
+SUBSTRATE = "untied_substrate"
 SIMULATION_TOLERANCE_PCT = 0.5
 FREQUENCY_HZ = 1e3
 
@@ -69,6 +70,9 @@ def read(path):
         elif first.startswith("c") and len(words) == 4:
             pair = frozenset(word.upper() for word in words[1:3])
             extracted.wiring[pair] = extracted.wiring.get(pair, 0.0) + _farads(path, number, words[3])
+        elif first.startswith("r") and len(words) == 4 and SUBSTRATE in (words[1], words[2]) and "0" in (words[1], words[2]):
+            # the extraction ties the substrate under the array to ground, which is where its wiring ends
+            continue
         else:
             raise StepsError(f"{path}: line {number}: unknown line {line.strip()!r}")
     if not ended:
@@ -153,11 +157,11 @@ def report(extracted, capacitors, allowance_f, mim):
         kept = {frozenset((node, net)) for net in own}
         extra[node] = sum(value for pair, value in extracted.wiring.items() if node in pair and pair not in kept)
 
-    worst_dac = max(("P DAC", "N DAC"), key=lambda group: groups[group]["spread_pct"])
+    worst_dac = max(("P DAC", "N DAC"), key=lambda group: groups[group]["sigma_pct"])
     worst_side = max(extra, key=extra.get)
-    failures = [f"{group} spread {groups[group]['spread_pct']:.4f} % exceeds the unit's random sigma {sigma:.4f} %"
-                for group in sorted(("P DAC", "N DAC"), key=lambda group: -groups[group]["spread_pct"])
-                if groups[group]["spread_pct"] > sigma]
+    failures = [f"{group} sigma {groups[group]['sigma_pct']:.4f} % exceeds the unit's random sigma {sigma:.4f} %"
+                for group in sorted(("P DAC", "N DAC"), key=lambda group: -groups[group]["sigma_pct"])
+                if groups[group]["sigma_pct"] > sigma]
     failures += [f"{node} carries {extra[node] * 1e15:.2f} fF beyond its own units, over {SUMMING_MARGIN:g} times "
                  f"the {allowance_f * 1e15:g} fF wiring allowance" for node in sorted(extra, key=lambda node: -extra[node])
                  if extra[node] > SUMMING_MARGIN * allowance_f]

@@ -152,4 +152,7 @@ Cw102 FP VSS 9.8e-15
 Cw103 SUMN SUMP 8.4e-16
 Cw104 SUMN VSS 1.49e-14
 Cw105 SUMP VSS 1.43e-14
+Cw106 VSS untied_substrate 4.2e-14
+Rfloat0 untied_substrate 0 1e15
+Rsubstrate untied_substrate 0 1m
 .ends capdac
