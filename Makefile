@@ -24,7 +24,7 @@ BENCHES := $(foreach testbench,$(TESTBENCHES),$(call bench_of,$(testbench)))
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_PATH := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 
-.PHONY: all stage gmid size emit emitted netlists layouts check-layout signoff crosscheck calibrate weights weight-spread offset-check capdac-steps mc-long crossings bench test clean
+.PHONY: all stage gmid size emit emitted netlists layouts pictures check-layout signoff crosscheck calibrate weights weight-spread offset-check capdac-steps mc-long crossings bench test clean
 
 all: stage
 
@@ -34,7 +34,7 @@ $(VENV)/ready: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-stage: size emitted netlists layouts check-layout signoff crosscheck
+stage: size emitted netlists layouts pictures check-layout signoff crosscheck
 
 gmid: build/gmid/nfet_tt.csv
 size: build/sizing/stage.json
@@ -71,6 +71,10 @@ build/benches/%.spice: xschem/$$(call testbench_of,$$*).sch $(wildcard xschem/*.
 
 layouts: build/sizing/stage.json
 	$(VETSTAGE) layout --out build/gds --sizes build/sizing/stage.json
+
+# the pictures in doc/, drawn from the layouts; committed with this target as their generator
+pictures: layouts
+	$(VETSTAGE) picture build/gds/capdac.gds --cell capdac --out doc/capdac.png
 
 check-layout: layouts
 	$(VETSTAGE) check-layout build/gds/resamp.gds --cell resamp

@@ -69,3 +69,13 @@ def test_gds_without_capdac_refused(tmp_path):
     layout.write(str(tmp_path / "capdac.gds"))
     with pytest.raises(check.LayoutError, match="no cell named capdac"):
         check.check(tmp_path / "capdac.gds", "capdac")
+
+
+def test_picture_drawn(drawn, tmp_path):
+    from vetstage.layout import picture
+
+    out = picture.draw(drawn, "capdac", tmp_path / "capdac.png", width=200, height=160)
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(check.LayoutError, match="no such GDS"):
+        picture.draw(tmp_path / "absent.gds", "capdac", tmp_path / "absent.png")
+    assert not (tmp_path / "absent.png").exists()

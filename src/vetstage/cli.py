@@ -102,6 +102,12 @@ def _capdac_steps(arguments):
         raise steps.StepsError("; ".join(result["failures"]))
 
 
+def _picture(arguments):
+    from vetstage.layout import picture
+
+    print(f"wrote {picture.draw(arguments.gds, arguments.cell, arguments.out)}")
+
+
 def _crossings(arguments):
     from vetstage import crossings
 
@@ -247,6 +253,12 @@ def main(argv=None):
     command.add_argument("gds")
     command.add_argument("--cell", default="resamp")
     command.set_defaults(run=_check_layout)
+
+    command = commands.add_parser("picture", help="a PNG of a drawn cell for the documents")
+    command.add_argument("gds")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_picture)
 
     command = commands.add_parser("capdac-steps", parents=[inputs], help="DAC step sizes of the extracted capdac, with one ngspice check")
     command.add_argument("--netlist", default="build/signoff/stage/netlists/capdac.spice")
