@@ -6,8 +6,8 @@ import math
 from pathlib import Path
 
 from vetstage import netlists
-from vetstage.sizing import amplifier, comparator, mirror, rules, switches
-from vetstage.sweeps import gmid
+from vetstage.sizing import amplifier, comparator, ladder, mirror, rules, switches
+from vetstage.sweeps import gmid, resistor
 
 ITERATIONS = 8
 CROSSING = "cold"
@@ -23,14 +23,14 @@ def table_names(spec):
 
 
 def load_tables(folder, spec):
-    """The nfet, pfet and mirror tables of every corner, keyed by corner name."""
+    """The nfet, pfet, mirror and resistor tables of every corner, keyed by corner name."""
     folder = Path(folder)
-    missing = [str(folder / f"{device}_{name}.csv") for name in table_names(spec) for device in ("nfet", "pfet", "mirror")
-               if not (folder / f"{device}_{name}.csv").is_file()]
+    missing = [str(folder / f"{device}_{name}.csv") for name in table_names(spec)
+               for device in ("nfet", "pfet", "mirror", "resistor") if not (folder / f"{device}_{name}.csv").is_file()]
     if missing:
         raise TableError(f"gm/ID tables not found: {', '.join(missing)}; run vetstage gmid first")
     return {name: (gmid.Table(folder / f"nfet_{name}.csv"), gmid.Table(folder / f"pfet_{name}.csv"),
-                   mirror.Mirror(mirror.table_path(folder, name)))
+                   mirror.Mirror(mirror.table_path(folder, name)), resistor.read(resistor.table_path(folder, name)))
             for name in table_names(spec)}
 
 
@@ -112,11 +112,12 @@ def clock_current(spec, switch_widths, tables):
     return capacitance * max(spec["supply"]["vdd_v"]) * spec["converter"]["sample_rate_hz"]
 
 
-def currents(spec, figures, clocked):
+def currents(spec, figures, clocked, ladder_a=None):
     """Branch currents of the stage, the amplifier's at the corner where they are largest.
 
     The tail mirror and the first-stage loop keep the amplifier's branches below their
-    nominal units, as each corner's figures give them.
+    nominal units, as each corner's figures give them. A sized ladder's highest current
+    takes the place of its budget.
     """
     unit = spec["sizing"]["unit_current_a"]
     branches = {
@@ -128,6 +129,8 @@ def currents(spec, figures, clocked):
         "clocked gates at the highest supply": clocked,
     }
     branches.update({name.removesuffix("_a").replace("_", " "): value for name, value in spec["budget"].items()})
+    if ladder_a is not None:
+        branches["ladder"] = ladder_a
     return branches
 
 
@@ -178,6 +181,8 @@ def size(spec, tables, switch_table, coefficients):
     disagreement = redundancy - sizing["comparator_sigmas"] * offset
     target = spec.limits["noise"] * 1e-6 * sizing["noise_fraction"]
     limit = spec.limits["supply_current"] * 1e-6
+    sub_adc = ladder.size(spec, {name: corner[3] for name, corner in tables.items()})
+    ladder_a = ladder.highest_current(sub_adc)
 
     # The input gate is sized once, at a reference Ceq, and scaled to every other.
     reference = rules.capacitors(spec, sizing["summing_wiring_f"], 0.5)
@@ -194,7 +199,7 @@ def size(spec, tables, switch_table, coefficients):
             tried.append(f"{fraction:g}: {noise[2] * 1e6:.1f} uV of noise")
             continue
         widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v, input_row)
-        total = sum(currents(spec, sized.figures, clock_current(spec, widths, sized.tables)).values())
+        total = sum(currents(spec, sized.figures, clock_current(spec, widths, sized.tables), ladder_a).values())
         if best is None or total < best[0] - 1e-9:
             best = (total, sized, noise)
         tried.append(f"{fraction:g}: {total * 1e6:.1f} uA")
@@ -203,15 +208,15 @@ def size(spec, tables, switch_table, coefficients):
 
     total, sized, noise = best
     widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v, input_row)
-    branches = currents(spec, sized.figures, clock_current(spec, widths, sized.tables))
+    branches = currents(spec, sized.figures, clock_current(spec, widths, sized.tables), ladder_a)
     total = sum(branches.values())
     if total > limit:
         raise rules.InfeasibleError(f"the stage draws {total * 1e6:.0f} uA, above the {limit * 1e6:.0f} uA allowed")
     comparators = comparator.size(spec, tables, coefficients, offset)
-    return _result(spec, sized, noise, widths, branches, total, offset, redundancy, tried, comparators)
+    return _result(spec, sized, noise, widths, branches, total, offset, redundancy, tried, comparators, sub_adc)
 
 
-def _result(spec, sized, noise, widths, branches, total, offset, redundancy, tried, comparators):
+def _result(spec, sized, noise, widths, branches, total, offset, redundancy, tried, comparators, sub_adc):
     sizing = spec["sizing"]
     caps, drawn, figures = sized.caps, sized.drawn, {figure.name: figure for figure in sized.figures}
     typical = figures[amplifier.DESIGN_CORNER]
@@ -254,6 +259,7 @@ def _result(spec, sized, noise, widths, branches, total, offset, redundancy, tri
             "corners": {name: amplifier.as_dict(figure) for name, figure in figures.items()},
         },
         "comparator": {"offset_sigma_v": offset, "redundancy_v": redundancy, **comparators},
+        "ladder": sub_adc,
         "switches": widths,
         "noise": {"track_v": noise[0], "amplify_v": noise[1], "total_v": noise[2],
                   "track_share_v": caps.track_share_v, "amplify_share_v": share, "splits": tried},

@@ -36,6 +36,7 @@ def text(result):
     caps, amp, noise, levels = result["capacitors"], result["amplifier"], result["noise"], result["levels"]
     spec_step = "1 V"
     comparator, currents, switches = result["comparator"], result["currents"], result["switches"]
+    ladder = result["ladder"]
     spec_band = f"{switches['input']['band_hz'] / 1e3:g} kHz"
     lines = [
         "# Sizing report",
@@ -138,6 +139,19 @@ def text(result):
           f"{corner['pair_v'] * 1e3:.2f} | {corner['latch_nfet_v'] * 1e3:.2f} | {corner['latch_pfet_v'] * 1e3:.2f} | "
           f"{corner['offset_v'] * 1e3:.2f} |" for name, corner in comparator["corners"].items()),
         "",
+        "## Threshold ladder",
+        "",
+        f"The ladder has {ladder['segments']} segments of sky130_fd_pr__res_high_po_0p35, each "
+        f"{ladder['segment_length_um']:g} um long, the shortest that keeps its current at or below "
+        f"{ladder['aim_a'] * 1e6:g} uA at every corner. Each segment's resistance comes from a straight-line fit "
+        "to the swept resistor tables. The largest tap resistance is the one seen from the middle tap, a quarter "
+        "of the ladder's total.",
+        "",
+        "| Corner | Segment | Current | Largest tap resistance |",
+        "|---|---|---|---|",
+        "\n".join(f"| {name} | {row['segment_ohm']:.0f} Ohm | {row['current_a'] * 1e6:.2f} uA | "
+                  f"{row['largest_tap_ohm'] / 1e3:.1f} kOhm |" for name, row in ladder["corners"].items()),
+        "",
         "## Stage current",
         "",
         "The amplifier's branches are taken at the corner where they are largest, with the tail mirror's loss and "
@@ -150,8 +164,9 @@ def text(result):
         f"| total | {currents['total_a'] * 1e6:.1f} uA |",
         "",
         "The same current by the source that carries it, as the `power` bench measures it over eight conversions "
-        "of a full-scale input. The comparators and the ladder are not built yet, so they enter with their budget, "
-        "here and in the bench, until the sub-ADC is built. VCM and VCMI carry only switched-capacitor charge, "
+        "of a full-scale input. The comparators are not built yet, so they enter with their budget. The ladder enters "
+        "with its sized current at the corner where it is highest, while the bench still counts it at its budget "
+        "until the sub-ADC is built. VCM and VCMI carry only switched-capacitor charge, "
         "which we take as zero. The bench measures the reference charge, so its budget is a prediction only.",
         "",
         "| Source | Branches | Predicted | Bench figure |",

@@ -15,7 +15,7 @@ import numpy as np
 
 from vetstage import ngspice, spec
 from vetstage.ngspice import SimulationError
-from vetstage.sweeps import DEVICES, mirror, mismatch, switches, tables
+from vetstage.sweeps import DEVICES, mirror, mismatch, resistor, switches, tables
 
 LIMITS = Path("signoff/stage.limits.toml")
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4)
@@ -419,22 +419,31 @@ def _branch(path, length, rows):
 
 def main(out="build/gmid", jobs=None, limits=LIMITS, spec_path=None):
     """The device and switch tables at every corner, the device tables at the slow and cold crossing
-    that spec/stage.toml names (as corner "cold"), and the threshold mismatch at tt."""
+    that spec/stage.toml names (as corner "cold"), the ladder's resistor at all of them, and the
+    threshold mismatch at tt."""
     started = time.monotonic()
     kit, corners = load_corners(limits)
-    sizing = spec.load(spec_path or spec.SPEC, limits)["sizing"]
+    stage = spec.load(spec_path or spec.SPEC, limits)
+    sizing = stage["sizing"]
     corners.append(Corner(CROSSING, sizing["switch_corner"], sizing["switch_vdd_v"], sizing["switch_temperature_c"]))
+    # the crossing keeps the passives at nominal, as the combined library's sections do
+    passives = {entry["name"]: (entry.get("res"), entry.get("cap")) for entry in stage.corners}
+    segment = resistor.segment_voltage(stage["converter"], stage.arch.get("ladder", {}).get("segments"))
     with ThreadPoolExecutor(max_workers=2) as side:
         # the mismatch sweep goes first, because its two sessions are the longest
         pairs = side.submit(mismatch.sweep, out, tuple(DEVICES), kit=kit)
         crossing = side.submit(switches.sweep, out, sizing, kit)
         mirrors = [side.submit(mirror.sweep, out, corner, sizing["bias_length_um"], kit) for corner in corners]
+        resistors = [side.submit(resistor.sweep, out, corner, segment, *passives.get(corner.name, (None, None)), kit)
+                     for corner in corners]
         paths = sweep(out, corners, jobs=jobs, kit=kit, report=print)
         path, seconds = crossing.result()
         mirror_paths = [future.result()[0] for future in mirrors]
+        resistor_paths = [future.result()[0] for future in resistors]
         mismatch_path, mismatch_seconds = pairs.result()
     print(f"switch: {path} in {seconds:.1f} s")
+    print(f"resistor: {', '.join(str(item) for item in resistor_paths)}")
     print(f"mismatch: {mismatch_path} in {mismatch_seconds:.1f} s")
-    sessions = len(paths) + 1 + len(mirror_paths) + len(DEVICES)
+    sessions = len(paths) + 1 + len(mirror_paths) + len(resistor_paths) + len(DEVICES)
     print(f"gmid: {sessions} sessions in {time.monotonic() - started:.1f} s")
-    return paths + [path] + mirror_paths + [mismatch_path]
+    return paths + [path] + mirror_paths + resistor_paths + [mismatch_path]
