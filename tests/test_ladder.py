@@ -110,7 +110,8 @@ def test_taps_of_the_outer_and_middle_thresholds(stage):
 def test_sized_ladder_replaces_its_budget(stage):
     figures = [SimpleNamespace(first_current_a=5e-6, second_current_a=20e-6)]
     assert sizing.currents(stage, figures, 1e-6)["ladder"] == 10e-6
-    assert sizing.currents(stage, figures, 1e-6, 7.5e-6)["ladder"] == 7.5e-6
+    # out of VREFP and into VREFN, as the power bench counts it
+    assert sizing.currents(stage, figures, 1e-6, 7.5e-6)["ladder"] == 15e-6
 
 
 # tables

@@ -15,19 +15,21 @@ STANDIN = Path(__file__).parent / "cases" / "benches" / "comparator_ideal.spice"
 SPEC = {
     "converter": {"full_scale_v": 2.0, "reference_high_v": 1.4, "reference_low_v": 0.4, "output_common_mode_v": 0.9},
     "stage": {"comparators": 15},
-    "budget": {"ladder_a": 10e-6},
     "timing": {"track_ns": 260, "gap_ns": 20, "amplify_ns": 200, "early_ns": 5},
 }
 BRACKET_ERROR = "Error: the trip point lies outside"
-# the ladder's 100 kOhm seen from its middle tap
+# the largest tap resistance of the ladder in RESULT, at its slowest corner
 TAP_OHM = 25e3
+# the ladder's largest tap resistance at each corner; the bench takes the largest
+RESULT = {"ladder": {"corners": {"tt": {"largest_tap_ohm": 20e3}, "ss": {"largest_tap_ohm": TAP_OHM},
+                                 "ff": {"largest_tap_ohm": 15e3}}}}
 FIGURES = ("offset_mv", "decision_ns", "kickback_mv", "tap_peak_mv")
 
 
-def render(spec=SPEC):
+def render(spec=SPEC, result=RESULT):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES / "benches"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template("offset.sp.j2").render(result={}, spec=spec, timing=spec["timing"])
+    return environment.get_template("offset.sp.j2").render(result=result, spec=spec, timing=spec["timing"])
 
 
 def _log(tmp_path, **parameters):
@@ -84,9 +86,17 @@ def test_threshold_is_the_outermost():
 
 
 def test_missing_architecture_fails():
-    spec = {key: value for key, value in SPEC.items() if key != "budget"}
+    spec = {key: value for key, value in SPEC.items() if key != "converter"}
     with pytest.raises(jinja2.UndefinedError):
         render(spec)
+    with pytest.raises(jinja2.UndefinedError):
+        render(result={})
+
+
+@pytest.mark.parametrize("order", [("tt", "ss", "ff"), ("ff", "ss", "tt")])
+def test_tap_resistance_is_the_largest_of_the_corners(order):
+    corners = {name: RESULT["ladder"]["corners"][name] for name in order}
+    assert ".param tap_ohm=25000" in render(result={"ladder": {"corners": corners}})
 
 
 def test_one_dut_line_and_title():

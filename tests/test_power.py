@@ -23,6 +23,7 @@ SPEC = {
     "stage": {"load_f": 0.25e-12},
     "sizing": {"unit_current_a": 5e-6},
     "budget": {"ladder_a": 10e-6, "comparators_a": 5e-6, "reference_charge_a": 3e-6},
+    "ladder": {"aim_a": 5e-6},
     "timing": {"track_ns": 260, "gap_ns": 20, "amplify_ns": 200, "early_ns": 5},
 }
 PERIOD_NS = 500
@@ -154,7 +155,10 @@ def test_window_is_the_eight_measured_periods(tmp_path, start, end, share):
 
 
 def test_budget_follows_the_architecture():
-    assert "let budget_ua = 25\n" in render(spec=SPEC | {"budget": SPEC["budget"] | {"ladder_a": 20e-6}})
+    # the row's allowance, and the ladder's aim out of VREFP and into VREFN
+    assert "let budget_ua = 25\n" in render(spec=SPEC | {"ladder": {"aim_a": 10e-6}})
+    assert "let budget_ua = 35\n" in render(spec=SPEC | {"budget": SPEC["budget"] | {"comparators_a": 15e-6},
+                                                          "ladder": {"aim_a": 10e-6}})
 
 
 # output window and common mode

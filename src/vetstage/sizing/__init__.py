@@ -130,7 +130,8 @@ def currents(spec, figures, clocked, ladder_a=None):
     }
     branches.update({name.removesuffix("_a").replace("_", " "): value for name, value in spec["budget"].items()})
     if ladder_a is not None:
-        branches["ladder"] = ladder_a
+        # the ladder's current leaves VREFP and enters VREFN, and the power bench counts each source
+        branches["ladder"] = 2 * ladder_a
     return branches
 
 

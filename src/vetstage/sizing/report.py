@@ -164,10 +164,11 @@ def text(result):
         f"| total | {currents['total_a'] * 1e6:.1f} uA |",
         "",
         "The same current by the source that carries it, as the `power` bench measures it over eight conversions "
-        "of a full-scale input. The comparators are not built yet, so they enter with their budget. The ladder enters "
-        "with its sized current at the corner where it is highest, while the bench still counts it at its budget "
-        "until the sub-ADC is built. VCM and VCMI carry only switched-capacitor charge, "
-        "which we take as zero. The bench measures the reference charge, so its budget is a prediction only.",
+        "of a full-scale input. The comparators and the ladder are not in the stage schematic, so the bench adds "
+        "the row's allowance and twice the ladder's aim, which the `subadc` bench holds the measured row and ladder "
+        "to. The ladder enters here twice with its sized current at the corner where it is highest, because it "
+        "leaves VREFP and enters VREFN. VCM and VCMI carry only switched-capacitor charge, which we take as zero. "
+        "The bench measures the reference charge, so its budget is a prediction only.",
         "",
         "| Source | Branches | Predicted | Bench figure |",
         "|---|---|---|---|",

@@ -2,7 +2,7 @@
 {%- set converter, stage = spec.converter, spec.stage -%}
 {%- set step = converter.full_scale_v / (stage.comparators + 1) -%}
 {%- set threshold = (stage.comparators - (stage.comparators + 1) / 2) * step -%}
-{%- set ladder_ohm = (converter.reference_high_v - converter.reference_low_v) / spec.budget.ladder_a -%}
+{%- set tap_ohm = result.ladder.corners.values() | map(attribute="largest_tap_ohm") | max -%}
 {%- set bracket = 40 -%}
 {%- set trials = 11 -%}
 {#- The run starts at the end of a phase 2, whose state the operating point holds already -#}
@@ -18,8 +18,8 @@
 {%- endmacro -%}
 * offset: trip point of the comparator at its outermost threshold, k = {{ stage.comparators }} ({{ "%g" % threshold }} V)
 .param vcm={{ converter.output_common_mode_v }} threshold={{ "%g" % threshold }}
-* the largest source resistance of the ladder, at its middle tap
-.param tap_ohm={{ "%g" % (ladder_ohm / 4) }}
+* the largest source resistance of the sized ladder, at its middle tap and slowest corner
+.param tap_ohm={{ "%g" % tap_ohm }}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0

@@ -110,8 +110,9 @@ let {{ figure }}_ua = -{{ figure }}_average * 1e6
 echo "{{ figure }}_ua = $&{{ figure }}_ua"
 {%- endfor %}
 
-* comparators and ladder at their budget until the sub-ADC is built
-let budget_ua = {{ "%.6g" % ((spec.budget.comparators_a + spec.budget.ladder_a) * 1e6) }}
+* The comparators and the ladder are not in the stage, so they enter at the allowances that the
+* subadc bench holds them to: the row's, and the ladder's aim twice, out of VREFP and into VREFN.
+let budget_ua = {{ "%.6g" % ((spec.budget.comparators_a + 2 * spec.ladder.aim_a) * 1e6) }}
 echo "budget_ua = $&budget_ua"
 
 * A source that sinks current on average counts by its magnitude, because its buffer must carry it.
