@@ -2,13 +2,13 @@
 
 vetstage sizes the front stage of a 10-bit, 2 MS/s pipelined ADC on SKY130 and proves the sizing in ngspice 45 on the laid-out, extracted stage. The stage is a fully differential multi-bit switched-capacitor MDAC (cap_mim_m3_1 units on one summing node and a residue amplifier) with a row of dynamic comparators. Its DAC mismatch is calibrated by the statistics-based estimator of *Digital Calibration of DAC Unit Elements Mismatch in Pipelined ADCs* (Mafi, Yavari, Shamsi).
 
-This release holds the sizing tool, the residue amplifier `resamp` it sizes with its schematic, layout and testbenches, and the stage schematic (`capdac`, the switches, select logic and clock buffers around `resamp`) with its testbenches for settling, start-up, supply current, noise and PSRR. It also holds the estimator of the DAC step sizes in a behavioural model of the whole converter (`vetstage calibrate`, described in `doc/estimator.md`), and the `sndr` bench, which measures the step sizes and gain of each Monte Carlo sample of the stage and runs that converter on them (row 6). The comparator of the sub-ADC has its schematic, its sizing from the kit's threshold mismatch, its layout, and the `offset` bench of row 5, which `signoff run` runs on the extracted comparator (`doc/comparator.md`). The capacitor array `capdac` is laid out in a common centroid inside a ring of dummies, and its extracted step sizes are checked after sign-off (`doc/layout.md`). The whole stage is not laid out yet, and the threshold ladder and the row of comparators are not in the stage schematic yet. Everything not built or not met yet is listed in `signoff/pending`.
+This release holds the sizing tool, the residue amplifier `resamp` it sizes with its schematic, layout and testbenches, and the stage schematic (`capdac`, the switches, select logic and clock buffers around `resamp`) with its testbenches for settling, start-up, supply current, noise and PSRR. It also holds the estimator of the DAC step sizes in a behavioural model of the whole converter (`vetstage calibrate`, described in `doc/estimator.md`), and the `sndr` bench, which measures the step sizes and gain of each Monte Carlo sample of the stage and runs that converter on them (row 6). The comparator of the sub-ADC has its schematic, its sizing from the kit's threshold mismatch, its layout, and the `offset` bench of row 5, which `signoff run` runs on the extracted comparator (`doc/comparator.md`). The capacitor array `capdac` is laid out in a common centroid inside a ring of dummies, and its extracted step sizes are checked after sign-off (`doc/layout.md`). The threshold ladder is sized from the kit's resistor, and the `subadc` bench runs the row of fifteen extracted comparators on it. The whole stage is not laid out yet, and the ladder and the row of comparators are not in the stage schematic, because every stage bench would cost about four times as much (`doc/comparator.md`). Everything not built or not met yet is listed in `signoff/pending`.
 
 The flow reads like the Makefile:
 
 | Step | Command | Output |
 |---|---|---|
-| gm/ID tables | `vetstage gmid` | `build/gmid/`: nfet_01v8 and pfet_01v8, and an nfet mirror, at every corner and at the slow and cold crossing; switch conductance at that crossing; the threshold mismatch of both devices at tt (`mismatch.csv`, `mismatch.json`) |
+| gm/ID tables | `vetstage gmid` | `build/gmid/`: nfet_01v8 and pfet_01v8, an nfet mirror and res_high_po_0p35, at every corner and at the slow and cold crossing; switch conductance at that crossing; the threshold mismatch of both devices at tt (`mismatch.csv`, `mismatch.json`) |
 | sizing | `vetstage size` | `build/sizing/stage.json` and `report.md` |
 | schematics | `vetstage emit` | `xschem/`: each cell's symbol and schematic, and a testbench `tb_CELL_BENCH.sch` for each bench template (committed; the build compares a fresh copy) |
 | netlists | `make netlists` | `build/xschem/CELL.spice`, and the decks `build/benches/BENCH.spice` that xschem writes from the testbenches |
@@ -49,7 +49,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 | Path | Contents |
 |---|---|
 | `spec/stage.toml` | the architecture choices; every limit is in `signoff/stage.limits.toml` |
-| `src/vetstage/` | the package: `spec`, `ngspice`, `sweeps/` (the gm/ID, mirror, switch and threshold mismatch sweeps of the kit), `sizing/` (which reads their tables), `netlists`, `emit` with `templates/`, `layout/`, `calibration/`, `benches/` (the command benches and their weight checks), `cli` |
+| `src/vetstage/` | the package: `spec`, `ngspice`, `sweeps/` (the gm/ID, mirror, switch, resistor and threshold mismatch sweeps of the kit), `sizing/` (which reads their tables), `netlists`, `emit` with `templates/`, `layout/`, `calibration/`, `benches/` (the command benches and their weight checks), `cli` |
 | `xschem/` | symbols, schematics and testbenches written by `vetstage emit`, committed |
 | `signoff/` | `stage.toml`, the locked `stage.limits.toml`, `pending` |
 | `tests/` | pytest, with `cases/` for inputs we write, `faults/` for deliberate test bugs |

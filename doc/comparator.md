@@ -1,6 +1,6 @@
 # Comparators
 
-The sub-ADC of the stage has 15 comparators, one at each threshold t_k = (k − 8)·125 mV for k = 1 to 15. Each is a StrongARM latch behind two small MIM capacitors a side, followed by a set-reset latch that holds the decision. The capacitors subtract the threshold, so every comparator decides at the same common mode, and the outermost ones (k = 1 and 15) work like the middle one. Row 5 of the specification holds the offset sigma to at most 8 mV over 40 mismatch samples at tt, ss and ff, judged on the comparator cell. `signoff run` measures it on the extracted layout. The threshold ladder and the row of comparators are not in the stage schematic yet.
+The sub-ADC of the stage has 15 comparators, one at each threshold t_k = (k − 8)·125 mV for k = 1 to 15. Each is a StrongARM latch behind two small MIM capacitors a side, followed by a set-reset latch that holds the decision. The capacitors subtract the threshold, so every comparator decides at the same common mode, and the outermost ones (k = 1 and 15) work like the middle one. Row 5 of the specification holds the offset sigma to at most 8 mV over 40 mismatch samples at tt, ss and ff, judged on the comparator cell. `signoff run` measures it on the extracted layout. The threshold ladder is sized, and the `subadc` bench runs the row of fifteen extracted comparators on it, but the two are not in the stage schematic yet (see below).
 
 ## Circuit
 
@@ -75,9 +75,9 @@ The latch inputs float through phase 1, so 0.1 fF more coupling from a clock int
 
 ## The offset bench (row 5)
 
-The `offset` testbench (`xschem/tb_comparator_offset.sch`) holds the comparator at its outermost threshold, k = 15, t = 0.875 V, with both taps driven through 25 kΩ, the largest source resistance of the ladder (100 kΩ between VREFP and VREFN for 10 µA, seen from its middle tap). It starts at the end of a phase 2, whose state the operating point already holds, then runs a gap and a whole phase 1 with PHI1E falling 5 ns before its end. The input is the threshold plus an overdrive, and D is read 19 ns after phase 1 ends. Eleven such runs in one ngspice session search the overdrive over ±40 mV by halving, which leaves 0.039 mV, and the middle of the last interval is printed as `offset_mv`. A trip point outside the bracket prints an `Error:` line.
+The `offset` testbench (`xschem/tb_comparator_offset.sch`) holds the comparator at its outermost threshold, k = 15, t = 0.875 V, with both taps driven through the largest source resistance of the sized ladder, the middle tap at ss (41.2 kΩ). Until commit 26056e1 it took 25 kΩ, a quarter of the 100 kΩ that 10 µA would allow. It starts at the end of a phase 2, whose state the operating point already holds, then runs a gap and a whole phase 1 with PHI1E falling 5 ns before its end. The input is the threshold plus an overdrive, and D is read 19 ns after phase 1 ends. Eleven such runs in one ngspice session search the overdrive over ±40 mV by halving, which leaves 0.039 mV, and the middle of the last interval is printed as `offset_mv`. A trip point outside the bracket prints an `Error:` line.
 
-Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time from PHI1E falling to D rising through half the supply. With a full-scale input the other way (−1 V), the bottom plates swing furthest when they return to the taps in the gap after phase 1, and `kickback_mv` is the larger tap error when the next phase 1 begins, which is what the threshold carries. `tap_peak_mv` is the largest tap error during that time and is printed for information only; it is the bottom plates' charge arriving through the 25 kΩ, and it decays within about 10 ns. Every run starts with the latch holding a low decision.
+Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time from PHI1E falling to D rising through half the supply. With a full-scale input the other way (−1 V), the bottom plates swing furthest when they return to the taps in the gap after phase 1, and `kickback_mv` is the larger tap error when the next phase 1 begins, which is what the threshold carries. `tap_peak_mv` is the largest tap error during that time and is printed for information only; it is the bottom plates' charge arriving through the tap's resistance, and it decays within about 10 ns. Every run starts with the latch holding a low decision.
 
 `signoff run` runs the bench on 40 mismatch samples at tt, ss and ff for row 5, and once at each corner without mismatch for the stretch rows `kickback` (locked, at most 2 mV) and `decision_time` (our own, with a goal at the 15 ns that the comparator gets before the DES). `make offset-check` then holds the measured sigma at tt within a factor of 1.4 either way of the predicted one. `tests/test_offset.py` runs the bench on a stand-in comparator with a known offset, an RC on D and known tap currents: offsets of both signs, a trip point just inside and just past the bracket either way, the decision time against its RC by hand, and the larger of two unequal tap errors in both orders. `tests/test_comparator_cell.py` runs the cell on the kit at tt and checks that the StrongARM fires only from PHI1E falling to PHI2 rising and that D holds its decision through phase 2.
 
@@ -124,3 +124,41 @@ The 40 samples of CI read 2 % to 3 % lower than the 400, within the sampling err
 | typical devices, capacitors low (ll, hl) | 3.22 mV | 4.5 ns | 0.014 mV | 481 mV |
 
 The comparator holds no resistor, so the resistor corner changes nothing. The offset without mismatch is the comparator's built-in offset at k = 15, where the input gate on the P side passes 1.34 V mostly through its pfet and the one on the N side 0.46 V mostly through its nfet, so the two sides see the latch's kickback through different resistances.
+
+## The threshold ladder and the row
+
+The thresholds come from 32 res_high_po_0p35 segments between VREFP and VREFN. Comparator k takes tap 16 + 2(k − 8) as REFP and tap 16 − 2(k − 8) as REFN, where tap j lies j segments above VREFN, so REFP − REFN = (k − 8)·125 mV. `vetstage gmid` sweeps the resistor at five lengths per corner (build/gmid/resistor_CORNER.csv), and the sizing fits R = R_end + r·L at each corner and takes the shortest segment, on a 0.05 µm step, that keeps the ladder at its aim of 8 µA at every corner. The aim leaves a fifth of the 10 µA limit for spread beyond the kit's corners.
+
+| Corner | R_end | r | Segment at 3.6 µm | Ladder current | Middle tap |
+|---|---|---|---|---|---|
+| tt | 963 Ω | 995 Ω/µm | 4545 Ω | 6.88 µA | 36.4 kΩ |
+| ss | 1069 Ω | 1133 Ω/µm | 5146 Ω | 6.07 µA | 41.2 kΩ |
+| ff | 853 Ω | 853 Ω/µm | 3922 Ω | 7.97 µA | 31.4 kΩ |
+| slow and cold | 933 Ω | 935 Ω/µm | 4299 Ω | 7.27 µA | 34.4 kΩ |
+
+The `subadc` testbench (`xschem/tb_comparator_subadc.sch`) places fifteen copies of the comparator cell on that ladder, with the outermost as the DUT, and runs two warm-up and eight measured conversions with ideal clocks. Each input lies half a threshold step (62.5 mV) from its nearest thresholds, at ±7.5, ±3.5, ±0.5 and ±5.5 steps in alternating sign, so every bottom plate swings far when it returns to its tap. It prints:
+
+- `comparators_ua`, the row's average current from VDD, and `clocks_ua`, the charge that the five clock sources deliver into the comparators' gates and clock wiring, which the stage's buffers will draw from VDD. Their sum is `row_ua`.
+- `ladder_ua` and `ladder_return_ua`, out of VREFP and into VREFN, which differ by the charge that the bottom plates take from the taps, and `vcm_ua`. `subadc_ua` adds them all by magnitude, as the `power` bench counts its sources.
+- `tap_error_mv`, the largest change of a used tap from its value at the operating point when PHI2 falls, which is when the threshold capacitors keep it, and `tap_dc_error_mv`, the largest tap error at the operating point against the ideal division.
+- `decision_errors`, the number of wrong decisions in the middle of each phase 2.
+
+`tests/test_subadc.py` runs the bench on the stand-in comparator: no errors and no tap change unloaded, tap errors from steady tap currents against a nodal analysis of the ladder (for two unequal loads in both orders), decision errors with offsets of ±60 mV (none) and ±70 mV (seven, one per input that has a threshold on that side), and the clock charge of known capacitors against C·V·f.
+
+`signoff sim signoff/stage.toml subadc` on the extracted comparator, at commit 26056e1:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Row from VDD | 8.62 µA | 8.02 µA | 9.27 µA |
+| Row's clock charge | 8.45 µA | 7.27 µA | 9.61 µA |
+| Ladder out of VREFP, into VREFN | 6.90 µA, 7.22 µA | 6.11 µA, 6.43 µA | 7.99 µA, 8.29 µA |
+| `subadc_ua` (goal at most 36 µA) | 31.2 µA | 27.8 µA | 35.2 µA |
+| Tap error when PHI2 falls (goal at most 2 mV) | 0.072 mV | 0.355 mV | 0.012 mV |
+| Wrong decisions (goal none) | 0 | 0 | 0 |
+
+The three runs took 6.5 core-minutes. The row draws 15.3 µA to 18.9 µA, against the 5 µA that the plan first gave it, and half of that is the charge of the clock gates and wiring: about 160 fF a comparator, most of it in the input switches' gates. The row's allowance in spec/stage.toml is therefore 20 µA, and the `power` bench adds that allowance and twice the ladder's aim (36 µA in all) in place of the plan's 15 µA. The goal `subadc_current` holds the measured `subadc_ua` to the same 36 µA at every corner, and a test holds the goal and the bench's allowance equal.
+
+### Why the row is not in the stage schematic
+
+With the ladder and the fifteen comparators in the stage, one `power` run at tt took 111.8 s instead of 28.4 s on one core of an idle machine, and one `settle` run 86.1 s instead of 24.7 s. The iterations grew by a third, and each iteration cost 2.5 times as much, because the row holds about 770 devices beside the stage's 540. The stage's transients (`startup`, `power`, `settle`), its `.ac` runs (`sndr`, `noise`, `psrr`) and `make weights` took about 58 of CI's 81 core-minutes at commit 1d72656, so the row in the stage would take CI to about 200 core-minutes, far over its 120. Until the stage's benches are planned for that cost, the row is measured on its own and enters the stage's current as the allowance above. The stage's input does not carry the 0.42 pF of threshold capacitors a side, and D[14:0] does not leave the stage.
+

@@ -132,7 +132,7 @@ These are from `signoff run signoff/stage.toml` at commit 575add9 on the schemat
 
 ## Supply current (row 3)
 
-The `power` testbench (`xschem/tb_stage_power.sch`) starts resamp's CMFB in its switched steady state, runs four conversions, then eight measured conversions of a full-scale sine sampled at sin(2π(k + ½)/8), that is ±0.383 V and ±0.924 V differential. An ideal sub-ADC sets the selects of each conversion from the thresholds (k − 8)·125 mV, and the sixteenth unit carries a PN that alternates from +½. Each source's average current is taken over exactly eight periods, from the middle of one gap to the middle of another, so every clock edge counts once. IBIAS has a supply of its own, so its 5 µA is not counted in VDD's figure. The clocks enter through the stage's buffers, so every switch gate's charge is drawn from VDD (finding 13 of the review of the stage plan). A source that sinks current on average (VREFN) counts by its magnitude, because its buffer must carry it. The comparators and the ladder are not built yet, so their budget of 15 µA is added to the total until the sub-ADC is built. The run fails when an output leaves 0.4 V to 1.4 V or the output common mode still moves by more than 1 mV per conversion. `tests/test_power.py` checks each figure on a stand-in stage with known currents, and `vetstage emit` refuses a power testbench that leaves one of the six supply ports without a measured source.
+The `power` testbench (`xschem/tb_stage_power.sch`) starts resamp's CMFB in its switched steady state, runs four conversions, then eight measured conversions of a full-scale sine sampled at sin(2π(k + ½)/8), that is ±0.383 V and ±0.924 V differential. An ideal sub-ADC sets the selects of each conversion from the thresholds (k − 8)·125 mV, and the sixteenth unit carries a PN that alternates from +½. Each source's average current is taken over exactly eight periods, from the middle of one gap to the middle of another, so every clock edge counts once. IBIAS has a supply of its own, so its 5 µA is not counted in VDD's figure. The clocks enter through the stage's buffers, so every switch gate's charge is drawn from VDD (finding 13 of the review of the stage plan). A source that sinks current on average (VREFN) counts by its magnitude, because its buffer must carry it. The comparators and the ladder are not in the stage schematic, so the row's allowance and twice the ladder's aim (36 µA) are added to the total, which the `subadc` bench holds the extracted row and the sized ladder to (doc/comparator.md). The run fails when an output leaves 0.4 V to 1.4 V or the output common mode still moves by more than 1 mV per conversion. `tests/test_power.py` checks each figure on a stand-in stage with known currents, and `vetstage emit` refuses a power testbench that leaves one of the six supply ports without a measured source.
 
 | Source (µA) | Predicted | tt | ss | ff |
 |---|---|---|---|---|
