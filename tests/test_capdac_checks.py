@@ -181,18 +181,6 @@ def test_missing_group_fails(tmp_path):
         check.check(_capdac(tmp_path, ["NppP", "PppN"]), "capdac", ["centroid"])
 
 
-def test_missing_gds_fails(tmp_path):
-    with pytest.raises(check.LayoutError, match="no such GDS"):
-        check.check(tmp_path / "absent.gds", "capdac")
-
-
-def test_garbled_gds_fails(tmp_path):
-    path = tmp_path / "capdac.gds"
-    path.write_bytes(b"\x00\x06\x00\x02garbage" * 40)
-    with pytest.raises(check.LayoutError, match="unreadable"):
-        check.check(path, "capdac")
-
-
 def test_gds_without_capdac_fails(tmp_path):
     path = tmp_path / "other.gds"
     layout = db.Layout()

@@ -1,6 +1,5 @@
 """The capdac layout from the sizing: its arrangement, its own checks and the refusals of its generator."""
 
-import klayout.db as db
 import pytest
 
 from vetstage import netlists
@@ -62,13 +61,6 @@ def test_unit_count_without_a_centroid_refused(monkeypatch, tmp_path):
         capdac.write(tmp_path / "capdac.gds", RESULT)
     assert not (tmp_path / "capdac.gds").exists()
 
-
-def test_gds_without_capdac_refused(tmp_path):
-    layout = db.Layout()
-    layout.create_cell("other")
-    layout.write(str(tmp_path / "capdac.gds"))
-    with pytest.raises(check.LayoutError, match="no cell named capdac"):
-        check.check(tmp_path / "capdac.gds", "capdac")
 
 
 def test_picture_drawn(drawn, tmp_path):

@@ -43,16 +43,18 @@ def test_device_outside_ring_fails(tmp_path):
         check.check(_write(tmp_path, outside=True), "ringed")
 
 
-def test_missing_gds_fails(tmp_path):
+@pytest.mark.parametrize("cell", ["ringed", "capdac"])
+def test_missing_gds_fails(tmp_path, cell):
     with pytest.raises(check.LayoutError, match="no such GDS"):
-        check.check(tmp_path / "absent.gds", "ringed")
+        check.check(tmp_path / "absent.gds", cell)
 
 
-def test_garbled_gds_fails(tmp_path):
+@pytest.mark.parametrize("cell", ["ringed", "capdac"])
+def test_garbled_gds_fails(tmp_path, cell):
     path = tmp_path / "ringed.gds"
     path.write_bytes(b"\x00\x06\x00\x02garbage" * 40)
     with pytest.raises(check.LayoutError, match="unreadable"):
-        check.check(path, "ringed")
+        check.check(path, cell)
 
 
 def test_wrong_cell_fails(tmp_path):
