@@ -115,7 +115,9 @@ def _crossings(arguments):
     text = crossings.report(crossings.run(arguments.netlist, out / "runs", jobs=arguments.jobs))
     stage = crossings.report_stage(crossings.run_stage(arguments.stage_netlist, out / "runs", jobs=arguments.jobs))
     stage += "\n" + crossings.report_startup(crossings.run_startup(arguments.stage_netlist, out / "runs"))
-    comparator = crossings.report_offset(crossings.run_offset(arguments.comparator_netlist, out / "runs", jobs=arguments.jobs))
+    comparator = "\n".join(crossings.report_comparator(crossings.run_comparator(arguments.comparator_netlist, out / "runs", bench,
+                                                                                jobs=arguments.jobs), bench)
+                           for bench in crossings.COMPARATOR)
     out.mkdir(parents=True, exist_ok=True)
     (out / "resamp.md").write_text("Written by vetstage crossings.\n\n" + text)
     (out / "stage.md").write_text("Written by vetstage crossings.\n\n" + stage)

@@ -66,22 +66,26 @@ def run_startup(netlist, out_dir, benches=Path("build/benches")):
     return {CROSSINGS[0]: {figure: figures[figure] for figure in STARTUP}}
 
 
-OFFSET = ["offset_mv", "decision_ns", "kickback_mv", "tap_peak_mv"]
+COMPARATOR = {
+    "offset": ["offset_mv", "decision_ns", "kickback_mv", "tap_peak_mv"],
+    "subadc": ["row_ua", "ladder_ua", "subadc_ua", "tap_error_mv", "decision_errors"],
+}
 
 
-def run_offset(netlist, out_dir, benches=Path("build/benches"), jobs=None):
-    """The comparator's offset bench at every crossing, without mismatch: its built-in offset at the
-    outermost threshold, its decision time and what it leaves on the taps."""
+def run_comparator(netlist, out_dir, bench, benches=Path("build/benches"), jobs=None):
+    """A comparator bench at every crossing, without mismatch: offset gives the built-in offset at the
+    outermost threshold, its decision time and what it leaves on the taps, subadc the row on the ladder."""
     out_dir = Path(out_dir)
+    names = COMPARATOR[bench]
 
     def one(crossing):
         _, corner, celsius, vdd = crossing
-        deck = ngspice.bench_deck(Path(benches) / "offset.spice", netlist, corner, celsius, vdd)
-        return ngspice.run(deck, out_dir / f"{corner}_{celsius:g}_{vdd:g}" / "offset", figures=OFFSET)
+        deck = ngspice.bench_deck(Path(benches) / f"{bench}.spice", netlist, corner, celsius, vdd)
+        return ngspice.run(deck, out_dir / f"{corner}_{celsius:g}_{vdd:g}" / bench, figures=names)
 
     with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
         results = list(pool.map(one, CROSSINGS))
-    return {crossing: {name: figures[name] for name in OFFSET} for crossing, figures in zip(CROSSINGS, results)}
+    return {crossing: {name: figures[name] for name in names} for crossing, figures in zip(CROSSINGS, results)}
 
 
 def _per_crossing(table, names):
@@ -92,8 +96,8 @@ def _per_crossing(table, names):
     return "\n".join(lines) + "\n"
 
 
-def report_offset(table):
-    return _per_crossing(table, OFFSET)
+def report_comparator(table, bench):
+    return _per_crossing(table, COMPARATOR[bench])
 
 
 def report_startup(table):
