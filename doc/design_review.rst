@@ -54,7 +54,7 @@ First review
      - A four-input comparator stops being differential at the outer thresholds, where one pair is cut off.
      - major
      - Each comparator samples its threshold on small capacitors, so its latch always works at one common mode.
-     - The ``offset`` bench holds the comparator at k = 15 with both taps behind the ladder's largest source resistance, and row 5 runs it on 40 mismatch samples at tt, ss and ff in ``signoff run``, on the schematic until the comparator is laid out (doc/comparator.md). ``make crossings`` runs it at the six crossings.
+     - The ``offset`` bench holds the comparator at k = 15 with both taps behind the sized ladder's largest source resistance (41.2 kΩ), and row 5 runs it on 40 mismatch samples at tt, ss and ff in ``signoff run`` on the extracted comparator: 5.46, 5.09 and 6.01 mV in the CI run at commit 560a780 (doc/comparator.md). The ``subadc`` bench runs all fifteen on the ladder, with no wrong decision at any corner. ``make crossings`` runs both at the six crossings.
    * - 9
      - The residue equation halved the DAC term under the ±1/2 select convention.
      - minor

@@ -85,18 +85,18 @@ Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time fro
 
 ## Results
 
-`signoff run signoff/stage.toml` on the extracted comparator, at commit 5757598 in a CI run on a clean clone:
+`signoff run signoff/stage.toml` on the extracted comparator, in the CI run at commit 560a780 on a clean clone, with the taps behind the sized ladder's 41.2 kΩ:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Row 5, offset sigma of 40 samples (at most 8 mV) | 5.47 mV | 5.09 mV | 6.04 mV |
+| Row 5, offset sigma of 40 samples (at most 8 mV) | 5.46 mV | 5.09 mV | 6.01 mV |
 | Predicted by sizing rule 3 | 5.23 mV | 5.23 mV | 5.16 mV |
-| Mean offset of the 40 samples | +6.40 mV | +2.53 mV | +8.94 mV |
-| Offset without mismatch | +6.07 mV | +2.25 mV | +8.73 mV |
+| Mean offset of the 40 samples | +6.50 mV | +2.63 mV | +9.19 mV |
+| Offset without mismatch | +6.19 mV | +2.32 mV | +8.93 mV |
 | Decision time for 1 mV (goal at most 15 ns) | 7.5 ns | 8.5 ns | 7.3 ns |
-| Kickback on the threshold tap (at most 2 mV) | 0.019 mV | 0.020 mV | 0.010 mV |
+| Kickback on the threshold tap (at most 2 mV) | 0.013 mV | 0.022 mV | 0.014 mV |
 
-The samples spread from −7.9 mV to +25.4 mV. `make offset-check` took the ratio of measured to predicted sigma at tt as 1.05, within the factor of 1.4. The offset without mismatch is 1.9 mV above the schematic's at tt (+4.2 mV) and 0.7 mV at ss (+1.6 mV). With four sigma of 6.04 mV and the 8.7 mV offset at ff, a threshold can still move by 33 mV of the 125 mV of redundancy.
+`make offset-check` took the ratio of measured to predicted sigma at tt as 1.04, within the factor of 1.4. With the 25 kΩ taps of commit 5757598 the same run gave 5.47 mV, 5.09 mV and 6.04 mV, offsets without mismatch of +6.07 mV, +2.25 mV and +8.73 mV, and kickback of 0.019 mV, 0.020 mV and 0.010 mV, so the larger tap resistance moves none of them by more than the sampling error. The samples of that run spread from −7.9 mV to +25.4 mV, and its offset without mismatch lay 1.9 mV above the schematic's at tt (+4.2 mV) and 0.7 mV at ss (+1.6 mV). With four sigma of 6.01 mV and the 8.9 mV offset at ff, a threshold can still move by 33 mV of the 125 mV of redundancy.
 
 On the schematic of the comparator of commit 26e6960 (a 7.1/0.5 µm pair in two fingers, a 0.5/1 µm tail), the same run gave 4.77 mV, 4.61 mV and 5.09 mV, with decision times of 5.7 ns, 6.7 ns and 5.9 ns.
 
@@ -114,7 +114,7 @@ The 40 samples of CI read 2 % to 3 % lower than the 400, within the sampling err
 
 ## Crossings
 
-`make crossings` runs the bench without mismatch at the six crossings (build/crossings/comparator.md), on the comparator's schematic. These are from `crossings.run_offset` at commit 5757598:
+`make crossings` runs the `offset` and `subadc` benches without mismatch at the six crossings (build/crossings/comparator.md), on the comparator's schematic. The offset figures are from commit 5757598, with the taps behind 25 kΩ:
 
 | Crossing | Offset | Decision time | Kickback | Tap peak |
 |---|---|---|---|---|
@@ -123,7 +123,20 @@ The 40 samples of CI read 2 % to 3 % lower than the 400, within the sampling err
 | typical devices, capacitors high (hh, lh) | 5.33 mV | 3.5 ns | 0.016 mV | 515 mV |
 | typical devices, capacitors low (ll, hl) | 3.22 mV | 4.5 ns | 0.014 mV | 481 mV |
 
-The comparator holds no resistor, so the resistor corner changes nothing. The offset without mismatch is the comparator's built-in offset at k = 15, where the input gate on the P side passes 1.34 V mostly through its pfet and the one on the N side 0.46 V mostly through its nfet, so the two sides see the latch's kickback through different resistances.
+The comparator holds no resistor, so the resistor corner changes nothing there. At commit 560a780, with the taps behind 41.2 kΩ, the offsets and decision times came out the same, and the kickback at 0.021 mV to 0.034 mV.
+
+The row on the ladder at the crossings, at commit 560a780 (`crossings.run_comparator`, 2 minutes on 6 cores):
+
+| Crossing | Row | Ladder | `subadc_ua` | Tap error | Wrong decisions |
+|---|---|---|---|---|---|
+| slow and cold (ss, −40 °C, 1.62 V) | 6.48 µA | 7.21 µA | 21.2 µA | 1.12 mV | 0 |
+| fast and hot at low supply (ff, 85 °C, 1.62 V) | 6.86 µA | 6.35 µA | 20.0 µA | 0.004 mV | 0 |
+| passives high (hh) | 6.62 µA | 5.93 µA | 18.9 µA | 0.022 mV | 0 |
+| passives low (ll) | 6.58 µA | 7.94 µA | 22.8 µA | 0.003 mV | 0 |
+| resistors high, capacitors low (hl) | 6.29 µA | 5.96 µA | 18.6 µA | 0.003 mV | 0 |
+| resistors low, capacitors high (lh) | 6.74 µA | 7.91 µA | 23.0 µA | 0.004 mV | 0 |
+
+On the schematic the row draws a third of what the extracted row draws, because the extracted comparator's wiring (238 fF) carries most of the switched charge. The ladder stays under its 8 µA aim where its resistors are low. The slow and cold crossing leaves 1.1 mV on a tap when phase 2 ends, against 0.36 mV at ss on the extracted row, which the crossings do not run. The offset without mismatch is the comparator's built-in offset at k = 15, where the input gate on the P side passes 1.34 V mostly through its pfet and the one on the N side 0.46 V mostly through its nfet, so the two sides see the latch's kickback through different resistances.
 
 ## The threshold ladder and the row
 

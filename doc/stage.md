@@ -141,12 +141,12 @@ The `power` testbench (`xschem/tb_stage_power.sch`) starts resamp's CMFB in its 
 | VREFP | 3.0 with VREFN | 0.70 | 0.77 | 0.63 |
 | VREFN (sinks) | | 0.66 | 0.77 | 0.55 |
 | VCM, VCMI | 0 | below 0.001 | below 0.001 | below 0.001 |
-| comparators and ladder (budget) | 15.0 | 15 | 15 | 15 |
-| Row 3 (at most 200 µA) | 98.6 | 88.01 | 88.12 | 87.33 |
+| comparators and ladder (allowance) | 35.9 | 36 | 36 | 36 |
+| Row 3 (at most 200 µA) | 119.6 | 109.01 | 109.12 | 108.33 |
 
-The prediction is build/sizing/report.md, and the measured figures are from `signoff run signoff/stage.toml` at commit 575add9 on the schematic. The sizing takes the amplifier's branches at the corner where they are largest, with the tail mirror's loss and the first-stage loop's shift of the second stage (35.5 µA for both sides at tt instead of the nominal 40 µA). A run of the same deck at ff with resamp on a supply of its own (an ngspice run outside signoff) gave 60.6 µA for resamp and 5.6 µA for the clock buffers, select logic and select inverters. Against the same corner the sizing predicts 63.2 µA for resamp's branches and charges 10.2 µA for every clocked gate, so of the 9.4 µA gap at VDD, 4.6 µA is in the clocked gates, 2.6 µA is resamp itself at ff, and the rest is the largest corner (ss) that the prediction takes. The sizing charges each gate with its on-state capacitance through the whole supply, while a switch whose channel sits near 0.9 V forms its channel only over the top part of the swing. That estimate is an upper bound, and we keep it.
+The prediction is build/sizing/report.md, and the measured figures are from `signoff run signoff/stage.toml` in the CI run at commit 560a780 on the schematic. The stage's own sources measured the same at commit 575add9, when the comparators and the ladder still entered at the plan's 15 µA. The sizing predicts the ladder twice at its highest sized current (7.97 µA at ff) where the bench adds twice its 8 µA aim. The sizing takes the amplifier's branches at the corner where they are largest, with the tail mirror's loss and the first-stage loop's shift of the second stage (35.5 µA for both sides at tt instead of the nominal 40 µA). A run of the same deck at ff with resamp on a supply of its own (an ngspice run outside signoff) gave 60.6 µA for resamp and 5.6 µA for the clock buffers, select logic and select inverters. Against the same corner the sizing predicts 63.2 µA for resamp's branches and charges 10.2 µA for every clocked gate, so of the 9.4 µA gap at VDD, 4.6 µA is in the clocked gates, 2.6 µA is resamp itself at ff, and the rest is the largest corner (ss) that the prediction takes. The sizing charges each gate with its on-state capacitance through the whole supply, while a switch whose channel sits near 0.9 V forms its channel only over the top part of the swing. That estimate is an upper bound, and we keep it.
 
-An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs the same testbench on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. The samples draw 81.8 µA to 90.5 µA (commit 575add9). Over those samples the output common mode moved by at most 0.22 mV per conversion once the measured conversions began, against the 1 mV at which the run fails.
+An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs the same testbench on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. The samples draw 102.8 µA to 111.5 µA with the 36 µA allowance (commit 560a780), 81.8 µA to 90.5 µA with the plan's 15 µA (commit 575add9). Over those samples the output common mode moved by at most 0.22 mV per conversion once the measured conversions began, against the 1 mV at which the run fails.
 
 ## Small-signal testbenches
 
