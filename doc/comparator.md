@@ -169,7 +169,7 @@ The `subadc` testbench (`xschem/tb_comparator_subadc.sch`) places fifteen copies
 | Tap error when PHI2 falls (goal at most 2 mV) | 0.072 mV | 0.355 mV | 0.012 mV |
 | Wrong decisions (goal none) | 0 | 0 | 0 |
 
-The three runs took 6.5 core-minutes. The row draws 15.3 µA to 18.9 µA, against the 5 µA that the plan first gave it, and half of that is the charge of the clock gates and wiring: about 160 fF a comparator, most of it in the input switches' gates. The row's allowance in spec/stage.toml is therefore 20 µA, and the `power` bench adds that allowance and twice the ladder's aim (36 µA in all) in place of the plan's 15 µA. The goal `subadc_current` holds the measured `subadc_ua` to the same 36 µA at every corner, and a test holds the goal and the bench's allowance equal.
+The three runs took 6.5 core-minutes. The row draws 15.3 µA to 18.9 µA, against the 5 µA that the plan first gave it, and half of that is the charge that the clocks put into the comparators, about 160 fF a comparator. On the schematic the whole row draws about 6.5 µA (see the crossings above), so most of the charge is in the extracted wiring. The row's allowance in spec/stage.toml is therefore 20 µA, and the `power` bench adds that allowance and twice the ladder's aim (36 µA in all) in place of the plan's 15 µA. The goal `subadc_current` holds the measured `subadc_ua` to the same 36 µA at every corner, and a test holds the goal and the bench's allowance equal.
 
 ### Why the row is not in the stage schematic
 
