@@ -115,10 +115,11 @@ capdac-steps: build/sizing/stage.json
 offset-check: build/sizing/stage.json
 	$(VETSTAGE) offset-check --sizes build/sizing/stage.json --runs build/signoff/stage/spec/offset --out build/sizing/offset_check.json
 
-# once before the corners count as closed, not in CI
+# once before the corners count as closed, not in CI; resamp and the comparator as the last
+# signoff run extracted them, the stage on its schematic until it is laid out
 crossings: netlists
 	rm -rf build/crossings/runs
-	$(VETSTAGE) crossings --netlist build/xschem/resamp.spice --stage-netlist build/xschem/stage.spice --comparator-netlist build/xschem/comparator.spice --out build/crossings
+	$(VETSTAGE) crossings --netlist build/signoff/stage/netlists/resamp.spice --stage-netlist build/xschem/stage.spice --comparator-netlist build/signoff/stage/netlists/comparator.spice --out build/crossings
 
 # wall time of the sweeps and the sizing, and conversions per second of the calibration;
 # a benchmark rather than a test
