@@ -114,7 +114,7 @@ The 40 samples of CI read 2 % to 3 % lower than the 400, within the sampling err
 
 ## Crossings
 
-`make crossings` runs the `offset` and `subadc` benches without mismatch at the six crossings (build/crossings/comparator.md), on the comparator's schematic. The offset figures are from commit 5757598, with the taps behind 25 kΩ:
+`make crossings` runs the `offset` and `subadc` benches without mismatch at the six crossings (build/crossings/comparator.md). Until commit 8a88514 it ran them on the comparator's schematic, and these offset figures are from commit 5757598, with the taps behind 25 kΩ:
 
 | Crossing | Offset | Decision time | Kickback | Tap peak |
 |---|---|---|---|---|
@@ -125,7 +125,20 @@ The 40 samples of CI read 2 % to 3 % lower than the 400, within the sampling err
 
 The comparator holds no resistor, so the resistor corner changes nothing there. At commit 560a780, with the taps behind 41.2 kΩ, the offsets and decision times came out the same, and the kickback at 0.021 mV to 0.034 mV.
 
-The row on the ladder at the crossings, at commit 560a780 (`crossings.run_comparator`, 2 minutes on 6 cores):
+Since commit 8a88514 `make crossings` runs the extracted comparator of the last `signoff run`. At that commit, with the taps behind 41.2 kΩ:
+
+| Crossing | Offset | Decision time | Kickback | Row | Ladder | `subadc_ua` | Tap error | Wrong decisions |
+|---|---|---|---|---|---|---|---|---|
+| slow and cold (ss, −40 °C, 1.62 V) | 6.74 mV | 11.6 ns | 0.016 mV | 14.2 µA | 7.35 µA | 29.1 µA | 0.66 mV | 0 |
+| fast and hot at low supply (ff, 85 °C, 1.62 V) | 2.17 mV | 6.3 ns | 0.016 mV | 16.5 µA | 6.48 µA | 29.8 µA | 0.13 mV | 0 |
+| passives high (hh) | 6.43 mV | 6.8 ns | 0.016 mV | 17.6 µA | 6.06 µA | 30.1 µA | 0.32 mV | 0 |
+| passives low (ll) | 6.58 mV | 8.3 ns | 0.013 mV | 17.3 µA | 8.06 µA | 33.7 µA | 0.007 mV | 0 |
+| resistors high, capacitors low (hl) | 6.58 mV | 8.3 ns | 0.013 mV | 17.4 µA | 6.08 µA | 29.8 µA | 0.078 mV | 0 |
+| resistors low, capacitors high (lh) | 6.43 mV | 6.8 ns | 0.016 mV | 17.8 µA | 8.04 µA | 34.2 µA | 0.045 mV | 0 |
+
+Every crossing meets the 15 ns of the decision time and the 36 µA and 2 mV of the row's goals. Where the resistors are low at 27 °C the ladder draws 8.06 µA, just over its 8 µA aim and under its 10 µA limit, because the sizing takes its lowest resistance from the corners (ff at −40 °C), not from the crossings. The slowest decision is 11.6 ns at the slow and cold crossing.
+
+The row on the schematic at the crossings, at commit 560a780 (`crossings.run_comparator`, 2 minutes on 6 cores):
 
 | Crossing | Row | Ladder | `subadc_ua` | Tap error | Wrong decisions |
 |---|---|---|---|---|---|
@@ -136,7 +149,7 @@ The row on the ladder at the crossings, at commit 560a780 (`crossings.run_compar
 | resistors high, capacitors low (hl) | 6.29 µA | 5.96 µA | 18.6 µA | 0.003 mV | 0 |
 | resistors low, capacitors high (lh) | 6.74 µA | 7.91 µA | 23.0 µA | 0.004 mV | 0 |
 
-On the schematic the row draws a third of what the extracted row draws, because the extracted comparator's wiring (238 fF) carries most of the switched charge. The ladder stays under its 8 µA aim where its resistors are low. The slow and cold crossing leaves 1.1 mV on a tap when phase 2 ends, against 0.36 mV at ss on the extracted row, which the crossings do not run. The offset without mismatch is the comparator's built-in offset at k = 15, where the input gate on the P side passes 1.34 V mostly through its pfet and the one on the N side 0.46 V mostly through its nfet, so the two sides see the latch's kickback through different resistances.
+On the schematic the row draws a third of what the extracted row draws, because the extracted comparator's wiring (238 fF) carries most of the switched charge. The ladder stays under its 8 µA aim where its resistors are low. The schematic leaves 1.1 mV on a tap at the slow and cold crossing, against 0.66 mV extracted. The offset without mismatch is the comparator's built-in offset at k = 15, where the input gate on the P side passes 1.34 V mostly through its pfet and the one on the N side 0.46 V mostly through its nfet, so the two sides see the latch's kickback through different resistances.
 
 ## The threshold ladder and the row
 

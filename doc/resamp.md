@@ -90,3 +90,16 @@ The two benches were run once at the crossings, outside CI, on the schematic net
 | resistors low, capacitors high | lh | 27 °C | 1.8 V | 83.4 dB | 33.7 MHz | 53.2° | 0.920 V | 0.009 mV |
 
 Every crossing holds row 1 and the goals. The phase margin is lowest with the passives low (46.2°), where the smaller Cc raises the unity-gain frequency toward the second pole, so the open-loop margin of this bench has little room at the low-capacitance corners. The phase-1 residue grows at the cold crossing because both output-short devices are nearly off at 0.9 V, which is where the first-stage short earns its place.
+
+Since commit 8a88514 `make crossings` runs the extracted resamp of the last `signoff run`. At that commit (`crossings.run` on build/signoff/stage/netlists/resamp.spice):
+
+| Crossing | DC gain | UGF | Phase margin | Output common mode | Phase-1 residue |
+|---|---|---|---|---|---|
+| slow and cold | 84.5 dB | 37.5 MHz | 48.3° | 0.921 V | 6.1 mV |
+| fast and hot at low supply | 80.7 dB | 31.3 MHz | 48.8° | 0.921 V | 0.007 mV |
+| typical devices, passives high | 83.4 dB | 32.1 MHz | 55.4° | 0.920 V | 0.010 mV |
+| typical devices, passives low | 83.4 dB | 37.4 MHz | 44.0° | 0.920 V | 0.011 mV |
+| resistors high, capacitors low | 83.4 dB | 37.9 MHz | 47.9° | 0.920 V | 0.011 mV |
+| resistors low, capacitors high | 83.4 dB | 31.6 MHz | 50.8° | 0.920 V | 0.010 mV |
+
+With the passives low the extracted amplifier's open-loop margin is 44.0°, under the 45° goal that every corner meets. The wiring takes about 2° from the schematic's 46.2° there. The stage closes the loop with β = 0.19, where the margin is far larger, so no row depends on it, but the crossing fails the goal and is listed in signoff/pending.
