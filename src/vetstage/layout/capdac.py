@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from vetstage import netlists
-from vetstage.layout.primitives import CAPM, MET2, MET3, MET4, VIA2, VIA3, _cut_grid, _Pen, label, nm
+from vetstage.layout.primitives import CAPM, MET2, MET3, MET4, VIA3, _cut_grid, _Pen, label, nm, via_stack
 
 # Columns of the active block from the left, and the side whose units fill each. The P side
 # takes the middle four and the N side the outer two at either end, so both centroids fall on
@@ -19,8 +19,9 @@ PARTNER = {2: 0, 3: 1, 4: 6, 5: 7}
 GAP = 2000
 MARGIN = 140
 TAB = 1000
-# Magic keeps via2 0.1 um clear of capm, so every plate reaches further down to hold it
-FOOT = 500
+# Magic keeps via2 0.1 um clear of capm, so every plate reaches further down to hold it and
+# the via's met3 pad, which the area rule makes 0.49 um square
+FOOT = 550
 VIA2_Y = -300
 
 # Bottom-plate lanes on met2 under each column, one per unit of the column, with the unit's via2
@@ -87,10 +88,9 @@ class _Array:
         cuts = _cut_grid(self.pen, VIA3, area, 200, 200)
         return self.pen.rect(MET4, cuts.left - 65, cuts.bottom - 65, cuts.right + 65, cuts.top + 65)
 
-    def via2(self, x, y, pad=PIN):
-        self.pen.rect(VIA2, x - 100, y - 100, x + 100, y + 100)
-        self.pen.rect(MET2, x - 185, y - 185, x + 185, y + 185)
-        return self.pen.rect(MET3, x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
+    def via2(self, x, y):
+        stack = via_stack(self.cell, x / 1000, y / 1000, "met2", "met3")
+        return stack.shapes["met3"]
 
     def tie(self, column, row, top):
         """A dummy's top plate tied to its bottom plate through via3 in a tab above it."""
@@ -119,7 +119,7 @@ def draw(result):
         array.unit(column, row)
         x, pin_x = array.lane(column, row), array.lane(column, row, PIN_PITCH)
         _, y0 = array.origin(column, row)
-        array.via2(x, y0 + VIA2_Y, pad=300)
+        array.via2(x, y0 + VIA2_Y)
 
         # outer lanes jog first, so no jog crosses a lane still on its way down
         jog = -pitch + side - 800 - 700 * ((ROWS - 1) // 2 - abs(row - (ROWS - 1) // 2))
@@ -131,7 +131,7 @@ def draw(result):
         if bottom in lanes:
             lanes[bottom].append(pin_x)
         else:
-            label(array.cell, "met3", bottom, pad.to_dtype(0.001))
+            label(array.cell, "met3", bottom, pad)
 
     # the feedback units' lanes join on a met3 bus a side
     for net, xs in lanes.items():

@@ -19,7 +19,7 @@ The feedback units fill row 2, the middle row of every column (FP in columns 2 t
 
 ### Bottom plates
 
-Each unit's bottom plate is the met3 under its capm, reaching 0.5 µm further down than the 0.14 µm margin of the other sides so that it can hold a via2 0.1 µm clear of the capm, which Magic requires. From there the plate goes down on a met2 lane of its own, 0.2 µm wide. The five lanes of a column run under the column at a pitch of 0.5 µm, where the units' own bottom plates shield them from every top plate. Every lane starts level with the top row's via2, so each unit's wire passes the same row gaps whatever its row. Under the bottom dummy row the lanes spread to 1.2 µm, the outer ones first so that no jog crosses a lane, and end on met3 pins below the ring. The DAC units have one pin each, in groups of five per column at the column pitch of 8.25 µm, and the bottom-plate switch tiles of the stage are to be drawn to that pitch. The lanes of the feedback units go on to a met3 bus a side (FP, then FN below it).
+Each unit's bottom plate is the met3 under its capm, reaching 0.55 µm further down than the 0.14 µm margin of the other sides so that it can hold a via2 0.1 µm clear of the capm, which Magic requires, with the via's 0.49 µm met3 pad. From there the plate goes down on a met2 lane of its own, 0.2 µm wide. The five lanes of a column run under the column at a pitch of 0.5 µm, where the units' own bottom plates shield them from every top plate. Every lane starts level with the top row's via2, so each unit's wire passes the same row gaps whatever its row. Under the bottom dummy row the lanes spread to 1.2 µm, the outer ones first so that no jog crosses a lane, and end on met3 pins below the ring. The DAC units have one pin each, in groups of five per column at the column pitch of 8.25 µm, and the bottom-plate switch tiles of the stage are to be drawn to that pitch. The lanes of the feedback units go on to a met3 bus a side (FP, then FN below it).
 
 Below the top row the lanes are of equal length and on one layer. Under the bottom dummy row and below it they are not, because the jogs and the feedback lanes differ. That part is shielded by the dummies' plates or lies away from the summing nodes, and its effect is in the extracted figures below.
 
@@ -33,7 +33,7 @@ The dummies' bottom plates are joined on met3 across every gap of the ring. The 
 
 ### How the layout came to this
 
-Each step below was measured with `signoff run --only drc,lvs,pex` and the extracted Cw from each bottom plate to its own summing node.
+The layouts before the last row were drawn and extracted while the array was designed and never committed, so no CI run holds them. Each came from `signoff run --only drc,lvs,pex` and the extracted Cw from each bottom plate to its own summing node. The last row is the committed layout, whose figures the whole `signoff run` in CI reproduces.
 
 | Layout | Wiring per DAC unit | Largest minus smallest, % of a unit | SUMN beyond its units |
 |---|---|---|---|
@@ -41,7 +41,7 @@ Each step below was measured with `signoff run --only drc,lvs,pex` and the extra
 | full-height lanes at 0.5 µm, 0.4 µm risers | 3.77–4.08 fF | 0.36 | 18 fF |
 | the same with VSS met3 in the row gaps | 3.76–4.06 fF | 0.36 | 21 fF, and 288 capm.11 errors |
 | a riser beside every column, strap stubs at the side's edges | 3.83–3.96 fF | 0.15 | 20 fF |
-| a riser and a stub beside every column (the layout above) | 3.90–3.98 fF | 0.10 | 20.9 fF |
+| a riser and a stub beside every column (the layout above) | 3.91–3.99 fF | 0.10 | 20.8 fF |
 
 The spread came from the top-plate metal beside each unit's bottom plate, not from the lanes. The VSS strips over the row gaps changed nothing and broke capm.11, so they were dropped.
 
@@ -49,22 +49,22 @@ The spread came from the top-plate metal beside each unit's bottom plate, not fr
 
 `make capdac-steps` reads the extracted netlist of the last `signoff run`. For every unit it adds the kit's MIM capacitance for the drawn size (2 fF/µm² over the side grown by 0.15 µm, from the kit's tt parameters) to the extracted wiring between its bottom plate and its own summing node. It fails when the sigma of a DAC group exceeds the random sigma of one unit in the sizing, or when a summing node carries more than 1.1 times the sizing's wiring allowance (20 fF) beyond its own units. A second simulation checks the report at one point: ngspice runs a 1 kHz `.ac` on the extracted netlist with 1 V on BP0 and compares the charge into SUMP, and one bare unit against the formula, each within 0.5 %.
 
-Figures of the extraction in the CI run at commit 1d72656:
+Figures of the extraction in the CI run at commit REVIEW:
 
 | Group | Units | Mean | Sigma | Largest minus smallest |
 |---|---|---|---|---|
-| P DAC | 16 | 85.848 fF | 0.0325 % | 0.0967 % (BP7 over BP0) |
-| N DAC | 16 | 85.838 fF | 0.0317 % | 0.0781 % (BN3 over BN0) |
-| P feedback | 4 | 85.835 fF | | |
-| N feedback | 4 | 85.827 fF | | |
+| P DAC | 16 | 85.862 fF | 0.0332 % | 0.1005 % (BP7 over BP0) |
+| N DAC | 16 | 85.853 fF | 0.0325 % | 0.0819 % (BN3 over BN0) |
+| P feedback | 4 | 85.850 fF | | |
+| N feedback | 4 | 85.842 fF | | |
 
 | Figure | Value | Bound |
 |---|---|---|
 | random sigma of one unit (sizing) | 0.0734 % | |
-| SUMP beyond its own units | 16.03 fF | 22 fF |
-| SUMN beyond its own units | 20.87 fF | 22 fF |
+| SUMP beyond its own units | 15.99 fF | 22 fF |
+| SUMN beyond its own units | 20.83 fF | 22 fF |
 | P against N, DAC and feedback | +0.011 %, +0.009 % | |
-| BP0 by ngspice against the report | 85.816 fF, 85.816 fF | 0.5 % |
+| BP0 by ngspice against the report | 85.828 fF, 85.828 fF | 0.5 % |
 | bare unit by ngspice against the formula | 81.920 fF, 81.920 fF | 0.5 % |
 
 The systematic sigma is below half the random one, and the rows show the pattern left: the top row sits about 0.06 fF above the others. SUMN carries 4.8 fF more than SUMP, mostly its longer bus and the risers beside the top dummy row. Both are within the allowance, so the sizing keeps its Cp. Note that capdac alone uses 16 fF to 21 fF of the 20 fF the sizing allows for all the wiring at a summing node, which leaves almost nothing for the summing-node switch and the route to `resamp` when the stage is drawn.
