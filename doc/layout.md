@@ -49,7 +49,7 @@ The spread came from the top-plate metal beside each unit's bottom plate, not fr
 
 `make capdac-steps` reads the extracted netlist of the last `signoff run`. For every unit it adds the kit's MIM capacitance for the drawn size (2 fF/µm² over the side grown by 0.15 µm, from the kit's tt parameters) to the extracted wiring between its bottom plate and its own summing node. It fails when the sigma of a DAC group exceeds the random sigma of one unit in the sizing, or when a summing node carries more than 1.1 times the sizing's wiring allowance (20 fF) beyond its own units. A second simulation checks the report at one point: ngspice runs a 1 kHz `.ac` on the extracted netlist with 1 V on BP0 and compares the charge into SUMP, and one bare unit against the formula, each within 0.5 %.
 
-Figures of the extraction in the CI run at commit REVIEW:
+Figures of the extraction of the layout of commit 9525073, from `make capdac-steps` after the `signoff run` of a CI run on a clean clone:
 
 | Group | Units | Mean | Sigma | Largest minus smallest |
 |---|---|---|---|---|
