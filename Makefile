@@ -24,7 +24,7 @@ BENCHES := $(foreach testbench,$(TESTBENCHES),$(call bench_of,$(testbench)))
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_PATH := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 
-.PHONY: all stage gmid size emit emitted netlists layouts pictures check-layout signoff crosscheck calibrate weights weight-spread offset-check capdac-steps mc-long crossings bench test clean
+.PHONY: all stage gmid size emit emitted netlists layouts pictures check-layout signoff equivalence crosscheck calibrate weights weight-spread offset-check capdac-steps mc-long crossings bench test clean
 
 all: stage
 
@@ -34,7 +34,7 @@ $(VENV)/ready: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-stage: size emitted netlists layouts pictures check-layout signoff crosscheck
+stage: size emitted netlists layouts pictures check-layout signoff equivalence crosscheck
 
 gmid: build/gmid/nfet_tt.csv
 size: build/sizing/stage.json
@@ -83,6 +83,10 @@ check-layout: layouts
 
 signoff:
 	signoff run signoff/stage.toml
+
+# mdac against the whole stage at each corner, from the last signoff run
+equivalence: build/sizing/stage.json
+	$(VETSTAGE) equivalence build/signoff/stage/spec --corners tt,ss,ff --samples 1,2 --sizes build/sizing/stage.json --out build/equivalence
 
 crosscheck: netlists build/sizing/stage.json
 	$(VETSTAGE) crosscheck --sizes build/sizing/stage.json --netlist build/xschem/resamp.spice --stage-netlist build/xschem/stage.spice

@@ -275,3 +275,33 @@ def test_committed_templates_each_place_one_dut():
     for name in ("amp_ac", "amp_noise", "reset"):
         _, cell, nets, _ = emit.split_deck(name, emit.render_bench(name, RESULT, ARCH))
         assert cell == "resamp" and list(nets.values()) == [port for port, _ in netlists.RESAMP_PORTS]
+
+
+# benches for two cells
+
+TWO_CELLS = """* made up for {{ cell | default("leaf") }}
+Vdd VDD 0 {vdd}
+Xdut IN OUT VDD VSS {{ cell | default("leaf") }}
+.end
+"""
+
+
+def test_bench_for_two_cells_writes_a_testbench_each(monkeypatch, cells, sizes, tmp_path):
+    monkeypatch.setitem(emit.BENCH_CELLS, "made_up", ("top", "other"))
+    monkeypatch.setitem(netlists.CELLS, "other", {"ports": CELLS["top"]["ports"], "devices": _top})
+    folder = _bench(tmp_path, TWO_CELLS)
+    written = {path.name for path in emit.emit(tmp_path / "xschem", sizes, ARCH, folder)}
+    assert {"tb_top_made_up.sch", "tb_other_made_up_other.sch"} <= written
+
+
+def test_bench_variants_name_the_later_cells():
+    assert emit.bench_variants("settle") == [("settle", "stage"), ("settle_mdac", "mdac")]
+    assert emit.bench_variants("offset") == [("offset", None)]
+
+
+def test_bench_rendered_for_a_cell_it_does_not_place_fails(monkeypatch, cells, sizes, tmp_path):
+    monkeypatch.setitem(emit.BENCH_CELLS, "made_up", ("top",))
+    folder = _bench(tmp_path, "* made up\nXdut A Y VDD VSS leaf\n.end\n")
+    with pytest.raises(emit.BenchError, match="bench made_up: rendered for top, but its Xdut is a leaf"):
+        emit.emit(tmp_path / "xschem", sizes, ARCH, folder)
+    assert not (tmp_path / "xschem").exists()

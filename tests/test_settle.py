@@ -1,4 +1,4 @@
-"""The settle bench's measurement, on a first-order stand-in stage with a known time constant and gain."""
+"""The settle bench's measurement, on a first-order stand-in mdac with a known time constant and gain."""
 
 import math
 import re
@@ -7,11 +7,13 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from vetstage import ngspice
+from vetstage import netlists, ngspice
 
 ROOT = Path(__file__).parent.parent
 TEMPLATES = ROOT / "src" / "vetstage" / "templates"
-STANDIN = Path(__file__).parent / "cases" / "benches" / "stage_first_order.spice"
+CASES = Path(__file__).parent / "cases" / "benches"
+STANDIN = CASES / "stage_first_order.spice"
+STAGE_STANDIN = CASES / "stagecell_first_order.spice"
 GAIN_ERROR = "Error: residue after 2 us more than 1 % from gA"
 WINDOW_ERROR = "Error: output outside 0.4 V to 1.4 V"
 COMMON_ERROR = "Error: output common mode still moving"
@@ -25,20 +27,21 @@ SPEC = {
 }
 
 
-def render(result=RESULT, spec=SPEC):
+def render(result=RESULT, spec=SPEC, **extra):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES / "benches"), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     template = environment.get_template("settle.sp.j2")
-    return template.render(result=result, spec=spec, timing=spec["timing"])
+    return template.render(result=result, spec=spec, timing=spec["timing"], **extra)
 
 
-def _log(tmp_path, control="", **parameters):
+def _log(tmp_path, control="", cell="mdac", extra="", **parameters):
     """Run log of the bench on the stand-in; the deck's own defaults come first, so these win."""
     values = {"tau": "25n", "scale": 1, "shiftp": 0, "shiftn": 0, "drift": 0, "offset_sigma": 0, "residue": 0.9} | parameters
-    title, body = render().split("\n", 1)
+    title, body = render(cell=cell).split("\n", 1)
     lines = "".join(f".param {name}={value}\n" for name, value in values.items())
-    body = body.replace(".control\n", lines + ".control\n" + control, 1)
-    deck = f"{title}\n.param vdd=1.8\n.include {STANDIN}\n{body}"
+    body = body.replace(".control\n", lines + extra + ".control\n" + control, 1)
+    includes = [STANDIN] + ([STAGE_STANDIN] if cell == "stage" else [])
+    deck = f"{title}\n.param vdd=1.8\n" + "".join(f".include {path}\n" for path in includes) + body
     try:
         ngspice.run(deck, tmp_path / "run")
     except ngspice.SimulationError:
@@ -124,6 +127,15 @@ def test_cmfb_starts_in_its_steady_state_and_is_released(tmp_path):
     assert float(found["ctrl_late"]) == pytest.approx(float(found["ctrl_start"]), abs=1e-6)
 
 
+# A 20 kOhm load across the pins takes 20/22 of the source through the two 1 kOhm source
+# resistors, and the expected residue must follow the pins, not the source
+def test_a_loaded_input_is_taken_at_the_pins(tmp_path):
+    figures = _figures(_log(tmp_path, extra="Rload VINP VINN 20k\n"))
+    pins = 0.1 * 20 / 22
+    assert figures["expected_residue_v"] == pytest.approx(4 * (pins + 0.125), abs=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
 def test_missing_sizing_fails():
     with pytest.raises(jinja2.UndefinedError):
         render({"capacitors": {"unit_f": 45.125e-15, "ceq_f": 722e-15}})
@@ -135,11 +147,28 @@ def test_one_dut_line_and_title():
     deck = render()
     assert deck.startswith("* settle")
     duts = [line for line in deck.splitlines() if line.lower().startswith("xdut")]
-    assert len(duts) == 1 and duts[0].endswith(" stage")
-    assert len(duts[0].split()) == 2 + 30
+    assert len(duts) == 1 and duts[0].endswith(" mdac")
+    assert len(duts[0].split()) == 2 + 35
 
 
 def test_amplifier_common_mode_from_sizing():
     assert "vcmi=0.81 " in render(RESULT | {"levels": {"amplifier_common_mode_v": 0.81}})
     with pytest.raises(jinja2.UndefinedError):
         render({name: value for name, value in RESULT.items() if name != "levels"})
+
+
+@pytest.mark.parametrize("cell, ports, inner", [("stage", netlists.STAGE_PORTS, "xdut.xmdac."),
+                                                ("mdac", netlists.MDAC_PORTS, "xdut.")])
+def test_each_cell_places_its_ports_and_probes_the_mdac(cell, ports, inner):
+    deck = render(cell=cell)
+    duts = [line.split() for line in deck.splitlines() if line.lower().startswith("xdut")]
+    assert duts == [["Xdut", *[port for port, _ in ports], cell]]
+    assert len(duts[0]) == 2 + {"stage": 45, "mdac": 35}[cell]
+    assert set(re.findall(r"xdut\.[\w.]+", deck)) == {f"{inner}xresamp.ctrl", f"{inner}xresamp.vbref"}
+
+
+# the stage stand-in holds the mdac stand-in and a sub-ADC that loads nothing
+def test_stage_rendering_settles_as_the_mdac_rendering(tmp_path):
+    errors = {cell: _figures(_log(tmp_path / cell, cell=cell))["settling_error_pct"] for cell in ("mdac", "stage")}
+    assert errors["stage"] == pytest.approx(errors["mdac"], abs=1e-4)
+    assert errors["stage"] == pytest.approx(_hand_error(25e-9), rel=0.01)

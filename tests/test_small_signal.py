@@ -1,13 +1,14 @@
-"""The noise, gain and psrr benches of the stage, on a linear stand-in with known answers."""
+"""The noise, gain and psrr benches of the stage, on a linear stand-in mdac with known answers."""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from vetstage import emit, ngspice
+from vetstage import emit, netlists, ngspice
 
-STANDIN = Path(__file__).parent / "cases" / "benches" / "stage_linear.spice"
+STANDIN = Path(__file__).parent / "cases" / "benches" / "mdac_linear.spice"
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 COMMON_ERROR = "Error: output common mode outside 0.8 V to 1.0 V"
@@ -91,3 +92,17 @@ def test_noise_bench_without_its_track_part_fails(tmp_path, cut):
         return
     with pytest.raises(ngspice.SimulationError, match="noise4|track"):
         ngspice.run(text, tmp_path / "run", figures=figures)
+
+
+@pytest.mark.parametrize("bench", ["noise", "psrr"])
+@pytest.mark.parametrize("cell, ports, inner", [("stage", netlists.STAGE_PORTS, "xdut.xmdac."),
+                                                ("mdac", netlists.MDAC_PORTS, "xdut.")])
+def test_each_cell_places_its_ports_and_probes_the_mdac(bench, cell, ports, inner):
+    deck = emit.render_bench(bench, RESULT, ARCH, cell=cell)
+    duts = [line.split() for line in deck.splitlines() if line.lower().startswith("xdut")]
+    assert duts == [["Xdut", *[port for port, _ in ports], cell]]
+    assert len(duts[0]) == 2 + {"stage": 45, "mdac": 35}[cell]
+    nets = {"sump", "sumn", "xresamp.ctrl", "xresamp.vbref"}
+    if bench == "noise":
+        nets |= {f"b{side}{i}" for side in "pn" for i in range(16)}
+    assert set(re.findall(r"xdut\.[\w.]+", deck)) == {inner + net for net in nets}

@@ -1,4 +1,4 @@
-"""capdac and stage device lists, their SPICE text, and the select logic worked at the switch level."""
+"""capdac, mdac, subadc and stage device lists, their SPICE text, and the select logic worked at the switch level."""
 
 import copy
 import re
@@ -32,6 +32,11 @@ RESULT = {
                   "first_short_fingers": 4},
         "clock": {"width": 1.0},
     },
+    "comparator": {"threshold_side_um": 2.5, "input_switch_um": 1.0, "reset_switch_um": 0.5, "threshold_units": 2,
+                   "pair": [10.0, 0.5], "pair_fingers": 4, "latch_nfet": [2.0, 0.5], "latch_pfet": [4.0, 0.5],
+                   "tail": [1.5, 1.0], "reset_pfet": [1.0, 0.15]},
+    "ladder": {"segments": 32, "segment_length_um": 3.6,
+               "taps": [[k, 16 + 2 * (k - 8), 16 - 2 * (k - 8)] for k in range(1, 16)]},
 }
 
 
@@ -43,7 +48,7 @@ def cells():
 
 @pytest.fixture(scope="module")
 def devices(cells):
-    return netlists.stage(RESULT, cells)
+    return netlists.mdac(RESULT, cells)
 
 
 def _names(ports):
@@ -52,8 +57,13 @@ def _names(ports):
 
 @pytest.fixture()
 def registered(monkeypatch, cells):
-    monkeypatch.setitem(netlists.CELLS, "stage", {"ports": netlists.STAGE_PORTS,
-                                                  "devices": lambda result: netlists.stage(result, cells)})
+    monkeypatch.setitem(netlists.CELLS, "mdac", {"ports": netlists.MDAC_PORTS,
+                                                 "devices": lambda result: netlists.mdac(result, cells)})
+
+
+@pytest.fixture()
+def whole(registered, cells):
+    return RESULT | {"stage": {"logic": cells["logic"], "clock_buffer": cells["clock_buffer"]}}
 
 
 # ports
@@ -63,17 +73,34 @@ def test_capdac_ports():
     assert _names(netlists.CAPDAC_PORTS) == expected
 
 
+def test_mdac_ports():
+    expected = ("VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 "
+                + " ".join(f"X{i}" for i in range(16)) + " PHI1D PHI1B PHI1ED PHI2D PHI2B VDD VSS").split()
+    assert _names(netlists.MDAC_PORTS) == expected
+    directions = dict(netlists.MDAC_PORTS)
+    assert directions["VOUTP"] == "out" and directions["PHI1ED"] == "out"
+
+
+def test_subadc_ports():
+    expected = ("VINP VINN VREFP VREFN VCM PHI1 PHI1B PHI1E PHI2 PHI2B "
+                + " ".join(f"D{k}" for k in range(15)) + " VDD VSS").split()
+    assert _names(netlists.SUBADC_PORTS) == expected
+    assert dict(netlists.SUBADC_PORTS)["D14"] == "out"
+
+
 def test_stage_ports():
     expected = ("VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 "
-                + " ".join(f"X{i}" for i in range(16)) + " VDD VSS").split()
+                + " ".join(f"X{i}" for i in range(16)) + " " + " ".join(f"D{k}" for k in range(15)) + " VDD VSS").split()
     assert _names(netlists.STAGE_PORTS) == expected
-    assert dict(netlists.STAGE_PORTS)["VOUTP"] == "out"
+    assert dict(netlists.STAGE_PORTS)["VOUTP"] == "out" and dict(netlists.STAGE_PORTS)["D0"] == "out"
 
 
 def test_cells_registered_in_netlist_order():
-    assert list(netlists.CELLS) == ["resamp", "capdac", "comparator", "stage"]
+    assert list(netlists.CELLS) == ["resamp", "capdac", "comparator", "mdac", "subadc", "stage"]
     assert netlists.CELLS["comparator"]["ports"] is netlists.COMPARATOR_PORTS
     assert netlists.CELLS["capdac"]["ports"] is netlists.CAPDAC_PORTS
+    assert netlists.CELLS["mdac"]["ports"] is netlists.MDAC_PORTS
+    assert netlists.CELLS["subadc"]["ports"] is netlists.SUBADC_PORTS
     assert netlists.CELLS["stage"]["ports"] is netlists.STAGE_PORTS
 
 
@@ -91,7 +118,7 @@ def test_capdac_units():
         assert all(bottoms[f"B{side}{i}"] == 1 for i in range(16))
 
 
-def test_stage_counts(devices):
+def test_mdac_counts(devices):
     kinds = Counter(device.kind for device in devices)
     assert kinds["mim"] == 0 and kinds["res"] == 0
     assert sorted(device.extra["cell"] for device in devices if device.kind == "cell") == ["capdac", "resamp"]
@@ -118,10 +145,17 @@ def test_input_gate_shared_over_units(devices):
 
 
 def test_no_ideal_elements(registered):
-    text = netlists.subcircuits("stage", RESULT)
+    text = netlists.subcircuits("mdac", RESULT)
     for line in text.splitlines():
         assert line.startswith((".subckt", ".ends", "X")), line
         assert re.search(r" sky130_fd_pr__\w+ | (capdac|resamp)$", line) or line.startswith("."), line
+
+
+def test_no_ideal_elements_in_the_whole_stage(whole):
+    text = netlists.subcircuits("stage", whole)
+    for line in text.splitlines():
+        assert line.startswith((".subckt", ".ends", "X")), line
+        assert re.search(r" sky130_fd_pr__\w+ | (capdac|resamp|comparator|mdac|subadc)$", line) or line.startswith("."), line
 
 
 # feedback sign
@@ -139,7 +173,7 @@ def test_feedback_closes_from_the_opposite_output(devices):
 # gates
 
 def test_no_floating_gate(devices):
-    inputs = {name for name, direction in netlists.STAGE_PORTS if direction == "in"}
+    inputs = {name for name, direction in netlists.MDAC_PORTS if direction == "in"}
     driven = {device.pins["D"] for device in devices if device.role == "logic"}
     gates = {device.pins["G"] for device in devices if device.kind in ("nfet", "pfet")}
     assert gates - inputs - driven == set()
@@ -148,11 +182,11 @@ def test_no_floating_gate(devices):
     assert instance_inputs - inputs - driven - {"sump", "sumn"} == set()
 
 
-@pytest.mark.parametrize("name", ["capdac", "stage"])
-def test_nets_differ_by_more_than_case(registered, name):
+@pytest.mark.parametrize("name", ["capdac", "mdac", "subadc", "stage"])
+def test_nets_differ_by_more_than_case(whole, name):
     # SPICE folds case, so PHI1 and phi1 would be one net
     nets = {port for port, _ in netlists.CELLS[name]["ports"]}
-    nets |= {net for device in netlists.CELLS[name]["devices"](RESULT) for net in device.pins.values()}
+    nets |= {net for device in netlists.CELLS[name]["devices"](whole) for net in device.pins.values()}
     folded = Counter(net.lower() for net in nets)
     assert [net for net in nets if folded[net.lower()] > 1] == []
 
@@ -227,22 +261,22 @@ def test_no_reference_outside_phase_2(devices, phi1, select):
 @pytest.mark.parametrize("phi1", [0, 1])
 def test_clock_buffer_polarity(devices, phi1):
     values = _evaluate(devices, {"PHI1": phi1, "PHI1E": phi1, "PHI2": 1 - phi1, **{f"X{i}": 0 for i in range(16)}})
-    assert (values["phi1d"], values["phi1b"], values["phi1ed"], values["phi1eb"]) == (phi1, 1 - phi1, phi1, 1 - phi1)
-    assert (values["phi2d"], values["phi2b"]) == (1 - phi1, phi1)
+    assert (values["PHI1D"], values["PHI1B"], values["PHI1ED"], values["phi1eb"]) == (phi1, 1 - phi1, phi1, 1 - phi1)
+    assert (values["PHI2D"], values["PHI2B"]) == (1 - phi1, phi1)
 
 
 def test_wrong_buffer_polarity_fails(cells):
     broken = copy.deepcopy(cells)
     broken["clock_buffer"]["phi1b"] = [1.0, 4.0]
     with pytest.raises(netlists.SizesError, match="phi1b"):
-        netlists.stage(RESULT, broken)
+        netlists.mdac(RESULT, broken)
 
 
 def test_missing_buffer_fails(cells):
     broken = copy.deepcopy(cells)
     del broken["clock_buffer"]["phi2b"]
     with pytest.raises(netlists.SizesError, match="phi2b"):
-        netlists.stage(RESULT, broken)
+        netlists.mdac(RESULT, broken)
 
 
 @pytest.mark.parametrize("cells", [{"logic": {"nfet_width_um": 0.42}}, {"clock_buffer": {}}, None, {"logic": 1, "clock_buffer": {}}])
@@ -251,30 +285,107 @@ def test_missing_cells_table_fails(cells):
         netlists.stage_cells(cells)
 
 
-def test_stage_takes_its_cells_from_the_sizing_result(cells):
-    assert netlists.stage(RESULT | {"stage": cells}) == netlists.stage(RESULT, cells)
+def test_mdac_takes_its_cells_from_the_sizing_result(cells):
+    assert netlists.mdac(RESULT | {"stage": cells}) == netlists.mdac(RESULT, cells)
     with pytest.raises(netlists.SizesError, match="cells.logic"):
-        netlists.stage(RESULT)
+        netlists.mdac(RESULT)
 
 
 def test_missing_switch_size_fails(cells):
     result = copy.deepcopy(RESULT)
     del result["switches"]["bottom plate to VREFN"]
     with pytest.raises(KeyError):
-        netlists.stage(result, cells)
+        netlists.mdac(result, cells)
+
+
+# sub-ADC
+
+def test_subadc_ladder_runs_from_vrefn_to_vrefp():
+    resistors = [device for device in netlists.subadc(RESULT) if device.kind == "res"]
+    assert len(resistors) == 32 and {device.length for device in resistors} == {3.6}
+    chain = [(device.pins["P"], device.pins["M"]) for device in resistors]
+    assert chain[0][0] == "VREFN" and chain[-1][1] == "VREFP"
+    assert all(upper == lower for (_, upper), (lower, _) in zip(chain, chain[1:]))
+
+
+@pytest.mark.parametrize("k, p_tap, n_tap", [(1, "tap2", "tap30"), (8, "tap16", "tap16"), (15, "tap30", "tap2")])
+def test_subadc_comparator_taps(k, p_tap, n_tap):
+    comparator = next(device for device in netlists.subadc(RESULT) if device.name == f"c{k}")
+    assert comparator.extra["cell"] == "comparator"
+    assert (comparator.pins["REFP"], comparator.pins["REFN"], comparator.pins["D"]) == (p_tap, n_tap, f"D{k - 1}")
+
+
+def test_subadc_end_taps_are_the_references():
+    ladder = RESULT["ladder"] | {"taps": [[k, 16 + 2 * (k - 8) + (k == 15) * 2, 16 - 2 * (k - 8) - (k == 15) * 2]
+                                          for k in range(1, 16)]}
+    comparator = next(device for device in netlists.subadc(RESULT | {"ladder": ladder}) if device.name == "c15")
+    assert (comparator.pins["REFP"], comparator.pins["REFN"]) == ("VREFP", "VREFN")
+
+
+@pytest.mark.parametrize("taps", [14, 16])
+def test_subadc_other_comparator_count_fails(taps):
+    ladder = RESULT["ladder"] | {"taps": [[k, 16, 16] for k in range(1, taps + 1)]}
+    with pytest.raises(netlists.SizesError, match=f"{taps} thresholds, but the sub-ADC has 15 comparators"):
+        netlists.subadc(RESULT | {"ladder": ladder})
+
+
+def test_subadc_tap_off_the_ladder_fails():
+    ladder = RESULT["ladder"] | {"taps": [[k, 16, 16] for k in range(1, 15)] + [[15, 34, -2]]}
+    with pytest.raises(netlists.SizesError, match="threshold 15"):
+        netlists.subadc(RESULT | {"ladder": ladder})
+
+
+@pytest.mark.parametrize("ladder", [None, {"segments": 32}])
+def test_subadc_without_a_sized_ladder_fails(ladder):
+    result = {key: value for key, value in RESULT.items() if key != "ladder"}
+    if ladder is not None:
+        result["ladder"] = ladder
+    with pytest.raises(netlists.SizesError, match="no sized ladder"):
+        netlists.subadc(result)
+
+
+# whole stage
+
+def test_stage_clocks_the_subadc_from_the_mdac_buffers(whole):
+    mdac, subadc = netlists.stage(whole)
+    assert (mdac.extra["cell"], subadc.extra["cell"]) == ("mdac", "subadc")
+    for port in netlists.MDAC_CLOCKS:
+        assert mdac.pins[port] == port
+    assert [subadc.pins[port] for port in ("PHI1", "PHI1B", "PHI1E", "PHI2", "PHI2B")] == \
+        [mdac.pins[port] for port in ("PHI1D", "PHI1B", "PHI1ED", "PHI2D", "PHI2B")]
+
+    # the stage's own clocks reach mdac alone
+    assert mdac.pins["PHI1E"] == "PHI1E" and "PHI1E" not in subadc.pins.values()
+
+
+def test_stage_shares_inputs_references_and_brings_out_the_decisions(whole):
+    mdac, subadc = netlists.stage(whole)
+    for port in ("VINP", "VINN", "VREFP", "VREFN", "VCM", "VDD", "VSS"):
+        assert mdac.pins[port] == subadc.pins[port] == port
+    assert [subadc.pins[f"D{k}"] for k in range(15)] == [f"D{k}" for k in range(15)]
+    ports = set(_names(netlists.STAGE_PORTS))
+    nets = set(mdac.pins.values()) | set(subadc.pins.values())
+    assert ports <= nets
 
 
 # SPICE text
 
 def test_subcircuits_lowest_first_and_once(registered):
-    text = netlists.subcircuits("stage", RESULT)
+    text = netlists.subcircuits("mdac", RESULT)
     heads = re.findall(r"(?m)^\.subckt (\S+) (.*)$", text)
-    assert [name for name, _ in heads] == ["capdac", "resamp", "stage"]
+    assert [name for name, _ in heads] == ["capdac", "resamp", "mdac"]
     assert text.count(".ends") == 3
     for name, ports in heads:
         assert ports.split() == _names(netlists.CELLS[name]["ports"])
     instance = re.search(r"(?m)^Xresamp (.*) resamp$", text)[1].split()
-    assert instance == ["sump", "sumn", "VOUTN", "VOUTP", "VCM", "IBIAS", "phi1d", "phi2d", "VDD", "VSS"]
+    assert instance == ["sump", "sumn", "VOUTN", "VOUTP", "VCM", "IBIAS", "PHI1D", "PHI2D", "VDD", "VSS"]
+
+
+def test_stage_subcircuits_lowest_first_and_once(whole):
+    text = netlists.subcircuits("stage", whole)
+    heads = [name for name, _ in re.findall(r"(?m)^\.subckt (\S+) (.*)$", text)]
+    assert heads == ["capdac", "resamp", "mdac", "comparator", "subadc", "stage"]
+    assert len(re.findall(r"(?m)^Xc\d+ .* comparator$", text)) == 15
 
 
 def test_subcircuits_unknown_cell_fails():

@@ -1,4 +1,4 @@
-"""The startup bench's rest count, on the power bench's stand-in stage with a known common-mode drift or step."""
+"""The startup bench's rest count, on a stand-in mdac with a known common-mode drift or step."""
 
 import re
 from pathlib import Path
@@ -6,11 +6,11 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from vetstage import ngspice
+from vetstage import emit, netlists, ngspice
 
 ROOT = Path(__file__).parent.parent
 TEMPLATES = ROOT / "src" / "vetstage" / "templates"
-STANDIN = Path(__file__).parent / "cases" / "benches" / "stage_power.spice"
+STANDIN = Path(__file__).parent / "cases" / "benches" / "mdac_common_mode.spice"
 RESULT = {"capacitors": {"unit_f": 81.92e-15, "ceq_f": 1310.72e-15, "feedback_f": 327.68e-15},
           "levels": {"amplifier_common_mode_v": 0.8}}
 SPEC = {
@@ -33,9 +33,7 @@ def render(result=RESULT, spec=SPEC, **extra):
 
 
 def _figures(tmp_path, **parameters):
-    values = {"i_vdd": 0, "i_clock": 0, "i_vrefp": 0, "i_vrefn": 0, "i_vcm": 0, "i_vcmi": 0, "i_pulse": 0,
-              "pulse_from": 0, "pulse_to": 0, "shiftp": 0, "shiftn": 0, "drift": 0, "kick": 0, "kick_at": 1,
-              "second_kick": 0, "second_kick_at": 1}
+    values = {"shiftp": 0, "shiftn": 0, "drift": 0, "kick": 0, "kick_at": 1, "second_kick": 0, "second_kick_at": 1}
     values |= parameters
     title, body = render().split("\n", 1)
     lines = "".join(f".param {name}={value}\n" for name, value in values.items())
@@ -103,4 +101,14 @@ def test_title_and_one_dut_line():
     deck = render()
     assert deck.startswith("* startup")
     duts = [line for line in deck.splitlines() if line.lower().startswith("xdut")]
-    assert len(duts) == 1 and duts[0].endswith(" stage")
+    assert len(duts) == 1 and duts[0].endswith(" mdac")
+
+
+# startup is rendered for mdac only
+def test_rendered_for_mdac_alone_and_probes_nothing_inside():
+    assert emit.bench_variants("startup") == [("startup", None)]
+    deck = render()
+    duts = [line.split() for line in deck.splitlines() if line.lower().startswith("xdut")]
+    assert duts == [["Xdut", *[port for port, _ in netlists.MDAC_PORTS], "mdac"]]
+    assert len(duts[0]) == 2 + 35
+    assert "xdut." not in deck.lower()

@@ -95,6 +95,51 @@ T {X14} 5 496 0 0 0.2 0.2 {}
 B 5 -22.5 517.5 -17.5 522.5 {name=X15 dir=in}
 L 4 -20 520 0 520 {}
 T {X15} 5 516 0 0 0.2 0.2 {}
+B 5 217.5 57.5 222.5 62.5 {name=D0 dir=out}
+L 4 200 60 220 60 {}
+T {D0} 195 56 0 1 0.2 0.2 {}
+B 5 217.5 77.5 222.5 82.5 {name=D1 dir=out}
+L 4 200 80 220 80 {}
+T {D1} 195 76 0 1 0.2 0.2 {}
+B 5 217.5 97.5 222.5 102.5 {name=D2 dir=out}
+L 4 200 100 220 100 {}
+T {D2} 195 96 0 1 0.2 0.2 {}
+B 5 217.5 117.5 222.5 122.5 {name=D3 dir=out}
+L 4 200 120 220 120 {}
+T {D3} 195 116 0 1 0.2 0.2 {}
+B 5 217.5 137.5 222.5 142.5 {name=D4 dir=out}
+L 4 200 140 220 140 {}
+T {D4} 195 136 0 1 0.2 0.2 {}
+B 5 217.5 157.5 222.5 162.5 {name=D5 dir=out}
+L 4 200 160 220 160 {}
+T {D5} 195 156 0 1 0.2 0.2 {}
+B 5 217.5 177.5 222.5 182.5 {name=D6 dir=out}
+L 4 200 180 220 180 {}
+T {D6} 195 176 0 1 0.2 0.2 {}
+B 5 217.5 197.5 222.5 202.5 {name=D7 dir=out}
+L 4 200 200 220 200 {}
+T {D7} 195 196 0 1 0.2 0.2 {}
+B 5 217.5 217.5 222.5 222.5 {name=D8 dir=out}
+L 4 200 220 220 220 {}
+T {D8} 195 216 0 1 0.2 0.2 {}
+B 5 217.5 237.5 222.5 242.5 {name=D9 dir=out}
+L 4 200 240 220 240 {}
+T {D9} 195 236 0 1 0.2 0.2 {}
+B 5 217.5 257.5 222.5 262.5 {name=D10 dir=out}
+L 4 200 260 220 260 {}
+T {D10} 195 256 0 1 0.2 0.2 {}
+B 5 217.5 277.5 222.5 282.5 {name=D11 dir=out}
+L 4 200 280 220 280 {}
+T {D11} 195 276 0 1 0.2 0.2 {}
+B 5 217.5 297.5 222.5 302.5 {name=D12 dir=out}
+L 4 200 300 220 300 {}
+T {D12} 195 296 0 1 0.2 0.2 {}
+B 5 217.5 317.5 222.5 322.5 {name=D13 dir=out}
+L 4 200 320 220 320 {}
+T {D13} 195 316 0 1 0.2 0.2 {}
+B 5 217.5 337.5 222.5 342.5 {name=D14 dir=out}
+L 4 200 340 220 340 {}
+T {D14} 195 336 0 1 0.2 0.2 {}
 B 5 17.5 -22.5 22.5 -17.5 {name=VDD dir=inout}
 L 7 20 -20 20 0 {}
 T {VDD} 24 5 1 0 0.2 0.2 {}

@@ -47,6 +47,14 @@ SUPPLY = [
     "* this one and wins.",
     ".param vdd={vdd}",
 ]
+# Benches rendered for more than one cell: the first cell's bench keeps the template's name, the
+# others are called NAME_CELL. A template renders for one cell of its own choice otherwise.
+BENCH_CELLS = {
+    "settle": ("stage", "mdac"),
+    "noise": ("stage", "mdac"),
+    "psrr": ("stage", "mdac"),
+    "power": ("stage", "mdac"),
+}
 # supply ports whose current the power bench measures
 POWER_PORTS = ("VDD", "IBIAS", "VREFP", "VREFN", "VCM", "VCMI")
 
@@ -56,7 +64,8 @@ class BenchError(ValueError):
 
 
 def _environment(folder=TEMPLATES):
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(folder), keep_trailing_newline=True,
+    # the benches' shared macros are found from any folder of templates
+    return jinja2.Environment(loader=jinja2.FileSystemLoader([folder, BENCHES]), keep_trailing_newline=True,
                               undefined=jinja2.StrictUndefined)
 
 
@@ -186,14 +195,23 @@ def bench_names(benches=BENCHES):
     return sorted(path.name[:-len(BENCH_SUFFIX)] for path in Path(benches).glob(f"*{BENCH_SUFFIX}"))
 
 
-def render_bench(name, result, arch, benches=BENCHES):
+def bench_variants(name):
+    """(bench, cell) of each deck a template gives; cell None leaves the choice to the template."""
+    cells = BENCH_CELLS.get(name)
+    if not cells:
+        return [(name, None)]
+    return [(name if number == 0 else f"{name}_{cell}", cell) for number, cell in enumerate(cells)]
+
+
+def render_bench(name, result, arch, benches=BENCHES, cell=None):
     """The bench's ngspice deck for the sizing `result` and the architecture choices `arch`."""
     try:
         template = _environment(benches).get_template(f"{name}{BENCH_SUFFIX}")
     except jinja2.TemplateNotFound:
         raise BenchError(f"no bench template {name}{BENCH_SUFFIX}") from None
     try:
-        return template.render(result=result, spec=arch, timing=arch["timing"])
+        given = {} if cell is None else {"cell": cell}
+        return template.render(result=result, spec=arch, timing=arch["timing"], **given)
     except jinja2.UndefinedError as error:
         raise BenchError(f"bench {name}: {error.message}, not in the sizing result or the architecture choices") from None
     except jinja2.TemplateError as error:
@@ -319,16 +337,19 @@ def emit(out_dir, sizes_path=netlists.SIZES, arch=None, benches=BENCHES):
         if arch is None:
             raise BenchError("the bench templates need the architecture choices")
         texts[MARKER] = marker_text()
-    for name in names:
-        deck = render_bench(name, result, arch, benches)
-        cell = split_deck(name, deck)[1]
-        if name == "power":
-            check_supplies(name, deck)
+    for template in names:
+        for name, wanted in bench_variants(template):
+            deck = render_bench(template, result, arch, benches, wanted)
+            cell = split_deck(name, deck)[1]
+            if wanted is not None and cell != wanted:
+                raise BenchError(f"bench {name}: rendered for {wanted}, but its {DUT} is a {cell}")
+            if template == "power":
+                check_supplies(name, deck)
 
-        # the Makefile takes the bench's name from after the cell's
-        if "_" in cell:
-            raise BenchError(f"bench {name}: a testbench's cell needs a name without _, not {cell}")
-        texts[f"tb_{cell}_{name}.sch"] = testbench_text(name, deck, source, arch.corner(HAND_CORNER))
+            # the Makefile takes the bench's name from after the cell's
+            if "_" in cell:
+                raise BenchError(f"bench {name}: a testbench's cell needs a name without _, not {cell}")
+            texts[f"tb_{cell}_{name}.sch"] = testbench_text(name, deck, source, arch.corner(HAND_CORNER))
 
     # written only once every text is made, so a bad template leaves the folder as it was
     out = Path(out_dir)

@@ -25,11 +25,29 @@ CAPDAC_PORTS = [
     *[(f"BP{i}", "inout") for i in range(UNITS)], *[(f"BN{i}", "inout") for i in range(UNITS)],
     ("FP", "inout"), ("FN", "inout"), ("VSS", "inout"),
 ]
+COMPARATORS = 15
+DECISIONS = [f"D{k}" for k in range(COMPARATORS)]
+
+# The buffered clocks leave mdac for the sub-ADC, so the row's clock charge is drawn through the
+# stage's own buffers, and its comparators see the MDAC's edges.
+MDAC_CLOCKS = ["PHI1D", "PHI1B", "PHI1ED", "PHI2D", "PHI2B"]
+MDAC_PORTS = [
+    ("VINP", "in"), ("VINN", "in"), ("VOUTP", "out"), ("VOUTN", "out"),
+    ("VREFP", "in"), ("VREFN", "in"), ("VCM", "in"), ("VCMI", "in"), ("IBIAS", "in"),
+    ("PHI1", "in"), ("PHI1E", "in"), ("PHI2", "in"), *[(f"X{i}", "in") for i in range(UNITS)],
+    *[(port, "out") for port in MDAC_CLOCKS],
+    ("VDD", "inout"), ("VSS", "inout"),
+]
+SUBADC_PORTS = [
+    ("VINP", "in"), ("VINN", "in"), ("VREFP", "in"), ("VREFN", "in"), ("VCM", "in"),
+    ("PHI1", "in"), ("PHI1B", "in"), ("PHI1E", "in"), ("PHI2", "in"), ("PHI2B", "in"),
+    *[(name, "out") for name in DECISIONS], ("VDD", "inout"), ("VSS", "inout"),
+]
 STAGE_PORTS = [
     ("VINP", "in"), ("VINN", "in"), ("VOUTP", "out"), ("VOUTN", "out"),
     ("VREFP", "in"), ("VREFN", "in"), ("VCM", "in"), ("VCMI", "in"), ("IBIAS", "in"),
     ("PHI1", "in"), ("PHI1E", "in"), ("PHI2", "in"), *[(f"X{i}", "in") for i in range(UNITS)],
-    ("VDD", "inout"), ("VSS", "inout"),
+    *[(name, "out") for name in DECISIONS], ("VDD", "inout"), ("VSS", "inout"),
 ]
 COMPARATOR_PORTS = [
     ("VINP", "in"), ("VINN", "in"), ("REFP", "in"), ("REFN", "in"), ("VCM", "in"),
@@ -41,9 +59,10 @@ FINGER_UM = 5.0
 
 # Buffered clocks: the chain's name in [cells.clock_buffer], its output net and the net it starts
 # from. SPICE nets ignore case, so the true outputs cannot be called phi1 beside the port PHI1.
+# All but phi1eb leave mdac as ports of the same name.
 CLOCK_CHAINS = [
-    ("phi1", "phi1d", "PHI1"), ("phi1b", "phi1b", "PHI1"), ("phi1eb", "phi1eb", "PHI1E"),
-    ("phi1e", "phi1ed", "phi1eb"), ("phi2", "phi2d", "PHI2"), ("phi2b", "phi2b", "PHI2"),
+    ("phi1", "PHI1D", "PHI1"), ("phi1b", "PHI1B", "PHI1"), ("phi1eb", "phi1eb", "PHI1E"),
+    ("phi1e", "PHI1ED", "phi1eb"), ("phi2", "PHI2D", "PHI2"), ("phi2b", "PHI2B", "PHI2"),
 ]
 
 
@@ -300,7 +319,7 @@ def clock_buffers(buffer):
             raise SizesError(f"clock buffer {name}: no stage widths")
 
         # a complement needs an odd chain from a true clock, and so on
-        flips = output.endswith("b") != source.endswith("b")
+        flips = output.lower().endswith("b") != source.lower().endswith("b")
         if (len(widths) % 2 == 1) != flips:
             raise SizesError(f"clock buffer {name}: {len(widths)} stages from {source} give the wrong polarity")
 
@@ -311,8 +330,8 @@ def clock_buffers(buffer):
     return devices
 
 
-def stage(result, cells=None):
-    """The stage without its sub-ADC: capdac, resamp, switches, select logic and clock buffers."""
+def mdac(result, cells=None):
+    """The MDAC: capdac, resamp, switches, select logic and the clock buffers."""
     cells = stage_cells(cells if cells is not None else result.get("stage"))
     logic, switch = cells["logic"], result["switches"]
     # the input gate of each side is shared out over its units
@@ -329,12 +348,12 @@ def stage(result, cells=None):
     devices = [
         cell("capdac", "capdac", nets),
         cell("resamp", "resamp", {"INP": "sump", "INN": "sumn", "OUTP": "VOUTN", "OUTN": "VOUTP", "VCM": "VCM",
-                                  "IBIAS": "IBIAS", "PHI1": "phi1d", "PHI2": "phi2d", "VDD": "VDD", "VSS": "VSS"}),
+                                  "IBIAS": "IBIAS", "PHI1": "PHI1D", "PHI2": "PHI2D", "VDD": "VDD", "VSS": "VSS"}),
     ]
 
     # summing nodes to VCMI, opened early for bottom-plate sampling
     for letter in "PN":
-        devices.append(_nfet(f"SS{letter}", f"sum{letter.lower()}", "phi1ed", "VCMI", summing[1], SWITCH_LENGTH,
+        devices.append(_nfet(f"SS{letter}", f"sum{letter.lower()}", "PHI1ED", "VCMI", summing[1], SWITCH_LENGTH,
                              summing[0], role="switch"))
 
     # Unit i of the N side takes the complement of X_i, so the two sides always go to
@@ -345,15 +364,51 @@ def stage(result, cells=None):
         for letter, select, source in (("P", f"X{i}", "VINP"), ("N", f"xb{i}", "VINN")):
             plate, up, down = f"b{letter.lower()}{i}", f"h{letter.lower()}{i}", f"l{letter.lower()}{i}"
             devices += [
-                _nfet(f"SI{letter}{i}N", source, "phi1d", plate, gate_n[1], SWITCH_LENGTH, gate_n[0], role="switch"),
-                _pfet(f"SI{letter}{i}P", source, "phi1b", plate, gate_p[1], SWITCH_LENGTH, gate_p[0], role="switch"),
+                _nfet(f"SI{letter}{i}N", source, "PHI1D", plate, gate_n[1], SWITCH_LENGTH, gate_n[0], role="switch"),
+                _pfet(f"SI{letter}{i}P", source, "PHI1B", plate, gate_p[1], SWITCH_LENGTH, gate_p[0], role="switch"),
                 _pfet(f"SH{letter}{i}", plate, up, "VREFP", high, SWITCH_LENGTH, role="switch"),
                 _nfet(f"SL{letter}{i}", plate, down, "VREFN", low, SWITCH_LENGTH, role="switch"),
             ]
-            devices += _nand(f"NA{letter}{i}", "phi2d", select, up, logic)
-            devices += _nor(f"NO{letter}{i}", "phi2b", select, down, logic)
+            devices += _nand(f"NA{letter}{i}", "PHI2D", select, up, logic)
+            devices += _nor(f"NO{letter}{i}", "PHI2B", select, down, logic)
 
     return devices + clock_buffers(cells["clock_buffer"])
+
+
+def ladder_tap(index, segments):
+    """Net of a ladder tap counted in segments up from VREFN."""
+    if index == 0:
+        return "VREFN"
+    return "VREFP" if index == segments else f"tap{index}"
+
+
+def subadc(result):
+    """The threshold ladder and the row of comparators, comparator k deciding D(k-1)."""
+    ladder = result.get("ladder")
+    if not isinstance(ladder, dict) or not all(key in ladder for key in ("segments", "segment_length_um", "taps")):
+        raise SizesError("no sized ladder (segments, segment_length_um, taps); size the stage again")
+    segments, taps = ladder["segments"], ladder["taps"]
+    if len(taps) != COMPARATORS or sorted(k for k, _, _ in taps) != list(range(1, COMPARATORS + 1)):
+        raise SizesError(f"the ladder has {len(taps)} thresholds, but the sub-ADC has {COMPARATORS} comparators")
+    devices = [Device(f"R{j}", "res", {"P": ladder_tap(j, segments), "M": ladder_tap(j + 1, segments), "B": "VSS"},
+                      0.35, ladder["segment_length_um"]) for j in range(segments)]
+    for k, p_tap, n_tap in taps:
+        if not (0 <= p_tap <= segments and 0 <= n_tap <= segments):
+            raise SizesError(f"threshold {k}: taps {p_tap} and {n_tap} lie outside a ladder of {segments} segments")
+        devices.append(cell("comparator", f"c{k}", {
+            "VINP": "VINP", "VINN": "VINN", "REFP": ladder_tap(p_tap, segments), "REFN": ladder_tap(n_tap, segments),
+            "VCM": "VCM", "PHI1": "PHI1", "PHI1B": "PHI1B", "PHI1E": "PHI1E", "PHI2": "PHI2", "PHI2B": "PHI2B",
+            "D": f"D{k - 1}", "VDD": "VDD", "VSS": "VSS"}))
+    return devices
+
+
+def stage(result):
+    """mdac and subadc side by side, the sub-ADC clocked from the MDAC's buffers."""
+    shared = ["VINP", "VINN", "VREFP", "VREFN", "VCM", "VDD", "VSS"]
+    mdac_nets = {port: port for port, _ in MDAC_PORTS}
+    subadc_nets = {name: name for name in shared + DECISIONS} | {
+        "PHI1": "PHI1D", "PHI1B": "PHI1B", "PHI1E": "PHI1ED", "PHI2": "PHI2D", "PHI2B": "PHI2B"}
+    return [cell("mdac", "mdac", mdac_nets), cell("subadc", "subadc", subadc_nets)]
 
 
 def cell(name, instance, nets):
@@ -407,5 +462,7 @@ CELLS = {
     "resamp": {"ports": RESAMP_PORTS, "devices": lambda result: resamp(result["resamp"])},
     "capdac": {"ports": CAPDAC_PORTS, "devices": capdac},
     "comparator": {"ports": COMPARATOR_PORTS, "devices": lambda result: comparator(result, result["stage"]["logic"])},
-    "stage": {"ports": STAGE_PORTS, "devices": lambda result: stage(result)},
+    "mdac": {"ports": MDAC_PORTS, "devices": lambda result: mdac(result)},
+    "subadc": {"ports": SUBADC_PORTS, "devices": subadc},
+    "stage": {"ports": STAGE_PORTS, "devices": stage},
 }

@@ -41,12 +41,12 @@ Vx{{ loop.index0 }} X{{ loop.index0 }} 0 pwl(0 {{ unit[0] }}
     phase, so the CMFB moves no charge from the first conversion on. The battery sits between the
     output common mode and ctrl through a switch that opens 1 ps into the run, and is derived
     from the run's own corner and sample. -#}
-{%- macro steady_start() -%}
+{%- macro steady_start(inner) -%}
 * CMFB started in its switched steady state: ctrl one battery of VCM - vbref below the output
 * common mode at the operating point, released 1 ps into the run
-Estart start 0 vol='(v(VOUTP) + v(VOUTN)) / 2 - v(VCM) + v(xdut.xresamp.vbref)'
+Estart start 0 vol='(v(VOUTP) + v(VOUTN)) / 2 - v(VCM) + v({{ inner }}xresamp.vbref)'
 Vrelease release 0 pwl(0 1 1p 0)
-Sstart start xdut.xresamp.ctrl release 0 starting
+Sstart start {{ inner }}xresamp.ctrl release 0 starting
 .model starting sw vt=0.5 vh=0.1 ron=1 roff=1e15
 {%- endmacro %}
 

@@ -1,5 +1,8 @@
 {#- Render context: result, the whole sizing result, spec, the architecture choices, and timing. -#}
 {%- import "small_signal.j2" as small with context -%}
+{%- import "cells.j2" as cells -%}
+{%- set cell = cell | default("mdac") -%}
+{%- set inner = cells.inner(cell) -%}
 {%- set caps = result.capacitors -%}
 {%- set units = (caps.ceq_f / caps.unit_f) | round | int -%}
 {%- set lowest = spec.converter.sample_rate_hz / spec.converter.fft_points -%}
@@ -15,8 +18,8 @@
 * Charge on each summing node over Ceq, with the bottom plates and CF's output plate as they
 * are when PHI1E opens the node. Its noise is the track-phase noise referred to the input.
 {%- for side, out in (("p", "VOUTP"), ("n", "VOUTN")) %}
-Bq{{ side }} q{{ side }} 0 v='(1 + (cf + cp) / ceq) * v(xdut.sum{{ side }}) - (0
-{%- for i in range(units) %} + v(xdut.b{{ side }}{{ i }}){% endfor %}) / {{ units }} - cf / ceq * v({{ out }})'
+Bq{{ side }} q{{ side }} 0 v='(1 + (cf + cp) / ceq) * v({{ inner }}sum{{ side }}) - (0
+{%- for i in range(units) %} + v({{ inner }}b{{ side }}{{ i }}){% endfor %}) / {{ units }} - cf / ceq * v({{ out }})'
 {%- endfor %}
 
 {{ small.dut(units) }}

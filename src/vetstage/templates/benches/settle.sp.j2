@@ -1,6 +1,8 @@
 {#- Render context: result, the whole sizing result, spec, the architecture choices, and timing,
     its [timing] table. warmup, the conversions before the measured pair, may be given. -#}
 {%- import "conversions.j2" as clocking -%}
+{%- import "cells.j2" as cells -%}
+{%- set cell = cell | default("mdac") -%}
 {%- set warmup = warmup | default(2) -%}
 {%- set caps, converter = result.capacitors, spec.converter -%}
 {#- VCMI as the sizing chose it, or the architecture's own where the sizing has not moved it -#}
@@ -48,14 +50,16 @@ Vcm VCM 0 {vocm_nominal}
 Vcmi VCMI 0 {vcmi}
 Ibias VDD IBIAS {ibias}
 
-{{ clocking.steady_start() }}
+{{ clocking.steady_start(cells.inner(cell)) }}
 
 * {{ warmup }} conversions come before the measured pair, and the last amplify phase is 2 us long
 {{ clocking.clocks(signs | length, timing, held=true) }}
 
+{{ cells.source() }}
+
 * input, changed as each conversion starts
 {%- for side, half in (("P", "+"), ("N", "-")) %}
-Vin{{ side | lower }} VIN{{ side }} 0 pwl(0 {input_common_mode {{ half }} vin_negative / 2}
+Vin{{ side | lower }} source{{ side | lower }} 0 pwl(0 {input_common_mode {{ half }} vin_negative / 2}
 {%- for k in range(1, signs | length) if signs[k] != signs[k - 1] %}
 {%- set before = "vin_negative" if signs[k - 1] < 0 else "vin_positive" %}
 {%- set after = "vin_negative" if signs[k] < 0 else "vin_positive" %}
@@ -80,7 +84,7 @@ Bdac dac 0 v='{{ "%.6g" % (delta / 2) }} * (0
 Cloadp VOUTP 0 {cload}
 Cloadn VOUTN 0 {cload}
 
-Xdut VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 {% for i in range(units) %}X{{ i }} {% endfor %}VDD VSS stage
+{{ cells.dut(cell, units) }}
 
 {{ clocking.accuracy() }}
 

@@ -1,6 +1,10 @@
 {#- Pieces of the stage's small-signal testbenches (noise, psrr, gain), which linearise the stage
     in one phase. Render context as for the benches: result, spec and timing. -#}
 
+{%- import "cells.j2" as cells -%}
+{%- set cell = cell | default("mdac") -%}
+{%- set inner = cells.inner(cell) -%}
+
 {%- macro parameters(result, spec) -%}
 .param vrefp={{ spec.converter.reference_high_v }} vrefn={{ spec.converter.reference_low_v }} vocm_nominal={{ spec.converter.output_common_mode_v }}
 .param vcmi={{ result.levels.amplifier_common_mode_v }} ibias=5u cload={{ "%.6g" % (spec.stage.load_f * 1e12) }}p
@@ -17,8 +21,9 @@ Vrefn VREFN 0 dc {vrefn} ac {reference_ac / 2} 180
 Vcm VCM 0 {vocm_nominal}
 Vcmi VCMI 0 {vcmi}
 Ibias VDD IBIAS {ibias}
-Vinp VINP 0 dc {input_common_mode} ac {input_ac}
-Vinn VINN 0 {input_common_mode}
+Vinp sourcep 0 dc {input_common_mode} ac {input_ac}
+Vinn sourcen 0 {input_common_mode}
+{{ cells.source() }}
 
 Vphi1 PHI1 0 {track * vdd}
 Vphi1e PHI1E 0 {track * vdd}
@@ -42,23 +47,23 @@ Cloadn VOUTN 0 {cload}
 Efold fold 0 VOUTP VOUTN 100
 Rlow fold lowpass 1e12 noisy=0
 Clow lowpass 0 1
-Ecommon common 0 vol='1e4 * (vcmi - (v(xdut.sump) + v(xdut.sumn)) / 2)'
+Ecommon common 0 vol='1e4 * (vcmi - (v({{ inner }}sump) + v({{ inner }}sumn)) / 2)'
 Rcommon common commonlow 1e12 noisy=0
 Ccommon commonlow 0 1
 Ebiasp biasp 0 vol='vcmi + v(commonlow) + 0.5 * v(lowpass)'
 Ebiasn biasn 0 vol='vcmi + v(commonlow) - 0.5 * v(lowpass)'
-Rbiasp biasp xdut.sump 1e12 noisy=0
-Rbiasn biasn xdut.sumn 1e12 noisy=0
+Rbiasp biasp {{ inner }}sump 1e12 noisy=0
+Rbiasn biasn {{ inner }}sumn 1e12 noisy=0
 * resamp's CMFB hold capacitors keep VCM - vbref, through 100 MOhm, because the off
 * phase-1 switches leak picoamps into ctrl
-Eholdp holdp xdut.xresamp.ctrl VCM xdut.xresamp.vbref 1
+Eholdp holdp {{ inner }}xresamp.ctrl VCM {{ inner }}xresamp.vbref 1
 Rholdp holdp VOUTP 1e8 noisy=0
-Eholdn holdn xdut.xresamp.ctrl VCM xdut.xresamp.vbref 1
+Eholdn holdn {{ inner }}xresamp.ctrl VCM {{ inner }}xresamp.vbref 1
 Rholdn holdn VOUTN 1e8 noisy=0
 {%- endmacro %}
 
 {%- macro dut(units) -%}
-Xdut VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 {% for i in range(units) %}X{{ i }} {% endfor %}VDD VSS stage
+{{ cells.dut(cell, units) }}
 {%- endmacro %}
 
 {#- An op and its range check, for the phase named by label -#}

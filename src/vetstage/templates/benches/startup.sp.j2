@@ -1,6 +1,8 @@
 {#- Render context: result, the whole sizing result, spec, the architecture choices, and timing,
     its [timing] table. conversions, the limit of the run, may be given. -#}
 {%- import "conversions.j2" as clocking -%}
+{%- import "cells.j2" as cells -%}
+{%- set cell = cell | default("mdac") -%}
 {%- set conversions = conversions | default(24) -%}
 {%- set caps, converter = result.capacitors, spec.converter -%}
 {%- set units = (caps.ceq_f / caps.unit_f) | round | int -%}
@@ -34,9 +36,11 @@ Ibias VDD IBIAS {ibias}
 
 {{ clocking.clocks(conversions, timing) }}
 
+{{ cells.source() }}
+
 * input, changed as each conversion starts
 {%- for side, half in (("P", "+"), ("N", "-")) %}
-Vin{{ side | lower }} VIN{{ side }} 0 pwl(0 {input_common_mode {{ half }} vin_negative / 2}
+Vin{{ side | lower }} source{{ side | lower }} 0 pwl(0 {input_common_mode {{ half }} vin_negative / 2}
 {%- for k in range(1, conversions) %}
 {%- set before = "vin_negative" if signs[k - 1] < 0 else "vin_positive" %}
 {%- set after = "vin_negative" if signs[k] < 0 else "vin_positive" %}
@@ -57,7 +61,7 @@ Vin{{ side | lower }} VIN{{ side }} 0 pwl(0 {input_common_mode {{ half }} vin_ne
 Cloadp VOUTP 0 {cload}
 Cloadn VOUTN 0 {cload}
 
-Xdut VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 {% for i in range(units) %}X{{ i }} {% endfor %}VDD VSS stage
+{{ cells.dut(cell, units) }}
 
 {{ clocking.accuracy() }}
 

@@ -1,6 +1,8 @@
 {#- Render context: result, spec, timing as for the benches; header and netlist, the files of the
     run's models and cells; units, the DAC elements of a side. -#}
 {%- import "benches/conversions.j2" as clocking -%}
+{%- import "benches/cells.j2" as cells -%}
+{%- set cell = cell | default("mdac") -%}
 {%- set warmup = 2 -%}
 {%- set converter = spec.converter -%}
 {%- set period = timing.track_ns + timing.amplify_ns + 2 * timing.gap_ns -%}
@@ -27,10 +29,11 @@ Vrefn VREFN 0 {vrefn}
 Vcm VCM 0 {vocm_nominal}
 Vcmi VCMI 0 {vcmi}
 Ibias VDD IBIAS {ibias}
-Vinp VINP 0 {input_common_mode + vin / 2}
-Vinn VINN 0 {input_common_mode - vin / 2}
+Vinp sourcep 0 {input_common_mode + vin / 2}
+Vinn sourcen 0 {input_common_mode - vin / 2}
+{{ cells.source() }}
 
-{{ clocking.steady_start() }}
+{{ clocking.steady_start(cells.inner(cell)) }}
 
 {{ clocking.clocks(conversions, timing) }}
 
@@ -47,7 +50,7 @@ Vinn VINN 0 {input_common_mode - vin / 2}
 Cloadp VOUTP 0 {cload}
 Cloadn VOUTN 0 {cload}
 
-Xdut VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 {% for index in range(units) %}X{{ index }} {% endfor %}VDD VSS stage
+{{ cells.dut(cell, units) }}
 
 .control
 set numdgt=12

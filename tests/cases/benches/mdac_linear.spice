@@ -1,7 +1,14 @@
-* Stand-in stage for the small-signal benches: kT/C on the summing nodes (10 kOhm, 1 pF) and on the
+* Stand-in mdac for the small-signal benches: kT/C on the summing nodes (10 kOhm, 1 pF) and on the
 * outputs (10 kOhm into the bench's load and 2 pF), quiet bottom plates, and outputs that follow the
 * reference pair times gain and VDD times supply above 1 Hz. The deck sets gain, supply, shiftp and shiftn.
-.subckt stage VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 VDD VSS
+* The buffered clock outputs follow the clock inputs.
+.subckt mdac VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 PHI1D PHI1B PHI1ED PHI2D PHI2B VDD VSS
+* buffered clocks
+Ephi1d PHI1D VSS PHI1 VSS 1
+Bphi1b PHI1B VSS v='{vdd} - v(PHI1, VSS)'
+Ephi1ed PHI1ED VSS PHI1E VSS 1
+Ephi2d PHI2D VSS PHI2 VSS 1
+Bphi2b PHI2B VSS v='{vdd} - v(PHI2, VSS)'
 Rsump sump VCMI 10k
 Csump sump 0 1p
 Rsumn sumn VCMI 10k

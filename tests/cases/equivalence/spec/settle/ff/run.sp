@@ -1,0 +1,7 @@
+* run at ff, 1.98 V, -40 C, res low, cap low
+.option seed=1
+.temp -40
+.param vdd=1.98
+.include cells.spice
+Xdut VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 VDD VSS stage
+.end
