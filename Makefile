@@ -89,7 +89,7 @@ equivalence: build/sizing/stage.json
 	$(VETSTAGE) equivalence build/signoff/stage/spec --corners tt,ss,ff --samples 1,2 --sizes build/sizing/stage.json --out build/equivalence
 
 crosscheck: netlists build/sizing/stage.json
-	$(VETSTAGE) crosscheck --sizes build/sizing/stage.json --netlist build/xschem/resamp.spice --stage-netlist build/xschem/stage.spice
+	$(VETSTAGE) crosscheck --sizes build/sizing/stage.json --netlist build/xschem/resamp.spice --mdac-netlist build/xschem/mdac.spice
 
 # the estimator in the behavioural converter on ten draws of the sized capacitors
 calibrate: build/sizing/stage.json
@@ -98,7 +98,7 @@ calibrate: build/sizing/stage.json
 # the second simulation of row 6: the .ac weights against a transient of one conversion per
 # select pattern, at tt on mismatch seed 1
 weights: netlists build/sizing/stage.json
-	$(VETSTAGE) weights --sizes build/sizing/stage.json --netlist build/xschem/stage.spice --corner tt --seed 1 --out build/weights
+	$(VETSTAGE) weights --sizes build/sizing/stage.json --netlist build/xschem/mdac.spice --corner tt --seed 1 --out build/weights
 
 # the spread of the weights that the sndr runs of the last signoff run measured
 weight-spread: build/sizing/stage.json

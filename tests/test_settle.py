@@ -12,7 +12,7 @@ from vetstage import netlists, ngspice
 ROOT = Path(__file__).parent.parent
 TEMPLATES = ROOT / "src" / "vetstage" / "templates"
 CASES = Path(__file__).parent / "cases" / "benches"
-STANDIN = CASES / "stage_first_order.spice"
+STANDIN = CASES / "mdac_first_order.spice"
 STAGE_STANDIN = CASES / "stagecell_first_order.spice"
 GAIN_ERROR = "Error: residue after 2 us more than 1 % from gA"
 WINDOW_ERROR = "Error: output outside 0.4 V to 1.4 V"

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from vetstage import cli, emit, ngspice, sizing, spec
+from vetstage import cli, emit, netlists, ngspice, sizing, spec
 from vetstage.sizing import crosscheck, rules, switches
 from vetstage.sweeps import mismatch
 
@@ -261,7 +261,7 @@ CAPACITORS = {"capacitors": {"feedback_f": 180e-15, "ceq_f": 720e-15, "parasitic
 
 
 def _benches(tmp_path, amp_ac, reset, noise="cf=0.18p ceq=0.72p cp=0.14p", stage_noise="cf=0.18p ceq=0.72p cp=0.14p"):
-    for name, text in (("amp_ac", amp_ac), ("reset", reset), ("amp_noise", noise), ("noise", stage_noise)):
+    for name, text in (("amp_ac", amp_ac), ("reset", reset), ("amp_noise", noise), ("noise_mdac", stage_noise)):
         (tmp_path / f"{name}.spice").write_text(f"** sch_path: tb_resamp_{name}.sch\n.param vcmi=0.75 cload=0.25p {text}\n")
     return tmp_path
 
@@ -317,9 +317,55 @@ def test_missing_bench_fails(tmp_path):
 
 
 def test_rendered_benches_carry_the_sized_capacitors(sized, stage, tmp_path):
-    for name in crosscheck.BENCH_CAPACITORS:
-        (tmp_path / f"{name}.spice").write_text(emit.render_bench(name, sized, stage))
+    decks = {deck: (name, cell) for name in emit.bench_names() for deck, cell in emit.bench_variants(name)}
+    for deck in crosscheck.BENCH_CAPACITORS:
+        name, cell = decks[deck]
+        (tmp_path / f"{deck}.spice").write_text(emit.render_bench(name, sized, stage, cell=cell))
     crosscheck.bench_loads(sized, tmp_path, stage["stage"]["load_f"])
+
+
+def test_the_stage_figures_come_from_the_decks_of_mdac(sized, stage):
+    decks = {deck: (name, cell) for name in emit.bench_names() for deck, cell in emit.bench_variants(name)}
+    for deck in (crosscheck.GAIN_BENCH, crosscheck.NOISE_BENCH):
+        name, cell = decks[deck]
+        placed = [line for line in emit.render_bench(name, sized, stage, cell=cell).split("\n") if line.startswith("Xdut ")]
+        assert len(placed) == 1 and placed[0].split()[-1] == "mdac"
+
+
+def _cells(tmp_path, *names):
+    path = tmp_path / "cells.spice"
+    texts = []
+    for name in names:
+        ports = " ".join(port for port, _ in netlists.CELLS[name]["ports"])
+        texts.append(f".subckt {name} {ports}\n.ends\n")
+    path.write_text("".join(texts))
+    return path
+
+
+@pytest.mark.parametrize("names, message", [(("mdac", "stage"), "no .subckt subadc"), (("subadc", "stage"), "no .subckt mdac"),
+                                            (("resamp",), "no .subckt mdac or .subckt stage")])
+def test_a_netlist_without_mdac_runs_nothing(tmp_path, stage, names, message):
+    (tmp_path / "benches").mkdir()
+    benches = _benches(tmp_path / "benches", "cfb=0.18p", "cfb=0.18p")
+    with pytest.raises(crosscheck.CrossCheckError, match=message):
+        crosscheck.run(CAPACITORS, stage, tmp_path / "resamp.spice", _cells(tmp_path, *names), tmp_path / "runs", benches)
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("names", [("mdac",), ("mdac", "subadc", "stage")])
+def test_a_netlist_holding_mdac_is_taken(tmp_path, names):
+    crosscheck.check_netlist(_cells(tmp_path, *names))
+
+
+def test_the_command_takes_the_mdac_netlist(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    limits = ["--spec", str(ROOT / "spec" / "stage.toml"), "--limits", str(ROOT / "signoff" / "stage.limits.toml")]
+    assert cli.main(["crosscheck", *limits, "--sizes", str(tmp_path / "stage.json")]) == 1
+    assert capsys.readouterr().err == "crosscheck: FAIL: netlist build/xschem/mdac.spice not found\n"
+    netlist = _cells(tmp_path, "mdac", "stage")
+    assert cli.main(["crosscheck", *limits, "--mdac-netlist", str(netlist), "--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err == f"crosscheck: FAIL: netlist {netlist} holds .subckt stage but no .subckt subadc\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["cells.spice"]
 
 
 @pytest.mark.parametrize("tail, second, expected", [(20e-6, 40e-6, 20e-6 / 0.8e-12), (20e-6, 10e-6, 10e-6 / 1.3e-12)])

@@ -1,14 +1,19 @@
-"""Weights of the stage from pattern responses, the two methods compared, and the spread over samples."""
+"""Weights of mdac and stage from pattern responses, the netlists they take, the two methods compared, and the spread."""
 
 import json
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from vetstage import cli, netlists, spec
 from vetstage.benches import compare
 from vetstage.benches import weights as stage_weights
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "benches"
 
 SIZES = {"capacitors": {"unit_f": 81.92e-15, "ceq_f": 1310.72e-15, "feedback_f": 327.68e-15, "unit_sigma_pct": 0.0734375}}
 SIGMA = stage_weights.deviation_sigma(SIZES)
@@ -276,3 +281,148 @@ def test_ac_responses_without_every_select_high_fail():
     del values["response_high"]
     with pytest.raises(stage_weights.WeightsError, match="no response for pattern high"):
         stage_weights.read_ac(values, SIZES)
+
+
+# the netlists the benches take
+
+def subckt(cell, ports=None, wrap=None):
+    ports = [port for port, _ in netlists.CELLS[cell]["ports"]] if ports is None else ports
+    if wrap is None:
+        line = " ".join(ports)
+    else:
+        line = "\n+ ".join(" ".join(ports[start:start + wrap]) for start in range(0, len(ports), wrap))
+    return f".subckt {cell} {line}\nR1 {ports[0]} {ports[-1]} 1k\n.ends\n"
+
+
+def netlist_of(tmp_path, *texts):
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n" + "\n".join(texts))
+    return path
+
+
+def test_an_mdac_netlist_renders_for_mdac(tmp_path):
+    assert stage_weights.check_netlist(netlist_of(tmp_path, subckt("resamp"), subckt("mdac"))) == "mdac"
+
+
+@pytest.mark.parametrize("wrap", [None, 10])
+def test_a_whole_stage_renders_for_stage(tmp_path, wrap):
+    path = netlist_of(tmp_path, subckt("mdac", wrap=wrap), subckt("subadc"), subckt("stage", wrap=wrap))
+    assert stage_weights.check_netlist(path) == "stage"
+
+
+@pytest.mark.parametrize("cells, message", [
+    (("mdac", "stage"), "holds .subckt stage but no .subckt subadc$"),
+    (("subadc", "stage"), "holds .subckt stage but no .subckt mdac$"),
+    (("stage",), "holds .subckt stage but no .subckt mdac or subadc$"),
+    (("subadc", "resamp"), "holds no .subckt mdac or .subckt stage$"),
+])
+def test_a_netlist_without_its_cells_fails(tmp_path, cells, message):
+    with pytest.raises(stage_weights.WeightsError, match=message):
+        stage_weights.check_netlist(netlist_of(tmp_path, *(subckt(cell) for cell in cells)))
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(stage_weights.WeightsError, match="absent.spice not found"):
+        stage_weights.check_netlist(tmp_path / "absent.spice")
+
+
+MDAC_PORTS = [port for port, _ in netlists.CELLS["mdac"]["ports"]]
+
+
+@pytest.mark.parametrize("text, message", [
+    (b"\x89PNG\r\n\x1a\n\xff\xfe", "unreadable"),
+    (b".subckt\n.ends\n", "names no cell"),
+    (b"* an empty netlist\n", "holds no .subckt mdac"),
+    # the mdac as drawn before its buffered clocks became ports
+    (subckt("mdac", MDAC_PORTS[:28] + ["VDD", "VSS"]).encode(), "port 29 of .subckt mdac is VDD, but mdac has PHI1D"),
+    (subckt("mdac", MDAC_PORTS[:-1]).encode(), "port 35 of .subckt mdac is nothing, but mdac has VSS"),
+    (subckt("mdac", MDAC_PORTS + ["VSUB"]).encode(), "port 36 of .subckt mdac is VSUB, but mdac has nothing"),
+    (subckt("mdac", [MDAC_PORTS[1], MDAC_PORTS[0], *MDAC_PORTS[2:]]).encode(), "port 1 of .subckt mdac is VINN"),
+])
+def test_a_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "cells.spice"
+    path.write_bytes(text)
+    with pytest.raises(stage_weights.WeightsError, match=message):
+        stage_weights.check_netlist(path)
+
+
+def test_ports_of_another_case_and_parameters_pass(tmp_path):
+    text = subckt("mdac").replace(".subckt mdac VINP", ".SUBCKT mdac vinp").replace("VDD VSS\n", "VDD VSS params: w=1\n", 1)
+    assert stage_weights.check_netlist(netlist_of(tmp_path, text)) == "mdac"
+
+
+# the decks of each cell
+
+@pytest.fixture(scope="module")
+def arch():
+    return spec.load()
+
+
+RESULT = {"capacitors": SIZES["capacitors"], "levels": {"amplifier_common_mode_v": 0.8}}
+
+
+def test_a_stage_deck_probes_the_mdac_inside_it(tmp_path, arch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    stage = netlist_of(tmp_path, (CASES / "stage_weights.spice").read_text(), (CASES / "weights_stage_split.spice").read_text())
+    mdac = CASES / "stage_weights.spice"
+    for build in (lambda netlist: stage_weights.ac_deck(RESULT, arch, header, netlist, 1.8),
+                  lambda netlist: stage_weights.transient_deck(RESULT, arch, header, netlist)):
+        whole, alone = build(stage), build(mdac)
+        assert "xdut.xmdac.xresamp.ctrl" in whole and "xdut.xresamp.ctrl" not in whole
+        assert "xdut.xresamp.ctrl" in alone and "xmdac" not in alone
+        placed = [line for line in whole.split("\n") if line.startswith("Xdut ")]
+        assert len(placed) == 1 and placed[0].endswith(" D13 D14 VDD VSS stage")
+        placed = [line for line in alone.split("\n") if line.startswith("Xdut ")]
+        assert len(placed) == 1 and placed[0].endswith(" PHI2D PHI2B VDD VSS mdac")
+    assert "v(xdut.xmdac.sump)" in stage_weights.ac_deck(RESULT, arch, header, stage, 1.8)
+
+
+def test_a_deck_of_a_missing_header_fails(tmp_path, arch):
+    with pytest.raises(stage_weights.WeightsError, match="model header .* not found"):
+        stage_weights.ac_deck(RESULT, arch, tmp_path / "absent.spice", CASES / "stage_weights.spice", 1.8)
+
+
+# the runs of weight-spread are of one cell
+
+@pytest.mark.parametrize("cells", [("mdac", "stage"), ("stage", "mdac"), ("mdac", None)])
+def test_spread_over_two_cells_fails(tmp_path, cells):
+    for corner, cell in zip(("ss", "tt"), cells):
+        for seed, steps in enumerate(samples_with(1.0, count=3), start=1):
+            about = {"corner": corner, "seed": seed} | ({} if cell is None else {"cell": cell})
+            stage_weights.write(tmp_path / "runs" / f"{corner}_sample_{seed}" / "weights.json", weights_of(steps), **about)
+    with pytest.raises(stage_weights.WeightsError, match="are of (an unnamed cell and mdac|mdac and stage)$"):
+        compare.collect(tmp_path / "runs")
+
+
+def test_spread_of_one_cell_passes(tmp_path):
+    for seed, steps in enumerate(samples_with(1.0, count=3), start=1):
+        stage_weights.write(tmp_path / "runs" / f"tt_sample_{seed}" / "weights.json", weights_of(steps), corner="tt",
+                            seed=seed, cell="mdac")
+    assert sorted(compare.collect(tmp_path / "runs")["tt"]) == [1, 2, 3]
+
+
+# the weights command on a netlist that gives none
+
+@pytest.mark.parametrize("cells", [("mdac", "stage"), ("subadc", "stage")])
+def test_the_weights_command_refuses_a_split_stage_and_writes_nothing(tmp_path, capsys, cells):
+    sizes = tmp_path / "stage.json"
+    sizes.write_text(json.dumps(RESULT))
+    netlist = netlist_of(tmp_path, *(subckt(cell) for cell in cells))
+    status = cli.main(["weights", "--sizes", str(sizes), "--netlist", str(netlist), "--out", str(tmp_path / "out"),
+                       "--spec", str(ROOT / "spec" / "stage.toml"), "--limits", str(ROOT / "signoff" / "stage.limits.toml")])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert error.count("\n") == 1 and error.startswith("weights: FAIL: ") and "holds .subckt stage but no .subckt" in error
+    assert not (tmp_path / "out").exists()
+
+
+def test_the_weights_command_takes_the_mdac_netlist_by_default(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    sizes = tmp_path / "stage.json"
+    sizes.write_text(json.dumps(RESULT))
+    status = cli.main(["weights", "--sizes", str(sizes), "--spec", str(ROOT / "spec" / "stage.toml"),
+                       "--limits", str(ROOT / "signoff" / "stage.limits.toml")])
+    assert status == 1
+    assert capsys.readouterr().err == "weights: FAIL: netlist build/xschem/mdac.spice not found\n"
+    assert list(tmp_path.iterdir()) == [sizes]

@@ -63,11 +63,12 @@ def _offset_check(arguments):
 
 
 def _crosscheck(arguments):
+    crosscheck.check_netlist(arguments.mdac_netlist)
     stage = spec.load(arguments.spec, arguments.limits)
     result = json.loads(Path(arguments.sizes).read_text())
     crosscheck.bench_loads(result)
     predicted = crosscheck.predictions(result, stage)
-    simulated = crosscheck.run(result, stage, arguments.netlist, arguments.stage_netlist, Path(arguments.out) / "runs")
+    simulated = crosscheck.run(result, stage, arguments.netlist, arguments.mdac_netlist, Path(arguments.out) / "runs")
     tolerance = stage["sizing"]["ugf_tolerance"]
     ratios, failures = crosscheck.compare(predicted, simulated, tolerance)
     crosscheck.write(Path(arguments.out) / "crosscheck.json", predicted, simulated, ratios, failures, tolerance)
@@ -170,7 +171,8 @@ def _calibrate(arguments):
 def _sndr(arguments):
     from vetstage.benches import sndr
 
-    lines, status = sndr.main(arguments.sizes, arguments.spec, arguments.limits, cache=arguments.cache)
+    lines, status = sndr.main(arguments.sizes, arguments.spec, arguments.limits, cache=arguments.cache,
+                              weights_only=arguments.weights_only)
     print("\n".join(lines))
     return status
 
@@ -194,6 +196,15 @@ def _spread(arguments):
     print(text, end="")
     if not within:
         raise compare.stage_weights.WeightsError("the weight spread lies outside its window; see " + arguments.out)
+
+
+def _equivalence(arguments):
+    from vetstage.benches import equivalence
+
+    lines, status = equivalence.main(arguments.runs, arguments.sizes, arguments.out, arguments.corners, arguments.samples,
+                                     arguments.limits)
+    print("\n".join(lines))
+    return status
 
 
 def _gmid(arguments):
@@ -231,7 +242,7 @@ def main(argv=None):
     command = commands.add_parser("crosscheck", parents=[inputs], help="predicted gain, noise and unity-gain frequency against ngspice")
     command.add_argument("--sizes", default=str(netlists.SIZES))
     command.add_argument("--netlist", default="build/xschem/resamp.spice")
-    command.add_argument("--stage-netlist", default="build/xschem/stage.spice")
+    command.add_argument("--mdac-netlist", default="build/xschem/mdac.spice")
     command.add_argument("--out", default="build/sizing")
     command.set_defaults(run=_crosscheck)
 
@@ -291,12 +302,13 @@ def main(argv=None):
     command = commands.add_parser("sndr", parents=[inputs], help="row 6 for one sample under signoff: weights, then the converter")
     command.add_argument("--sizes", default=str(netlists.SIZES))
     command.add_argument("--cache", default=None, help="folder of earlier .ac runs by digest, read again where all inputs agree")
+    command.add_argument("--weights-only", action="store_true", help="measure and keep the weights, and run no converter")
     command.set_defaults(run=_sndr)
 
     command = commands.add_parser("weights", parents=[inputs],
-                                  help="the stage's weights by .ac and by a transient on one mismatch sample, compared")
+                                  help="the weights of mdac (or stage) by .ac and by a transient on one mismatch sample, compared")
     command.add_argument("--sizes", default=str(netlists.SIZES))
-    command.add_argument("--netlist", default="build/xschem/stage.spice")
+    command.add_argument("--netlist", default="build/xschem/mdac.spice")
     command.add_argument("--corner", default="tt")
     command.add_argument("--seed", type=int, default=1)
     command.add_argument("--out", default="build/weights")
@@ -311,6 +323,15 @@ def main(argv=None):
     command.add_argument("--sizes", default=str(netlists.SIZES))
     command.add_argument("--out", default="build/weights")
     command.set_defaults(run=_spread)
+
+    command = commands.add_parser("equivalence", help="mdac against stage at each corner, from the runs of the last signoff run")
+    command.add_argument("runs", nargs="?", default="build/signoff/stage/spec", help="the spec folder of the signoff run")
+    command.add_argument("--corners", default="tt,ss,ff", help="the corners to compare, comma separated")
+    command.add_argument("--samples", default="1,2", help="the weights_stage samples, each compared with sndr's of the same seed")
+    command.add_argument("--sizes", default=str(netlists.SIZES))
+    command.add_argument("--limits", default=str(spec.LIMITS))
+    command.add_argument("--out", default="build/equivalence")
+    command.set_defaults(run=_equivalence)
 
     arguments = parser.parse_args(argv)
     try:

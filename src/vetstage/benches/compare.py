@@ -14,11 +14,13 @@ def methods(sizes_path, spec_path, limits_path, netlist, corner_name, seed, out)
     arch = spec.load(spec_path, limits_path)
     sizes = json.loads(Path(sizes_path).read_text())
     corner = arch.corner(corner_name)
+    cell = stage_weights.check_netlist(netlist)
+    models = (ngspice.corner_models(corner["process"], corner.get("res"), corner.get("cap"), arch.kit, seed)
+              + f"\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     header = out / f"header_{corner_name}_{seed}.spice"
-    header.write_text(ngspice.corner_models(corner["process"], corner.get("res"), corner.get("cap"), arch.kit, seed)
-                      + f"\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n")
+    header.write_text(models)
 
     folder = out / f"{corner_name}_sample_{seed}"
     ac, _ = stage_weights.measure_ac(sizes, arch, header, netlist, corner["vdd"], folder / "ac")
@@ -31,26 +33,29 @@ def methods(sizes_path, spec_path, limits_path, netlist, corner_name, seed, out)
     for index, (first, second) in enumerate(zip(ac.deviations, transient.deviations)):
         rows.append(f"| {index} | {first / step * 100:+.5f} | {second / step * 100:+.5f} | "
                     f"{abs(first - second) / step / sigma:.3f} |")
-    text = (f"Written by vetstage weights: {corner_name}, mismatch seed {seed}, {netlist}.\n\n"
+    text = (f"Written by vetstage weights: {cell} at {corner_name}, mismatch seed {seed}, {netlist}.\n\n"
             f"Deviation sigma predicted by the sizing: {sigma * 100:.4f} % of a step. The methods must agree on every "
             f"element within {stage_weights.METHOD_TOLERANCE:g} sigma.\n\n" + "\n".join(rows) + "\n\n"
             f"Stage gain: {ac.gain:.6f} (.ac), {transient.gain:.6f} (transient).\n"
             f"Largest difference: {gap:.3f} sigma at element {element}, "
             f"{'within' if agree else 'outside'} the tolerance.\n")
     (out / "methods.md").write_text(text)
-    stage_weights.write(folder / "ac.json", ac, corner=corner_name, seed=seed)
-    stage_weights.write(folder / "transient.json", transient, corner=corner_name, seed=seed)
+    stage_weights.write(folder / "ac.json", ac, corner=corner_name, seed=seed, cell=cell)
+    stage_weights.write(folder / "transient.json", transient, corner=corner_name, seed=seed, cell=cell)
     return text, agree
 
 
 def collect(runs):
-    """The weights files of the sndr runs below runs, by corner and seed."""
+    """The weights files of the sndr runs below runs, by corner and seed, all of one cell."""
     paths = sorted(Path(runs).rglob("weights.json"))
     if not paths:
         raise stage_weights.WeightsError(f"no weights.json below {runs}")
-    corners = {}
+    corners, cells = {}, set()
     for path in paths:
         about, weights = stage_weights.read(path)
+        cells.add(str(about.get("cell", "an unnamed cell")))
+        if len(cells) > 1:
+            raise stage_weights.WeightsError(f"the weights files below {runs} are of {' and '.join(sorted(cells))}")
         corner, seed = about.get("corner"), about.get("seed")
         if not corner or not isinstance(seed, int):
             raise stage_weights.WeightsError(f"weights file {path} names no corner or seed")

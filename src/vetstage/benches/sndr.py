@@ -1,4 +1,4 @@
-"""The sndr command bench: weights of one Monte Carlo sample of the stage, then the calibrated behavioural converter."""
+"""The sndr command bench: weights of one Monte Carlo sample of mdac or stage, then the calibrated behavioural converter."""
 
 import json
 import os
@@ -33,8 +33,8 @@ def environment(values=None):
     header = Path(values["SIGNOFF_HEADER"])
     if not header.is_file():
         raise SndrError(f"SIGNOFF_HEADER {header} is not a file")
-    stage_weights.check_netlist(values["SIGNOFF_NETLIST"])
-    return {"header": header, "netlist": Path(values["SIGNOFF_NETLIST"]), "folder": Path(values["SIGNOFF_DIR"]),
+    cell = stage_weights.check_netlist(values["SIGNOFF_NETLIST"])
+    return {"header": header, "netlist": Path(values["SIGNOFF_NETLIST"]), "cell": cell, "folder": Path(values["SIGNOFF_DIR"]),
             "seed": seed, "vdd": vdd, "corner": values.get("SIGNOFF_CORNER", "")}
 
 
@@ -50,40 +50,55 @@ def failed(reason):
     return [f"sndr_calibrated_db = {FAILED_DB:g}", f"sndr_raw_db = {FAILED_DB:g}", f"sndr: no weights: {reason}"]
 
 
-def main(sizes_path, spec_path=spec.SPEC, limits_path=spec.LIMITS, values=None, cache=None):
+def figures(measured, sizes, seconds):
+    nominal = stage_weights.nominal_gain(sizes)
+    deviations = measured.deviations / (2 / len(measured.steps)) * 100
+    return [f"stage_gain = {measured.gain:.8f}",
+            f"stage_gain_error_pct = {(measured.gain / nominal - 1) * 100:.5f}",
+            f"weight_deviation_rms_pct = {float((deviations ** 2).mean() ** 0.5):.5f}",
+            f"weight_deviation_max_pct = {float(abs(deviations).max()):.5f}",
+            f"weights_seconds = {seconds:.1f}"]
+
+
+def main(sizes_path, spec_path=spec.SPEC, limits_path=spec.LIMITS, values=None, cache=None, weights_only=False):
     """Lines to print and the exit status. A stage that gives no weights prints failing figures.
 
     cache is a folder of earlier .ac runs by digest, which a fault run on a copy reads again.
+    weights_only stops after the weights. A netlist that gives none then exits non-zero,
+    because no failing figure stands in for the weights there.
     """
     arch = spec.load(spec_path, limits_path)
     sizes = json.loads(Path(sizes_path).read_text())
     given = environment(values)
     folder = given["folder"]
+    about = {"corner": given["corner"], "seed": given["seed"], "cell": given["cell"]}
 
     started = time.monotonic()
     try:
         measured, cached = stage_weights.measure_ac(sizes, arch, given["header"], given["netlist"], given["vdd"],
                                                     folder / "weights", cache)
     except ngspice.SimulationError as error:
+        if weights_only:
+            return [f"weights: no weights: simulation failed: {error.reason}"], 1
         return failed(f"simulation failed: {error.reason}"), 1
     except stage_weights.WeightsError as error:
+        if weights_only:
+            return [f"weights: no weights: {error}"], 1
         return failed(str(error)), 0
     measuring = time.monotonic() - started
+
+    if weights_only:
+        stage_weights.write(folder / "weights.json", measured, **about)
+        return figures(measured, sizes, measuring), 0
 
     started = time.monotonic()
     result = behavioural(arch, sizes, measured, given["seed"])
     converting = time.monotonic() - started
-    stage_weights.write(folder / "weights.json", measured, corner=given["corner"], seed=given["seed"])
+    stage_weights.write(folder / "weights.json", measured, **about)
 
-    nominal = stage_weights.nominal_gain(sizes)
-    deviations = measured.deviations / (2 / len(measured.steps)) * 100
     lines = [f"sndr_calibrated_db = {result.calibrated_db:.4f}",
              f"sndr_raw_db = {result.raw_db:.4f}",
-             f"stage_gain = {measured.gain:.8f}",
-             f"stage_gain_error_pct = {(measured.gain / nominal - 1) * 100:.5f}",
-             f"weight_deviation_rms_pct = {float((deviations ** 2).mean() ** 0.5):.5f}",
-             f"weight_deviation_max_pct = {float(abs(deviations).max()):.5f}",
-             f"weights_seconds = {measuring:.1f}",
+             *figures(measured, sizes, measuring),
              f"weights_cached = {int(cached)}",
              f"converter_seconds = {converting:.1f}"]
     if result.converged_after is None:

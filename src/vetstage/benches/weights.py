@@ -1,16 +1,15 @@
-"""DAC step sizes and gain of the stage netlist, by a one-point .ac per select pattern and by a transient."""
+"""DAC step sizes and gain of the mdac or stage netlist, by a one-point .ac per select pattern and by a transient."""
 
 from dataclasses import dataclass
 import hashlib
 import json
 import math
 from pathlib import Path
-import re
 import shutil
 
 import numpy as np
 
-from vetstage import emit, ngspice
+from vetstage import emit, netlists, ngspice
 
 TEMPLATES = emit.TEMPLATES
 # the stage must meet at least this fraction of its nominal gain Ceq/CF
@@ -19,6 +18,8 @@ GAIN_FLOOR = 0.5
 STEP_WINDOW = 0.2
 # every select high must move the residue by the sum of the elements within this fraction
 LINEARITY = 0.01
+# the cells a netlist may hand the weights benches, and the cells that each must bring along
+CELLS = {"mdac": (), "stage": ("mdac", "subadc")}
 # the two methods must agree on every deviation within this fraction of its predicted sigma
 METHOD_TOLERANCE = 0.2
 # the spread of the deviations over the samples must lie within this factor of the prediction
@@ -71,31 +72,66 @@ def patterns(units):
     return rows
 
 
+def subcircuits(text):
+    """The ports of every .subckt in a netlist, by lower-case name, continuation lines joined."""
+    joined = text.replace("\r\n", "\n").replace("\n+", " ")
+    found = {}
+    for line in joined.split("\n"):
+        words = line.split()
+        if not words or words[0].lower() != ".subckt":
+            continue
+        if len(words) < 2:
+            raise WeightsError("a .subckt line names no cell")
+        found[words[1].lower()] = [word.upper() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+    return found
+
+
 def check_netlist(netlist):
+    """The cell that the decks place for this netlist: mdac, or stage where the netlist holds the whole stage."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise WeightsError(f"netlist {netlist} not found")
-    if not re.search(r"(?im)^\.subckt\s+stage\s", netlist.read_text()):
-        raise WeightsError(f"netlist {netlist} holds no .subckt stage")
-    return netlist
+    try:
+        found = subcircuits(netlist.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise WeightsError(f"netlist {netlist} is unreadable: {error}") from None
+    except WeightsError as error:
+        raise WeightsError(f"netlist {netlist}: {error}") from None
+
+    cell = "stage" if "stage" in found else "mdac"
+    if cell not in found:
+        raise WeightsError(f"netlist {netlist} holds no .subckt mdac or .subckt stage")
+    missing = [name for name in CELLS[cell] if name not in found]
+    if missing:
+        raise WeightsError(f"netlist {netlist} holds .subckt stage but no .subckt {' or '.join(missing)}")
+
+    # the decks place the cell by position
+    wanted = [port for port, _ in netlists.CELLS[cell]["ports"]]
+    if found[cell] != wanted:
+        given, expected = found[cell] + ["nothing"], wanted + ["nothing"]
+        place = next(index for index, pair in enumerate(zip(given, expected)) if pair[0] != pair[1])
+        raise WeightsError(f"netlist {netlist}: port {place + 1} of .subckt {cell} is {given[place]}, "
+                           f"but {cell} has {expected[place]} there")
+    return cell
+
+
+def _render(name, header, netlist, **context):
+    header, netlist = Path(header), Path(netlist)
+    cell = check_netlist(netlist)
+    if not header.is_file():
+        raise WeightsError(f"model header {header} not found")
+    template = emit._environment(TEMPLATES).get_template(name)
+    return template.render(header=header.resolve(), netlist=netlist.resolve(), cell=cell, **context)
 
 
 def ac_deck(result, arch, header, netlist, vdd):
-    header, netlist = Path(header), check_netlist(netlist)
-    if not header.is_file():
-        raise WeightsError(f"model header {header} not found")
-    template = emit._environment(TEMPLATES).get_template("weights/ac.sp.j2")
-    return template.render(result=result, spec=arch, timing=arch["timing"], header=header.resolve(),
-                           netlist=netlist.resolve(), vdd=f"{vdd:g}", patterns=patterns(units_of(result)))
+    return _render("weights/ac.sp.j2", header, netlist, result=result, spec=arch, timing=arch["timing"],
+                   vdd=f"{vdd:g}", patterns=patterns(units_of(result)))
 
 
 def transient_deck(result, arch, header, netlist):
-    header, netlist = Path(header), check_netlist(netlist)
-    if not header.is_file():
-        raise WeightsError(f"model header {header} not found")
-    template = emit._environment(TEMPLATES).get_template("weights/tran.sp.j2")
-    return template.render(result=result, spec=arch, timing=arch["timing"], header=header.resolve(),
-                           netlist=netlist.resolve(), units=units_of(result))
+    return _render("weights/tran.sp.j2", header, netlist, result=result, spec=arch, timing=arch["timing"],
+                   units=units_of(result))
 
 
 # reading

@@ -1,5 +1,5 @@
-"""Predictions of vetstage size against ngspice at one point: A0, the unity-gain frequency and the stage's
-gain error against .ac, the noise of resamp and of both phases of the stage against .noise."""
+"""Predictions of vetstage size against ngspice at one point: A0, the unity-gain frequency and the MDAC's
+gain error against .ac, the noise of resamp and of both phases of the MDAC against .noise."""
 
 import json
 import math
@@ -8,6 +8,7 @@ import shutil
 from pathlib import Path
 
 from vetstage import ngspice
+from vetstage.benches import weights
 from vetstage.sizing import rules
 
 FACTOR = 1.4
@@ -17,8 +18,11 @@ BENCH_CAPACITORS = {
     "amp_ac": {"cfb": "feedback_f"},
     "reset": {"cfb": "feedback_f"},
     "amp_noise": {"cf": "feedback_f", "ceq": "ceq_f", "cp": "parasitic_f"},
-    "noise": {"cf": "feedback_f", "ceq": "ceq_f", "cp": "parasitic_f"},
+    "noise_mdac": {"cf": "feedback_f", "ceq": "ceq_f", "cp": "parasitic_f"},
 }
+# the decks of mdac for its closed-loop gain and the noise of both phases
+GAIN_BENCH = "gain"
+NOISE_BENCH = "noise_mdac"
 BENCHES = Path("build/benches")
 CORNER = "tt"
 CELSIUS = 27.0
@@ -67,6 +71,14 @@ def within(name, predicted, simulated, tolerance):
         raise CrossCheckError(f"{name}: predicted {predicted:.4g} against simulated {simulated:.4g}, "
                               f"a ratio of {ratio:.3f}, more than {tolerance:.0%} from 1")
     return ratio
+
+
+def check_netlist(path):
+    """A netlist holding mdac, alone or inside the whole stage."""
+    try:
+        weights.check_netlist(path)
+    except weights.WeightsError as error:
+        raise CrossCheckError(str(error)) from None
 
 
 def bench_capacitance(bench_path, name):
@@ -119,7 +131,8 @@ def predictions(result, spec):
     return predicted
 
 
-def run(result, spec, netlist, stage_netlist, run_dir, benches=BENCHES):
+def run(result, spec, netlist, mdac_netlist, run_dir, benches=BENCHES):
+    check_netlist(mdac_netlist)
     bench_loads(result, benches, spec["stage"]["load_f"])
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
@@ -127,9 +140,9 @@ def run(result, spec, netlist, stage_netlist, run_dir, benches=BENCHES):
     noise = ngspice.run(_deck("amp_noise", netlist, benches), run_dir / "amp_noise", figures=["output_noise_uvrms"])
     simulated = {"a0": 10 ** (gain["dc_gain_db"] / 20), "output_noise_v": noise["output_noise_uvrms"] * 1e-6}
 
-    # the stage: closed-loop gain, and the noise of each phase
-    closed = ngspice.run(_deck("gain", stage_netlist, benches), run_dir / "gain", figures=["gain_error_pct"])
-    phases = ngspice.run(_deck("noise", stage_netlist, benches), run_dir / "noise",
+    # mdac: closed-loop gain, and the noise of each phase
+    closed = ngspice.run(_deck(GAIN_BENCH, mdac_netlist, benches), run_dir / GAIN_BENCH, figures=["gain_error_pct"])
+    phases = ngspice.run(_deck(NOISE_BENCH, mdac_netlist, benches), run_dir / NOISE_BENCH,
                          figures=["track_noise_uvrms", "amplify_noise_uvrms"])
     simulated["gain_error_pct"] = closed["gain_error_pct"]
     simulated["track_noise_v"] = phases["track_noise_uvrms"] * 1e-6

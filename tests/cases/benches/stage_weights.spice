@@ -1,7 +1,7 @@
-* Stand-in stage for the weights benches: element i moves the differential output by -k_i times the
+* Stand-in mdac for the weights benches: element i moves the differential output by -k_i times the
 * reference its select picks, above 1 Hz, so pattern "every select low" less pattern "X_i high alone"
 * is k_i. The deck sets k0 to k15. The outputs do not move in time, so only the .ac bench can use it.
-.subckt stage VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 VDD VSS
+.subckt mdac VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 PHI1D PHI1B PHI1ED PHI2D PHI2B VDD VSS
 Rsump sump VCMI 10k
 Rsumn sumn VCMI 10k
 Crefp VREFP refp 1u
@@ -13,6 +13,12 @@ Eoutp VOUTP 0 vol='v(VCM) + v(diff) / 2'
 Eoutn VOUTN 0 vol='v(VCM) - v(diff) / 2'
 Xresamp VSS holds
 Rbias IBIAS VSS 10k
+* buffered clocks
+Ephi1d PHI1D 0 PHI1 0 1
+Ephi1b PHI1B 0 VDD PHI1 1
+Ephi1ed PHI1ED 0 PHI1E 0 1
+Ephi2d PHI2D 0 PHI2 0 1
+Ephi2b PHI2B 0 VDD PHI2 1
 .ends
 
 * ctrl and vbref, the nodes the benches hold

@@ -1,5 +1,5 @@
 * Stand-in stage: the first-order mdac stand-in beside a sub-ADC that decides nothing, every D held
-* low. The deck includes stage_first_order.spice as well.
+* low. The deck includes mdac_first_order.spice as well.
 .subckt stage VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 VDD VSS
 Xmdac VINP VINN VOUTP VOUTN VREFP VREFN VCM VCMI IBIAS PHI1 PHI1E PHI2 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 PHI1D PHI1B PHI1ED PHI2D PHI2B VDD VSS mdac
 Xsubadc VINP VINN VREFP VREFN VCM PHI1D PHI1B PHI1ED PHI2D PHI2B D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 VDD VSS subadc

@@ -1,5 +1,6 @@
 {#- Render context: result, spec, timing as for the benches; header and netlist, the files of the
-    run's models and cells; vdd, the supply in volts, for the select levels. -#}
+    run's models and cells; cell, the DUT ("mdac" or "stage"); vdd, the supply in volts, for the
+    select levels. -#}
 {%- import "benches/small_signal.j2" as small with context -%}
 {%- set caps = result.capacitors -%}
 {%- set units = (caps.ceq_f / caps.unit_f) | round | int -%}

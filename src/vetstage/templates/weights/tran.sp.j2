@@ -1,5 +1,5 @@
 {#- Render context: result, spec, timing as for the benches; header and netlist, the files of the
-    run's models and cells; units, the DAC elements of a side. -#}
+    run's models and cells; cell, the DUT ("mdac" or "stage"); units, the DAC elements of a side. -#}
 {%- import "benches/conversions.j2" as clocking -%}
 {%- import "benches/cells.j2" as cells -%}
 {%- set cell = cell | default("mdac") -%}
