@@ -1,4 +1,5 @@
-"""The power bench's measurement, on a stand-in stage that draws known currents from each supply."""
+"""The power bench's measurement, on a stand-in mdac that draws known currents from each supply, and on a
+stand-in stage whose sub-ADC decides by B-sources and whose DES is the bench's own."""
 
 import json
 import re
@@ -12,7 +13,9 @@ from vetstage.sizing import report
 
 ROOT = Path(__file__).parent.parent
 TEMPLATES = ROOT / "src" / "vetstage" / "templates"
-STANDIN = Path(__file__).parent / "cases" / "benches" / "stage_power.spice"
+CASES = Path(__file__).parent / "cases" / "benches"
+STANDIN = CASES / "stage_power.spice"
+STAGE_STANDIN = CASES / "stage_des.spice"
 WINDOW_ERROR = "Error: output outside 0.4 V to 1.4 V"
 COMMON_ERROR = "Error: output common mode still moving"
 RESULT = {"capacitors": {"unit_f": 81.92e-15, "ceq_f": 1310.72e-15, "feedback_f": 327.68e-15, "parasitic_f": 89.2e-15},
@@ -26,31 +29,32 @@ SPEC = {
     "ladder": {"aim_a": 5e-6},
     "timing": {"track_ns": 260, "gap_ns": 20, "amplify_ns": 200, "early_ns": 5},
 }
+STAGE_SPEC = SPEC | {"stage": {"load_f": 0.25e-12, "comparators": 15}}
 PERIOD_NS = 500
 WARMUP = 4
 SINE = [0.382683, 0.923880, 0.923880, 0.382683, -0.382683, -0.923880, -0.923880, -0.382683]
 # stand-in currents in uA, each unlike the others so that a swapped or doubled source shows
 CURRENTS = {"vdd": 100.0, "clock": 20.0, "vrefp": 3.0, "vrefn": 1.5, "vcm": 0.4, "vcmi": 0.25}
 FIGURES = ("vdd_ua", "ibias_ua", "vrefp_ua", "vrefn_ua", "vcm_ua", "vcmi_ua", "budget_ua", "supply_current_ua",
-           "common_mode_step_mv", "output_high_v", "output_low_v")
+           "common_mode_step_mv", "output_high_v", "output_low_v", "decision_errors", "select_margin_ns", "edge_order_ns")
 
 
-def render(result=RESULT, spec=SPEC, **extra):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES / "benches"), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    template = environment.get_template("power.sp.j2")
-    return template.render(result=result, spec=spec, timing=spec["timing"], **extra)
+def render(result=RESULT, spec=SPEC, cell="mdac", **extra):
+    template = emit._environment(TEMPLATES / "benches").get_template("power.sp.j2")
+    return template.render(result=result, spec=spec, timing=spec["timing"], cell=cell, **extra)
 
 
-def _log(tmp_path, currents=CURRENTS, **parameters):
-    """Run log of the bench on the stand-in; the deck's own defaults come first, so these win."""
+def _log(tmp_path, currents=CURRENTS, deck=None, control="", **parameters):
+    """Run log of the bench (the mdac rendering unless deck is given) on the stand-ins; the deck's own
+    defaults come first, so these win."""
     values = {f"i_{name}": f"{value}u" for name, value in currents.items()}
     values |= {"shiftp": 0, "shiftn": 0, "drift": 0, "kick": 0, "kick_at": 1, "second_kick": 0, "second_kick_at": 1, "i_pulse": 0, "pulse_from": 0,
-               "pulse_to": 0} | parameters
-    title, body = render().split("\n", 1)
+               "pulse_to": 0, "phi1ed_delay": "0.2n", "gate_late": 0, "late_from": 0, "late_to": 0} | parameters
+    title, body = (deck or render()).split("\n", 1)
     lines = "".join(f".param {name}={value}\n" for name, value in values.items())
-    body = body.replace(".control\n", lines + ".control\n", 1)
-    deck = f"{title}\n.param vdd=1.8\n.include {STANDIN}\n{body}"
+    body = body.replace(".control\n", lines + ".control\n", 1).replace(".endc\n", control + ".endc\n", 1)
+    includes = [STANDIN] + ([STAGE_STANDIN] if " stage\n" in body else [])
+    deck = f"{title}\n.param vdd=1.8\n" + "".join(f".include {path}\n" for path in includes) + body
     try:
         ngspice.run(deck, tmp_path / "run")
     except ngspice.SimulationError:
@@ -115,7 +119,7 @@ def test_selects_by_hand(value, below):
 
 def test_input_follows_the_sine():
     deck = render()
-    line = re.search(r"^Vinp VINP 0 pwl\(([^)]*)\)", deck, re.MULTILINE)[1]
+    line = re.search(r"^Vinp sourcep 0 pwl\(([^)]*)\)", deck, re.MULTILINE)[1]
     for conversion, value in enumerate(SINE):
         level = _level(f"pwl {line}", (WARMUP + conversion) * PERIOD_NS + 100)
         assert float(level.strip("{}").removeprefix("input_common_mode")) == pytest.approx(value / 2, abs=1e-6)
@@ -213,12 +217,12 @@ def test_missing_sizing_fails():
         render(spec={name: table for name, table in SPEC.items() if name != "budget"})
 
 
-def test_one_dut_line_and_title():
-    deck = render()
+@pytest.mark.parametrize("cell, ports", [("stage", netlists.STAGE_PORTS), ("mdac", netlists.MDAC_PORTS)])
+def test_one_dut_line_and_title(cell, ports):
+    deck = render(spec=STAGE_SPEC, cell=cell)
     assert deck.startswith("* power")
-    duts = [line for line in deck.splitlines() if line.lower().startswith("xdut")]
-    assert len(duts) == 1 and duts[0].endswith(" stage")
-    assert len(duts[0].split()) == 2 + 30
+    duts = [line.split() for line in deck.splitlines() if line.lower().startswith("xdut")]
+    assert duts == [["Xdut", *[port for port, _ in ports], cell]]
 
 
 # missing sources
@@ -246,28 +250,225 @@ def test_unmeasured_source_fails(source, port):
 
 
 def test_garbled_dut_line_fails():
-    deck = render().replace(" VDD VSS stage\n", " VSS stage\n")
+    deck = render().replace(" VDD VSS mdac\n", " VSS mdac\n")
     with pytest.raises(emit.BenchError, match="nets"):
         emit.check_supplies("power", deck)
 
 
 def test_emit_checks_the_power_bench(tmp_path, monkeypatch):
-    monkeypatch.setattr(netlists, "CELLS", {"stage": {"ports": netlists.STAGE_PORTS, "devices": lambda result: []}})
+    monkeypatch.setattr(netlists, "CELLS", {"stage": {"ports": netlists.STAGE_PORTS, "devices": lambda result: []},
+                                            "mdac": {"ports": netlists.MDAC_PORTS, "devices": lambda result: []}})
     sizes = tmp_path / "stage.json"
     sizes.write_text(json.dumps(RESULT | {"resamp": {}}))
-    arch = spec.Spec(SPEC, {}, [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}])
+    arch = spec.Spec(STAGE_SPEC, {}, [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}])
     benches = tmp_path / "benches"
     benches.mkdir()
     text = (TEMPLATES / "benches" / "power.sp.j2").read_text()
     (benches / "power.sp.j2").write_text(text)
     (benches / "conversions.j2").write_text((TEMPLATES / "benches" / "conversions.j2").read_text())
     written = emit.emit(tmp_path / "good", sizes, arch, benches)
-    assert "tb_stage_power.sch" in {path.name for path in written}
+    assert {"tb_stage_power.sch", "tb_mdac_power_mdac.sch"} <= {path.name for path in written}
 
     (benches / "power.sp.j2").write_text(text.replace("Vcm VCM 0 {vocm_nominal}\n", ""))
     with pytest.raises(emit.BenchError, match="a missing source in the power bench.*VCM"):
         emit.emit(tmp_path / "bad", sizes, arch, benches)
     assert not (tmp_path / "bad").exists()
+
+
+# the whole stage: its comparators, the bench's DES and the timing figures
+
+STEPS = [7.5, -7.5, 6.5, -6.5, 0.5, -0.5, 3.5, -3.5]
+STAGE_PN = [1, -1, -1, 1, -1, 1, 1, -1]
+SELECTIONS = [4, 4, 4, 4, 12, 12, 12, 12]
+# the stand-in decides decision_delay after PHI1E has fallen to 0 V, 255.5 ns into a conversion,
+# and PHI2 rises through half the supply 280 ns into it
+DECIDED_NS = 255.5
+PHI2_NS = 280
+STAGE_DEFAULTS = {"decision_delay": "5n", "decision_late": 0, "swap": 0, "tail_a": "1n", "tail_b": "1n", "tail_rest": "1n"}
+
+
+def _stage_log(tmp_path, render_with=None, control="", **parameters):
+    deck = render(spec=STAGE_SPEC, cell="stage", **(render_with or {}))
+    return _log(tmp_path, deck=deck, control=control, **(STAGE_DEFAULTS | parameters))
+
+
+def _hand_margin(decision_ns=5, des_ns=10):
+    return PHI2_NS - DECIDED_NS - decision_ns - des_ns
+
+
+@pytest.fixture(scope="module")
+def intact(tmp_path_factory):
+    return _stage_log(tmp_path_factory.mktemp("intact"))
+
+
+def test_stage_figures_of_an_intact_stage(intact):
+    figures = _figures(intact)
+    assert "Error" not in intact
+    assert figures["decision_errors"] == 0
+    assert figures["select_margin_ns"] == pytest.approx(_hand_margin(), abs=0.1)
+    assert figures["edge_order_ns"] == pytest.approx(1 - 0.2, abs=0.1)
+
+
+def test_stage_has_no_allowance(intact):
+    figures = _figures(intact)
+    hand = _hand()
+    assert "budget_ua" not in figures
+    assert figures["supply_current_ua"] == pytest.approx(hand["supply_current_ua"] - hand["budget_ua"], rel=1e-3)
+
+
+# each residue is +-0.25 V differential, +-0.125 V on each output around VCM
+def test_stage_outputs_within_the_window(intact):
+    figures = _figures(intact)
+    assert figures["output_high_v"] == pytest.approx(0.9 + 0.125, abs=1e-3)
+    assert figures["output_low_v"] == pytest.approx(0.9 - 0.125, abs=1e-3)
+
+
+# Exchanging D13 and D14 shows only for the input between their thresholds, 6.5 steps, where both
+# decisions are wrong.
+def test_swapped_decisions_are_counted(tmp_path):
+    figures = _figures(_stage_log(tmp_path, swap=1))
+    assert figures["decision_errors"] == 2
+
+
+@pytest.mark.parametrize("des_ns", [10, 19, 20, 30])
+def test_select_margin_against_hand_calculation(tmp_path, des_ns):
+    figures = _figures(_stage_log(tmp_path, des_delay=f"{des_ns}n"))
+    assert figures["select_margin_ns"] == pytest.approx(_hand_margin(des_ns=des_ns), abs=0.1)
+    assert (figures["select_margin_ns"] < 0) == (des_ns > 19.5)
+    assert figures["decision_errors"] == 0
+
+
+# one late decision, in the first or the last measured conversion, sets the least margin
+@pytest.mark.parametrize("conversion", [0, 7])
+def test_select_margin_is_the_least(tmp_path, conversion):
+    start = (WARMUP + conversion) * PERIOD_NS
+    figures = _figures(_stage_log(tmp_path, decision_late="3n", late_from=f"{start + 100}n", late_to=f"{start + 400}n"))
+    assert figures["select_margin_ns"] == pytest.approx(_hand_margin() - 3, abs=0.1)
+
+
+# Conversion 2 repeats conversion 1 with the same S and PN, so no select moves in it.
+def test_conversion_without_select_edge_is_left_out(tmp_path):
+    steps = [7.5, -7.5, -7.5, -6.5, 0.5, -0.5, 3.5, -3.5]
+    log = _stage_log(tmp_path, {"inputs": [step * 0.125 for step in steps], "pn": [1, -1, -1, 1, -1, 1, 1, -1]})
+    figures = _figures(log)
+    assert "Error" not in log and "failed" not in log
+    assert figures["select_margin_ns"] == pytest.approx(_hand_margin(), abs=0.1)
+
+
+def test_no_select_edge_at_all_fails(tmp_path):
+    log = _stage_log(tmp_path, {"inputs": [0.0625] * 8, "pn": [1] * 8, "selections": [9] * 8})
+    assert "Error: no select moved in the measured conversions" in log
+    assert "select_margin_ns" not in _figures(log)
+
+
+# The tails of Xc3 and Xc12 come first in either order; a late summing-node switch gate turns
+# the order negative.
+@pytest.mark.parametrize("tail_a, tail_b, gate, order", [
+    (0.4, 0.7, 0.1, 0.3), (0.7, 0.4, 0.1, 0.3), (0.4, 0.7, 0.6, -0.2), (0.7, 0.4, 0.6, -0.2),
+    (0.4, 0.7, 0.35, 0.05), (0.7, 0.4, 0.45, -0.05),
+])
+def test_edge_order_is_the_earliest_tail(tmp_path, tail_a, tail_b, gate, order):
+    figures = _figures(_stage_log(tmp_path, tail_a=f"{tail_a}n", tail_b=f"{tail_b}n", tail_rest="1.5n",
+                                  phi1ed_delay=f"{gate}n"))
+    assert figures["edge_order_ns"] == pytest.approx(order, abs=0.1)
+    assert (figures["edge_order_ns"] < 0) == (order < 0)
+
+
+# the gate late in the first or the last measured conversion sets the least order
+@pytest.mark.parametrize("conversion", [0, 7])
+def test_edge_order_is_the_least_over_conversions(tmp_path, conversion):
+    start = (WARMUP + conversion) * PERIOD_NS
+    figures = _figures(_stage_log(tmp_path, gate_late="1.5n", late_from=f"{start + 100}n", late_to=f"{start + 400}n"))
+    assert figures["edge_order_ns"] == pytest.approx(1 - 0.2 - 1.5, abs=0.1)
+
+
+# tails that turn on only after PHI2 has risen, or a gate that never falls in the window
+@pytest.mark.parametrize("parameters", [{"tail_a": "30n", "tail_b": "30n", "tail_rest": "30n"}, {"phi1ed_delay": "30n"}])
+def test_missing_edges_fail(tmp_path, parameters):
+    log = _stage_log(tmp_path, **parameters)
+    assert "Error: no comparator tail turned on or no summing-node switch gate fell" in log
+    assert "edge_order_ns" not in _figures(log)
+
+
+# DES by equation (6): x_i = PN for i = S, da_i for i < S and da_(i-1) for i > S, with X(i-1) = x_i
+# and D(k-1) = da_k; the high selects by hand for S at both ends and in the middle
+DES_CASES = [
+    # S, input in steps, PN, high X
+    (1, 0.5, -1, {1, 2, 3, 4, 5, 6, 7, 8}),
+    (1, -6.5, 1, {0, 1}),
+    (16, 0.5, -1, {0, 1, 2, 3, 4, 5, 6, 7}),
+    (16, 6.5, 1, {0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 15}),
+    (9, 0.5, -1, {0, 1, 2, 3, 4, 5, 6, 7}),
+    (9, 0.5, 1, {0, 1, 2, 3, 4, 5, 6, 7, 8}),
+    (9, -3.5, 1, {0, 1, 2, 3, 8}),
+    (9, 3.5, -1, {0, 1, 2, 3, 4, 5, 6, 7, 9, 10, 11}),
+]
+
+
+def test_des_against_equation_6(tmp_path):
+    middle = WARMUP * PERIOD_NS + PHI2_NS + 100
+    control = "".join(f"meas tran x_{i}_{c} find v(X{i}) at={middle + c * PERIOD_NS}n\n" for c in range(8) for i in range(16))
+    selections, steps, signs, _ = zip(*DES_CASES)
+    log = _stage_log(tmp_path, {"selections": list(selections), "inputs": [step * 0.125 for step in steps], "pn": list(signs)},
+                     control=control)
+    found = re.findall(rf"^x_(\d+)_(\d+)\s*=\s*({ngspice.NUMBER})", log, re.MULTILINE)
+    levels = {(int(i), int(c)): float(value) for i, c, value in found}
+    assert len(levels) == 16 * 8
+    for c, (_, _, _, high) in enumerate(DES_CASES):
+        assert {i for i in range(16) if levels[i, c] > 0.9} == high, c
+        assert all(levels[i, c] < 1e-6 or levels[i, c] > 1.8 - 1e-6 for i in range(16))
+    assert "Error" not in log
+
+
+def test_des_lines_follow_equation_6():
+    deck = render(spec=STAGE_SPEC, cell="stage", selections=[1, 16, 9])
+    routes = dict(re.findall(r"^(Ades\d+_\d+) \[des_select\d+ (des_\w+)\]", deck, re.MULTILINE))
+    for s in (1, 9, 16):
+        for i in range(1, 17):
+            expected = "des_pn" if i == s else (f"des_d{i - 1}" if i < s else f"des_d{i - 2}")
+            assert routes[f"Ades{i - 1}_{s}"] == expected
+
+
+def test_stage_comment_lists_the_conversions():
+    deck = render(spec=STAGE_SPEC, cell="stage")
+    rows = re.findall(r"^\*\s+(\d)\s+([+-][\d.]+)\s+(\d+)\s+(\d+)\s+([+-]1)/2\s+([+-][\d.]+)$", deck, re.MULTILINE)
+    assert [int(row[0]) for row in rows] == list(range(1, 9))
+    for row, steps, sign, s in zip(rows, STEPS, STAGE_PN, SELECTIONS):
+        assert float(row[1]) == pytest.approx(steps * 0.125, abs=1e-4)
+        assert int(row[2]) == sum(steps > k - 8 for k in range(1, 16))
+        assert (int(row[3]), int(row[4])) == (s, sign)
+        assert float(row[5]) == pytest.approx(-0.25 * sign, abs=1e-4)
+
+
+def test_decisions_are_read_against_the_stimulus():
+    deck = render(spec=STAGE_SPEC, cell="stage")
+    reads = re.findall(r"^let decision_errors = decision_errors \+ \(d_(\d+)_(\d+) (lt|gt) half\)$", deck, re.MULTILINE)
+    assert len(reads) == 15 * 8
+    for k, c, test in reads:
+        steps = STEPS[int(c) - WARMUP]
+        assert (test == "lt") == (steps > int(k) - 8)
+
+
+@pytest.mark.parametrize("comparators", [13, 16])
+def test_des_needs_one_decision_fewer_than_units(comparators):
+    arch = STAGE_SPEC | {"stage": {"load_f": 0.25e-12, "comparators": comparators}}
+    message = f"maps 15 decisions and PN onto 16 DAC units, but spec.stage.comparators is {comparators}"
+    with pytest.raises(jinja2.TemplateError, match=message):
+        render(spec=arch, cell="stage")
+    with pytest.raises(emit.BenchError) as error:
+        emit.render_bench("power", RESULT, arch, cell="stage")
+    assert str(error.value) == f"bench power: the DES {message}"
+
+
+@pytest.mark.parametrize("selection", [0, 17, 4.5])
+def test_selection_outside_the_units_fails(selection):
+    with pytest.raises(jinja2.TemplateError, match=f"S must be a unit from 1 to 16, not {selection}"):
+        render(spec=STAGE_SPEC, cell="stage", selections=[4, selection])
+
+
+def test_stage_without_comparator_count_fails():
+    with pytest.raises(jinja2.UndefinedError):
+        render(cell="stage")
 
 
 # the sizing report's prediction by source

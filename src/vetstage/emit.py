@@ -63,10 +63,17 @@ class BenchError(ValueError):
     pass
 
 
+def _fail(message):
+    raise jinja2.TemplateRuntimeError(message)
+
+
 def _environment(folder=TEMPLATES):
-    # the benches' shared macros are found from any folder of templates
-    return jinja2.Environment(loader=jinja2.FileSystemLoader([folder, BENCHES]), keep_trailing_newline=True,
-                              undefined=jinja2.StrictUndefined)
+    # the benches' shared macros are found from any folder of templates, and fail(message)
+    # stops a render that its inputs do not fit
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader([folder, BENCHES]), keep_trailing_newline=True,
+                                     undefined=jinja2.StrictUndefined)
+    environment.globals["fail"] = _fail
+    return environment
 
 
 def _grid(value):
