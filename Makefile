@@ -120,10 +120,10 @@ offset-check: build/sizing/stage.json
 	$(VETSTAGE) offset-check --sizes build/sizing/stage.json --runs build/signoff/stage/spec/offset --out build/sizing/offset_check.json
 
 # once before the corners count as closed, not in CI; resamp and the comparator as the last
-# signoff run extracted them, the stage on its schematic until it is laid out
+# signoff run extracted them, mdac, subadc and the stage on their schematics until they are laid out
 crossings: netlists
 	rm -rf build/crossings/runs
-	$(VETSTAGE) crossings --netlist build/signoff/stage/netlists/resamp.spice --stage-netlist build/xschem/stage.spice --comparator-netlist build/signoff/stage/netlists/comparator.spice --out build/crossings
+	$(VETSTAGE) crossings --netlist build/signoff/stage/netlists/resamp.spice --stage-netlist build/xschem/stage.spice --mdac-netlist build/xschem/mdac.spice --subadc-netlist build/xschem/subadc.spice --comparator-netlist build/signoff/stage/netlists/comparator.spice --out build/crossings
 
 # wall time of the sweeps and the sizing, and conversions per second of the calibration;
 # a benchmark rather than a test

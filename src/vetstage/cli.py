@@ -115,15 +115,18 @@ def _crossings(arguments):
     out = Path(arguments.out)
     text = crossings.report(crossings.run(arguments.netlist, out / "runs", jobs=arguments.jobs))
     stage = crossings.report_stage(crossings.run_stage(arguments.stage_netlist, out / "runs", jobs=arguments.jobs))
-    stage += "\n" + crossings.report_startup(crossings.run_startup(arguments.stage_netlist, out / "runs"))
+    stage += "\n" + crossings.report_startup(crossings.run_startup(arguments.mdac_netlist, out / "runs"))
+    stage += "\n" + crossings.report_power(crossings.run_power(arguments.stage_netlist, out / "runs"))
     comparator = "\n".join(crossings.report_comparator(crossings.run_comparator(arguments.comparator_netlist, out / "runs", bench,
                                                                                 jobs=arguments.jobs), bench)
                            for bench in crossings.COMPARATOR)
+    row = crossings.report_row(crossings.run_row(arguments.subadc_netlist, out / "runs", jobs=arguments.jobs))
     out.mkdir(parents=True, exist_ok=True)
     (out / "resamp.md").write_text("Written by vetstage crossings.\n\n" + text)
     (out / "stage.md").write_text("Written by vetstage crossings.\n\n" + stage)
     (out / "comparator.md").write_text("Written by vetstage crossings.\n\n" + comparator)
-    print(text + "\n" + stage + "\n" + comparator, end="")
+    (out / "subadc.md").write_text("Written by vetstage crossings.\n\n" + row)
+    print(text + "\n" + stage + "\n" + comparator + "\n" + row, end="")
 
 
 def _calibrate(arguments):
@@ -256,6 +259,8 @@ def main(argv=None):
 
     command = commands.add_parser("crossings", help="the benches of resamp and the stage at the crossings, outside CI")
     command.add_argument("--stage-netlist", default="build/xschem/stage.spice")
+    command.add_argument("--mdac-netlist", default="build/xschem/mdac.spice")
+    command.add_argument("--subadc-netlist", default="build/xschem/subadc.spice")
     command.add_argument("--comparator-netlist", default="build/xschem/comparator.spice")
     command.add_argument("--netlist", default="build/xschem/resamp.spice")
     command.add_argument("--out", default="build/crossings")

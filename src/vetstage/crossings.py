@@ -68,8 +68,12 @@ def run_startup(netlist, out_dir, benches=Path("build/benches")):
 
 COMPARATOR = {
     "offset": ["offset_mv", "decision_ns", "kickback_mv", "tap_peak_mv"],
-    "subadc": ["row_ua", "ladder_ua", "subadc_ua", "tap_error_mv", "decision_errors"],
 }
+ROW = ["row_decision_ns", "row_decision_k1_ns", "row_decision_k8_ns", "row_decision_k15_ns", "decision_errors", "row_ua",
+       "ladder_ua", "subadc_ua", "tap_error_mv"]
+POWER = ["decision_errors", "select_margin_ns", "edge_order_ns"]
+# margins are worst at their least, every other figure at its greatest
+LEAST_IS_WORST = {"select_margin_ns", "edge_order_ns"}
 
 
 def run_comparator(netlist, out_dir, bench, benches=Path("build/benches"), jobs=None):
@@ -88,6 +92,58 @@ def run_comparator(netlist, out_dir, bench, benches=Path("build/benches"), jobs=
     return {crossing: {name: figures[name] for name in names} for crossing, figures in zip(CROSSINGS, results)}
 
 
+def run_row(netlist, out_dir, benches=Path("build/benches"), jobs=None):
+    """subadc at every crossing: the row's decision time, decisions, current and taps."""
+    out_dir = Path(out_dir)
+
+    def one(crossing):
+        _, corner, celsius, vdd = crossing
+        folder = out_dir / f"{corner}_{celsius:g}_{vdd:g}" / "subadc"
+        ngspice.run(ngspice.bench_deck(Path(benches) / "subadc.spice", netlist, corner, celsius, vdd), folder)
+        return read_log(folder / "run.log", ROW)
+
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        results = list(pool.map(one, CROSSINGS))
+    return dict(zip(CROSSINGS, results))
+
+
+def run_power(netlist, out_dir, benches=Path("build/benches")):
+    """power of the whole stage at the slow and cold crossing: wrong decisions, the select margin
+    before PHI2 and the order of the sampling edge and the comparators' window."""
+    _, corner, celsius, vdd = CROSSINGS[0]
+    folder = Path(out_dir) / f"{corner}_{celsius:g}_{vdd:g}" / "power"
+    ngspice.run(ngspice.bench_deck(Path(benches) / "power.spice", netlist, corner, celsius, vdd), folder)
+    return {CROSSINGS[0]: read_log(folder / "run.log", POWER)}
+
+
+def read_log(log, names):
+    """The figures `names` from the log of a finished run. A missing log or figure, an error line
+    or a figure line that does not parse fails."""
+    log = Path(log)
+    if not log.is_file():
+        raise ngspice.SimulationError(log.parent, f"no run log {log.name}")
+    text = log.read_text(errors="replace")
+    for line in text.splitlines():
+        if ngspice.ERROR_LINE.search(line) and not ngspice.FIGURE.match(line):
+            raise ngspice.SimulationError(log.parent, f"the run reported: {line.strip()}")
+    printed = ngspice.read_figures(text.split("\n* stderr\n", 1)[0], log.parent)
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise ngspice.SimulationError(log.parent, f"figures not printed: {', '.join(missing)}")
+    return {name: printed[name] for name in names}
+
+
+def worst(table, names):
+    """Each figure's worst value over the crossings of `table`."""
+    if not table:
+        raise ValueError("no crossings to take the worst of")
+    picked = {}
+    for name in names:
+        values = [figures[name] for figures in table.values()]
+        picked[name] = min(values) if name in LEAST_IS_WORST else max(values)
+    return picked
+
+
 def _per_crossing(table, names):
     lines = ["| Crossing | Section | Temperature | Supply | " + " | ".join(names) + " |", "|" + "---|" * (4 + len(names))]
     for (name, corner, celsius, vdd), figures in table.items():
@@ -98,6 +154,19 @@ def _per_crossing(table, names):
 
 def report_comparator(table, bench):
     return _per_crossing(table, COMPARATOR[bench])
+
+
+def _with_worst(table, names):
+    values = worst(table, names)
+    return _per_crossing(table, names) + "| worst | | | | " + " | ".join(f"{values[name]:.4g}" for name in names) + " |\n"
+
+
+def report_row(table):
+    return _with_worst(table, ROW)
+
+
+def report_power(table):
+    return _with_worst(table, POWER)
 
 
 def report_startup(table):
