@@ -1,7 +1,7 @@
 Design review
 =============
 
-Design reviews read the plan of the stage before design work. The first worked concrete failing cases through the plan and produced ten findings, all of which changed the plan. The second added three cases. A review of the revised stage plan (sizing at the slowest corner, the stage schematic, the measured settling gap) added five more, and a review of the row 6 method and the budgets five after that. This table keeps each case with its severity, the fix, and the test or run that covers it. "Not built yet" means that the part is still on the pending list, together with the check that will cover the case.
+Design reviews read the plan of the stage before design work. The first worked concrete failing cases through the plan and produced ten findings, all of which changed the plan. The second added three cases. A review of the revised stage plan (sizing at the slowest corner, the stage schematic, the measured settling gap) added five more, a review of the row 6 method and the budgets five after that, and a review of the split of the stage into ``mdac`` and ``subadc`` five more. This table keeps each case with its severity, the fix, and the test or run that covers it. "Not built yet" means that the part is still on the pending list, together with the check that will cover the case.
 
 First review
 ------------
@@ -87,7 +87,7 @@ Second review
      - No row drives the DAC from the extracted comparators, so swapped comparator inputs, or a comparator slower than the 25 ns before the selects are due, pass every row.
      - serious
      - The 25 ns after PHI1E falls are split into 15 ns for the comparator decision and 10 ns for the DES and the select drivers, as stated in doc/stage.md.
-     - The ``offset`` bench prints the decision time for 1 mV past the trip point, and a goal holds it to 15 ns at tt, ss and ff on the comparator's schematic. It is 11.2 ns at the slow and cold crossing (doc/comparator.md). Not built yet: a bench that derives X from the extracted D through a DES model with that delay, around every threshold, at every corner and at the slow and cold crossing (``vetstage:review:subadc_to_dac``).
+     - The ``offset`` bench prints the decision time for 1 mV past the trip point, and a goal holds it to 15 ns at tt, ss and ff on the comparator's schematic. It is 11.2 ns at the slow and cold crossing (doc/comparator.md). ``power`` on ``stage`` derives X from the fifteen decisions through the testbench's DES with its 10 ns, at tt, ss and ff and at the slow and cold crossing, with inputs on both sides of every threshold's neighbours, and counts wrong decisions and the margin to PHI2 (doc/stage.md). It runs the comparator's schematic until ``subadc`` is laid out, so the extracted D is still open (``vetstage:review:subadc_to_dac``).
    * - 3
      - The input common mode is not specified. A sensor at 1.0 V moves the summing node down by 76 mV, which at ss and −40 °C leaves the tail of the plan's amplifier almost no headroom.
      - serious
@@ -169,3 +169,41 @@ Review of the row 6 method and the budgets
      - major
      - A ``startup`` bench per corner from the plain operating point, with a conversion limit and a goal on the common-mode step, also at the slow and cold crossing. The steady-state values are derived per corner and sample.
      - The ``startup`` bench and its stretch row in ``signoff run`` (at rest after 18 conversions at tt, ss and ff), its run at the slow and cold crossing in ``make crossings`` (at rest after 19), and ``tests/test_startup.py``. ``settle`` and ``power`` derive their start from the run's own operating point, so each corner and sample gets its own.
+
+Review of the stage split
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Rows 2 and 4 held on ``mdac`` and compared with ``stage`` only at tt would never hold the binding rows on the whole stage at ss and ff, where the wiring between the blocks and the sub-ADC's load on the clock buffers matter most.
+     - serious
+     - Rows 2, 3 and 4 and the PSRR stay on ``stage`` at tt, ss and ff. The same decks run on ``mdac`` for the stretch variants, mismatch samples and faults, and the equivalence compares the two cells at every corner, ``noise`` included.
+     - ``settle``, ``noise``, ``psrr`` and ``power`` on ``stage`` and ``settle_mdac``, ``noise_mdac``, ``psrr_mdac`` on ``mdac`` at tt, ss and ff in ``signoff run``, and ``make equivalence`` in CI (at commit 7fe936b the settling errors differ by at most 0.000035 points and the noise by at most 0.09 %). ``tests/test_equivalence.py`` plants differences just inside and past each bound in both directions and wrong pairings of corner and cell.
+   * - 22
+     - Holding the gain error of ``settle`` to 0.002 % between the cells would fail an intact stage, because that figure moves by up to 0.010 % with the integration settings and the step history.
+     - major
+     - The gain and the weights are compared from the ``.ac`` weight run, which has no step history. The settling error keeps its 0.001 % bound.
+     - ``make equivalence`` compares the ``.ac`` gain and every element's weight of mismatch samples 1 and 2 (``weights_stage`` on ``stage``, ``sndr`` on ``mdac``) within 0.2 of the element deviation sigma, and never the gain of ``settle``. ``tests/test_equivalence.py`` holds the bound just inside and past in both directions, with the worst element picked in both orders.
+   * - 23
+     - With ideal sources at the inputs the comparators' load and kickback land on ideal nodes, so the equivalence is blind to them, and no bench measured the order of the summing-node switch opening and the comparators firing.
+     - major
+     - Every bench that drives the stage's inputs does so through 1 kΩ a side. ``power`` on ``stage`` measures the edge order with a goal of at least 0 ns at every corner, and once at the slow and cold crossing.
+     - ``cells.source()`` in every stage and ``mdac`` testbench, the stretch row ``edge_order`` of ``power`` in ``signoff run`` (0.17 ns to 0.27 ns at tt, ss and ff at commit 7fe936b), its run at the slow and cold crossing in ``make crossings``, and ``tests/test_power.py`` with two tails at unequal delays in both orders and a late switch gate either side of 0 ns.
+   * - 24
+     - A bench without real decisions would let a swapped or late decision pass where the residue still fits the output range, and the shared clock generator adds a logic path that no bench timed.
+     - major
+     - ``power`` uses inputs half a threshold step from the thresholds, counts the decisions that disagree with the stimulus and prints the time from the last X edge to PHI2. ``subadc`` measures the row's decision time from PHI1E to the slowest D at 1 mV past its trip point.
+     - The stretch rows ``decisions`` (none at tt, ss and ff) and ``select_margin`` (11.9 ns to 12.2 ns) of ``power`` and ``row_decision_time`` of ``subadc`` (4.2 ns to 4.8 ns) in ``signoff run`` at commit 7fe936b; ``tests/test_power.py`` with a planted swap of D13 and D14 and a late DES, and ``tests/test_subadc.py`` with two slow comparators in both orders. The row's decision time misses its 15 ns at the slow and cold crossing (20.5 ns, comparator 8), which ``signoff/pending`` lists. The shared clock generator is not built yet; each comparator keeps its own window latch.
+   * - 25
+     - The budget left out ``track`` on ``stage`` and ran the mismatch samples of ``power`` on the flat stage, and the 100 µA aim could not be met with the first row.
+     - minor
+     - ``track`` is counted, the mismatch samples of ``power`` and ``psrr`` run on ``mdac`` with the sub-ADC's allowance, and the shared clock generator must bring the sub-ADC to 27 µA.
+     - ``supply_current_mismatch`` and ``psrr_mismatch`` on ``mdac`` in ``signoff run``, the CI time in each closing note, and row 3 on the whole stage (90.1 µA to 94.1 µA on the schematics at commit 7fe936b). ``track`` and the shared clock generator are not built yet (``signoff/pending``).

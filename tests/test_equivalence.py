@@ -204,26 +204,26 @@ def test_a_noise_mdac_run_on_stage_fails(runs):
         compare(runs)
 
 
-def test_swapped_corners_fail(runs):
-    (runs / "settle" / "ss").rename(runs / "settle" / "spare")
-    (runs / "settle" / "ff").rename(runs / "settle" / "ss")
-    (runs / "settle" / "spare").rename(runs / "settle" / "ff")
-    with pytest.raises(equivalence.EquivalenceError, match=r"ran at ff, 1\.98 V, -40 C, res low, cap low, not at corner ss"):
-        compare(runs)
+def swap(first, second):
+    spare = first.with_name("spare")
+    first.rename(spare)
+    second.rename(first)
+    spare.rename(second)
 
 
-def test_a_log_of_another_corner_fails(runs):
-    shutil.copy(runs / "noise_mdac" / "tt" / "run.log", runs / "noise_mdac" / "ss" / "run.log")
-    with pytest.raises(equivalence.EquivalenceError, match=r"run\.log ran at tt, 1\.8 V, 27 C, not at corner ss"):
-        compare(runs)
-
-
-def test_swapped_weight_corners_fail(runs):
-    folder = runs / "weights_stage"
-    (folder / "tt_sample_1").rename(folder / "spare")
-    (folder / "ss_sample_1").rename(folder / "tt_sample_1")
-    (folder / "spare").rename(folder / "ss_sample_1")
-    with pytest.raises(equivalence.EquivalenceError, match="measured at corner ss, not tt"):
+@pytest.mark.parametrize("change, message", [
+    (lambda runs: swap(runs / "settle" / "ss", runs / "settle" / "ff"),
+     r"ran at ff, 1\.98 V, -40 C, res low, cap low, not at corner ss"),
+    (lambda runs: shutil.copy(runs / "noise_mdac" / "tt" / "run.log", runs / "noise_mdac" / "ss" / "run.log"),
+     r"run\.log ran at tt, 1\.8 V, 27 C, not at corner ss"),
+    (lambda runs: swap(runs / "weights_stage" / "tt_sample_1", runs / "weights_stage" / "ss_sample_1"),
+     "measured at corner ss, not tt"),
+    (lambda runs: shutil.copy(runs / "sndr" / "tt_sample_1" / "cells.spice", runs / "weights_stage" / "tt_sample_1" / "cells.spice"),
+     r"cells\.spice places mdac, but weights_stage must run on stage"),
+], ids=["swapped corners", "log of another corner", "swapped weight corners", "weights from the mdac netlist"])
+def test_runs_paired_wrongly_fail(runs, change, message):
+    change(runs)
+    with pytest.raises(equivalence.EquivalenceError, match=message):
         compare(runs)
 
 
@@ -231,12 +231,6 @@ def test_swapped_weight_corners_fail(runs):
 def test_weights_of_the_wrong_cell_fail(runs, bench, cell):
     change_weights(runs, bench, "ff", 2, lambda data: data.update(cell=cell))
     with pytest.raises(equivalence.EquivalenceError, match=f"places {cell}, but {bench} must run on"):
-        compare(runs)
-
-
-def test_weights_from_the_netlist_of_mdac_fail(runs):
-    shutil.copy(runs / "sndr" / "tt_sample_1" / "cells.spice", runs / "weights_stage" / "tt_sample_1" / "cells.spice")
-    with pytest.raises(equivalence.EquivalenceError, match=r"cells\.spice places mdac, but weights_stage must run on stage"):
         compare(runs)
 
 
@@ -297,22 +291,18 @@ def test_missing_runs_folder_fails(tmp_path):
         compare(tmp_path / "spec")
 
 
-def test_a_stage_run_without_its_partner_fails(runs):
-    shutil.rmtree(runs / "settle_mdac" / "ss")
-    with pytest.raises(equivalence.EquivalenceError, match="settle_mdac has no run at ss .*so the settle run there has no partner"):
-        compare(runs)
-
-
-def test_an_mdac_run_without_its_partner_fails(runs):
-    shutil.rmtree(runs / "noise" / "ff")
-    with pytest.raises(equivalence.EquivalenceError, match="noise has no run at ff .*so the noise_mdac run there has no partner"):
-        compare(runs)
-
-
-def test_a_corner_with_neither_run_fails(runs):
-    shutil.rmtree(runs / "settle" / "tt")
-    shutil.rmtree(runs / "settle_mdac" / "tt")
-    with pytest.raises(equivalence.EquivalenceError, match=r"settle has no run at tt \(.*not found\)$"):
+@pytest.mark.parametrize("removed, message", [
+    (["settle_mdac/ss"], "settle_mdac has no run at ss .*so the settle run there has no partner"),
+    (["noise/ff"], "noise has no run at ff .*so the noise_mdac run there has no partner"),
+    (["settle/tt", "settle_mdac/tt"], r"settle has no run at tt \(.*not found\)$"),
+    (["weights_stage/ff_sample_2"], "weights_stage has no weights at ff sample 2 .*so the sndr run there has no partner"),
+    (["sndr/tt_sample_2/weights.json"], "sndr has no weights at tt sample 2 .*so the weights_stage run there has no partner"),
+], ids=["stage run alone", "mdac run alone", "neither run", "stage sample alone", "mdac sample alone"])
+def test_a_run_without_its_partner_fails(runs, removed, message):
+    for name in removed:
+        path = runs / name
+        shutil.rmtree(path) if path.is_dir() else path.unlink()
+    with pytest.raises(equivalence.EquivalenceError, match=message):
         compare(runs)
 
 
@@ -322,17 +312,6 @@ def test_a_run_missing_a_file_fails(runs, name):
     with pytest.raises(equivalence.EquivalenceError, match=f"{name} not found"):
         compare(runs)
 
-
-def test_a_missing_stage_sample_fails(runs):
-    shutil.rmtree(runs / "weights_stage" / "ff_sample_2")
-    with pytest.raises(equivalence.EquivalenceError, match="weights_stage has no weights at ff sample 2 .*so the sndr run there has no partner"):
-        compare(runs)
-
-
-def test_a_missing_mdac_sample_fails(runs):
-    (runs / "sndr" / "tt_sample_2" / "weights.json").unlink()
-    with pytest.raises(equivalence.EquivalenceError, match="sndr has no weights at tt sample 2 .*so the weights_stage run there has no partner"):
-        compare(runs)
 
 
 def test_a_stage_sample_beyond_those_named_fails(runs):

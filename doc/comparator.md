@@ -1,6 +1,6 @@
 # Comparators
 
-The sub-ADC of the stage has 15 comparators, one at each threshold t_k = (k − 8)·125 mV for k = 1 to 15. Each is a StrongARM latch behind two small MIM capacitors a side, followed by a set-reset latch that holds the decision. The capacitors subtract the threshold, so every comparator decides at the same common mode, and the outermost ones (k = 1 and 15) work like the middle one. Row 5 of the specification holds the offset sigma to at most 8 mV over 40 mismatch samples at tt, ss and ff, judged on the comparator cell. `signoff run` measures it on the extracted layout. The threshold ladder is sized, and the `subadc` bench runs the row of fifteen extracted comparators on it, but the two are not in the stage schematic yet (see below).
+The sub-ADC of the stage has 15 comparators, one at each threshold t_k = (k − 8)·125 mV for k = 1 to 15. Each is a StrongARM latch behind two small MIM capacitors a side, followed by a set-reset latch that holds the decision. The capacitors subtract the threshold, so every comparator decides at the same common mode, and the outermost ones (k = 1 and 15) work like the middle one. Row 5 of the specification holds the offset sigma to at most 8 mV over 40 mismatch samples at tt, ss and ff, judged on the comparator cell. `signoff run` measures it on the extracted layout. The threshold ladder and the row of fifteen comparators form the cell `subadc`, which the whole stage places beside the MDAC (see below and doc/stage.md).
 
 ## Circuit
 
@@ -40,7 +40,7 @@ For a given offset the threshold capacitance is least at α = 1/2, and a little 
 | ss | 16.3 fF | 0.606 | 117 µA | 10.5 /V | 0.753 V | 7.87 | 2.96 mV | 0.84 mV | 0.76 mV | 5.23 mV |
 | ff | 15.2 fF | 0.620 | 249 µA | 10.0 /V | 0.741 V | 7.41 | 2.96 mV | 0.89 mV | 0.80 mV | 5.16 mV |
 
-The sized comparator has an input pair of 10/0.5 µm (four fingers a side), latch devices of 2/0.5 µm (nfet) and 4/0.5 µm (pfet), a tail of 1.5/1 µm, and two threshold units of 2.5 µm a side (28.1 fF). These come from build/sizing/report.md at commit 5757598. The tail was 0.5/1 µm until the extracted cell took 14.6 ns to decide at ss, against 6.7 ns on the schematic, because of the wiring on x, y, p, q and D. Fifteen comparators add 0.42 pF to each input of the stage, which is not in the stage yet.
+The sized comparator has an input pair of 10/0.5 µm (four fingers a side), latch devices of 2/0.5 µm (nfet) and 4/0.5 µm (pfet), a tail of 1.5/1 µm, and two threshold units of 2.5 µm a side (28.1 fF). These come from build/sizing/report.md at commit 5757598. The tail was 0.5/1 µm until the extracted cell took 14.6 ns to decide at ss, against 6.7 ns on the schematic, because of the wiring on x, y, p, q and D. Fifteen comparators add 0.42 pF to each input of the stage.
 
 The first version of the rule took Cgate as Cox·W·L and G as a constant 3. It predicted 5.98 mV for the comparator it sized (an 8.8/0.5 µm pair, 59 fF a side), and `signoff run` at commit aae3497 measured 2.95 mV, 2.95 mV and 3.00 mV at tt, ss and ff, half of it. On that comparator the latch inputs moved by 0.85 of the input, against the 0.61 the rule had assumed, and with the tail's real current the pair's gm/ID is about 13 /V, not the 6 /V behind G = 3. Both errors pointed the same way, so the rule was mended before the circuit was touched. On the comparator of commit 26e6960 (a 7.1/0.5 µm pair) the mended rule predicted 5.88 mV at tt and the bench measured 4.77 mV. The remaining gap is in two places: α measured 0.70 at tt against the 0.62 predicted (ngspice on that cell, ±10 mV at the input), and the fitted A gives that pair 3.51 mV where the kit's own formula gives 2.87 mV.
 
@@ -162,18 +162,33 @@ The thresholds come from 32 res_high_po_0p35 segments between VREFP and VREFN. C
 | ff | 853 Ω | 853 Ω/µm | 3922 Ω | 7.97 µA | 31.4 kΩ |
 | slow and cold | 933 Ω | 935 Ω/µm | 4299 Ω | 7.27 µA | 34.4 kΩ |
 
-The `subadc` testbench (`xschem/tb_comparator_subadc.sch`) places fifteen copies of the comparator cell on that ladder, with the outermost as the DUT, and runs two warm-up and eight measured conversions with ideal clocks. Each input lies half a threshold step (62.5 mV) from its nearest thresholds, at ±7.5, ±3.5, ±0.5 and ±5.5 steps in alternating sign, so every bottom plate swings far when it returns to its tap. It prints:
+The cell `subadc` holds that ladder and the fifteen comparators, comparator k deciding D(k−1), and takes its five clocks from the MDAC's buffers inside `stage`. Each comparator keeps its own window latch, and the row's one clock generator comes with the sub-ADC's layout. The `subadc` testbench (`xschem/tb_subadc_subadc.sch`) runs the cell with ideal clocks, from the end of a phase 2, over two warm-up and eight measured conversions. Each input lies half a threshold step (62.5 mV) from its nearest thresholds, at ±7.5, ±3.5, ±0.5 and ±5.5 steps in alternating sign, so every bottom plate swings far when it returns to its tap. It prints:
 
-- `comparators_ua`, the row's average current from VDD, and `clocks_ua`, the charge that the five clock sources deliver into the comparators' gates and clock wiring, which the stage's buffers will draw from VDD. Their sum is `row_ua`.
+- `comparators_ua`, the row's average current from VDD, and `clocks_ua`, the charge that the five clock sources deliver into the comparators' gates and clock wiring, which the stage's buffers draw from VDD. Their sum is `row_ua`.
 - `ladder_ua` and `ladder_return_ua`, out of VREFP and into VREFN, which differ by the charge that the bottom plates take from the taps, and `vcm_ua`. `subadc_ua` adds them all by magnitude, as the `power` bench counts its sources.
 - `tap_error_mv`, the largest change of a used tap from its value at the operating point when PHI2 falls, which is when the threshold capacitors keep it, and `tap_dc_error_mv`, the largest tap error at the operating point against the ideal division.
 - `decision_errors`, the number of wrong decisions in the middle of each phase 2.
+- `row_decision_ns`, the row's decision time: from PHI1E at the cell's port falling through half the supply to the slowest D, 1 mV past each comparator's own trip point. The trip points differ by a few millivolts without mismatch, so the bench first finds the trip points of comparators 1, 8 and 15 by a binary search over ±20 mV (ten one-conversion runs each, 0.04 mV left), then times each 1 mV past it and prints each one's figure and the slowest. Comparators 1 and 15 are the ends of the row and 8 sits on the ladder's middle tap, where the source resistance is largest. A trip point at the bracket's edge prints an `Error:` line and no figure.
 
-`tests/test_subadc.py` runs the bench on the stand-in comparator: no errors and no tap change unloaded, tap errors from steady tap currents against a nodal analysis of the ladder (for two unequal loads in both orders), decision errors with offsets of ±60 mV (none) and ±70 mV (seven, one per input that has a threshold on that side), and the clock charge of known capacitors against C·V·f.
+`tests/test_subadc.py` runs the bench on a stand-in `subadc` of ideal resistors and ideal comparators with known offsets and delays: no errors and no tap change unloaded, tap errors from steady tap currents against a nodal analysis of the ladder (for two unequal loads in both orders), decision errors with offsets of ±60 mV (none) and ±70 mV (seven), the clock charge of known capacitors against C·V·f, trip points at ±19.9 mV found and at ±20.1 mV refused, and the decision time of two slow comparators in both orders against RC·ln 2. A ladder whose taps do not give the comparators' thresholds, and a comparator count other than the sizing's, are refused when the testbench is emitted.
 
-`signoff sim signoff/stage.toml subadc` on the extracted comparator, at commit 26056e1:
+In `signoff run` the cell runs on its schematic, with the comparator's schematic inside it, because `subadc` has no layout yet (`signoff run signoff/stage.toml` at commit 7fe936b):
 
 | Figure | tt | ss | ff |
+|---|---|---|---|
+| Row from VDD | 3.91 µA | 3.65 µA | 4.27 µA |
+| Row's clock charge | 2.59 µA | 4.24 µA | 2.78 µA |
+| Ladder out of VREFP, into VREFN | 6.77 µA, 7.16 µA | 5.95 µA, 6.39 µA | 7.88 µA, 8.22 µA |
+| `subadc_ua` (goal at most 36 µA) | 20.4 µA | 20.2 µA | 23.1 µA |
+| Tap error when PHI2 falls (goal at most 2 mV) | 0.0041 mV | 0.028 mV | 0.007 mV |
+| Wrong decisions (goal none) | 0 | 0 | 0 |
+| Trip points of comparators 1, 8 and 15 | −4.28, −0.02, +4.28 mV | −1.62, −0.02, +1.58 mV | −4.20, −0.02, +4.20 mV |
+| Decision time of comparators 1, 8 and 15 | 3.93, 4.19, 3.88 ns | 4.46, 4.76, 4.45 ns | 3.44, 4.59, 4.58 ns |
+| Row decision time (goal at most 15 ns) | 4.19 ns | 4.76 ns | 4.59 ns |
+
+The same bench on fifteen extracted comparators, when it still placed them itself, gave the figures below (`signoff sim signoff/stage.toml subadc` at commit 26056e1). The extracted row draws 15.3 µA to 18.9 µA against 6.5 µA to 7.9 µA on the schematic, because about 160 fF of a comparator's clock charge is extracted wiring, and the extracted comparator decides in 7.3 ns to 8.5 ns at 1 mV against 4 ns to 5 ns on the schematic. So the schematic row above understates both, until `subadc` is laid out and signed off on its extraction.
+
+| Figure, extracted comparators | tt | ss | ff |
 |---|---|---|---|
 | Row from VDD | 8.62 µA | 8.02 µA | 9.27 µA |
 | Row's clock charge | 8.45 µA | 7.27 µA | 9.61 µA |
@@ -182,9 +197,8 @@ The `subadc` testbench (`xschem/tb_comparator_subadc.sch`) places fifteen copies
 | Tap error when PHI2 falls (goal at most 2 mV) | 0.072 mV | 0.355 mV | 0.012 mV |
 | Wrong decisions (goal none) | 0 | 0 | 0 |
 
-The three runs took 6.5 core-minutes. The row draws 15.3 µA to 18.9 µA, against the 5 µA that the plan first gave it, and half of that is the charge that the clocks put into the comparators, about 160 fF a comparator. On the schematic the whole row draws about 6.5 µA (see the crossings above), so most of the charge is in the extracted wiring. The row's allowance in spec/stage.toml is therefore 20 µA, and the `power` bench adds that allowance and twice the ladder's aim (36 µA in all) in place of the plan's 15 µA. The goal `subadc_current` holds the measured `subadc_ua` to the same 36 µA at every corner, and a test holds the goal and the bench's allowance equal.
+The row's allowance in spec/stage.toml is therefore 20 µA, and `power_mdac` adds that allowance and twice the ladder's aim (36 µA in all) for its mismatch samples. The goal `subadc_current` holds the measured `subadc_ua` to the same 36 µA at every corner, and a test holds the goal and the bench's allowance equal.
 
-### Why the row is not in the stage schematic
+### The row inside the stage
 
-With the ladder and the fifteen comparators in the stage, one `power` run at tt took 111.8 s instead of 28.4 s on one core of an idle machine, and one `settle` run 86.1 s instead of 24.7 s. The iterations grew by a third, and each iteration cost 2.5 times as much, because the row holds about 770 devices beside the stage's 540. The stage's transients (`startup`, `power`, `settle`), its `.ac` runs (`sndr`, `noise`, `psrr`) and `make weights` took about 58 of CI's 81 core-minutes at commit 1d72656, so the row in the stage would take CI to about 200 core-minutes, far over its 120. Until the stage's benches are planned for that cost, the row is measured on its own and enters the stage's current as the allowance above. The stage's input does not carry the 0.42 pF of threshold capacitors a side, and D[14:0] does not leave the stage.
-
+`stage` places `subadc` beside `mdac`, so the row's threshold capacitors load the input source (1 kΩ a side in every testbench) and its clock gates load the MDAC's buffers. The `power` bench of the whole stage runs the row with the MDAC and a DES in the testbench, and counts the wrong decisions, the select margin and the edge order (doc/stage.md). Bringing the row in was held back at first because a flat stage costs several times as much per transient: one `power` run at tt took 68 s of one core on `stage` against 16 s on `mdac`, and one `settle` run about 50 s against 12 s (doc/stage.md gives every bench). The stage therefore runs only the binding rows at the three corners, and everything that repeats a bench runs on `mdac`, with `vetstage equivalence` holding the two cells to the same figures.

@@ -1,8 +1,8 @@
 # Stage
 
-The stage is the MDAC of the first pipeline stage without its sub-ADC. Each side has sixteen DAC units and four CF units of cap_mim_m3_1 in `capdac`, all with their top plates on the summing node, and `resamp` amplifies the residue. In the track phase every bottom plate follows its input through a transmission gate while the summing nodes sit at VCMI. In the amplify phase each bottom plate goes to VREFP or VREFN by its select, and CF closes the loop. The residue is VOUTP − VOUTN = gA (Vin − Σ Δ_i x_i) with x_i = +1/2 when X_i is high, Δ_i = 2 C_i / Σ C_j and gA = Ceq/CF = 4.
+The stage is the first pipeline stage: the MDAC and its sub-ADC. Each side of the MDAC has sixteen DAC units and four CF units of cap_mim_m3_1 in `capdac`, all with their top plates on the summing node, and `resamp` amplifies the residue. In the track phase every bottom plate follows its input through a transmission gate while the summing nodes sit at VCMI. In the amplify phase each bottom plate goes to VREFP or VREFN by its select, and CF closes the loop. The residue is VOUTP − VOUTN = gA (Vin − Σ Δ_i x_i) with x_i = +1/2 when X_i is high, Δ_i = 2 C_i / Σ C_j and gA = Ceq/CF = 4. The sub-ADC's fifteen comparators decide on the same input when PHI1E falls, and a DES outside the stage turns their decisions D[14:0] and a PN bit into the selects X[15:0].
 
-The stage is drawn by `vetstage emit` from the sizing result (`xschem/stage.sch`, `xschem/capdac.sch`). Neither cell is laid out yet, so every figure below is from the schematic.
+`vetstage emit` draws three cells from the sizing result. `mdac` holds `capdac`, the switches, the select logic, the clock buffers and `resamp`. `subadc` holds the 32-segment threshold ladder and the fifteen comparators (doc/comparator.md). `stage` places the two side by side, joins their inputs, references and supplies, and clocks the row from the MDAC's buffered clocks, so the row's clock charge is drawn from the stage's VDD. None of the three is laid out yet, so every figure below is from their schematics, with `resamp`, `capdac` and the comparator as schematics too.
 
 ## Ports
 
@@ -10,15 +10,16 @@ The stage is drawn by `vetstage emit` from the sizing result (`xschem/stage.sch`
 |---|---|---|
 | VINP, VINN | in | differential input, common mode 0.9 V ± 0.1 V |
 | VOUTP, VOUTN | out | residue |
-| VREFP, VREFN | in | DAC references, 1.4 V and 0.4 V |
-| VCM | in | output common mode, 0.9 V |
+| VREFP, VREFN | in | DAC references and ladder ends, 1.4 V and 0.4 V |
+| VCM | in | output common mode and the comparators' latch-input reset, 0.9 V |
 | VCMI | in | amplifier input common mode, chosen by the sizing (0.80 V) |
 | IBIAS | in | 5 µA into resamp's bias diode |
 | PHI1, PHI1E, PHI2 | in | non-overlapping clocks, active high |
 | X0 to X15 | in | DAC selects from the DES, high for +1/2 |
+| D0 to D14 | out | comparator decisions, D(k−1) high when the input lies above (k − 8)·125 mV |
 | VDD, VSS | supply | 1.8 V and ground |
 
-The comparator outputs D[14:0] and the threshold ladder come with the sub-ADC. `capdac` has a VSS port that no schematic device uses, because its layout will carry a ring of dummy units on VSS whose coupling to the plates must reach the stage's ground.
+`mdac` has the same ports less D0 to D14, and brings out its buffered clocks PHI1D, PHI1B, PHI1ED, PHI2D and PHI2B, which `stage` wires to the sub-ADC's PHI1, PHI1B, PHI1E, PHI2 and PHI2B. `capdac` has a VSS port that no schematic device uses, because its layout carries a ring of dummy units on VSS whose coupling to the plates must reach the stage's ground.
 
 ## Switches and select logic
 
@@ -30,7 +31,7 @@ CF is tied to the opposite output, with no switch in series. In phase 1 it is re
 
 ## Clock buffers
 
-The three clock inputs enter through the stage's own inverter chains, which make phi1d, phi1b, phi1ed, phi1eb, phi2d and phi2b. Every switch gate is therefore driven from the stage's VDD, and its charge is drawn from the stage's supply. The buffered true clocks are not named phi1 and phi2, because SPICE ignores case and those names would join the input ports. The sizes are in spec/stage.toml under `[cells.clock_buffer]`. At ss, −40 °C and 1.62 V every buffered clock rises and falls (10 % to 90 %) within 0.6 ns, and phi1ed falls 5.20 ns before phi1d (an ngspice run of the settle deck with edge measurements added, on the current schematic).
+The three clock inputs enter through the MDAC's own inverter chains, which make PHI1D, PHI1B, PHI1ED, phi1eb, PHI2D and PHI2B. Every switch gate of the stage, the comparators' included, is therefore driven from the stage's VDD, and its charge is drawn from the stage's supply. The buffered true clocks are not named phi1 and phi2, because SPICE ignores case and those names would join the input ports. The sizes are in spec/stage.toml under `[cells.clock_buffer]`. The sub-ADC adds the gates of fifteen comparators to PHI1D, PHI1B, PHI1ED, PHI2D and PHI2B, and the chains were not resized for it. With the row on them, at ss, −40 °C and 1.62 V, every buffered clock still rises and falls (10 % to 90 %) within 0.6 ns, the slowest being PHI1D rising in 0.59 ns (an ngspice run of the stage's settle deck at that crossing with edge measurements added, at commit 0cd394c).
 
 ## Input common mode
 
@@ -38,7 +39,7 @@ The differential input is specified at a common mode of 0.9 V ± 0.1 V. The samp
 
 ## Timing after PHI1E falls
 
-The selects X are due 25 ns after PHI1E falls. Of that time the comparator gets 15 ns from the falling edge to a settled latch output at ss, −40 °C and 1.62 V, and the DES with the select drivers gets 10 ns. A bench that derives X from the extracted D outputs through a DES model with that delay waits for the sub-ADC.
+The selects X are due 25 ns after PHI1E falls. Of that time the comparator gets 15 ns from the falling edge to a settled latch output, and the DES with the select drivers gets 10 ns. The `power` bench of the whole stage runs that chain closed (below) and prints two timing figures. `select_margin_ns` is the time from the last X edge of a conversion to PHI2 rising, and `edge_order_ns` the time from the summing-node switch gate (PHI1ED) falling through half the supply to the first comparator tail turning on. The second must stay positive, because a comparator that fires while the MDAC still samples kicks its charge into the sampled input (finding 23 of the review of the stage split). The bench takes the earliest of the fifteen tails in every conversion, which bounds the farthest one.
 
 ## Settling (row 2)
 
@@ -48,18 +49,19 @@ The run fails with an `Error:` line when the 2 µs value is more than 1 % from g
 
 ### Results
 
-`signoff run signoff/stage.toml` runs `settle` at tt, ss and ff on the schematic, because the stage has no layout yet. Row 2 stays on the pending list until the extracted stage meets it.
+`signoff run signoff/stage.toml` runs `settle` on `stage` at tt, ss and ff for row 2, and the same deck on `mdac` (`settle_mdac`) with the stretch variants, on the schematics, because neither cell has a layout yet. Row 2 stays on the pending list until the extracted stage meets it.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Settling error (row 2, at most 0.05 %) | 0.00035 % | 0.0065 % | 0.000035 % |
-| Settling error with the input common mode at 0.8 V | 0.00018 % | 0.0049 % | 0.000045 % |
-| Settling error with the input common mode at 1.0 V | 0.00097 % | 0.0102 % | 0.000045 % |
-| Settling error for a residue of 0.15 V (ss only) | | 0.00047 % | |
-| Gain error of the 2 µs value against gA (Vin − Σ Δ_i x_i) | −0.052 % | −0.061 % | −0.063 % |
-| Lowest and highest output | 0.486 V, 1.362 V | 0.481 V, 1.356 V | 0.487 V, 1.365 V |
+| Settling error on `stage` (row 2, at most 0.05 %) | 0.000345 % | 0.006595 % | 0.00006 % |
+| Settling error on `mdac` | 0.00035 % | 0.00663 % | 0.00006 % |
+| `mdac`, input common mode at 0.8 V | 0.000175 % | 0.0050 % | 0.00011 % |
+| `mdac`, input common mode at 1.0 V | 0.00102 % | 0.0112 % | 0.00004 % |
+| `mdac`, residue of 0.15 V (ss only) | | 0.00042 % | |
+| Gain error of the 2 µs value on `stage` against gA (Vin − Σ Δ_i x_i) | −0.047 % | −0.063 % | −0.038 % |
+| Lowest and highest output on `stage` | 0.485 V, 1.362 V | 0.481 V, 1.357 V | 0.484 V, 1.366 V |
 
-These are from `signoff run signoff/stage.toml` at commit aae3497. The integration settings of the transient benches are described under "Transient accuracy" below.
+These are from `signoff run signoff/stage.toml` at commit 7fe936b. The integration settings of the transient benches are described under "Transient accuracy" below. Every bench that drives the inputs now does so through 1 kΩ a side. The MDAC's settling error at ss was 0.006645 % from ideal sources at commit 1b4626a and is 0.00663 % through 1 kΩ, so the source resistance barely moves it.
 
 The input common-mode rows and the small residue are stretch rows of our own, each held by a goal at the row 2 limit (`signoff/stage.toml`). The sizing predicted 0.0005 %, 0.0053 % and 0.00002 % for the schematic at the three corners (build/sizing/report.md), so the model is within a factor of 1.3 at ss, where the row is decided.
 
@@ -132,7 +134,41 @@ These are from `signoff run signoff/stage.toml` at commit 575add9 on the schemat
 
 ## Supply current (row 3)
 
-The `power` testbench (`xschem/tb_stage_power.sch`) starts resamp's CMFB in its switched steady state, runs four conversions, then eight measured conversions of a full-scale sine sampled at sin(2π(k + ½)/8), that is ±0.383 V and ±0.924 V differential. An ideal sub-ADC sets the selects of each conversion from the thresholds (k − 8)·125 mV, and the sixteenth unit carries a PN that alternates from +½. Each source's average current is taken over exactly eight periods, from the middle of one gap to the middle of another, so every clock edge counts once. IBIAS has a supply of its own, so its 5 µA is not counted in VDD's figure. The clocks enter through the stage's buffers, so every switch gate's charge is drawn from VDD (finding 13 of the review of the stage plan). A source that sinks current on average (VREFN) counts by its magnitude, because its buffer must carry it. The comparators and the ladder are not in the stage schematic, so the row's allowance and twice the ladder's aim (36 µA) are added to the total, which the `subadc` bench holds the extracted row and the sized ladder to (doc/comparator.md). The run fails when an output leaves 0.4 V to 1.4 V or the output common mode still moves by more than 1 mV per conversion. `tests/test_power.py` checks each figure on a stand-in stage with known currents, and `vetstage emit` refuses a power testbench that leaves one of the six supply ports without a measured source.
+Row 3 runs on the whole stage. The `power` testbench (`xschem/tb_stage_power.sch`) starts resamp's CMFB in its switched steady state, runs four conversions, then eight measured ones. The inputs sit half a threshold step from the nearest threshold, at ±7.5, ±6.5, ±0.5 and ±3.5 steps of 125 mV, so every comparator has at least 62.5 mV of overdrive and a wrong decision is a real fault rather than noise. They are driven through 1 kΩ per side, the sensor multiplexer's on-resistance, so the row's threshold capacitors load the source as they will in use. The fifteen comparators decide when PHI1E falls, and the testbench's DES turns D[14:0] and its PN bit into X[15:0] by equation (6) of the lead paper (section III-A). The DES is behavioural logic in the testbench and outside every cell: XSPICE bridges read the decisions at half the supply, digital gates route them, and a DAC bridge drives X with 1 ns ramps, 10 ns after the decision that moved them. The selection number S is 4 for the first four conversions and 12 for the last four, so units on both sides of the shift are used, and PN follows a fixed pattern. The deck's heading lists each conversion with its decisions, S, PN and the expected residue of ±0.25 V.
+
+Each source's average current is taken over exactly eight periods, from the middle of one gap to the middle of another, so every clock edge counts once. IBIAS has a supply of its own, so its 5 µA is not counted in VDD's figure. The clocks enter through the MDAC's buffers, which also clock the row, so every switch gate's charge is drawn from VDD (finding 13 of the review of the stage plan). A source that sinks current on average (VREFN) counts by its magnitude, because its buffer must carry it. VREFP and VREFN carry the ladder as well as the DAC.
+
+Besides the current the bench prints three figures with goals of our own. `decision_errors` counts the decisions that disagree with the stimulus, read in the middle of each phase 2 (goal: none), so a swapped or late decision fails even where the residue would still fit the output range. `select_margin_ns` and `edge_order_ns` are described under "Timing after PHI1E falls" (goals: at least 0 ns). The run fails when an output leaves 0.4 V to 1.4 V or the output common mode still moves by more than 1 mV per conversion. `tests/test_power.py` checks every figure on stand-in stages with known currents, decisions and edge times: a swap of D13 and D14 gives two wrong decisions, a DES delay that puts X after PHI2 gives a negative margin, two tails at unequal delays in either order give the earlier one, and the DES's routing for S = 1, 9 and 16 matches a hand table of equation (6). A DES given a decision count other than the comparators' is refused when the testbench is emitted, and `vetstage emit` refuses a power testbench that leaves one of the six supply ports without a measured source.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| VDD (MDAC, row and all clock buffers) | 71.58 µA | 71.07 µA | 71.75 µA |
+| IBIAS | 5.00 µA | 5.00 µA | 5.00 µA |
+| VREFP (DAC and ladder) | 7.54 µA | 6.78 µA | 8.62 µA |
+| VREFN (sinks) | 7.85 µA | 7.25 µA | 8.74 µA |
+| VCM, VCMI | below 0.002 µA | below 0.001 µA | below 0.001 µA |
+| Row 3 (at most 200 µA) | 91.97 µA | 90.10 µA | 94.11 µA |
+| Wrong decisions (goal: none) | 0 | 0 | 0 |
+| Select margin to PHI2 (goal: at least 0 ns) | 12.18 ns | 11.94 ns | 11.94 ns |
+| Edge order, PHI1ED to the first tail (goal: at least 0 ns) | 0.21 ns | 0.27 ns | 0.17 ns |
+| Lowest and highest output | 0.628 V, 1.191 V | 0.657 V, 1.215 V | 0.602 V, 1.245 V |
+
+These are from `signoff run signoff/stage.toml` at commit 7fe936b on the schematics of `stage` and of every cell in it. The select margin is the 25 ns from PHI1E to PHI2 less the comparators' decision (about 3 ns on the schematic at 62.5 mV of overdrive) and the DES's 10 ns. The edge order is small but of the right sign, because each comparator's tail gate is a NOR of PHI1ED and its window latch, so the tail cannot turn on before PHI1ED has fallen. Note that the summing-node switch is already off when its gate passes half the supply, since its source sits at VCMI (0.80 V), so the real margin is larger than the figure.
+
+### Its parts
+
+The same stage's parts, each from its own bench in the same run:
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| MDAC alone (`power_mdac` less the allowance, full-scale sine, ideal selects) | 72.99 µA | 73.07 µA | 72.46 µA |
+| Row of fifteen comparators with their clock charge (`subadc`, `row_ua`) | 6.50 µA | 7.89 µA | 7.04 µA |
+| Ladder out of VREFP and into VREFN (`subadc`) | 6.77, 7.16 µA | 5.95, 6.39 µA | 7.88, 8.22 µA |
+| Sub-ADC in all (`subadc_ua`) | 20.42 µA | 20.23 µA | 23.14 µA |
+
+The MDAC and the sub-ADC add up to 93.4 µA, 93.3 µA and 95.6 µA, a little above the whole stage's figure, because `power_mdac` runs a full-scale sine whose residues swing further than the stage's ±0.25 V. The schematic comparator draws much less than the extracted one. On the extracted comparator the row drew 15.3 µA to 18.9 µA (doc/comparator.md), about 9 µA to 11 µA more than here, so the extracted stage should come to about 100 µA to 105 µA, near the plan's aim of 100 µA and half of row 3.
+
+An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs `power_mdac` on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. That testbench is the MDAC with an ideal sub-ADC giving its selects, and it adds the sub-ADC's allowance of 36 µA (the row's 20 µA and twice the ladder's 8 µA aim, which the `subadc_current` goal holds the measured sub-ADC to). The samples draw 102.8 µA to 111.5 µA with the allowance (same run). The sizing's prediction of the MDAC's current, and how it compares with the bench, is in the table below, from the run at commit 560a780, when `power` still ran on the MDAC alone.
 
 | Source (µA) | Predicted | tt | ss | ff |
 |---|---|---|---|---|
@@ -146,8 +182,6 @@ The `power` testbench (`xschem/tb_stage_power.sch`) starts resamp's CMFB in its 
 
 The prediction is build/sizing/report.md, and the measured figures are from `signoff run signoff/stage.toml` in the CI run at commit 560a780 on the schematic. The stage's own sources measured the same at commit 575add9, when the comparators and the ladder still entered at the plan's 15 µA. The sizing predicts the ladder twice at its highest sized current (7.97 µA at ff) where the bench adds twice its 8 µA aim. The sizing takes the amplifier's branches at the corner where they are largest, with the tail mirror's loss and the first-stage loop's shift of the second stage (35.5 µA for both sides at tt instead of the nominal 40 µA). A run of the same deck at ff with resamp on a supply of its own (an ngspice run outside signoff) gave 60.6 µA for resamp and 5.6 µA for the clock buffers, select logic and select inverters. Against the same corner the sizing predicts 63.2 µA for resamp's branches and charges 10.2 µA for every clocked gate, so of the 9.4 µA gap at VDD, 4.6 µA is in the clocked gates, 2.6 µA is resamp itself at ff, and the rest is the largest corner (ss) that the prediction takes. The sizing charges each gate with its on-state capacitance through the whole supply, while a switch whose channel sits near 0.9 V forms its channel only over the top part of the swing. That estimate is an upper bound, and we keep it.
 
-An amplifier offset shifts the second stage's current (finding 12 of the review of the stage plan), so the stretch row `supply_current_mismatch` runs the same testbench on 10 fixed-seed mismatch samples at tt, with a goal at the row 3 limit. The samples draw 102.8 µA to 111.5 µA with the 36 µA allowance (commit 560a780), 81.8 µA to 90.5 µA with the plan's 15 µA (commit 575add9). Over those samples the output common mode moved by at most 0.22 mV per conversion once the measured conversions began, against the 1 mV at which the run fails.
-
 ## Small-signal testbenches
 
 The `noise`, `psrr` and `gain` testbenches hold the stage in one phase with DC clocks and linearise it. The summing nodes, resamp's CMFB hold capacitors and (in phase 2) CF touch only plates, gates and open switches, so they have no DC operating point of their own. Each summing node therefore sits behind 1 TΩ at the voltage that nulls the differential output and holds the summing-node common mode at VCMI. Both of those loops are closed at DC only (1 TΩ into 1 F), so they add nothing above a fraction of a hertz. The common-mode loop is needed because the drain junction of the open VCMI switch leaks about as much current as 1 TΩ carries, and without it the summing nodes drifted down to 0.40 V at tt. The hold capacitors keep VCM − vbref through 100 MΩ, as in amp_ac. A testbench fails with an `Error:` line when the output common mode at its operating point leaves 0.8 V to 1.0 V or the differential output exceeds 10 mV. `tests/test_small_signal.py` runs all three on a linear stand-in with known answers, including cases just past each of those limits.
@@ -160,17 +194,18 @@ The `noise` testbench runs `.noise` twice. In phase 1 (PHI1 and PHI1E high) its 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Track phase, referred to the input | 85.6 µVrms | 86.0 µVrms | 79.0 µVrms |
+| Track phase, referred to the input | 88.2 µVrms | 87.8 µVrms | 82.3 µVrms |
 | Amplify phase, over gA | 159.7 µVrms | 165.9 µVrms | 148.6 µVrms |
-| Row 4, both in power (at most 250 µVrms) | 181.2 µVrms | 186.8 µVrms | 168.3 µVrms |
+| Row 4, both in power, on `stage` (at most 250 µVrms) | 182.4 µVrms | 187.7 µVrms | 169.8 µVrms |
+| The same on `mdac` | 182.5 µVrms | 187.7 µVrms | 170.0 µVrms |
 
-These figures are from `signoff run signoff/stage.toml` on the schematic. The sizing aimed at 200 µVrms at 85 °C, and predicted 99.7 µV and 172.7 µV for the two parts there. Over 10 fixed-seed mismatch samples at tt the total moves by less than 0.4 µV (`signoff sim signoff/stage.toml noise --schematic --samples 10`).
+These figures are from `signoff run signoff/stage.toml` at commit 7fe936b on the schematics. The track part rose from 85.6 µV at tt when the inputs were driven by ideal sources to 88.2 µV through the 1 kΩ a side, whose own noise the sampling capacitors now take. The sizing aimed at 200 µVrms at 85 °C, and predicted 99.7 µV and 172.7 µV for the two parts there. Over 10 fixed-seed mismatch samples at tt the total moves by less than 0.4 µV (`signoff sim signoff/stage.toml noise --schematic --samples 10`).
 
-The track part comes out below 2kT(Ceq + CF + Cp)/Ceq², by 6 % at tt (85.6 µV against 91.3 µV) and by 7 % at ss, where the capacitors' high corner brings the formula to 92.8 µV. The formula is a law of equilibrium and holds for any resistances, so the difference lies in the kit's channel noise. A lone 17.6 µm nfet switch at VDS = 0 into 1 pF gives 59.6 µVrms at tt against the 64.4 µV of kT/C, and a pfet of the same width 55.5 µV (ngspice runs of that switch alone). Widening the input gates a hundredfold moved the track part by less than 0.2 %. We keep the formula in the sizing, which makes the track share an upper bound. With the sizing's 99.7 µV (nominal capacitors at 85 °C) in place of the measured track part, row 4 at ss would be 193.6 µV.
+From ideal sources the track part came out below 2kT(Ceq + CF + Cp)/Ceq², by 6 % at tt (85.6 µV against 91.3 µV) and by 7 % at ss, where the capacitors' high corner brings the formula to 92.8 µV. The formula is a law of equilibrium and holds for any resistances, so the difference lies in the kit's channel noise. A lone 17.6 µm nfet switch at VDS = 0 into 1 pF gives 59.6 µVrms at tt against the 64.4 µV of kT/C, and a pfet of the same width 55.5 µV (ngspice runs of that switch alone). Widening the input gates a hundredfold moved the track part by less than 0.2 %. We keep the formula in the sizing, which makes the track share an upper bound. With the sizing's 99.7 µV (nominal capacitors at 85 °C) in place of the measured track part, row 4 at ss would be 193.6 µV.
 
 ### Cross-check
 
-`make crosscheck` runs `noise` and `gain` on the stage schematic at tt and holds the sizing's predictions against them within a factor of 1.4. It fails on a planted factor of 2 either way (`tests/test_sizing.py`).
+`make crosscheck` runs `noise_mdac` and `gain` on the `mdac` schematic at tt and holds the sizing's predictions against them within a factor of 1.4. It fails on a planted factor of 2 either way (`tests/test_sizing.py`).
 
 | Figure at tt | Predicted | ngspice | Ratio |
 |---|---|---|---|
@@ -190,4 +225,4 @@ The `psrr` testbench puts 1 V at 1 kHz on VDD in the amplify phase and reads the
 |---|---|---|---|
 | PSRR at the residue (stretch, at least 50 dB) | 114.8 dB | 112.0 dB | 116.3 dB |
 
-The figures are from `signoff run signoff/stage.toml` on the schematic. Mismatch sets the real figure. Over 10 fixed-seed samples at tt the worst is 87.8 dB (the stretch row `psrr_mismatch`, with its goal at 50 dB, in the same run).
+The figures are from `signoff run signoff/stage.toml` at commit 7fe936b on the schematic of `stage`, and `psrr_mdac` gives the same to the first decimal. Mismatch sets the real figure. Over 10 fixed-seed samples of `mdac` at tt the worst is 87.8 dB (the stretch row `psrr_mismatch`, with its goal at 50 dB, in the same run).
