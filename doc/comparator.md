@@ -199,6 +199,19 @@ The same bench on fifteen extracted comparators, when it still placed them itsel
 
 The row's allowance in spec/stage.toml is therefore 20 µA, and `power_mdac` adds that allowance and twice the ladder's aim (36 µA in all) for its mismatch samples. The goal `subadc_current` holds the measured `subadc_ua` to the same 36 µA at every corner, and a test holds the goal and the bench's allowance equal.
 
+At the crossings `make crossings` runs the `subadc` bench on the sub-ADC's schematic (build/crossings/subadc.md, at commit a836a45, 6 runs of about 90 s):
+
+| Crossing | Row decision time (1, 8, 15) | Row | Ladder | `subadc_ua` | Tap error | Wrong decisions |
+|---|---|---|---|---|---|---|
+| slow and cold (ss, −40 °C, 1.62 V) | 8.09, 20.52, 8.60 ns | 6.49 µA | 7.21 µA | 21.2 µA | 1.12 mV | 0 |
+| fast and hot at low supply (ff, 85 °C, 1.62 V) | 3.54, 3.57, 3.47 ns | 6.72 µA | 6.35 µA | 19.8 µA | 0.004 mV | 0 |
+| passives high (hh) | 3.61, 3.73, 3.54 ns | 6.63 µA | 5.93 µA | 18.9 µA | 0.022 mV | 0 |
+| passives low (ll) | 4.51, 4.76, 4.56 ns | 6.43 µA | 7.94 µA | 22.7 µA | 0.003 mV | 0 |
+| resistors high, capacitors low (hl) | 4.51, 4.76, 4.56 ns | 6.32 µA | 5.96 µA | 18.6 µA | 0.003 mV | 0 |
+| resistors low, capacitors high (lh) | 3.61, 3.73, 3.54 ns | 6.74 µA | 7.91 µA | 23.0 µA | 0.004 mV | 0 |
+
+The row misses its 15 ns at the slow and cold crossing, where comparator 8 takes 20.5 ns. Its input sits at 0.9 V, where both devices of its input gates are nearly off (the same 1/2 µm gates as every comparator), and a probe of that run showed its bottom plates following the top plates down from 0.90 V to 0.72 V when the tail fires, so most of the 1 mV is lost before the latch regenerates. The outer comparators see inputs near the rails and decide in about 8 ns, and the `offset` bench, which runs comparator 15 alone, cannot see it. The miss is listed in `signoff/pending` (`vetstage:crossings:row_decision`) and belongs to the sub-ADC's next step, which redraws the comparator around the row's shared clock generator. Note that every conversion of `power` at the same crossing decided right, with 62.5 mV of overdrive.
+
 ### The row inside the stage
 
 `stage` places `subadc` beside `mdac`, so the row's threshold capacitors load the input source (1 kΩ a side in every testbench) and its clock gates load the MDAC's buffers. The `power` bench of the whole stage runs the row with the MDAC and a DES in the testbench, and counts the wrong decisions, the select margin and the edge order (doc/stage.md). Bringing the row in was held back at first because a flat stage costs several times as much per transient: one `power` run at tt took 68 s of one core on `stage` against 16 s on `mdac`, and one `settle` run about 50 s against 12 s (doc/stage.md gives every bench). The stage therefore runs only the binding rows at the three corners, and everything that repeats a bench runs on `mdac`, with `vetstage equivalence` holding the two cells to the same figures.

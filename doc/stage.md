@@ -65,19 +65,21 @@ These are from `signoff run signoff/stage.toml` at commit 7fe936b. The integrati
 
 The input common-mode rows and the small residue are stretch rows of our own, each held by a goal at the row 2 limit (`signoff/stage.toml`). The sizing predicted 0.0005 %, 0.0053 % and 0.00002 % for the schematic at the three corners (build/sizing/report.md), so the model is within a factor of 1.3 at ss, where the row is decided.
 
-The same bench ran once at the crossings, outside CI (`make crossings`, which writes build/crossings/stage.md), with the kit's model sections:
+The same bench ran once at the crossings, outside CI (`make crossings` at commit a836a45, which writes build/crossings/stage.md), on the schematic of the whole stage, with the kit's model sections:
 
 | Crossing | Case | Settling error | Gain error | Lowest and highest output |
 |---|---|---|---|---|
-| slow and cold (ss, −40 °C, 1.62 V) | plain | 0.00013 % | −0.186 % | 0.484 V, 1.360 V |
-| slow and cold | input common mode 0.8 V | 0.00003 % | −0.163 % | 0.494 V, 1.370 V |
-| slow and cold | input common mode 1.0 V | 0.0023 % | −0.207 % | 0.434 V, 1.310 V |
-| slow and cold | residue 0.15 V | below 0.00001 % | 0.034 % | 0.836 V, 1.013 V |
-| fast and hot at low supply (ff, 85 °C, 1.62 V) | plain | 0.0010 % | −0.068 % | 0.485 V, 1.360 V |
-| typical devices, passives high (hh) | plain | 0.0022 % | −0.041 % | 0.486 V, 1.362 V |
-| typical devices, passives low (ll) | plain | 0.000005 % | −0.044 % | 0.486 V, 1.364 V |
-| resistors high, capacitors low (hl) | plain | 0.000015 % | −0.044 % | 0.487 V, 1.364 V |
-| resistors low, capacitors high (lh) | plain | 0.0017 % | −0.041 % | 0.485 V, 1.362 V |
+| slow and cold (ss, −40 °C, 1.62 V) | plain | 0.00012 % | −0.209 % | 0.483 V, 1.359 V |
+| slow and cold | input common mode 0.8 V | 0.00002 % | −0.192 % | 0.492 V, 1.368 V |
+| slow and cold | input common mode 1.0 V | 0.0022 % | −0.218 % | 0.433 V, 1.310 V |
+| slow and cold | residue 0.15 V | below 0.00001 % | 0.038 % | 0.834 V, 1.011 V |
+| fast and hot at low supply (ff, 85 °C, 1.62 V) | plain | 0.0012 % | −0.074 % | 0.486 V, 1.361 V |
+| typical devices, passives high (hh) | plain | 0.0021 % | −0.045 % | 0.485 V, 1.361 V |
+| typical devices, passives low (ll) | plain | 0.000015 % | −0.057 % | 0.485 V, 1.362 V |
+| resistors high, capacitors low (hl) | plain | 0.00001 % | −0.056 % | 0.485 V, 1.362 V |
+| resistors low, capacitors high (lh) | plain | 0.0016 % | −0.052 % | 0.485 V, 1.361 V |
+
+At the slow and cold crossing the same run gives the whole stage's `power` no wrong decisions, a select margin of 6.65 ns and an edge order of 0.33 ns, and `startup` on `mdac` comes to rest after 19 conversions at 0.920 V.
 
 Every crossing holds row 2 with a wide margin. The gain error grows to about −0.2 % at the slow and cold crossing, where the high output leaves about 0.26 V across the second-stage PMOS load at 1.62 V. It stays well inside the bench's 1 %, and the estimator removes a static gain error, but it is the first figure to watch when the output range grows.
 
@@ -226,3 +228,37 @@ The `psrr` testbench puts 1 V at 1 kHz on VDD in the amplify phase and reads the
 | PSRR at the residue (stretch, at least 50 dB) | 114.8 dB | 112.0 dB | 116.3 dB |
 
 The figures are from `signoff run signoff/stage.toml` at commit 7fe936b on the schematic of `stage`, and `psrr_mdac` gives the same to the first decimal. Mismatch sets the real figure. Over 10 fixed-seed samples of `mdac` at tt the worst is 87.8 dB (the stretch row `psrr_mismatch`, with its goal at 50 dB, in the same run).
+
+## mdac against stage
+
+Rows 2, 3 and 4 and the PSRR are held on `stage` at tt, ss and ff. Everything that repeats a bench runs on `mdac`: row 6's thirty samples, the stretch variants of `settle`, the mismatch samples of `power` and `psrr`, `startup`, and the faults. The split follows the signal. In the amplify phase and in the `.ac` weight measurement the sub-ADC is not in the MDAC's signal path. It reaches the MDAC through the input nets, the supplies and references, the clock buffers, and later the layout's wiring. Its kickback comes after the summing-node switch has opened, when the sampled charge is already fixed, and the edge order of `power` holds that.
+
+`vetstage equivalence` (`make equivalence`, after `signoff run` in CI) reads the runs of the last sign-off run and fails when, at any corner, the settling error of `settle` and `settle_mdac` differs by more than 0.001 % of full scale, the noise of `noise` and `noise_mdac` by more than 2 %, or the `.ac` gain or any element's weight of mismatch samples 1 and 2 differs by more than 0.2 of the element deviation sigma between `weights_stage` (the `sndr` bench's weight measurement on `stage`, with `--weights-only`) and `sndr` on `mdac`. The gain of `settle` is not compared, because it moves with the integration history by up to 0.01 % (finding 22). Each run's cell is read from its deck or its netlist and its corner from signoff's own heading, so a run of the wrong cell or corner fails rather than compares. Its report is build/equivalence/equivalence.md.
+
+| Corner | Settling error, stage and mdac | Noise, stage and mdac | Gain and weights, samples 1 and 2 |
+|---|---|---|---|
+| tt | 0.000345 %, 0.00035 % | 182.41 µV, 182.54 µV | equal to 0.000 sigma |
+| ss | 0.006595 %, 0.00663 % | 187.67 µV, 187.71 µV | equal to 0.000 sigma |
+| ff | 0.00006 %, 0.00006 % | 169.83 µV, 169.98 µV | equal to 0.000 sigma |
+
+These are from `signoff run signoff/stage.toml` at commit 7fe936b on the schematics. On the schematics the comparison can see the sub-ADC's load on the input source and on the clock buffers, and nothing else, so the differences are small. The weights agree exactly because the `.ac` runs hold the clocks at DC and the sub-ADC draws no signal current there. It cannot see the kickback of the sampling instant, because the MDAC's charge is fixed before the comparators fire, which is what the edge order of `power` holds. The comparison earns its keep once the cells are laid out and their wiring couples.
+
+### What it costs
+
+A transient of the whole stage costs four to five times one of `mdac`, because the row adds about 770 devices to the MDAC's 540. Each figure below is the time of one run at tt on one core of an idle machine (`signoff sim signoff/stage.toml BENCH --corner tt --schematic --samples 0 -j 1` at commit 7fe936b, with the model loading), times the runs of `signoff run`. Before the split, at commit 1b4626a, the MDAC ran these benches under the name `stage`, and `power` took 18.4 s and `settle` 12.0 s a run.
+
+| Bench | Cell | Runs in `signoff run` | Seconds a run | Core-minutes |
+|---|---|---|---|---|
+| `power` | stage | 3 | 68.4 | 3.4 |
+| `settle` | stage | 3 | 51.2 | 2.6 |
+| `noise` | stage | 3 | 10.1 | 0.5 |
+| `psrr` | stage | 3 | 5.3 | 0.3 |
+| `weights_stage` | stage | 6 | 11.0 | 1.1 |
+| `power_mdac` | mdac | 10 | 15.6 | 2.6 |
+| `settle_mdac` | mdac | 10 | 11.4 | 1.9 |
+| `startup` | mdac | 3 | 38.3 | 1.9 |
+| `noise_mdac` | mdac | 3 | 3.6 | 0.2 |
+| `psrr_mdac` | mdac | 13 | 2.2 | 0.5 |
+| `subadc` | subadc | 3 | 89.2 | 4.5 |
+
+Before the split, `power` (13 runs at 18.4 s), `settle` (10 at 12.0 s), `startup`, `noise` and `psrr` on the MDAC came to about 8.6 core-minutes, and `subadc` on fifteen extracted comparators, without the trip-point search, to 6.5 core-minutes in the run at commit 560a780. The stage's own runs add about 7.9 core-minutes, and the search of the row's decision time about 3 core-minutes, against the plan's estimate of about 100 core-minutes more for a flat stage in every bench. The whole `signoff run` at commit 7fe936b took 318 s and 28.9 core-minutes (user and system time) on the idle 8-core machine.
