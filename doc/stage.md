@@ -123,7 +123,7 @@ The figures are from `signoff run signoff/stage.toml` at commit aeef2f7 and at c
 
 ### Start-up
 
-Starting in the steady state hides whether the CMFB can leave the power-up state at all (finding 20 of the review of the row 6 method). The `startup` testbench (`xschem/tb_stage_startup.sch`) therefore runs the stage from its plain operating point, with the alternating residues of `settle`, over a limit of 24 conversions. It reads the output common mode at the end of every reset and prints `startup_conversions`, the first conversion from which every step stays below 1 mV, or 25 when the common mode never comes to rest. The stretch row `startup` holds it to the limit with a goal, and `make crossings` runs it at the slow and cold crossing too. `tests/test_startup.py` checks the count on a stand-in stage with a known drift or common-mode steps, just inside and past 1 mV, with a large and a small step in either order.
+Starting in the steady state hides whether the CMFB can leave the power-up state at all (finding 20 of the review of the row 6 method). The `startup` testbench (`xschem/tb_mdac_startup.sch`) therefore runs `mdac` from its plain operating point, with the alternating residues of `settle`, over a limit of 24 conversions. It reads the output common mode at the end of every reset and prints `startup_conversions`, the first conversion from which every step stays below 1 mV, or 25 when the common mode never comes to rest. The stretch row `startup` holds it to the limit with a goal, and `make crossings` runs it at the slow and cold crossing too. `tests/test_startup.py` checks the count on a stand-in stage with a known drift or common-mode steps, just inside and past 1 mV, with a large and a small step in either order.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
