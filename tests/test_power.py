@@ -391,7 +391,7 @@ def test_missing_edges_fail(tmp_path, parameters):
 
 
 # DES by equation (6): x_i = PN for i = S, da_i for i < S and da_(i-1) for i > S, with X(i-1) = x_i
-# and D(k-1) = da_k; the high selects by hand for S at both ends and in the middle
+# and D(k-1) = da_k; a hand table of the high selects for S at both ends and in the middle
 DES_CASES = [
     # S, input in steps, PN, high X
     (1, 0.5, -1, {1, 2, 3, 4, 5, 6, 7, 8}),

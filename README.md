@@ -22,7 +22,7 @@ The flow reads like the Makefile:
 | row 6 | `vetstage sndr` | one sample's step sizes and gain of `mdac` by `.ac` and the calibrated and raw SNDR; `signoff` runs it for each corner and sample, and with `--weights-only` on `stage` for the equivalence |
 | capdac steps | `make capdac-steps` | each unit's capacitance to its summing node with its wiring in the last sign-off run's extraction of `capdac`, per group against the sizing's unit sigma, the summing nodes' wiring against the sizing's allowance, with one ngspice check (`build/steps/capdac_steps.json`) |
 | offset check | `make offset-check` | row 5's offset sigma at tt in the last sign-off run against the one that sizing rule 3 predicts (`build/sizing/offset_check.json`) |
-| weights | `make weights` | the `.ac` weights against a transient of one conversion per select pattern, at tt on one mismatch seed (`build/weights/methods.md`) |
+| weights | `make weights` | the `.ac` weights of `mdac` against a transient of one conversion per select pattern, at tt on one mismatch seed (`build/weights/methods.md`) |
 | weight spread | `make weight-spread` | the spread of the weights of the last sign-off run against the sizing's sigma (`build/weights/spread.md`) |
 | long Monte Carlo | `make mc-long` | row 5 on 400 samples per corner, and row 6 on 200 with every element's spread, outside CI (`build/mc-long/`) |
 | crossings | `make crossings` | the benches of the extracted `resamp` and `offset` of the extracted comparator, `subadc` on the sub-ADC schematic, `settle` and `startup` of the `mdac` schematic, and `power` of the `stage` schematic, at the crossings, outside CI (`build/crossings/`) |

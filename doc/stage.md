@@ -211,9 +211,11 @@ From ideal sources the track part came out below 2kT(Ceq + CF + Cp)/Ceq², by 6 
 
 | Figure at tt | Predicted | ngspice | Ratio |
 |---|---|---|---|
-| track-phase noise, 2kT(Ceq + CF + Cp)/Ceq² | 91.3 µVrms | 85.6 µVrms | 1.07 |
+| track-phase noise, 2kT(Ceq + CF + Cp)/Ceq² | 91.3 µVrms | 88.5 µVrms | 1.03 |
 | amplify-phase noise over gA | 158.1 µVrms | 159.7 µVrms | 0.99 |
 | closed-loop gain error against Ceq/CF | −0.0390 % | −0.0443 % | 0.88 |
+
+These are from the CI run at commit aed9473 on the `mdac` schematic, with the inputs through 1 kΩ a side.
 
 ## Gain error
 
