@@ -210,7 +210,7 @@ At the crossings `make crossings` runs the `subadc` bench on the sub-ADC's schem
 | resistors high, capacitors low (hl) | 4.51, 4.76, 4.56 ns | 6.32 µA | 5.96 µA | 18.6 µA | 0.003 mV | 0 |
 | resistors low, capacitors high (lh) | 3.61, 3.73, 3.54 ns | 6.74 µA | 7.91 µA | 23.0 µA | 0.004 mV | 0 |
 
-The row misses its 15 ns at the slow and cold crossing, where comparator 8 takes 20.5 ns. Its input sits at 0.9 V, where both devices of its input gates are nearly off (the same 1/2 µm gates as every comparator), and a probe of that run showed its bottom plates following the top plates down from 0.90 V to 0.72 V when the tail fires, so most of the 1 mV is lost before the latch regenerates. The outer comparators see inputs near the rails and decide in about 8 ns, and the `offset` bench, which runs comparator 15 alone, cannot see it. The miss is listed in `signoff/pending` (`vetstage:crossings:row_decision`) and belongs to the sub-ADC's next step, which redraws the comparator around the row's shared clock generator. Note that every conversion of `power` at the same crossing decided right, with 62.5 mV of overdrive.
+The row misses its 15 ns at the slow and cold crossing, where comparator 8 takes 20.5 ns. Its input sits at 0.9 V, where both devices of its input gates are nearly off (the same 1/2 µm gates as every comparator), and a probe of that run showed its bottom plates following the top plates down from 0.90 V to 0.72 V when the tail fires, so most of the 1 mV is lost before the latch regenerates. A scratch run of the same deck with the input gates of every comparator two and four times as wide gave 18.4 ns and 16.9 ns, so widening the gates alone does not mend it. Opening the input gates before the tail fires would hold the sampled difference as charge, but it changes the comparator's timing. The outer comparators see inputs near the rails and decide in about 8 ns, and the `offset` bench, which runs comparator 15 alone, cannot see it. The miss is listed in `signoff/pending` (`vetstage:crossings:row_decision`) and belongs to the sub-ADC's next step, which redraws the comparator around the row's shared clock generator. Note that every conversion of `power` at the same crossing decided right, with 62.5 mV of overdrive.
 
 ### The row inside the stage
 
