@@ -264,7 +264,7 @@ def test_a_header_of_another_run_fails(runs, old, new, message):
 
 def test_seeds_that_differ_fail(runs):
     change_weights(runs, "weights_stage", "ss", 2, lambda data: data.update(seed=3))
-    (runs / "weights_stage" / "ss_sample_2" / "header.spice").unlink()
+    edit(runs / "weights_stage" / "ss_sample_2" / "header.spice", ".option seed=2 \n", ".option seed=3 \n")
     with pytest.raises(equivalence.EquivalenceError, match="has seed 3 but its partner .* has seed 2"):
         compare(runs)
 
@@ -272,8 +272,15 @@ def test_seeds_that_differ_fail(runs):
 def test_a_seed_other_than_the_sample_fails(runs):
     for bench in equivalence.WEIGHT_PAIR:
         change_weights(runs, bench, "ff", 1, lambda data: data.update(seed=4))
-        (runs / bench / "ff_sample_1" / "header.spice").unlink()
+        edit(runs / bench / "ff_sample_1" / "header.spice", ".option seed=1 \n", ".option seed=4 \n")
     with pytest.raises(equivalence.EquivalenceError, match="seed 4 in the folder of sample 1"):
+        compare(runs)
+
+
+@pytest.mark.parametrize("bench", ["weights_stage", "sndr"])
+def test_weights_without_their_header_fail(runs, bench):
+    (runs / bench / "tt_sample_2" / "header.spice").unlink()
+    with pytest.raises(equivalence.EquivalenceError, match=r"header\.spice not found, so the corner and seed"):
         compare(runs)
 
 

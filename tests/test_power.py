@@ -355,6 +355,15 @@ def test_conversion_without_select_edge_is_left_out(tmp_path):
     assert figures["select_margin_ns"] == pytest.approx(_hand_margin(), abs=0.1)
 
 
+def test_no_phi2_edge_fails(tmp_path):
+    deck = render(spec=STAGE_SPEC, cell="stage")
+    deck, count = re.subn(r"^Vphi2 PHI2 0 pwl\([^)]*\)", "Vphi2 PHI2 0 0", deck, flags=re.MULTILINE)
+    assert count == 1
+    log = _log(tmp_path, deck=deck, **STAGE_DEFAULTS)
+    assert "Error: PHI2 did not rise in a measured conversion" in log
+    assert "select_margin_ns" not in _figures(log)
+
+
 def test_no_select_edge_at_all_fails(tmp_path):
     log = _stage_log(tmp_path, {"inputs": [0.0625] * 8, "pn": [1] * 8, "selections": [9] * 8})
     assert "Error: no select moved in the measured conversions" in log

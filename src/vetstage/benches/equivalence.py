@@ -273,8 +273,11 @@ def read_weight_run(runs, bench, partner, name, corner, sample, units):
     seed = about.get("seed")
     if not isinstance(seed, int) or isinstance(seed, bool):
         raise EquivalenceError(f"weights file {path} names no seed")
-    if (folder / "header.spice").is_file():
-        check_header(folder / "header.spice", name, corner, sample, seed)
+    # signoff writes every command bench's header, and only the header names its corner for sure
+    header = folder / "header.spice"
+    if not header.is_file():
+        raise EquivalenceError(f"{header} not found, so the corner and seed of {path} are unknown")
+    check_header(header, name, corner, sample, seed)
     return weights, seed, path
 
 

@@ -311,6 +311,7 @@ let gate_fall = falling * crossing
 let select_margin_ns = far * 1e9
 let edge_order_ns = far * 1e9
 let moved = 0
+let unclocked = 0
 let unordered = 0
 {%- for c in range(warmup, conversions) %}
 {%- set opened = c * period + timing.track_ns / 2 %}
@@ -319,6 +320,7 @@ let select_at = vecmax(inside * select_last)
 let phi2_at = vecmin(inside * phi2_rise + (1 - inside) * far)
 let here = select_at gt 0
 let moved = moved + here
+let unclocked = unclocked + (phi2_at ge far)
 let margin = here * (phi2_at - select_at) * 1e9 + (1 - here) * far * 1e9
 let select_margin_ns = (select_margin_ns + margin) / 2 - abs(select_margin_ns - margin) / 2
 let inside = (opening ge {{ "%g" % opened }}n) * (opening lt {{ "%g" % (c * period + amplify_start) }}n)
@@ -330,7 +332,11 @@ let edge_order_ns = (edge_order_ns + order) / 2 - abs(edge_order_ns - order) / 2
 {%- endfor %}
 if moved < 1
   echo "Error: no select moved in the measured conversions"
-else
+end
+if unclocked > 0
+  echo "Error: PHI2 did not rise in a measured conversion"
+end
+if moved > 0 & unclocked < 1
   echo "select_margin_ns = $&select_margin_ns"
 end
 if unordered > 0
