@@ -123,7 +123,7 @@ offset-check: build/sizing/stage.json
 # signoff run extracted them, mdac, subadc and the stage on their schematics until they are laid out
 crossings: netlists
 	rm -rf build/crossings/runs
-	$(VETSTAGE) crossings --netlist build/signoff/stage/netlists/resamp.spice --stage-netlist build/xschem/stage.spice --mdac-netlist build/xschem/mdac.spice --subadc-netlist build/xschem/subadc.spice --comparator-netlist build/signoff/stage/netlists/comparator.spice --out build/crossings
+	$(VETSTAGE) crossings --netlist build/signoff/stage/netlists/resamp.spice --stage-netlist build/xschem/stage.spice --mdac-netlist build/xschem/mdac.spice --subadc-netlist build/xschem/subadc.spice --comparator-netlist build/signoff/stage/netlists/comparator.spice --extracted build/signoff/stage/netlists/resamp.spice build/signoff/stage/netlists/capdac.spice --out build/crossings
 
 # wall time of the sweeps and the sizing, and conversions per second of the calibration;
 # a benchmark rather than a test

@@ -117,6 +117,8 @@ def _crossings(arguments):
     stage = crossings.report_stage(crossings.run_stage(arguments.stage_netlist, out / "runs", jobs=arguments.jobs))
     stage += "\n" + crossings.report_startup(crossings.run_startup(arguments.mdac_netlist, out / "runs"))
     stage += "\n" + crossings.report_power(crossings.run_power(arguments.stage_netlist, out / "runs"))
+    merged = crossings.extracted_mdac(arguments.mdac_netlist, arguments.extracted, out / "runs" / "mdac_extracted.spice")
+    stage += "\n" + crossings.report_step(crossings.run_step(merged, out / "runs", jobs=arguments.jobs))
     comparator = "\n".join(crossings.report_comparator(crossings.run_comparator(arguments.comparator_netlist, out / "runs", bench,
                                                                                 jobs=arguments.jobs), bench)
                            for bench in crossings.COMPARATOR)
@@ -263,6 +265,8 @@ def main(argv=None):
     command.add_argument("--subadc-netlist", default="build/xschem/subadc.spice")
     command.add_argument("--comparator-netlist", default="build/xschem/comparator.spice")
     command.add_argument("--netlist", default="build/xschem/resamp.spice")
+    command.add_argument("--extracted", nargs="+", default=["build/xschem/resamp.spice", "build/xschem/capdac.spice"],
+                         help="netlists whose cells take the place of mdac's own in the step case")
     command.add_argument("--out", default="build/crossings")
     command.add_argument("--jobs", type=int, default=None)
     command.set_defaults(run=_crossings)

@@ -1,6 +1,7 @@
 """The shortest benches of resamp and of the stage once at the crossings the specification's ranges allow, outside CI."""
 
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -64,6 +65,60 @@ def run_startup(netlist, out_dir, benches=Path("build/benches")):
     deck = ngspice.bench_deck(Path(benches) / "startup.spice", netlist, corner, celsius, vdd)
     figures = ngspice.run(deck, Path(out_dir) / f"{corner}_{celsius:g}_{vdd:g}" / "startup", figures=STARTUP)
     return {CROSSINGS[0]: {figure: figures[figure] for figure in STARTUP}}
+
+
+STEP = ["step_error_mv", "step_rise_mv", "step_fall_mv", "step_small_mv", "rise_residue_v", "fall_residue_v", "small_residue_v"]
+# the slow and cold crossing with typical passives, and with the ss corner's high passives
+STEP_PASSIVES = {"typical": None, "high": ("high", "high")}
+
+
+def extracted_mdac(netlist, extracted, out):
+    """mdac's schematic netlist with the subcircuits that the extracted netlists define taken from them.
+
+    A cell that `extracted` does not define, or a netlist that is missing, fails.
+    """
+    paths = [Path(netlist), *map(Path, extracted)]
+    for path in paths:
+        if not path.is_file():
+            raise ngspice.SimulationError(path.parent, f"netlist not found: {path}")
+    texts = [path.read_text() for path in paths[1:]]
+    defined = {name.lower() for text in texts for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    kept, inside = [], None
+    for line in paths[0].read_text().split("\n"):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if inside is None and first == ".subckt" and len(words) > 1 and words[1].lower() in defined:
+            inside = words[1].lower()
+            defined.discard(inside)
+        elif inside is not None:
+            inside = None if first == ".ends" else inside
+        else:
+            kept.append(line)
+    if defined:
+        raise ngspice.SimulationError(Path(out).parent, f"the schematic of mdac holds no {', '.join(sorted(defined))}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("* mdac's schematic with " + ", ".join(str(path) for path in paths[1:]) + ", written by vetstage crossings\n"
+                   + "\n".join(texts) + "\n" + "\n".join(kept))
+    return out
+
+
+def run_step(netlist, out_dir, benches=Path("build/benches"), jobs=None):
+    """step at the slow and cold crossing, with typical passives and with high passives: what a
+    full-scale input step leaves in the next residue, on the netlist of mdac given."""
+    out_dir = Path(out_dir)
+    name, corner, celsius, vdd = CROSSINGS[0]
+
+    def one(passives):
+        models = ngspice.corner_models(corner, *STEP_PASSIVES[passives]) if STEP_PASSIVES[passives] else None
+        deck = ngspice.bench_deck(Path(benches) / "step.spice", netlist, corner, celsius, vdd, models=models)
+        folder = out_dir / f"{corner}_{celsius:g}_{vdd:g}" / f"step_passives_{passives}"
+        ngspice.run(deck, folder)
+        return read_log(folder / "run.log", STEP)
+
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        results = list(pool.map(one, STEP_PASSIVES))
+    return {(CROSSINGS[0], passives): figures for passives, figures in zip(STEP_PASSIVES, results)}
 
 
 COMPARATOR = {
@@ -179,6 +234,14 @@ def report_stage(table):
     for ((name, corner, celsius, vdd), case), figures in table.items():
         lines.append(f"| {name} | {corner} | {celsius} C | {vdd} V | {case} | "
                      + " | ".join(f"{figures[figure]:.4g}" for figure in SETTLE) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def report_step(table):
+    lines = ["| Crossing | Section | Temperature | Supply | Passives | " + " | ".join(STEP) + " |", "|" + "---|" * (5 + len(STEP))]
+    for ((name, corner, celsius, vdd), passives), figures in table.items():
+        lines.append(f"| {name} | {corner} | {celsius} C | {vdd} V | {passives} | "
+                     + " | ".join(f"{figures[figure]:.4g}" for figure in STEP) + " |")
     return "\n".join(lines) + "\n"
 
 
