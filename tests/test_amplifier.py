@@ -231,15 +231,16 @@ def test_clock_current_hand_calculation(stage, tables):
     n_per_um, p_per_um = sizing.gate_capacitance(tables["tt"])
     # a 0.15 um gate carries about 1.5 to 3 fF per um when on
     assert 1e-15 < n_per_um < 4e-15 and 1e-15 < p_per_um < 4e-15
-    widths = {"input": {"nfet_width_um": 10.0, "pfet_width_um": 20.0}, "summing node to VCMI": {"width_um": 5.0},
-              "bottom plate to VREFP": {"width_um": 1.0}, "bottom plate to VREFN": {"width_um": 1.0}}
+    widths = {"input": {"nfet_width_um": 10.0, "pfet_width_um": 20.0}, "summing node to VCMI": {"width_um": 5.0, "pfet_width_um": 10.0},
+              "bottom plate to VREFP": {"width_um": 1.0}, "bottom plate to VREFN": {"width_um": 1.0},
+              "amplifier output short": {"width_um": 3.0, "pfet_width_um": 6.0}}
     changed = copy.deepcopy(stage)
     changed.arch["sizing"]["select_logic_gate_um"] = 0.0
     changed.arch["sizing"]["clock_buffer_overhead"] = 0.0
     for cell in ("reset", "output_cmfb", "clock"):
         changed.arch["cells"][cell] = {key: 0.0 for key in changed.arch["cells"][cell]}
-    nfet = 2 * 10 + 2 * 5 + 16 * 1.0
-    pfet = 2 * 20 + 16 * 1.0
+    nfet = 2 * 10 + 2 * 5 + 16 * 1.0 + 3
+    pfet = 2 * 20 + 2 * 10 + 16 * 1.0 + 6
     hand = (nfet * n_per_um + pfet * p_per_um) * 1.98 * 2e6
     assert sizing.clock_current(changed, widths, tables["tt"]) == pytest.approx(hand, rel=1e-9)
 

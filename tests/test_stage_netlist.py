@@ -15,7 +15,7 @@ RESULT = {
     "capacitors": {"unit_side_um": 4.6},
     "switches": {
         "input": {"nfet_width_um": 104.75, "pfet_width_um": 209.5},
-        "summing node to VCMI": {"width_um": 2.75},
+        "summing node to VCMI": {"width_um": 2.75, "pfet_width_um": 5.5},
         "bottom plate to VREFP": {"width_um": 0.42},
         "bottom plate to VREFN": {"width_um": 0.42},
     },
@@ -123,10 +123,15 @@ def test_mdac_counts(devices):
     assert kinds["mim"] == 0 and kinds["res"] == 0
     assert sorted(device.extra["cell"] for device in devices if device.kind == "cell") == ["capdac", "resamp"]
     switches = [device for device in devices if device.role == "switch"]
-    assert len(switches) == 2 + 32 * 4
+    assert len(switches) == 4 + 32 * 4
     assert sum(device.pins["S"] == "VREFP" and device.kind == "pfet" for device in switches) == 32
     assert sum(device.pins["S"] == "VREFN" and device.kind == "nfet" for device in switches) == 32
-    assert sum(device.pins["S"] == "VCMI" for device in switches) == 2
+
+    # the summing-node transmission gates, the pfet on phi1eb and twice as wide
+    summing = [device for device in switches if device.pins["S"] == "VCMI"]
+    assert sorted((device.kind, device.pins["G"]) for device in summing) == [("nfet", "PHI1ED")] * 2 + [("pfet", "phi1eb")] * 2
+    nfet = sum(device.total_width for device in summing if device.kind == "nfet")
+    assert sum(device.total_width for device in summing if device.kind == "pfet") == pytest.approx(2 * nfet, rel=0.01)
 
     # 32 NAND2 and 32 NOR2 of four devices, 16 select inverters and the clock chains
     with open(SPEC, "rb") as handle:

@@ -124,3 +124,63 @@ def test_track_delay_is_the_mean_of_the_two_sides():
     expected = (1e-12 / (10 * table.gate(1.15)) + 1e-12 / (10 * table.gate(0.65))) / 2
     assert delay["delay_s"][index] == pytest.approx(expected, rel=1e-12)
     assert delay["delay_s"] == pytest.approx(delay["delay_s"][::-1], rel=1e-12)
+
+
+# the summing-node gate and the output short
+
+def test_recovery_of_a_constant_switch(tmp_path):
+    table = _table(tmp_path, lambda v: 5e-5, lambda v: 2.5e-5)
+    tau = 1e-12 / 1e-4
+    left = switches.recovery([1.0, 2.0], table, 1e-12, 0.8, 0.7, 30e-9)
+    assert left[0] == pytest.approx(0.7 * math.exp(-30e-9 / tau), rel=0.01)
+    assert left[1] == pytest.approx(0.7 * math.exp(-60e-9 / tau), rel=0.01)
+
+
+def test_recovery_pulled_back_by_the_pfet(tmp_path):
+    # an nfet that is off above 0.9 V leaves the kick where it is; the pfet carries it
+    off_above = _table(tmp_path, lambda v: 1e-4 if v < 0.795 else 1e-12, lambda v: 1e-12)
+    assert switches.recovery([10.0], off_above, 1e-12, 0.8, 0.7, 100e-9)[0] > 0.5
+    both = _table(tmp_path, lambda v: 1e-4 if v < 0.795 else 1e-12, lambda v: 5e-5)
+    assert switches.recovery([10.0], both, 1e-12, 0.8, 0.7, 100e-9)[0] < 1e-3
+
+
+def test_reset_gain_hand_calculation():
+    # gm1 / 2 G_SO times gm2 / 2 G_SH
+    assert switches.reset_gain(100e-6, 340e-6, 200e-6, 85e-6) == pytest.approx(0.25 * 2.0, rel=1e-9)
+
+
+def test_output_short_just_holds_the_gain(stage, tmp_path):
+    table = _table(tmp_path, lambda v: 2e-5 if v < 0.8 else 1e-6, lambda v: 1e-7)
+    short = switches.output_short(stage, table, 100e-6, 340e-6, 0.75)
+    reset = stage["cells"]["reset"]
+    first = reset["first_short_width"] * reset["first_short_fingers"] * 2e-5
+    assert short["first_conductance_s"] == pytest.approx(first, rel=1e-9)
+    assert short["gain"] <= 1
+    assert short["fingers"] > 1
+    one_less = (short["fingers"] - 1) * reset["output_short_width"] * 1.2e-6
+    assert switches.reset_gain(100e-6, 340e-6, first, one_less) > 1
+    assert short["pfet_width_um"] == pytest.approx(2 * short["width_um"])
+
+
+def test_output_short_fails_without_a_first_short(stage, tmp_path):
+    table = _table(tmp_path, lambda v: 2e-5, lambda v: 1e-6)
+    garbled = copy.deepcopy(stage)
+    garbled.arch["cells"]["reset"]["first_short_fingers"] = 0
+    with pytest.raises(ValueError, match="first-stage short"):
+        switches.output_short(garbled, table, 100e-6, 340e-6, 0.75)
+
+
+def test_summing_switch_loaded_by_the_reset_gain(stage):
+    table = switches.Conductance(TABLE)
+    caps = rules.capacitors(stage, 140e-15, 0.5)
+    alone = switches.summing_switch(stage, caps, table, 0.8, 0.0)
+    loaded = switches.summing_switch(stage, caps, table, 0.8, 1.0)
+    assert loaded["load_f"] - alone["load_f"] == pytest.approx(caps.feedback_f, rel=1e-9)
+    assert loaded["width_um"] > alone["width_um"]
+    # the kick is the reference span times Ceq over the node
+    node = caps.ceq_f + caps.feedback_f + caps.parasitic_f
+    assert loaded["kick_v"] == pytest.approx(1.0 * caps.ceq_f / node, rel=1e-9)
+    assert loaded["recovered_v"] <= loaded["error_limit_v"]
+    narrower = switches.recovery([loaded["widths_um"]["kick"] - 0.05], table, loaded["load_f"], 0.8, loaded["kick_v"],
+                                 loaded["phase_s"] / 2)[0]
+    assert narrower > loaded["error_limit_v"]

@@ -340,6 +340,7 @@ def mdac(result, cells=None):
     high = switch["bottom plate to VREFP"]["width_um"]
     low = switch["bottom plate to VREFN"]["width_um"]
     summing = _fingers(switch["summing node to VCMI"]["width_um"])
+    summing_p = _fingers(switch["summing node to VCMI"]["pfet_width_um"])
 
     # resamp's OUTP follows its INP, so CF of the P summing node closes from OUTN, which is
     # the stage's VOUTP: VOUTP - VOUTN = gA (Vin - sum Delta_i x_i)
@@ -353,8 +354,12 @@ def mdac(result, cells=None):
 
     # summing nodes to VCMI, opened early for bottom-plate sampling
     for letter in "PN":
-        devices.append(_nfet(f"SS{letter}", f"sum{letter.lower()}", "PHI1ED", "VCMI", summing[1], SWITCH_LENGTH,
-                             summing[0], role="switch"))
+        devices += [
+            _nfet(f"SS{letter}", f"sum{letter.lower()}", "PHI1ED", "VCMI", summing[1], SWITCH_LENGTH, summing[0],
+                  role="switch"),
+            _pfet(f"SS{letter}P", f"sum{letter.lower()}", "phi1eb", "VCMI", summing_p[1], SWITCH_LENGTH, summing_p[0],
+                  role="switch"),
+        ]
 
     # Unit i of the N side takes the complement of X_i, so the two sides always go to
     # opposite references; with the same select on both the DAC would cancel.

@@ -102,11 +102,13 @@ def clock_current(spec, switch_widths, tables):
     nfet = 2 * switch_widths["input"]["nfet_width_um"] + 2 * switch_widths["summing node to VCMI"]["width_um"]
     nfet += 2 * elements * switch_widths["bottom plate to VREFN"]["width_um"] / 2
     pfet = 2 * switch_widths["input"]["pfet_width_um"] + 2 * elements * switch_widths["bottom plate to VREFP"]["width_um"] / 2
+    pfet += 2 * switch_widths["summing node to VCMI"]["pfet_width_um"]
     nfet += 2 * elements * sizing["select_logic_gate_um"] / 2
     pfet += 2 * elements * sizing["select_logic_gate_um"] / 2
-    nfet += 8 * cmfb["switch_width"] + reset["output_short_width"] * reset["output_short_fingers"]
+    short = switch_widths["amplifier output short"]
+    nfet += 8 * cmfb["switch_width"] + short["width_um"]
     nfet += reset["first_short_width"] * reset["first_short_fingers"] + 2 * clock["width"]
-    pfet += 8 * 2 * cmfb["switch_width"] + 2 * reset["output_short_width"] * reset["output_short_fingers"] + 4 * clock["width"]
+    pfet += 8 * 2 * cmfb["switch_width"] + short["pfet_width_um"] + 4 * clock["width"]
 
     capacitance = (nfet * n_per_um + pfet * p_per_um) * (1 + sizing["clock_buffer_overhead"])
     return capacitance * max(spec["supply"]["vdd_v"]) * spec["converter"]["sample_rate_hz"]
@@ -174,6 +176,14 @@ def _noise(spec, sized):
     return caps.track_noise_v, amplify, math.hypot(caps.track_noise_v, amplify)
 
 
+def _output_short(spec, tables, sized, switch_table):
+    """The output short at the slow and cold crossing, for the amplifier's nominal gm."""
+    unit, sizing = spec["sizing"]["unit_current_a"], spec["sizing"]
+    gm1 = sized.drawn.first_units * unit * sizing["pair_gm_id"]
+    gm2 = sized.drawn.second_units * unit * sizing["second_gm_id"]
+    return switches.output_short(spec, switch_table, gm1, gm2, amplifier.second_gate(spec, tables, CROSSING))
+
+
 def size(spec, tables, switch_table, coefficients):
     """The noise split, and with it Ceq, Cc and the amplifier, that draws the least stage current."""
     sizing = spec["sizing"]
@@ -199,7 +209,8 @@ def size(spec, tables, switch_table, coefficients):
         if noise[2] > target * (1 + 1e-9):
             tried.append(f"{fraction:g}: {noise[2] * 1e6:.1f} uV of noise")
             continue
-        widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v, input_row)
+        widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v, input_row,
+                                   _output_short(spec, tables, sized, switch_table))
         total = sum(currents(spec, sized.figures, clock_current(spec, widths, sized.tables), ladder_a).values())
         if best is None or total < best[0] - 1e-9:
             best = (total, sized, noise)
@@ -208,7 +219,8 @@ def size(spec, tables, switch_table, coefficients):
         raise rules.InfeasibleError(f"no split of the noise meets rows 2 to 4 ({'; '.join(tried)})")
 
     total, sized, noise = best
-    widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v, input_row)
+    widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v, input_row,
+                               _output_short(spec, tables, sized, switch_table))
     branches = currents(spec, sized.figures, clock_current(spec, widths, sized.tables), ladder_a)
     total = sum(branches.values())
     if total > limit:
@@ -265,7 +277,8 @@ def _result(spec, sized, noise, widths, branches, total, offset, redundancy, tri
         "noise": {"track_v": noise[0], "amplify_v": noise[1], "total_v": noise[2],
                   "track_share_v": caps.track_share_v, "amplify_share_v": share, "splits": tried},
         "currents": {"branches": branches, "total_a": total},
-        "resamp": devices(spec, sized),
+        "resamp": dict(devices(spec, sized), reset=dict(spec["cells"]["reset"],
+                                                        output_short_fingers=widths["amplifier output short"]["fingers"])),
         "stage": netlists.stage_cells(spec["cells"]),
     }
 

@@ -131,6 +131,13 @@ def common_mode(spec, tables, caps, switch_table):
     return Levels(chosen, tail, pair)
 
 
+def second_gate(spec, tables, corner):
+    """Gate voltage of the second stage, which the first-stage loop holds on o1p and o1n, at one corner."""
+    sizing = spec["sizing"]
+    density = tables[DESIGN_CORNER][0].at(sizing["second_length_um"], sizing["second_gm_id"]).id_per_um
+    return float(tables[corner][0].at_density(sizing["second_length_um"], density).vgs)
+
+
 # drawn devices
 
 def unit_fingers(spec, table, length, gm_id):

@@ -38,6 +38,7 @@ def text(result):
     comparator, currents, switches = result["comparator"], result["currents"], result["switches"]
     ladder = result["ladder"]
     spec_band = f"{switches['input']['band_hz'] / 1e3:g} kHz"
+    summing, short = switches["summing node to VCMI"], switches["amplifier output short"]
     lines = [
         "# Sizing report",
         "",
@@ -114,14 +115,28 @@ def text(result):
         "|---|---|",
         _rows([(name, f"{width:.2f} um") for name, width in switches["input"]["widths_um"].items()]),
         "",
-        "Every other switch gets a time constant of a ninth of its phase at the same crossing. CF is tied to the "
-        "opposite output, so no switch sits inside the amplify loop.",
+        f"The amplifier's output short is a transmission gate of {short['width_um']:.2f} um of nfet and "
+        f"{short['pfet_width_um']:.2f} um of pfet ({short['fingers']} fingers), the narrowest that holds the phase-1 gain "
+        f"from the summing nodes to the outputs to 1 at VCM, with the first-stage short at {short['first_level_v']:.2f} V. "
+        f"It gives a gain of {short['gain']:.2f}.",
+        "",
+        f"CF ties each summing node to the opposite output, so no switch sits inside the amplify loop, and in phase 1 "
+        f"the summing-node gate sees CF times one plus that gain. The gate needs {summing['width_um']:.2f} um of nfet and "
+        f"{summing['pfet_width_um']:.2f} um of pfet, bound by {summing['bound_by']}. After a full-scale step it brings a "
+        f"kick of {summing['kick_v'] * 1e3:.0f} mV back to {summing['recovered_v'] * 1e3:.2f} mV in half the early phase, "
+        f"against {summing['error_limit_v'] * 1e3:.1f} mV.",
+        "",
+        "| Condition | Width needed |",
+        "|---|---|",
+        _rows([(name, f"{width:.2f} um") for name, width in summing["widths_um"].items()]),
+        "",
+        "Every other switch gets a time constant of a ninth of its phase at the same crossing.",
         "",
         "| Switch | Device | Level | Load | Width |",
         "|---|---|---|---|---|",
         "\n".join(f"| {name} | {row['kind']} | {row['level_v']:.2f} V | {row['load_f'] * 1e15:.0f} fF | "
                   f"{row['width_um']:.2f} um{'' if row['practical'] else ', too wide: a boosted gate is needed'} |"
-                  for name, row in switches.items() if name != "input"),
+                  for name, row in switches.items() if name not in ("input", "summing node to VCMI", "amplifier output short")),
         "",
         "## Comparators",
         "",

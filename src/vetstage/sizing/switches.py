@@ -166,6 +166,20 @@ def track_delay(width, table, capacitance, middle, swing, points=41):
     return {"level_v": [float(level) for level in levels], "delay_s": [float(value) for value in delay / 2]}
 
 
+def recovery(widths, table, capacitance, level, kick, duration, step=0.5e-9):
+    """What is left of a kick of a node held at level through a transmission gate of each width, after duration.
+
+    The gate carries the integral of its conductance over the span, so a node kicked
+    far above the level is pulled back by the pfet where the nfet alone is nearly off.
+    """
+    widths = np.asarray(widths, dtype=float)
+    left = np.full(widths.shape, float(kick))
+    for _ in range(int(round(duration / step))):
+        tau = capacitance / (widths * table.secant(level + left, np.full(widths.shape, float(level))))
+        left = left * np.exp(-step / tau)
+    return left
+
+
 def ninth(load, level, duration, conductance, fraction):
     """Width for a time constant of duration/fraction into load at one level."""
     return load * fraction / (duration * conductance(level))
@@ -184,17 +198,43 @@ def scaled_input(row, capacitance):
     return scaled
 
 
-def switches(spec, caps, table, disagreement_limit, common_mode, input_row=None):
+def reset_gain(gm1, gm2, first_conductance, output_conductance):
+    """Differential gain of the amplifier from its inputs to its outputs with both phase-1 shorts closed."""
+    return gm1 / (2 * first_conductance) * gm2 / (2 * output_conductance)
+
+
+def output_short(spec, table, gm1, gm2, first_level):
+    """The amplifier's output short, a transmission gate of whole fingers, at the output common mode.
+
+    The first-stage short, an nfet at the first stage's output level first_level, is given. The
+    output short is the narrowest that holds the phase-1 gain to 1 at the slow and cold crossing,
+    because that gain multiplies CF on the summing nodes while they recover from a step.
+    """
+    reset = spec["cells"]["reset"]
+    first = reset["first_short_width"] * reset["first_short_fingers"] * float(table.nfet(first_level))
+    if first <= 0:
+        raise ValueError(f"the first-stage short does not conduct at {first_level:.3f} V")
+    level = spec["converter"]["output_common_mode_v"]
+    needed = reset_gain(gm1, gm2, first, float(table.gate(level)))
+    fingers = max(1, math.ceil(needed / reset["output_short_width"] - 1e-9))
+    width = round(fingers * reset["output_short_width"], 2)
+    return {"kind": "transmission gate", "level_v": level, "first_level_v": first_level, "fingers": fingers,
+            "width_um": width, "pfet_width_um": round(2 * width, 2), "first_conductance_s": first,
+            "conductance_s": width * float(table.gate(level)),
+            "gain": reset_gain(gm1, gm2, first, width * float(table.gate(level))), "practical": width <= PRACTICAL_UM}
+
+
+def switches(spec, caps, table, disagreement_limit, common_mode, input_row=None, short=None):
     """Every switch of the stage at the slow and cold crossing; the summing nodes sit at common_mode (VCMI).
 
     input_row is an input gate already sized for another Ceq, which is scaled rather than sized again.
+    short is the amplifier's output short, whose phase-1 gain loads the summing-node switch.
     """
     converter, timing, sizing = spec["converter"], spec["timing"], spec["sizing"]
     fraction = sizing["switch_time_constants"]
     amplify_s = timing["amplify_ns"] * 1e-9
     early_s = (timing["track_ns"] - timing["early_ns"]) * 1e-9
     rows = {
-        "summing node to VCMI": ("nfet", common_mode, caps.ceq_f + caps.feedback_f + caps.parasitic_f, early_s, table.nfet),
         "bottom plate to VREFP": ("pfet", converter["reference_high_v"], caps.unit_f, amplify_s, table.pfet),
         "bottom plate to VREFN": ("nfet", converter["reference_low_v"], caps.unit_f, amplify_s, table.nfet),
     }
@@ -204,8 +244,43 @@ def switches(spec, caps, table, disagreement_limit, common_mode, input_row=None)
         result = {"input": scaled_input(input_row, caps.ceq_f)}
     result["input"]["track_delay"] = track_delay(result["input"]["nfet_width_um"], table, caps.ceq_f,
                                                  converter["input_common_mode_v"], converter["full_scale_v"] / 2)
+    if short is None:
+        raise ValueError("the summing-node switch needs the amplifier's output short")
+    result["summing node to VCMI"] = summing_switch(spec, caps, table, common_mode, short["gain"])
+    result["amplifier output short"] = short
     for name, (kind, level, load, duration, conductance) in rows.items():
         width = max(MINIMUM_UM, round(math.ceil(ninth(load, level, duration, conductance, fraction) / 0.05 - 1e-9) * 0.05, 2))
         result[name] = {"kind": kind, "level_v": level, "load_f": load, "phase_s": duration, "width_um": width,
                         "practical": width <= PRACTICAL_UM}
     return result
+
+
+def summing_switch(spec, caps, table, common_mode, reset_gain):
+    """The summing-node reset, a transmission gate, sized for its small-signal time constant and for
+    the kick of a full-scale input step.
+
+    In phase 1 CF ties each summing node to the opposite output, and the amplifier, with its
+    shorts closed, still has a gain of reset_gain, so the switch sees CF times 1 + reset_gain.
+    When phase 1 begins after a full-scale step, every bottom plate of one side moves by up to
+    VREFP - VREFN, which kicks that summing node up by that much times Ceq over the node's
+    capacitance. The node must be back within the settling error in half of the early phase,
+    which leaves the other half for the amplifier to recover from its overdrive.
+    """
+    converter, timing, sizing = spec["converter"], spec["timing"], spec["sizing"]
+    node = caps.ceq_f + caps.feedback_f + caps.parasitic_f
+    load = node + reset_gain * caps.feedback_f
+    duration = (timing["track_ns"] - timing["early_ns"]) * 1e-9
+    kick = (converter["reference_high_v"] - converter["reference_low_v"]) * caps.ceq_f / node
+    error_limit = spec.limits["settling"] / 100 * converter["full_scale_v"]
+    widths = {
+        "time constant": ninth(load, common_mode, duration, table.gate, sizing["switch_time_constants"]),
+        "kick": _smallest(lambda widths: recovery(widths, table, load, common_mode, kick, duration / 2) <= error_limit),
+    }
+    if widths["kick"] is None:
+        raise ValueError("no summing-node switch under 2000 um recovers from a full-scale kick")
+    width = max(MINIMUM_UM, round(math.ceil(max(widths.values()) / 0.05 - 1e-9) * 0.05, 2))
+    return {"kind": "transmission gate", "level_v": common_mode, "load_f": load, "phase_s": duration, "width_um": width,
+            "pfet_width_um": round(2 * width, 2), "bound_by": max(widths, key=widths.get),
+            "widths_um": {name: float(value) for name, value in widths.items()}, "kick_v": kick,
+            "recovered_v": float(recovery([width], table, load, common_mode, kick, duration / 2)[0]),
+            "error_limit_v": error_limit, "practical": width <= PRACTICAL_UM}
