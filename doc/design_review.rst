@@ -81,8 +81,13 @@ Second review
    * - 1
      - At ss, −40 °C and 1.62 V both devices of a transmission gate at 0.9 V are nearly off. A CF switch or output short sized at 85 °C is then about 40 times weaker, so the residue does not settle and the phase-1 short no longer clears the outputs.
      - serious
-     - In ``resamp`` the first-stage short keeps the second stage out of saturation, so the output short has little to clear. The CF switches are to be sized at the slow and cold crossing, with ``settle`` run there after a conversion of the opposite residue.
-     - CF is tied to the opposite output, so no CF switch exists. ``settle`` at ss, −40 °C, 1.62 V after a conversion of the opposite residue and for a residue of 0.15 V (``make crossings``, doc/stage.md). ``reset`` at that crossing in ``make crossings``.
+     - In ``resamp`` the first-stage short keeps the second stage out of saturation. The shorts and the summing-node reset are sized at the slow and cold crossing, the output short for a phase-1 gain of 1 and the reset as a transmission gate.
+     - CF is tied to the opposite output, so no CF switch exists. ``settle`` at that crossing hardly moves the summing nodes, so ``step`` shows the shorts clearing the outputs after a full-scale step: the stretch row ``step_recovery_cold`` in ``signoff run`` and its case in ``make crossings`` (doc/stage.md, Step recovery). ``reset`` at that crossing in ``make crossings``.
+   * - 1a
+     - Found after sign-off: at ss, −40 °C, a full-scale input step left 4.4 to 11 mV in the next residue.
+     - serious
+     - Summing-node reset made a transmission gate; shorts sized for phase-1 gain 1.
+     - ``step_recovery_cold`` and ``make crossings`` (0.024 mV).
    * - 2
      - No row drives the DAC from the extracted comparators, so swapped comparator inputs, or a comparator slower than the 25 ns before the selects are due, pass every row.
      - serious

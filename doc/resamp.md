@@ -25,7 +25,7 @@ Note that the output loop does not reduce a mismatch between M6 and its replica.
 
 ## Phase-1 reset
 
-The amplifier has no differential feedback in phase 1, so a few millivolts of offset would rail it. A transmission gate (SHN 9/0.15 µm, SHP 18/0.15 µm) shorts the outputs, and an NMOS (SO 8/0.15 µm) shorts the first-stage outputs. The output short alone is not enough. With the first stage railed, one M6 sinks far more than its share, the output common mode sags, and the residue across the short grows with every conversion. With both shorts the second stage sees almost no input, and the output short only has to absorb the second stage's own offset. This matters most at ss, −40 °C and 1.62 V, where the output gate is weak at 0.9 V.
+The amplifier has no differential feedback in phase 1, so a few millivolts of offset would rail it. A transmission gate (SHN 21/0.15 µm, SHP 42/0.15 µm) shorts the outputs, and an NMOS (SO 16/0.15 µm) shorts the first-stage outputs. The output short alone is not enough. With the first stage railed, one M6 sinks far more than its share, the output common mode sags, and the residue across the short grows with every conversion. With both shorts the second stage sees almost no input, and the output short only has to absorb the second stage's own offset. This matters most at ss, −40 °C and 1.62 V, where the output gate is weak at 0.9 V. The two shorts also set the gain that the amplifier keeps in phase 1, gm1/(2 G_SO) × gm2/(2 G_SH). CF ties each summing node to the opposite output, so that gain multiplies CF on the summing node while it comes back from a full-scale input step, and the sizing holds it to 1 at that crossing (doc/stage.md, Step recovery).
 
 ## Sizing
 
@@ -35,8 +35,8 @@ The amplifier has no differential feedback in phase 1, so a few millivolts of of
 2. VCMI balances the tail's drain voltage against the pair's at the two ends of the input common mode, over all four corners, and is capped where the summing-node NMOS would need more than 20 µm at the slow and cold crossing. The switch sets it at 0.80 V. The balance point lies above 0.9 V.
 3. The amplifier is built from whole units of the 5 µA bias current. For every count of first-stage and second-stage units, from the fewest up, the widths are drawn from the tt tables at the chosen gm/ID and L of each device. Each locked corner then takes its own tables at those widths and currents. The tail current comes from the mirror sweep at the tail's drain voltage, and the first-stage loop passes the shortfall on to the second stage by lowering the first-stage outputs by 2(1 − m)/(gm/ID of a sense pair). The Cc and the unit capacitors take the corner's MIM capacitance from the kit's parameter files.
 4. A small-signal model of one side (first node, nulling node, output) gives the open-loop unity-gain frequency into amp_ac's load, the loop crossover and phase margin with β = CF/(CF + Ceq + Cp), and the exact linear step response of the closed loop. Slewing takes the half step at the slower of 2I₁/Cc and I₂/(CL + Cc). The design must slew within 30 ns, keep a loop phase margin of 60°, and settle to the smaller of 0.03 % and 0.05 % × exp(−0.1 × t/τ) at every corner, where t/τ counts the time constants spent in linear settling. The second bound covers a unity-gain frequency 10 % lower than predicted, which is what the cross-check allows. The settling figure that is held against the bound has gm1 scaled by the layout allowance of 0.93 (the extracted over the schematic unity-gain frequency of the previous resamp).
-5. The nulling resistor is 1.5/gm2, and the DC gain is predicted from the swept gm/gds. The closed-loop gain error of the stage adds the input device's gate-drain capacitance times the first stage's gain to Cp, because at the end of the amplify phase the first-stage outputs stand still and that Miller capacitance loads the summing node (doc/stage.md, Gain error).
-6. The switches are sized at the slow and cold crossing from a conductance table that `vetstage gmid` sweeps there. The input transmission gate must settle a full-scale step to 0.05 % within phase 1, track a full-scale 100 kHz sine with a sampled SINAD of at least 62 dB, and stay within the redundancy that four sigma of comparator offset leave (93 mV). It is sized once at a reference Ceq and scaled, because every figure of the gate depends on C/W alone. Every other switch gets a time constant of a ninth of its phase.
+5. The nulling resistor is 2/gm2, and the DC gain is predicted from the swept gm/gds. The closed-loop gain error of the stage adds the input device's gate-drain capacitance times the first stage's gain to Cp, because at the end of the amplify phase the first-stage outputs stand still and that Miller capacitance loads the summing node (doc/stage.md, Gain error).
+6. The switches are sized at the slow and cold crossing from a conductance table that `vetstage gmid` sweeps there. The input transmission gate must settle a full-scale step to 0.05 % within phase 1, track a full-scale 100 kHz sine with a sampled SINAD of at least 62 dB, and stay within the redundancy that four sigma of comparator offset leave (93 mV). It is sized once at a reference Ceq and scaled, because every figure of the gate depends on C/W alone. The output short is the narrowest transmission gate of whole 3 µm fingers that holds the phase-1 gain to 1 at VCM, with the first-stage short at the second stage's gate voltage. The summing-node reset is a transmission gate that sees CF times one plus that gain. It must keep a ninth of the early phase as its time constant, and bring a full-scale kick, (VREFP − VREFN) Ceq/(Ceq + CF + Cp), back within the settling error (1 mV) in half the early phase, by the integral of its conductance over the span. Every other switch gets a time constant of a ninth of its phase.
 
 The search chose a track share of 0.25 of the noise power, which draws 103.2 µA for the whole stage against 105.4 µA at 0.2 and 112.2 µA at 0.3 (build/sizing/report.md). A smaller track share needs a larger Ceq and so wider input gates, whose clock charge grows, and a larger one leaves less noise to the amplify phase, so Cc and the currents that drive it grow. The choice is close: with the layout allowance at 0.94 instead of 0.93 the split of 0.3 won by 1 µA.
 
@@ -63,43 +63,30 @@ Before this model the unity-gain frequency was predicted 17 % high at tt. Three 
 
 ## Results
 
-The figures come from `signoff run signoff/stage.toml` on the tool-sized `resamp` (one first-stage unit and four second-stage units per side, Cc = 330 fF, VCMI = 0.80 V). They are the extracted cell into 0.25 pF plus CF on each output.
+The figures come from `signoff run signoff/stage.toml` at commit 63d221b on the tool-sized `resamp` (one first-stage unit and four second-stage units per side, Cc = 330 fF, VCMI = 0.80 V). They are the extracted cell into 0.25 pF plus CF on each output.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | DC gain (row 1, at least 60 dB) | 83.4 dB | 81.9 dB | 84.3 dB |
-| Unity-gain frequency | 34.6 MHz | 28.4 MHz | 42.6 MHz |
-| Phase margin (goal at least 45°) | 49.7° | 53.0° | 46.2° |
+| Unity-gain frequency | 34.8 MHz | 28.6 MHz | 42.7 MHz |
+| Phase margin (goal at least 45°) | 53.3° | 57.0° | 49.3° |
 | Output common mode at the operating point (goal 0.85 V to 0.95 V) | 0.920 V | 0.920 V | 0.919 V |
 | Supply current, IBIAS included | 66.6 µA | 66.4 µA | 66.2 µA |
-| Residue after phase 1 with 5 mV input offset (goal at most 100 mV) | 0.010 mV | 0.034 mV | 0.001 mV |
+| Residue after phase 1 with 5 mV input offset (goal at most 100 mV) | 0.002 mV | 0.008 mV | below 0.001 mV |
 
-The layout is 66.1 × 56.5 µm (3740 µm²), inside one p+ guard ring. The input pair is one row of ABBA fingers with a separate dummy finger at each end, whose gate and diffusions are all on VSS. The extracted unity-gain frequency is 0.931 times the schematic's at tt and 0.932 times at ss, which confirms the layout allowance of 0.93 that the sizing uses.
+The layout is 66.1 × 58.1 µm (3845 µm²), inside one p+ guard ring. The input pair is one row of ABBA fingers with a separate dummy finger at each end, whose gate and diffusions are all on VSS. The extracted unity-gain frequency is 0.923 times the schematic's at tt and at ss (`signoff sim signoff/stage.toml amp_ac --schematic` at commit 63d221b), a little under the layout allowance of 0.93 that the sizing uses, because the wider phase-1 shorts add wiring on the outputs.
 
-The phase margin of this open-loop bench is thin at ff, 1.2° above its goal. The sizing's model puts it at 64° there, so the model is 18° optimistic after extraction (about 10° on the schematic and 7° more from the wiring). In the stage the loop closes with β = 0.19, where the margin is far larger, and the settling of the stage (doc/stage.md) shows no ringing. The amplifier draws 66 µA, not the 75 µA of its units, because its second stage carries 16.8 µA per side instead of 20 µA at tt (amp_ac's operating point on the schematic). The sizing's model of the first-stage loop puts it at 17.7 µA and the tail at 9.2 µA.
+The phase margin of this open-loop bench is lowest at ff, 4.3° above its goal. The sizing's model puts it at 70.5° there, so the model is 21° optimistic after extraction (18.6° on the schematic, which gives 51.9°, and 2.5° more from the wiring). In the stage the loop closes with β = 0.19, where the margin is far larger, and the settling of the stage (doc/stage.md) shows no ringing. The amplifier draws 66 µA, not the 75 µA of its units, because its second stage carries 16.8 µA per side instead of 20 µA at tt (amp_ac's operating point on the schematic). The sizing's model of the first-stage loop puts it at 17.7 µA and the tail at 9.2 µA.
 
-The two benches were run once at the crossings, outside CI, on the schematic netlist (`make crossings`, which writes build/crossings/resamp.md). It uses the kit's model sections, where ss and ff carry nominal passives:
+The two benches were run once at the crossings, outside CI, on the extracted resamp of the last `signoff run` (`make crossings`, which writes build/crossings/resamp.md). It uses the kit's model sections, where ss and ff carry nominal passives. At commit 63d221b (`crossings.run` on build/signoff/stage/netlists/resamp.spice):
 
 | Crossing | Section | Temperature | Supply | DC gain | UGF | Phase margin | Output common mode | Phase-1 residue |
 |---|---|---|---|---|---|---|---|---|
-| slow and cold | ss | −40 °C | 1.62 V | 84.4 dB | 40.7 MHz | 51.4° | 0.919 V | 8.8 mV |
-| fast and hot at low supply | ff | 85 °C | 1.62 V | 80.7 dB | 33.4 MHz | 50.6° | 0.923 V | 0.008 mV |
-| typical devices, passives high | hh | 27 °C | 1.8 V | 83.4 dB | 34.2 MHz | 58.0° | 0.920 V | 0.009 mV |
-| typical devices, passives low | ll | 27 °C | 1.8 V | 83.4 dB | 40.5 MHz | 46.2° | 0.920 V | 0.009 mV |
-| resistors high, capacitors low | hl | 27 °C | 1.8 V | 83.4 dB | 41.0 MHz | 50.3° | 0.920 V | 0.009 mV |
-| resistors low, capacitors high | lh | 27 °C | 1.8 V | 83.4 dB | 33.7 MHz | 53.2° | 0.920 V | 0.009 mV |
+| slow and cold | ss | −40 °C | 1.62 V | 84.5 dB | 37.7 MHz | 51.9° | 0.921 V | 2.0 mV |
+| fast and hot at low supply | ff | 85 °C | 1.62 V | 80.7 dB | 31.4 MHz | 52.4° | 0.921 V | 0.003 mV |
+| typical devices, passives high | hh | 27 °C | 1.8 V | 83.4 dB | 32.7 MHz | 59.8° | 0.920 V | 0.002 mV |
+| typical devices, passives low | ll | 27 °C | 1.8 V | 83.4 dB | 37.2 MHz | 46.7° | 0.920 V | 0.002 mV |
+| resistors high, capacitors low | hl | 27 °C | 1.8 V | 83.4 dB | 38.3 MHz | 51.5° | 0.920 V | 0.002 mV |
+| resistors low, capacitors high | lh | 27 °C | 1.8 V | 83.4 dB | 31.7 MHz | 54.3° | 0.920 V | 0.002 mV |
 
-Every crossing holds row 1 and the goals. The phase margin is lowest with the passives low (46.2°), where the smaller Cc raises the unity-gain frequency toward the second pole, so the open-loop margin of this bench has little room at the low-capacitance corners. The phase-1 residue grows at the cold crossing because both output-short devices are nearly off at 0.9 V, which is where the first-stage short earns its place.
-
-Since commit 8a88514 `make crossings` runs the extracted resamp of the last `signoff run`. At that commit (`crossings.run` on build/signoff/stage/netlists/resamp.spice):
-
-| Crossing | DC gain | UGF | Phase margin | Output common mode | Phase-1 residue |
-|---|---|---|---|---|---|
-| slow and cold | 84.5 dB | 37.5 MHz | 48.3° | 0.921 V | 6.1 mV |
-| fast and hot at low supply | 80.7 dB | 31.3 MHz | 48.8° | 0.921 V | 0.007 mV |
-| typical devices, passives high | 83.4 dB | 32.1 MHz | 55.4° | 0.920 V | 0.010 mV |
-| typical devices, passives low | 83.4 dB | 37.4 MHz | 44.0° | 0.920 V | 0.011 mV |
-| resistors high, capacitors low | 83.4 dB | 37.9 MHz | 47.9° | 0.920 V | 0.011 mV |
-| resistors low, capacitors high | 83.4 dB | 31.6 MHz | 50.8° | 0.920 V | 0.010 mV |
-
-With the passives low the extracted amplifier's open-loop margin is 44.0°, under the 45° goal that every corner meets. The wiring takes about 2° from the schematic's 46.2° there. The stage closes the loop with β = 0.19, where the margin is far larger, so no row depends on it, but the crossing fails the goal and is listed in signoff/pending.
+Every crossing holds row 1 and the goals. The phase margin is lowest with the passives low (46.7°), where the smaller Cc raises the unity-gain frequency toward the second pole. Before the nulling resistor went from 1.5/gm2 to 2/gm2 it was 44.0° there (at commit 8a88514), under the 45° goal. The phase-1 residue is largest at the cold crossing, where both output-short devices are weakest at 0.9 V. It was 6.1 mV there with the narrower shorts.

@@ -25,9 +25,9 @@ The stage is the first pipeline stage: the MDAC and its sub-ADC. Each side of th
 
 Every unit of a side has its own three bottom-plate switches: a transmission gate to the input on the buffered phase 1, a PMOS to VREFP and an NMOS to VREFN. The input gate that the sizing gives for a whole side is shared out over its sixteen units. A NAND of phi2 and the select drives the PMOS and a NOR of phi2b and the select drives the NMOS, so neither reference switch can close outside phase 2. The N side takes the complement of X_i from an inverter per unit, so unit i of the two sides always goes to opposite references. With the same select on both sides the DAC would cancel.
 
-The summing nodes go to VCMI through an NMOS on the buffered PHI1E, which opens 5 ns before the input gates for bottom-plate sampling.
+The summing nodes go to VCMI through a transmission gate, an NMOS on the buffered PHI1E and a PMOS twice as wide on phi1eb, which opens 5 ns before the input gates for bottom-plate sampling. An NMOS alone would do at the operating point, but after a full-scale input step it cannot pull a summing node back down from 1.5 V at the slow and cold crossing (see "Step recovery" below).
 
-CF is tied to the opposite output, with no switch in series. In phase 1 it is reset by resamp's output and first-stage shorts while the summing node sits at VCMI. The other arrangement puts CF's output plate behind a phase-2 switch and holds it at VCM in phase 1. That switch sits inside the amplify loop, and at the slow and cold crossing its pole would sit near the loop crossover (design review of the stage plan, finding 11). We built the tied arrangement only and ran `settle` at that crossing after a conversion of the opposite residue and for a small residue (below). It passes, so the switched arrangement was not drawn.
+CF is tied to the opposite output, with no switch in series. In phase 1 it is reset by resamp's output and first-stage shorts while the summing node sits at VCMI. The other arrangement puts CF's output plate behind a phase-2 switch and holds it at VCM in phase 1. That switch sits inside the amplify loop, and at the slow and cold crossing its pole would sit near the loop crossover (design review of the stage plan, finding 11). We built the tied arrangement only and ran `settle` at that crossing after a conversion of the opposite residue and for a small residue (below). It passes, so the switched arrangement was not drawn. Note that `settle` moves each bottom plate by at most one reference step, so its summing nodes hardly move and it does not show how the shorts clear the outputs after an overdrive. The `step` bench does, and the shorts are sized for it.
 
 ## Clock buffers
 
@@ -35,7 +35,7 @@ The three clock inputs enter through the MDAC's own inverter chains, which make 
 
 ## Input common mode
 
-The differential input is specified at a common mode of 0.9 V ± 0.1 V. The sampling capacitors carry the input common mode into the amplify phase, where the references average 0.9 V, so a common mode of 1.0 V moves the summing nodes down by 0.1 V × Ceq/(Ceq + CF + Cp), about 79 mV. The sizing chooses VCMI so that the tail of resamp keeps its headroom at both ends of that range, but no higher than the summing-node switch allows at the slow and cold crossing, where its NMOS is nearly off near 0.9 V. That gives 0.80 V.
+The differential input is specified at a common mode of 0.9 V ± 0.1 V. The sampling capacitors carry the input common mode into the amplify phase, where the references average 0.9 V, so a common mode of 1.0 V moves the summing nodes down by 0.1 V × Ceq/(Ceq + CF + Cp), about 79 mV. The sizing chooses VCMI so that the tail of resamp keeps its headroom at both ends of that range, but no higher than the summing-node NMOS alone allows at the slow and cold crossing, where it is nearly off near 0.9 V. That gives 0.80 V.
 
 ## Timing after PHI1E falls
 
@@ -53,17 +53,17 @@ The run fails with an `Error:` line when the 2 µs value is more than 1 % from g
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Settling error on `stage` (row 2, at most 0.05 %) | 0.000345 % | 0.006595 % | 0.00006 % |
-| Settling error on `mdac` | 0.00035 % | 0.00663 % | 0.00006 % |
-| `mdac`, input common mode at 0.8 V | 0.000175 % | 0.0050 % | 0.00011 % |
-| `mdac`, input common mode at 1.0 V | 0.00102 % | 0.0112 % | 0.00004 % |
-| `mdac`, residue of 0.15 V (ss only) | | 0.00042 % | |
-| Gain error of the 2 µs value on `stage` against gA (Vin − Σ Δ_i x_i) | −0.047 % | −0.063 % | −0.038 % |
-| Lowest and highest output on `stage` | 0.485 V, 1.362 V | 0.481 V, 1.357 V | 0.484 V, 1.366 V |
+| Settling error on `stage` (row 2, at most 0.05 %) | 0.000605 % | 0.00893 % | 0.000045 % |
+| Settling error on `mdac` | 0.000615 % | 0.00899 % | 0.000045 % |
+| `mdac`, input common mode at 0.8 V | 0.00037 % | 0.0069 % | 0.000095 % |
+| `mdac`, input common mode at 1.0 V | 0.00156 % | 0.0144 % | 0.0001 % |
+| `mdac`, residue of 0.15 V (ss only) | | 0.00061 % | |
+| Gain error of the 2 µs value on `stage` against gA (Vin − Σ Δ_i x_i) | −0.033 % | −0.102 % | −0.032 % |
+| Lowest and highest output on `stage` | 0.485 V, 1.361 V | 0.482 V, 1.357 V | 0.486 V, 1.365 V |
 
-These are from `signoff run signoff/stage.toml` at commit 7fe936b. The integration settings of the transient benches are described under "Transient accuracy" below. Every bench that drives the inputs now does so through 1 kΩ a side. The MDAC's settling error at ss was 0.006645 % from ideal sources at commit 1b4626a and is 0.00663 % through 1 kΩ, so the source resistance barely moves it.
+These are from `signoff run signoff/stage.toml` at commit 63d221b. The integration settings of the transient benches are described under "Transient accuracy" below. Every bench that drives the inputs now does so through 1 kΩ a side. The MDAC's settling error at ss was 0.006645 % from ideal sources at commit 1b4626a and is 0.00663 % through 1 kΩ, so the source resistance barely moves it.
 
-The input common-mode rows and the small residue are stretch rows of our own, each held by a goal at the row 2 limit (`signoff/stage.toml`). The sizing predicted 0.0005 %, 0.0053 % and 0.00002 % for the schematic at the three corners (build/sizing/report.md), so the model is within a factor of 1.3 at ss, where the row is decided.
+The input common-mode rows and the small residue are stretch rows of our own, each held by a goal at the row 2 limit (`signoff/stage.toml`). The sizing predicted 0.0008 %, 0.0067 % and 0.00002 % for the schematic at the three corners (build/sizing/report.md), so the model is within a factor of 1.4 at ss, where the row is decided. The summing-node transmission gate and the nulling resistor of the step mend (below) took the ss figure from 0.0066 % to 0.0089 %.
 
 The same bench ran once at the crossings, outside CI (`make crossings` at commit a836a45, which writes build/crossings/stage.md), on the schematic of the whole stage, with the kit's model sections:
 
@@ -134,6 +134,29 @@ Starting in the steady state hides whether the CMFB can leave the power-up state
 
 These are from `signoff run signoff/stage.toml` at commit 575add9 on the schematic. At the slow and cold crossing (ss, −40 °C, 1.62 V) the common mode comes to rest after 19 conversions at 0.921 V, with a last step of 0.167 mV (`crossings.run_startup` at commit 79ffafa, as `make crossings` runs it). The end values agree with the reset common mode of `settle` (0.922 V at tt and 0.920 V at ss), so the loop comes to the same point from 0 V as the steady start sets. A second stable point would show as a common mode at rest elsewhere.
 
+## Step recovery
+
+The stage serves multiplexed sensors, so a full-scale input step from one conversion to the next is normal use. When phase 1 begins, every bottom plate moves from the reference that the last amplify phase gave it to the new input. After a step from −1 V to +1 V fifteen units of the P side rise by 1 V, which kicks the P summing node by about (VREFP − VREFN) Ceq/(Ceq + CF + Cp), from 0.80 V to 1.5 V. Whatever is left of that kick, or of the amplifier's overdrive, when PHI1E falls is carried by CF into the next residue.
+
+The `step` testbench (`xschem/tb_mdac_step.sch`) runs `mdac` through twelve conversions that alternate +1 V and −1 V inputs (X0 to X14 high, then X0 alone, for residues of +0.5 V and −0.5 V). It then converts each case once right after its step and once more after itself: +1 V after −1 V (`step_rise_mv`), −1 V after +1 V (`step_fall_mv`), and +0.125 V with eight units high after −1 V (`step_small_mv`). Each figure is the difference of the two residues over gA, referred to the input, and `step_error_mv` is the largest of the three. The run fails when the residue after itself is more than 1 % from gA (Vin − Σ Δ_i x_i). The stretch rows `step_recovery` (tt, ss and ff) and `step_recovery_cold` (ss transistors with the ss corner's high passives at −40 °C and 1.62 V) hold it to half an LSB of the converter, 0.98 mV, with goals. `make crossings` runs the same deck on `mdac` with the extracted `resamp` and `capdac` at the slow and cold crossing, with typical and with high passives. `tests/test_step.py` checks the figures on a stand-in MDAC that carries a known share of the previous input, against a hand calculation, with each case the largest in turn and with the 1 % check just inside and past.
+
+At the slow and cold crossing the first design missed the goal by a factor of 4 to 11. Its summing-node switch was an NMOS alone with its gate at VDD, and with its source at VCMI it has a VGS of 0.82 V, about its threshold at ss and −40 °C. It took about 200 ns to pull the kicked node back. In the meantime resamp's input was overdriven, and its outputs were still 26 mV apart when PHI1E fell. Two changes mend it, and the sizing now makes both (doc/resamp.md, Sizing, step 6).
+
+1. The summing-node switch is a transmission gate, with a PMOS twice as wide on phi1eb, which pulls the node down from 1.5 V where the NMOS is nearly off. It is sized to bring the full kick back within 1 mV in half the early phase.
+2. With both of resamp's shorts closed, the amplifier keeps a gain from its inputs to its outputs, and through CF that gain multiplies CF on the summing node. With the first design's shorts the sizing's model puts it at 4.6 at the crossing, and with the transmission gate alone a scratch run still showed the node and the outputs coming together with a time constant of about 40 ns. The first-stage short is now twice as wide and the output short a transmission gate of 21/42 µm, which holds that gain to 1, and the summing-node gate is sized for CF times two.
+
+The wider output short loads the outputs, and it took 1.2° from amp_ac's phase margin at ff, which fell to 44.97° against the 45° goal. The nulling resistor was therefore raised from 1.5/gm2 to 2/gm2, which gives 49.3° at ff.
+
+| Figure, referred to the input | Before (commit e3495a3) | Now |
+|---|---|---|
+| `step_recovery_cold`, schematic, passives high | 11.15 mV | 0.010 mV |
+| `step_recovery` at tt, ss and ff, schematic | | 0.0019 to 0.0090 mV |
+| Slow and cold, extracted resamp and capdac, typical passives | 4.38 mV | 0.0085 mV |
+| Slow and cold, extracted resamp and capdac, passives high | 10.85 mV | 0.024 mV |
+| The same, rise, fall and small separately | −10.32, +10.85, −2.67 mV | −0.024, +0.024, −0.018 mV |
+
+The "before" figures of the schematic are from `signoff sim signoff/stage.toml step --corner ss --at temp=-40 --schematic` at commit e3495a3, and those of the extracted cells from the step case of `make crossings` on that commit's extracted netlists. The "now" figures are from `signoff run signoff/stage.toml` and the same step case at commit 63d221b. The bench drives the MDAC's own clock buffers from ideal 1 ns edges. With standard-cell buffers in front of them the first design left more, 9.2 mV with typical passives and 17.9 mV with high passives. The widened shorts moved the extracted resamp's phase-1 offset, which `signoff/pending` lists under the layout's symmetry.
+
 ## Supply current (row 3)
 
 Row 3 runs on the whole stage. The `power` testbench (`xschem/tb_stage_power.sch`) starts resamp's CMFB in its switched steady state, runs four conversions, then eight measured ones. The inputs sit half a threshold step from the nearest threshold, at ±7.5, ±6.5, ±0.5 and ±3.5 steps of 125 mV, so every comparator has at least 62.5 mV of overdrive and a wrong decision is a real fault rather than noise. They are driven through 1 kΩ per side, the sensor multiplexer's on-resistance, so the row's threshold capacitors load the source as they will in use. The fifteen comparators decide when PHI1E falls, and the testbench's DES turns D[14:0] and its PN bit into X[15:0] by equation (6) of the lead paper (section III-A). The DES is behavioural logic in the testbench and outside every cell: XSPICE bridges read the decisions at half the supply, digital gates route them, and a DAC bridge drives X with 1 ns ramps, 10 ns after the decision that moved them. The selection number S is 4 for the first four conversions and 12 for the last four, so units on both sides of the shift are used, and PN follows a fixed pattern. The deck's heading lists each conversion with its decisions, S, PN and the expected residue of ±0.25 V.
@@ -144,18 +167,18 @@ Besides the current the bench prints three figures with goals of our own. `decis
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| VDD (MDAC, row and all clock buffers) | 71.58 µA | 71.07 µA | 71.75 µA |
+| VDD (MDAC, row and all clock buffers) | 72.15 µA | 71.57 µA | 72.40 µA |
 | IBIAS | 5.00 µA | 5.00 µA | 5.00 µA |
 | VREFP (DAC and ladder) | 7.54 µA | 6.78 µA | 8.62 µA |
 | VREFN (sinks) | 7.85 µA | 7.25 µA | 8.74 µA |
 | VCM, VCMI | below 0.002 µA | below 0.001 µA | below 0.001 µA |
-| Row 3 (at most 200 µA) | 91.97 µA | 90.10 µA | 94.11 µA |
+| Row 3 (at most 200 µA) | 92.53 µA | 90.60 µA | 94.76 µA |
 | Wrong decisions (goal: none) | 0 | 0 | 0 |
-| Select margin to PHI2 (goal: at least 0 ns) | 12.18 ns | 11.94 ns | 11.94 ns |
-| Edge order, PHI1ED to the first tail (goal: at least 0 ns) | 0.21 ns | 0.27 ns | 0.17 ns |
-| Lowest and highest output | 0.628 V, 1.191 V | 0.657 V, 1.215 V | 0.602 V, 1.245 V |
+| Select margin to PHI2 (goal: at least 0 ns) | 11.96 ns | 11.68 ns | 11.75 ns |
+| Edge order, PHI1ED to the first tail (goal: at least 0 ns) | 0.22 ns | 0.29 ns | 0.17 ns |
+| Lowest and highest output | 0.630 V, 1.199 V | 0.632 V, 1.181 V | 0.606 V, 1.253 V |
 
-These are from `signoff run signoff/stage.toml` at commit 7fe936b on the schematics of `stage` and of every cell in it. The select margin is the 25 ns from PHI1E to PHI2 less the comparators' decision (about 3 ns on the schematic at 62.5 mV of overdrive) and the DES's 10 ns. The edge order is small but of the right sign, because each comparator's tail gate is a NOR of PHI1ED and its window latch, so the tail cannot turn on before PHI1ED has fallen. Note that the summing-node switch is already off when its gate passes half the supply, since its source sits at VCMI (0.80 V), so the real margin is larger than the figure.
+These are from `signoff run signoff/stage.toml` at commit 63d221b on the schematics of `stage` and of every cell in it. The select margin is the 25 ns from PHI1E to PHI2 less the comparators' decision (about 3 ns on the schematic at 62.5 mV of overdrive) and the DES's 10 ns. The edge order is small but of the right sign, because each comparator's tail gate is a NOR of PHI1ED and its window latch, so the tail cannot turn on before PHI1ED has fallen. Note that the summing-node switch is already off when its gate passes half the supply, since its source sits at VCMI (0.80 V), so the real margin is larger than the figure.
 
 ### Its parts
 
@@ -196,12 +219,12 @@ The `noise` testbench runs `.noise` twice. In phase 1 (PHI1 and PHI1E high) its 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Track phase, referred to the input | 88.2 µVrms | 87.8 µVrms | 82.3 µVrms |
-| Amplify phase, over gA | 159.7 µVrms | 165.9 µVrms | 148.6 µVrms |
-| Row 4, both in power, on `stage` (at most 250 µVrms) | 182.4 µVrms | 187.7 µVrms | 169.8 µVrms |
-| The same on `mdac` | 182.5 µVrms | 187.7 µVrms | 170.0 µVrms |
+| Track phase, referred to the input | 87.4 µVrms | 87.2 µVrms | 82.0 µVrms |
+| Amplify phase, over gA | 160.7 µVrms | 167.0 µVrms | 149.6 µVrms |
+| Row 4, both in power, on `stage` (at most 250 µVrms) | 182.9 µVrms | 188.4 µVrms | 170.6 µVrms |
+| The same on `mdac` | 183.1 µVrms | 188.5 µVrms | 170.7 µVrms |
 
-These figures are from `signoff run signoff/stage.toml` at commit 7fe936b on the schematics. The track part rose from 85.6 µV at tt when the inputs were driven by ideal sources to 88.2 µV through the 1 kΩ a side, whose own noise the sampling capacitors now take. The sizing aimed at 200 µVrms at 85 °C, and predicted 99.7 µV and 172.7 µV for the two parts there. Over 10 fixed-seed mismatch samples at tt the total moves by less than 0.4 µV (`signoff sim signoff/stage.toml noise --schematic --samples 10`).
+These figures are from `signoff run signoff/stage.toml` at commit 63d221b on the schematics. The track part rose from 85.6 µV at tt when the inputs were driven by ideal sources to 88.2 µV through the 1 kΩ a side (at commit 7fe936b), whose own noise the sampling capacitors now take. The sizing aimed at 200 µVrms at 85 °C, and predicted 99.7 µV and 172.7 µV for the two parts there. Over 10 fixed-seed mismatch samples at tt the total moves by less than 0.4 µV (`signoff sim signoff/stage.toml noise --schematic --samples 10`).
 
 From ideal sources the track part came out below 2kT(Ceq + CF + Cp)/Ceq², by 6 % at tt (85.6 µV against 91.3 µV) and by 7 % at ss, where the capacitors' high corner brings the formula to 92.8 µV. The formula is a law of equilibrium and holds for any resistances, so the difference lies in the kit's channel noise. A lone 17.6 µm nfet switch at VDS = 0 into 1 pF gives 59.6 µVrms at tt against the 64.4 µV of kT/C, and a pfet of the same width 55.5 µV (ngspice runs of that switch alone). Widening the input gates a hundredfold moved the track part by less than 0.2 %. We keep the formula in the sizing, which makes the track share an upper bound. With the sizing's 99.7 µV (nominal capacitors at 85 °C) in place of the measured track part, row 4 at ss would be 193.6 µV.
 
@@ -227,9 +250,9 @@ The `psrr` testbench puts 1 V at 1 kHz on VDD in the amplify phase and reads the
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| PSRR at the residue (stretch, at least 50 dB) | 114.8 dB | 112.0 dB | 116.3 dB |
+| PSRR at the residue (stretch, at least 50 dB) | 114.0 dB | 111.6 dB | 115.5 dB |
 
-The figures are from `signoff run signoff/stage.toml` at commit 7fe936b on the schematic of `stage`, and `psrr_mdac` gives the same to the first decimal. Mismatch sets the real figure. Over 10 fixed-seed samples of `mdac` at tt the worst is 87.8 dB (the stretch row `psrr_mismatch`, with its goal at 50 dB, in the same run).
+The figures are from `signoff run signoff/stage.toml` at commit 63d221b on the schematic of `stage`, and `psrr_mdac` gives the same to the first decimal. Mismatch sets the real figure. Over 10 fixed-seed samples of `mdac` at tt the worst is 87.5 dB (the stretch row `psrr_mismatch`, with its goal at 50 dB, in the same run).
 
 ## mdac against stage
 
@@ -239,11 +262,11 @@ Rows 2, 3 and 4 and the PSRR are held on `stage` at tt, ss and ff. Everything th
 
 | Corner | Settling error, stage and mdac | Noise, stage and mdac | Gain and weights, samples 1 and 2 |
 |---|---|---|---|
-| tt | 0.000345 %, 0.00035 % | 182.41 µV, 182.54 µV | equal to 0.000 sigma |
-| ss | 0.006595 %, 0.00663 % | 187.67 µV, 187.71 µV | equal to 0.000 sigma |
-| ff | 0.00006 %, 0.00006 % | 169.83 µV, 169.98 µV | equal to 0.000 sigma |
+| tt | 0.000605 %, 0.000615 % | 182.94 µV, 183.07 µV | equal to 0.000 sigma |
+| ss | 0.00893 %, 0.00899 % | 188.39 µV, 188.47 µV | equal to 0.000 sigma |
+| ff | 0.000045 %, 0.000045 % | 170.60 µV, 170.74 µV | equal to 0.000 sigma |
 
-These are from `signoff run signoff/stage.toml` at commit 7fe936b on the schematics. On the schematics the comparison can see the sub-ADC's load on the input source and on the clock buffers, and nothing else, so the differences are small. The weights agree exactly because the `.ac` runs hold the clocks at DC and the sub-ADC draws no signal current there. It cannot see the kickback of the sampling instant, because the MDAC's charge is fixed before the comparators fire, which is what the edge order of `power` holds. The comparison earns its keep once the cells are laid out and their wiring couples.
+These are from `signoff run signoff/stage.toml` and `make equivalence` at commit 63d221b on the schematics. On the schematics the comparison can see the sub-ADC's load on the input source and on the clock buffers, and nothing else, so the differences are small. The weights agree exactly because the `.ac` runs hold the clocks at DC and the sub-ADC draws no signal current there. It cannot see the kickback of the sampling instant, because the MDAC's charge is fixed before the comparators fire, which is what the edge order of `power` holds. The comparison earns its keep once the cells are laid out and their wiring couples.
 
 ### What it costs
 
