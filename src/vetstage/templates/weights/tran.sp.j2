@@ -37,6 +37,12 @@ Vinn sourcen 0 {input_common_mode - vin / 2}
 
 {{ clocking.clocks(conversions, timing) }}
 
+{{ clocking.accuracy() }}
+* A step's share of the residue is read to a few microvolts, well below what the default reltol
+* holds: with the defaults the summing-node transmission gate of 63d221b put element 0 0.55 sigma
+* from the .ac weights on mismatch seed 1 at tt, with trtol = 1 0.13 sigma, and with both 0.009.
+.options reltol=1e-4
+
 * selects, set {{ select_time - timing.track_ns + timing.early_ns }} ns after PHI1E falls
 {%- set levels = [] %}
 {%- for index in range(units) %}
