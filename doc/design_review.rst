@@ -158,7 +158,7 @@ Review of the row 6 method and the budgets
      - A comparison of the two weight routes without mismatch compares zeros, so a factor of 2 or a swap passes.
      - serious
      - Compare at tt on one fixed mismatch seed, every element's deviation within 0.2 of its predicted sigma.
-     - ``make weights`` in CI (tt, seed 1, largest difference 0.007 sigma on the schematic, 0.126 sigma on the ``mdac`` schematic with the inputs through 1 kΩ at commit aed9473), and ``tests/test_weights.py`` with a planted factor of 2, a swap of two elements in both orders, and cases just inside and past the bound.
+     - ``make weights`` in CI (tt, seed 1, largest difference 0.007 sigma on the schematic, 0.009 sigma on the ``mdac`` schematic with the inputs through 1 kΩ at commit 3538dfc), and ``tests/test_weights.py`` with a planted factor of 2, a swap of two elements in both orders, and cases just inside and past the bound.
    * - 18
      - Only the sum of unit i on both sides is observable, so a window around the unit sigma would fail an intact stage.
      - major

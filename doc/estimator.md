@@ -134,7 +134,7 @@ The worst sample of the long run is sample 10 again, which the sign-off run hold
 
 `make weights` measures the weights of one sample (tt, mismatch seed 1) twice: by the `.ac` deck and by a transient of two warm-up conversions, one conversion with every select low and one with each select high alone (`src/vetstage/templates/weights/tran.sp.j2`). The input sits at −1 + 2/16 of the reference, so the residue is 0.5 V with no select high and near zero with one, and each residue is read as PHI2 starts to fall. The two must agree on every element's deviation within 0.2 of the predicted deviation sigma. Tests plant a factor of 2 in the deviations and a swap of two elements, both of which fail, and cases just inside and just past the bound (`tests/test_weights.py`).
 
-On the schematic the largest difference is 0.007 sigma (element 0), and the gain is 3.999078 by `.ac` and 3.998935 by the transient (`make weights` in CI on a clean clone of commit ea587c7). Since the weights are measured on `mdac` with its inputs through 1 kΩ a side, the largest difference is 0.126 sigma at element 3, with every other element at 0.011 sigma or less, and the gain is 3.999078 by `.ac` and 3.999024 by the transient (`make weights` in CI on a clean clone of commit aed9473). We have not found why element 3 alone moved. It stays inside the 0.2 sigma at which the comparison fails. The transient costs about 220 s of one core, so CI runs it beside the sign-off run.
+On the schematic the largest difference is 0.007 sigma (element 0), and the gain is 3.999078 by `.ac` and 3.998935 by the transient (`make weights` in CI on a clean clone of commit ea587c7). On the `mdac` schematic of commit 3538dfc, with its inputs through 1 kΩ a side, the largest difference is 0.009 sigma at element 8, and the gain is 3.996374 by `.ac` and 3.996231 by the transient (`make weights`). The transient runs with trtol = 1 and reltol = 1e-4. At ngspice's defaults it reads a residue of 0.5 V only to about 0.5 mV, and elements 0 and 3 then lay 0.55 and 0.27 sigma from `.ac` on that schematic, past the 0.2 sigma at which the comparison fails. The same error is the likely reason why element 3 alone had moved to 0.126 sigma at commit aed9473; that run was not repeated with the new settings. The transient costs about 250 s of one core, so CI runs it beside the sign-off run.
 
 ## Speed
 
