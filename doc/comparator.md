@@ -1,6 +1,6 @@
 # Comparators
 
-The sub-ADC of the stage has 15 comparators, one at each threshold t_k = (k − 8)·125 mV for k = 1 to 15. Each is a StrongARM latch behind two small MIM capacitors a side, followed by a set-reset latch that holds the decision. The capacitors subtract the threshold, so every comparator decides at the same common mode, and the outermost ones (k = 1 and 15) work like the middle one. Row 5 of the specification holds the offset sigma to at most 8 mV over 40 mismatch samples at tt, ss and ff, judged on the comparator cell. `signoff run` measures it on the extracted layout. The threshold ladder and the row of fifteen comparators form the cell `subadc`, which the whole stage places beside the MDAC (see below and doc/stage.md).
+The sub-ADC of the stage has 15 comparators, one at each threshold t_k = (k − 8)·125 mV for k = 1 to 15. Each is a StrongARM latch behind two small MIM capacitors a side, followed by a set-reset latch that holds the decision. The capacitors subtract the threshold, so every comparator's latch decides at the same common mode. Their input gates do not: they pass the input at its own level, and at the middle threshold (k = 8) both sit at 0.9 V, where both devices of each gate conduct least, so the offset is largest there. Row 5 of the specification holds the offset sigma to at most 8 mV over 40 mismatch samples at tt, ss and ff for every comparator of the row, judged on the comparator cell. `signoff run` measures it on the extracted layout. The threshold ladder and the row of fifteen comparators form the cell `subadc`, which the whole stage places beside the MDAC (see below and doc/stage.md).
 
 ## Circuit
 
@@ -79,7 +79,7 @@ The `offset` testbench (`xschem/tb_comparator_offset.sch`) holds the comparator 
 
 Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time from PHI1E falling to D rising through half the supply. With a full-scale input the other way (−1 V), the bottom plates swing furthest when they return to the taps in the gap after phase 1, and `kickback_mv` is the larger tap error when the next phase 1 begins, which is what the threshold carries. `tap_peak_mv` is the largest tap error during that time and is printed for information only; it is the bottom plates' charge arriving through the tap's resistance, and it decays within about 10 ns. Every run starts with the latch holding a low decision.
 
-`signoff run` runs the bench on 40 mismatch samples at tt, ss and ff for row 5, and once at each corner without mismatch for the stretch rows `kickback` (locked, at most 2 mV) and `decision_time` (our own, with a goal at the 15 ns that the comparator gets before the DES). `make offset-check` then holds the measured sigma at tt within a factor of 1.4 either way of the predicted one. `tests/test_offset.py` runs the bench on a stand-in comparator with a known offset, an RC on D and known tap currents: offsets of both signs, a trip point just inside and just past the bracket either way, the decision time against its RC by hand, and the larger of two unequal tap errors in both orders. `tests/test_comparator_cell.py` runs the cell on the kit at tt and checks that the StrongARM fires only from PHI1E falling to PHI2 rising and that D holds its decision through phase 2.
+`signoff run` runs the bench on 40 mismatch samples at tt, ss and ff for row 5 at comparator 15, again at threshold 0 for comparator 8 (the stretch row `comparator_offset_middle`, with its goal at the 8 mV of row 5), and once at each corner without mismatch for the stretch rows `kickback` (locked, at most 2 mV) and `decision_time` (our own, with a goal at the 15 ns that the comparator gets before the DES). `make offset-check` then holds the measured sigma at tt within a factor of 1.4 either way of the predicted one. `tests/test_offset.py` runs the bench on a stand-in comparator with a known offset, an RC on D and known tap currents: offsets of both signs, a trip point just inside and just past the bracket either way, the decision time against its RC by hand, and the larger of two unequal tap errors in both orders. `tests/test_comparator_cell.py` runs the cell on the kit at tt and checks that the StrongARM fires only from PHI1E falling to PHI2 rising and that D holds its decision through phase 2.
 
 `signoff sim signoff/stage.toml offset --schematic --samples 40` ran the 123 runs of the three corners in 327 s of user time on the development machine, 2.7 s a run. A run of the same deck with the whole combined model library (`.lib ... tt_mm`) takes about 12 s, most of it loading the models, so the bench relies on the sign-off header's shorter model list.
 
@@ -102,7 +102,9 @@ On the schematic of the comparator of commit 26e6960 (a 7.1/0.5 µm pair in two 
 
 ## Long Monte Carlo
 
-`make mc-long` runs row 5 on 400 samples per corner outside CI (`signoff sim signoff/stage.toml offset --samples 400`), on the extracted comparator. At commit 5757598 it took 572 s on the 8-core development machine and 74 core-minutes.
+Row 5 at its worst threshold is not met yet. Comparator 8 (threshold 0, both taps on the ladder's middle tap behind 41.2 kΩ) gives 7.82 mV at tt over the 40 samples of `signoff run`, but 8.35 mV at tt over 400 samples, with 5.79 mV at ss and 6.29 mV at ff (`signoff sim signoff/stage.toml offset --samples 400 --at threshold=0` at commit d9d4754). So the best estimate at tt lies over the limit, and a 40-sample run misses it about as often as it meets it. `signoff/pending` lists it, with the two attempts so far (`vetstage:offset:comparator_8`).
+
+`make mc-long` runs row 5 on 400 samples per corner outside CI (`signoff sim signoff/stage.toml offset --samples 400`), on the extracted comparator, and once more at threshold 0 for comparator 8. At commit 5757598 it took 572 s on the 8-core development machine and 74 core-minutes.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
