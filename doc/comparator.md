@@ -102,7 +102,7 @@ On the schematic of the comparator of commit 26e6960 (a 7.1/0.5 µm pair in two 
 
 ## Long Monte Carlo
 
-Row 5 at its worst threshold is not met yet. Comparator 8 (threshold 0, both taps on the ladder's middle tap behind 41.2 kΩ) gives 7.82 mV at tt over the 40 samples of `signoff run`, but 8.35 mV at tt over 400 samples, with 5.79 mV at ss and 6.29 mV at ff (`signoff sim signoff/stage.toml offset --samples 400 --at threshold=0` at commit d9d4754). So the best estimate at tt lies over the limit, and a 40-sample run misses it about as often as it meets it. `signoff/pending` lists it, with the two attempts so far (`vetstage:offset:comparator_8`).
+Row 5 at its worst threshold is not met yet. Comparator 8 (threshold 0, both taps on the ladder's middle tap behind 41.2 kΩ) gives 7.82 mV at tt over the 40 samples of `signoff run`, but 8.35 mV at tt over 400 samples, with 5.79 mV at ss and 6.29 mV at ff (`signoff sim signoff/stage.toml offset --samples 400 --at threshold=0` at commit d9d4754). So the best estimate at tt lies over the limit, and a 40-sample run misses it about as often as it meets it. `signoff/pending` lists it, with the two attempts so far (`vetstage:mc:long`).
 
 `make mc-long` runs row 5 on 400 samples per corner outside CI (`signoff sim signoff/stage.toml offset --samples 400`), on the extracted comparator, and once more at threshold 0 for comparator 8. At commit 5757598 it took 572 s on the 8-core development machine and 74 core-minutes.
 
