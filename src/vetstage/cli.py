@@ -265,7 +265,7 @@ def main(argv=None):
     command.add_argument("--subadc-netlist", default="build/xschem/subadc.spice")
     command.add_argument("--comparator-netlist", default="build/xschem/comparator.spice")
     command.add_argument("--netlist", default="build/xschem/resamp.spice")
-    command.add_argument("--extracted", nargs="+", default=["build/xschem/resamp.spice", "build/xschem/capdac.spice"],
+    command.add_argument("--extracted", nargs="+", default=["build/signoff/stage/netlists/resamp.spice", "build/signoff/stage/netlists/capdac.spice"],
                          help="netlists whose cells take the place of mdac's own in the step case")
     command.add_argument("--out", default="build/crossings")
     command.add_argument("--jobs", type=int, default=None)

@@ -1,7 +1,6 @@
 """The shortest benches of resamp and of the stage once at the crossings the specification's ranges allow, outside CI."""
 
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -82,18 +81,9 @@ def extracted_mdac(netlist, extracted, out):
         if not path.is_file():
             raise ngspice.SimulationError(path.parent, f"netlist not found: {path}")
     texts = [path.read_text() for path in paths[1:]]
-    defined = {name.lower() for text in texts for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    kept, inside = [], None
-    for line in paths[0].read_text().split("\n"):
-        words = line.split()
-        first = words[0].lower() if words else ""
-        if inside is None and first == ".subckt" and len(words) > 1 and words[1].lower() in defined:
-            inside = words[1].lower()
-            defined.discard(inside)
-        elif inside is not None:
-            inside = None if first == ".ends" else inside
-        else:
-            kept.append(line)
+    defined = {name for text in texts for name in ngspice.subcircuits(text)}
+    kept, dropped = ngspice.without_subcircuits(paths[0].read_text().split("\n"), defined)
+    defined -= dropped
     if defined:
         raise ngspice.SimulationError(Path(out).parent, f"the schematic of mdac holds no {', '.join(sorted(defined))}")
     out = Path(out)

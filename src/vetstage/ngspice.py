@@ -176,6 +176,27 @@ def corner_models(process, res=None, cap=None, kit="sky130", seed=None):
     return "\n".join(lines)
 
 
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def without_subcircuits(lines, names):
+    """The lines less the definitions of the subcircuits `names` (lower case), and the names dropped."""
+    kept, dropped, inside = [], set(), None
+    for line in lines:
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if inside is None and first == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            inside = words[1].lower()
+            dropped.add(inside)
+        elif inside is not None:
+            inside = None if first == ".ends" else inside
+        else:
+            kept.append(line)
+    return kept, dropped
+
+
 def bench_deck(bench, netlist, corner, celsius, vdd, parameters=None, models=None):
     """A netlisted testbench made runnable outside signoff, as signoff runs it.
 
@@ -187,18 +208,9 @@ def bench_deck(bench, netlist, corner, celsius, vdd, parameters=None, models=Non
     for path, what in ((bench, "testbench"), (netlist, "netlist")):
         if not path.is_file():
             raise SimulationError(path.parent, f"{what} not found: {path}")
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
-
-    kept, inside = [], None
-    for line in bench.read_text().split("\n")[1:]:
-        words = line.split()
-        first = words[0].lower() if words else ""
-        if inside is None and first == ".subckt" and len(words) > 1 and words[1].lower() in defined:
-            inside = words[1]
-        elif inside is not None:
-            inside = None if first == ".ends" else inside
-        elif first != ".lib" and not re.fullmatch(r"(?i)\.param\s+vdd\s*=\s*\S+\s*", line):
-            kept.append(line)
+    kept, _ = without_subcircuits(bench.read_text().split("\n")[1:], subcircuits(netlist.read_text()))
+    kept = [line for line in kept if not (line.split()[:1] and line.split()[0].lower() == ".lib")
+            and not re.fullmatch(r"(?i)\.param\s+vdd\s*=\s*\S+\s*", line)]
     # the deck's own .param lines come first, so that the given values, placed after them, win
     values = [f".param {name}={value:.6g}" for name, value in (parameters or {}).items()]
     ending = [index for index, line in enumerate(kept) if line.strip().lower() == ".end"]

@@ -209,8 +209,8 @@ def size(spec, tables, switch_table, coefficients):
         if noise[2] > target * (1 + 1e-9):
             tried.append(f"{fraction:g}: {noise[2] * 1e6:.1f} uV of noise")
             continue
-        widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v, input_row,
-                                   _output_short(spec, tables, sized, switch_table))
+        widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v,
+                                   _output_short(spec, tables, sized, switch_table), input_row)
         total = sum(currents(spec, sized.figures, clock_current(spec, widths, sized.tables), ladder_a).values())
         if best is None or total < best[0] - 1e-9:
             best = (total, sized, noise)
@@ -219,8 +219,8 @@ def size(spec, tables, switch_table, coefficients):
         raise rules.InfeasibleError(f"no split of the noise meets rows 2 to 4 ({'; '.join(tried)})")
 
     total, sized, noise = best
-    widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v, input_row,
-                               _output_short(spec, tables, sized, switch_table))
+    widths = switches.switches(spec, sized.caps, switch_table, disagreement, sized.levels.amplifier_common_mode_v,
+                               _output_short(spec, tables, sized, switch_table), input_row)
     branches = currents(spec, sized.figures, clock_current(spec, widths, sized.tables), ladder_a)
     total = sum(branches.values())
     if total > limit:

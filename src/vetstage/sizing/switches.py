@@ -224,7 +224,7 @@ def output_short(spec, table, gm1, gm2, first_level):
             "gain": reset_gain(gm1, gm2, first, width * float(table.gate(level))), "practical": width <= PRACTICAL_UM}
 
 
-def switches(spec, caps, table, disagreement_limit, common_mode, input_row=None, short=None):
+def switches(spec, caps, table, disagreement_limit, common_mode, short, input_row=None):
     """Every switch of the stage at the slow and cold crossing; the summing nodes sit at common_mode (VCMI).
 
     input_row is an input gate already sized for another Ceq, which is scaled rather than sized again.
@@ -244,8 +244,6 @@ def switches(spec, caps, table, disagreement_limit, common_mode, input_row=None,
         result = {"input": scaled_input(input_row, caps.ceq_f)}
     result["input"]["track_delay"] = track_delay(result["input"]["nfet_width_um"], table, caps.ceq_f,
                                                  converter["input_common_mode_v"], converter["full_scale_v"] / 2)
-    if short is None:
-        raise ValueError("the summing-node switch needs the amplifier's output short")
     result["summing node to VCMI"] = summing_switch(spec, caps, table, common_mode, short["gain"])
     result["amplifier output short"] = short
     for name, (kind, level, load, duration, conductance) in rows.items():
@@ -255,12 +253,12 @@ def switches(spec, caps, table, disagreement_limit, common_mode, input_row=None,
     return result
 
 
-def summing_switch(spec, caps, table, common_mode, reset_gain):
+def summing_switch(spec, caps, table, common_mode, gain):
     """The summing-node reset, a transmission gate, sized for its small-signal time constant and for
     the kick of a full-scale input step.
 
     In phase 1 CF ties each summing node to the opposite output, and the amplifier, with its
-    shorts closed, still has a gain of reset_gain, so the switch sees CF times 1 + reset_gain.
+    shorts closed, still has a gain of `gain`, so the switch sees CF times 1 + gain.
     When phase 1 begins after a full-scale step, every bottom plate of one side moves by up to
     VREFP - VREFN, which kicks that summing node up by that much times Ceq over the node's
     capacitance. The node must be back within the settling error in half of the early phase,
@@ -268,7 +266,7 @@ def summing_switch(spec, caps, table, common_mode, reset_gain):
     """
     converter, timing, sizing = spec["converter"], spec["timing"], spec["sizing"]
     node = caps.ceq_f + caps.feedback_f + caps.parasitic_f
-    load = node + reset_gain * caps.feedback_f
+    load = node + gain * caps.feedback_f
     duration = (timing["track_ns"] - timing["early_ns"]) * 1e-9
     kick = (converter["reference_high_v"] - converter["reference_low_v"]) * caps.ceq_f / node
     error_limit = spec.limits["settling"] / 100 * converter["full_scale_v"]
