@@ -32,11 +32,14 @@ def render(spec=SPEC, result=RESULT):
     return environment.get_template("offset.sp.j2").render(result=result, spec=spec, timing=spec["timing"])
 
 
-def _log(tmp_path, **parameters):
-    values = {"offset": 0, "delay": 1e-9, "tap_p": 0, "tap_n": 0} | parameters
+def _log(tmp_path, threshold=None, **parameters):
+    values = {"offset": 0, "delay": 1e-9, "tap_p": 0, "tap_n": 0, "tap_gain": 0} | parameters
     title, body = render().split("\n", 1)
     lines = "".join(f".param {name}={value}\n" for name, value in values.items())
     deck = f"{title}\n.param vdd=1.8\n.include {STANDIN}\n{lines}{body}"
+    if threshold is not None:
+        # as signoff sets a bench parameter: a .param after the bench's own
+        deck = deck.replace("\n.end\n", f"\n.param threshold={threshold}\n.end\n")
     try:
         ngspice.run(deck, tmp_path / "run")
     except ngspice.SimulationError:
@@ -77,6 +80,15 @@ def test_kickback_is_the_larger_tap_error(tmp_path, tap_p, tap_n, expected_mv):
     assert figures["kickback_mv"] == pytest.approx(expected_mv, rel=1e-3)
     assert figures["tap_peak_mv"] == pytest.approx(expected_mv, rel=1e-3)
     assert expected_mv == pytest.approx(max(tap_p, tap_n) * TAP_OHM * 1e3)
+
+
+@pytest.mark.parametrize("threshold", [None, 0, -0.5])
+def test_kickback_input_is_full_scale_at_any_threshold(tmp_path, threshold):
+    # the stand-in draws 20 nA per volt of input from REFP, so a full-scale input of 1 V
+    # leaves 20 nA x 25 kOhm = 0.5 mV whatever the threshold; at threshold 0 a bench that
+    # kept the outermost threshold's overdrive drove 1.875 V, beyond the supplies
+    figures = _figures(_log(tmp_path, threshold=threshold, offset=0, tap_gain=20e-9))
+    assert figures["kickback_mv"] == pytest.approx(0.5, rel=1e-3)
 
 
 def test_threshold_is_the_outermost():

@@ -25,6 +25,9 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vcm VCM 0 {vcm}
 
+* the threshold for the control block, where signoff's later .param threshold also reaches
+.csparam threshold_v={threshold}
+
 * threshold taps through the ladder's resistance
 Vtapp tapp 0 {vcm + threshold / 2}
 Vtapn tapn 0 {vcm - threshold / 2}
@@ -87,8 +90,9 @@ echo "decision_ns = $&decision_ns"
 destroy all
 
 * kickback: a full-scale input the other way swings the bottom plates furthest when they
-* return to the taps, and the taps must be back when phase 1 takes the threshold
-let middle = {{ "%g" % (-converter.full_scale_v / 2 - threshold) }}
+* return to the taps, and the taps must be back when phase 1 takes the threshold. The input
+* is the threshold plus the overdrive, so the overdrive takes the threshold of the run.
+let middle = -{{ "%g" % (converter.full_scale_v / 2) }} - threshold_v
 alter vover dc = $&middle
 tran 0.1n {{ next_track + 1 }}n 0 5n
 let errorp = abs(v(REFP) - v(tapp))
