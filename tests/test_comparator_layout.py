@@ -6,7 +6,7 @@ import pytest
 from vetstage import netlists
 from vetstage.layout import builder, check, comparator, primitives
 
-SIZES = {"comparator": {"threshold_side_um": 2.5, "input_switch_um": 1.0, "reset_switch_um": 0.5, "threshold_units": 2,
+SIZES = {"comparator": {"threshold_side_um": 2.5, "tap_switch_um": 1.0, "input_gate": {"nfet_width_um": 4.3}, "reset_switch_um": 0.5, "threshold_units": 2,
                         "pair": [10.0, 0.5], "pair_fingers": 4, "latch_nfet": [2.0, 0.5], "latch_pfet": [4.0, 0.5],
                         "tail": [1.5, 1.0], "reset_pfet": [1.0, 0.15]},
          "stage": {"logic": {"nfet_width_um": 0.42, "pfet_width_um": 0.84, "length_um": 0.15}}}

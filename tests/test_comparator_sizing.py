@@ -134,3 +134,21 @@ def test_an_unreachable_aim_fails(stage, tables):
     changed["comparator"]["offset_aim_mv"] = 1.0
     with pytest.raises(rules.InfeasibleError, match="no input pair"):
         comparator.size(changed, tables, KIT, 8e-3)
+
+
+def test_input_gate_has_the_mdacs_c_over_w():
+    # 199.45 um for 1310.72 fF gives 4.275 um for 28.09 fF, rounded up to the 0.05 um grid
+    mdac = {"nfet_width_um": 199.45, "pfet_width_um": 398.9, "capacitance_f": 1310.72e-15, "widths_um": {"sinad": 199.44}}
+    gate = comparator.input_gate(mdac, 28.09e-15)
+    assert (gate["nfet_width_um"], gate["pfet_width_um"]) == (4.3, 8.6)
+    assert gate["capacitance_f"] == 28.09e-15 and gate["mdac_width_um"] == 199.45
+
+    # a capacitance just past the one that 4.3 um serves takes the next grid step
+    exact = 4.3 * 1310.72e-15 / 199.45
+    assert comparator.input_gate(mdac, exact * 1.0001)["nfet_width_um"] == 4.35
+    assert comparator.input_gate(mdac, exact * 0.9999)["nfet_width_um"] == 4.3
+
+
+def test_input_gate_without_the_mdacs_gate_fails():
+    with pytest.raises(KeyError):
+        comparator.input_gate({"nfet_width_um": 199.45}, 28.09e-15)

@@ -125,6 +125,16 @@ def _gate(name, a, b, clock, clock_bar, width):
     ]
 
 
+def _fingered_gate(name, a, b, clock, clock_bar, width):
+    """Transmission gate as _gate, each device drawn in fingers of at most FINGER_UM."""
+    n_count, n_finger = _fingers(width)
+    p_count, p_finger = _fingers(2 * width)
+    return [
+        _nfet(f"{name}N", a, clock, b, n_finger, SWITCH_LENGTH, n_count, role="switch"),
+        _pfet(f"{name}P", a, clock_bar, b, p_finger, SWITCH_LENGTH, p_count, role="switch"),
+    ]
+
+
 def resamp(sizes=None):
     size = sizes or load_sizes()
     bias, pair, load1 = size["bias"], size["input_pair"], size["first_load"]
@@ -230,13 +240,16 @@ def capdac(result):
 def comparator(result, logic):
     """StrongARM behind two threshold capacitors a side, with a NOR latch on its buffered outputs."""
     size = result["comparator"]
-    side, switch, reset = size["threshold_side_um"], size["input_switch_um"], size["reset_switch_um"]
+    side, tap, reset = size["threshold_side_um"], size["tap_switch_um"], size["reset_switch_um"]
+    gate = size["input_gate"]["nfet_width_um"]
     devices = [
-        # bottom plates: the input in phase 1, the threshold tap until phase 1 starts again
-        *_gate("SIP", "bp", "VINP", "PHI1", "PHI1B", switch),
-        *_gate("SIN", "bn", "VINN", "PHI1", "PHI1B", switch),
-        *_gate("SRP", "bp", "REFP", "PHI1B", "PHI1", switch),
-        *_gate("SRN", "bn", "REFN", "PHI1B", "PHI1", switch),
+        # Bottom plates: the input in phase 1, the threshold tap until phase 1 starts again. The
+        # input gates carry the latch's kick while it fires, so they are as strong for their
+        # capacitors as the MDAC's input gate is for Ceq (sizing, comparator.input_gate).
+        *_fingered_gate("SIP", "bp", "VINP", "PHI1", "PHI1B", gate),
+        *_fingered_gate("SIN", "bn", "VINN", "PHI1", "PHI1B", gate),
+        *_gate("SRP", "bp", "REFP", "PHI1B", "PHI1", tap),
+        *_gate("SRN", "bn", "REFN", "PHI1B", "PHI1", tap),
 
         # top plates on the latch inputs, reset to VCM in phase 2
         *_gate("SCP", "gp", "VCM", "PHI2", "PHI2B", reset),

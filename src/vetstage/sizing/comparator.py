@@ -2,7 +2,7 @@
 
 import math
 
-from vetstage.sizing import rules
+from vetstage.sizing import rules, switches
 from vetstage.sweeps import gmid
 
 GRID = 0.05
@@ -66,6 +66,22 @@ def _corners(spec, tables, width, choices, sizing, coefficients):
     return side, threshold, figures
 
 
+def input_gate(mdac_input, threshold_f):
+    """The input gate of each side, with the C/W of the MDAC's input gate for its threshold capacitors.
+
+    When the tail fires, the pair's sources fall and pull the top plates down, and the kick
+    returns through the input gates to the bottom plates. At VCM, where both devices of a gate
+    conduct least, a weak gate lets the bottom plates follow, and the mismatch of the two gates
+    turns that common kick into offset. A gate with the MDAC's C/W holds them as the MDAC's
+    sampling network holds Ceq, which was sized for the input's SINAD at the slow and cold
+    crossing, and it tracks the input with the MDAC's delay at every level.
+    """
+    scaled = switches.scaled_input(mdac_input, threshold_f)
+    return {"nfet_width_um": scaled["nfet_width_um"], "pfet_width_um": scaled["pfet_width_um"],
+            "capacitance_f": threshold_f, "mdac_width_um": mdac_input["nfet_width_um"],
+            "mdac_capacitance_f": mdac_input["capacitance_f"]}
+
+
 def size(spec, tables, coefficients, target_v, highest_um=40.0):
     """The narrowest input pair whose offset sigma meets the aim at every corner, and its capacitors."""
     choices, sizing = spec["comparator"], spec["sizing"]
@@ -102,6 +118,6 @@ def size(spec, tables, coefficients, target_v, highest_um=40.0):
         "latch_pfet": list(choices["latch_pfet"]),
         "tail": list(choices["tail"]),
         "reset_pfet": list(choices["reset_pfet"]),
-        "input_switch_um": choices["input_switch_um"],
+        "tap_switch_um": choices["tap_switch_um"],
         "reset_switch_um": choices["reset_switch_um"],
     }

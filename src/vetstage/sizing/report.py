@@ -144,7 +144,11 @@ def text(result):
         f"and an aim of {comparator['offset_aim_v'] * 1e3:.2f} mV. The threshold mismatch coefficients are "
         f"{comparator['coefficients_mv_um']['nfet']:.3g} mV um (nfet) and {comparator['coefficients_mv_um']['pfet']:.3g} mV um (pfet). "
         f"Input pair {comparator['pair'][0]:g}/{comparator['pair'][1]:g} um, threshold capacitors "
-        f"{comparator['threshold_units']} of {comparator['threshold_side_um']:g} um a side ({comparator['threshold_f'] * 1e15:.1f} fF).",
+        f"{comparator['threshold_units']} of {comparator['threshold_side_um']:g} um a side ({comparator['threshold_f'] * 1e15:.1f} fF). "
+        f"Input gates {comparator['input_gate']['nfet_width_um']:g}/{comparator['input_gate']['pfet_width_um']:g} um "
+        f"(nfet/pfet), with the C/W of the MDAC's input gate ({comparator['input_gate']['mdac_width_um']:g} um for "
+        f"{comparator['input_gate']['mdac_capacitance_f'] * 1e15:.0f} fF); tap gates {comparator['tap_switch_um']:g}/"
+        f"{2 * comparator['tap_switch_um']:g} um.",
         "",
         "| Corner | Gate (fF) | Attenuation | Tail (uA) | Pair gm/ID (1/V) | Latch VT (V) | Gain to the latch "
         "| Pair (mV) | Latch nfet (mV) | Latch pfet (mV) | Offset sigma (mV) |",
