@@ -108,7 +108,6 @@ weight-spread: build/sizing/stage.json
 # on 400, outside CI
 mc-long: netlists build/sizing/stage.json
 	signoff sim signoff/stage.toml offset --samples 400
-	signoff sim signoff/stage.toml offset --samples 400 --at threshold=0
 	signoff sim signoff/stage.toml sndr --schematic --samples 200
 	$(VETSTAGE) weight-spread build/signoff/stage.sim.sndr/spec/sndr --each --corners tt,ss,ff --samples 200 --sizes build/sizing/stage.json --out build/mc-long
 

@@ -54,7 +54,12 @@ First review
      - A four-input comparator stops being differential at the outer thresholds, where one pair is cut off.
      - major
      - Each comparator samples its threshold on small capacitors, so its latch always works at one common mode.
-     - The ``offset`` bench holds the comparator at k = 15 with both taps behind the sized ladder's largest source resistance (41.2 kΩ), and row 5 runs it on 40 mismatch samples at tt, ss and ff in ``signoff run`` on the extracted comparator: 5.46, 5.09 and 6.01 mV in the CI run at commit 560a780 (doc/comparator.md). The ``subadc`` bench runs all fifteen on the ladder, with no wrong decision at any corner. ``make crossings`` runs both at the six crossings.
+     - The ``offset`` bench holds the comparator at k = 15 with both taps behind the sized ladder's largest source resistance (41.2 kΩ), and row 5 runs it on 40 mismatch samples at tt, ss and ff in ``signoff run`` on the extracted comparator, and again at threshold 0 for comparator 8 (``comparator_offset_middle``): 4.97, 4.64 and 5.60 mV at comparator 15 and 5.07, 4.45 and 5.56 mV at comparator 8 at commit 9a7e360 (doc/comparator.md). The ``subadc`` bench runs all fifteen on the ladder, with no wrong decision at any corner. ``make crossings`` runs both at the six crossings.
+   * - 8a
+     - Found after sign-off: at threshold 0 the 1/2 µm input gates turned the latch's kick into offset, 8.35 mV sigma over 400 samples.
+     - serious
+     - Input gates with the MDAC's C/W, 4.3/8.6 µm.
+     - ``comparator_offset_middle`` and ``make mc-long`` (5.82 mV).
    * - 9
      - The residue equation halved the DAC term under the ±1/2 select convention.
      - minor

@@ -1,6 +1,6 @@
 # Comparators
 
-The sub-ADC of the stage has 15 comparators, one at each threshold t_k = (k − 8)·125 mV for k = 1 to 15. Each is a StrongARM latch behind two small MIM capacitors a side, followed by a set-reset latch that holds the decision. The capacitors subtract the threshold, so every comparator's latch decides at the same common mode. Their input gates do not: they pass the input at its own level, and at the middle threshold (k = 8) both sit at 0.9 V, where both devices of each gate conduct least, so the offset is largest there. Row 5 of the specification holds the offset sigma to at most 8 mV over 40 mismatch samples at tt, ss and ff for every comparator of the row, judged on the comparator cell. `signoff run` measures it on the extracted layout. The threshold ladder and the row of fifteen comparators form the cell `subadc`, which the whole stage places beside the MDAC (see below and doc/stage.md).
+The sub-ADC of the stage has 15 comparators, one at each threshold t_k = (k − 8)·125 mV for k = 1 to 15. Each is a StrongARM latch behind two small MIM capacitors a side, followed by a set-reset latch that holds the decision. The capacitors subtract the threshold, so every comparator's latch decides at the same common mode. Their input gates do not: they pass the input at its own level, and at the middle threshold (k = 8) both sit at 0.9 V, where both devices of each gate conduct least. When the latch fires, its kick returns through those gates, so they are sized for it (see "Input gates" below), and row 5 is measured at the middle threshold as well as at the outermost. Row 5 of the specification holds the offset sigma to at most 8 mV over 40 mismatch samples at tt, ss and ff for every comparator of the row, judged on the comparator cell. `signoff run` measures it on the extracted layout. The threshold ladder and the row of fifteen comparators form the cell `subadc`, which the whole stage places beside the MDAC (see below and doc/stage.md).
 
 ## Circuit
 
@@ -40,9 +40,28 @@ For a given offset the threshold capacitance is least at α = 1/2, and a little 
 | ss | 16.3 fF | 0.606 | 117 µA | 10.5 /V | 0.753 V | 7.87 | 2.96 mV | 0.84 mV | 0.76 mV | 5.23 mV |
 | ff | 15.2 fF | 0.620 | 249 µA | 10.0 /V | 0.741 V | 7.41 | 2.96 mV | 0.89 mV | 0.80 mV | 5.16 mV |
 
-The sized comparator has an input pair of 10/0.5 µm (four fingers a side), latch devices of 2/0.5 µm (nfet) and 4/0.5 µm (pfet), a tail of 1.5/1 µm, and two threshold units of 2.5 µm a side (28.1 fF). These come from build/sizing/report.md at commit 5757598. The tail was 0.5/1 µm until the extracted cell took 14.6 ns to decide at ss, against 6.7 ns on the schematic, because of the wiring on x, y, p, q and D. Fifteen comparators add 0.42 pF to each input of the stage.
+The sized comparator has an input pair of 10/0.5 µm (four fingers a side), latch devices of 2/0.5 µm (nfet) and 4/0.5 µm (pfet), a tail of 1.5/1 µm, two threshold units of 2.5 µm a side (28.1 fF), input gates of 4.3/8.6 µm (nfet and pfet, the pfet in two fingers) and tap gates of 1/2 µm. These come from build/sizing/report.md (`make size` at commit 9a7e360). The tail was 0.5/1 µm until the extracted cell took 14.6 ns to decide at ss, against 6.7 ns on the schematic, because of the wiring on x, y, p, q and D. Fifteen comparators add 0.42 pF to each input of the stage.
 
 The first version of the rule took Cgate as Cox·W·L and G as a constant 3. It predicted 5.98 mV for the comparator it sized (an 8.8/0.5 µm pair, 59 fF a side), and `signoff run` at commit aae3497 measured 2.95 mV, 2.95 mV and 3.00 mV at tt, ss and ff, half of it. On that comparator the latch inputs moved by 0.85 of the input, against the 0.61 the rule had assumed, and with the tail's real current the pair's gm/ID is about 13 /V, not the 6 /V behind G = 3. Both errors pointed the same way, so the rule was mended before the circuit was touched. On the comparator of commit 26e6960 (a 7.1/0.5 µm pair) the mended rule predicted 5.88 mV at tt and the bench measured 4.77 mV. The remaining gap is in two places: α measured 0.70 at tt against the 0.62 predicted (ngspice on that cell, ±10 mV at the input), and the fitted A gives that pair 3.51 mV where the kit's own formula gives 2.87 mV.
+
+## Input gates
+
+When PHI1E falls, the tail turns on, the pair's sources fall from the edge of conduction to ground, and their gate-source capacitance pulls both top plates down by about 0.25 V. The threshold capacitors pass that kick to the bottom plates, and the input gates pull them back to the input. The kick is common to both sides, but the two gates differ by their mismatch, so part of it arrives as a difference, and the latch takes it as offset. It is largest at the middle threshold, where both devices of each gate pass 0.9 V and conduct least. Sizing rule 3 leaves the gates out, because it holds the bottom plates ideal.
+
+The gates are therefore sized with the same C/W as the MDAC's input gate, which sizing rule 4 makes strong enough at the slow and cold crossing to track the input at 62 dB SINAD: 199.45 µm for Ceq = 1.311 pF gives 4.3 µm of nfet and 8.6 µm of pfet for the 28.1 fF of a side (`comparator.input_gate`). The bottom plates then also follow the input with the MDAC's delay at every level. The tap gates charge the bottom plates through the gap and phase 2 and carry no kick while the latch decides, so they stay at 1/2 µm.
+
+Scratch runs of the offset bench's deck on the comparator's schematic at commit 61d29ea show the gate at work, at threshold 0 and tt, seeds 1 to 40, with only the input gates' width changed. The bottom plates' largest dip is from the nominal run.
+
+| Input gate (nfet/pfet) | Offset sigma, 40 samples | Bottom plates' largest dip |
+|---|---|---|
+| 1/2 µm, as drawn before | 8.80 mV | 81 mV |
+| 1.5/3 µm | 5.23 mV | |
+| 2/4 µm | 4.47 mV | |
+| 2.5/5 µm | 4.22 mV | 36 mV |
+| 4/8 µm | 3.99 mV | 23 mV |
+| 9.55/19.1 µm | 3.85 mV | |
+
+With the widest gates the 3.85 mV left is the pair's and the latch's. The gates' share, the quadrature difference, is 7.9 mV at 1 µm, 1.7 mV at 2.5 µm and 1.1 mV at 4 µm, so it falls faster than the dip alone, as the relative mismatch of each gate also falls with its width. At ss the 1/2 µm gates gave 10.4 mV on the schematic and the 2.5/5 µm gates 4.4 mV.
 
 ## Mismatch of the input devices
 
@@ -69,7 +88,7 @@ The figures are from `vetstage gmid --out build/gmid` at commit aae3497. The two
 
 ## Layout
 
-The comparator is drawn by `src/vetstage/layout/comparator.py` from its device list, with the row builder (`layout/builder.py`) and router that resamp uses. It is 2180 µm² inside one p+ guard ring on VSS, and signoff finds 238 fF of wiring in it. The rows are mirrored about the input pair's axis. From the bottom they hold the NOR latch with the clock latch in the middle, then the input switches with the tail, then the reset, latch and switch pfets, and at the top the input pair with the latch nfets and the top-plate reset switches. The pair is one row of fingers AABBBBAA with a dummy at each end, and `vetstage check-layout` reads that order back from the GDS. The four threshold capacitors sit above the pair in one row, P N N P, all the same way round. Their plates run down to four met2 buses of one length, and every lead crosses every bus. The ports are low on both sides, each P-side port level with its N-side one.
+The comparator is drawn by `src/vetstage/layout/comparator.py` from its device list, with the row builder (`layout/builder.py`) and router that resamp uses. It is 2403 µm² inside one p+ guard ring on VSS, and the extracted netlist of `signoff run` holds 256 fF of wiring capacitance. The rows are mirrored about the input pair's axis. From the bottom they hold the NOR latch with the clock latch in the middle, then the input switches with the tail, then the reset, latch and switch pfets, and at the top the input pair with the latch nfets and the top-plate reset switches. The pair is one row of fingers AABBBBAA with a dummy at each end, and `vetstage check-layout` reads that order back from the GDS. The four threshold capacitors sit above the pair in one row, P N N P, all the same way round. Their plates run down to four met2 buses of one length, and every lead crosses every bus. The ports are low on both sides, each P-side port level with its N-side one.
 
 The latch inputs float through phase 1, so 0.1 fF more coupling from a clock into one of them than into the other moves the offset by about 4 mV. The router therefore draws the N side of gp, p, x, bp and the inputs as the mirror image of the P side. It routes every other net as its own mirror image as far as its pins allow, and keeps all other wiring two tracks clear of gp and gn. No route may run among the capacitors' leads either. Before that keep-out, PHI2 dropped past the lead of one N-side plate and VCM past a P-side one, and the extracted cell had an offset of −27 mV without mismatch. Equalising the couplings of gp and gn in a copy of the extracted netlist brought it to +4.6 mV, which pointed at the leads. Note that the capacitors all face the same way, so their leads are not mirror images, and gp still sees 0.5 fF more to VSS and 0.4 fF more to bn than gn does.
 
@@ -77,7 +96,7 @@ The latch inputs float through phase 1, so 0.1 fF more coupling from a clock int
 
 The `offset` testbench (`xschem/tb_comparator_offset.sch`) holds the comparator at its outermost threshold, k = 15, t = 0.875 V, with both taps driven through the largest source resistance of the sized ladder, the middle tap at ss (41.2 kΩ). Until commit 26056e1 it took 25 kΩ, a quarter of the 100 kΩ that 10 µA would allow. It starts at the end of a phase 2, whose state the operating point already holds, then runs a gap and a whole phase 1 with PHI1E falling 5 ns before its end. The input is the threshold plus an overdrive, and D is read 19 ns after phase 1 ends. Eleven such runs in one ngspice session search the overdrive over ±40 mV by halving, which leaves 0.039 mV, and the middle of the last interval is printed as `offset_mv`. A trip point outside the bracket prints an `Error:` line.
 
-Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time from PHI1E falling to D rising through half the supply. With a full-scale input the other way (−1 V), the bottom plates swing furthest when they return to the taps in the gap after phase 1, and `kickback_mv` is the larger tap error when the next phase 1 begins, which is what the threshold carries. `tap_peak_mv` is the largest tap error during that time and is printed for information only; it is the bottom plates' charge arriving through the tap's resistance, and it decays within about 10 ns. Every run starts with the latch holding a low decision.
+Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time from PHI1E falling to D rising through half the supply. With a full-scale input the other way (−1 V), the bottom plates swing furthest when they return to the taps in the gap after phase 1, and `kickback_mv` is the larger tap error when the next phase 1 begins, which is what the threshold carries. The overdrive of that run is −1 V less the threshold of the run, which the control block reads through `.csparam`, so it holds at the threshold that `signoff` sets. Before commit 61782b0 it was −1 V less the outermost threshold at every threshold, so at threshold 0 it drove 1.875 V: VINN at 1.84 V, over the 1.62 V supply at ss, where the pfet of the input gate conducted into the tap. That gave 1.3 mV of kickback at ss on the comparator as it was drawn before (1.28 mV extracted, 1.30 mV on its schematic), and 8.7 mV with the wider gates of the first attempt at the middle comparator's offset; neither was the comparator's. `tap_peak_mv` is the largest tap error during that time and is printed for information only; it is the bottom plates' charge arriving through the tap's resistance, and it decays within about 10 ns. Every run starts with the latch holding a low decision.
 
 `signoff run` runs the bench on 40 mismatch samples at tt, ss and ff for row 5 at comparator 15, again at threshold 0 for comparator 8 (the stretch row `comparator_offset_middle`, with its goal at the 8 mV of row 5), and once at each corner without mismatch for the stretch rows `kickback` (locked, at most 2 mV) and `decision_time` (our own, with a goal at the 15 ns that the comparator gets before the DES). `make offset-check` then holds the measured sigma at tt within a factor of 1.4 either way of the predicted one. `tests/test_offset.py` runs the bench on a stand-in comparator with a known offset, an RC on D and known tap currents: offsets of both signs, a trip point just inside and just past the bracket either way, the decision time against its RC by hand, and the larger of two unequal tap errors in both orders. `tests/test_comparator_cell.py` runs the cell on the kit at tt and checks that the StrongARM fires only from PHI1E falling to PHI2 rising and that D holds its decision through phase 2.
 
@@ -85,73 +104,51 @@ Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time fro
 
 ## Results
 
-`signoff run signoff/stage.toml` on the extracted comparator, in the CI run at commit 560a780 on a clean clone, with the taps behind the sized ladder's 41.2 kΩ:
+`signoff run signoff/stage.toml` on the extracted comparator at commit 9a7e360, on the development machine, with the taps behind the sized ladder's 41.2 kΩ (`signoff sim signoff/stage.toml offset --samples 40` gives the same figures):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Row 5, offset sigma of 40 samples (at most 8 mV) | 5.46 mV | 5.09 mV | 6.01 mV |
+| Row 5 at comparator 15, offset sigma of 40 samples (at most 8 mV) | 4.97 mV | 4.64 mV | 5.60 mV |
+| Row 5 at comparator 8 (threshold 0), offset sigma of 40 samples (`comparator_offset_middle`, at most 8 mV) | 5.07 mV | 4.45 mV | 5.56 mV |
 | Predicted by sizing rule 3 | 5.23 mV | 5.23 mV | 5.16 mV |
-| Mean offset of the 40 samples | +6.50 mV | +2.63 mV | +9.19 mV |
-| Offset without mismatch | +6.19 mV | +2.32 mV | +8.93 mV |
-| Decision time for 1 mV (goal at most 15 ns) | 7.5 ns | 8.5 ns | 7.3 ns |
-| Kickback on the threshold tap (at most 2 mV) | 0.013 mV | 0.022 mV | 0.014 mV |
+| Mean offset of the 40 samples, comparators 15 and 8 | +1.33 mV, +2.09 mV | −0.07 mV, +1.11 mV | +3.22 mV, +3.29 mV |
+| Offset without mismatch, comparators 15 and 8 | +1.97 mV, +2.71 mV | +0.49 mV, +1.43 mV | +4.24 mV, +4.08 mV |
+| Decision time for 1 mV at comparator 15 (goal at most 15 ns) | 8.1 ns | 9.1 ns | 8.1 ns |
+| Kickback on the threshold tap (at most 2 mV) | 0.021 mV | 0.027 mV | 0.014 mV |
 
-`make offset-check` took the ratio of measured to predicted sigma at tt as 1.04, within the factor of 1.4. With the 25 kΩ taps of commit 5757598 the same run gave 5.47 mV, 5.09 mV and 6.04 mV, offsets without mismatch of +6.07 mV, +2.25 mV and +8.73 mV, and kickback of 0.019 mV, 0.020 mV and 0.010 mV, so the larger tap resistance moves none of them by more than the sampling error. The samples of that run spread from −7.9 mV to +25.4 mV, and its offset without mismatch lay 1.9 mV above the schematic's at tt (+4.2 mV) and 0.7 mV at ss (+1.6 mV). With four sigma of 6.01 mV and the 8.9 mV offset at ff, a threshold can still move by 33 mV of the 125 mV of redundancy.
+`vetstage offset-check` on those runs took the ratio of measured to predicted sigma at tt as 0.95, within the factor of 1.4. The rule leaves the input gates out, and at 4.3/8.6 µm their share is about 1 mV in quadrature (see "Input gates"). With four sigma of 5.60 mV and the 4.2 mV offset at ff, a threshold moves by up to 27 mV, within the 125 mV of redundancy.
+
+With the 1/2 µm input gates, in the CI run at commit 560a780, row 5 at comparator 15 gave 5.46, 5.09 and 6.01 mV, offsets without mismatch of +6.19, +2.32 and +8.93 mV, and decision times of 7.5, 8.5 and 7.3 ns. The wider gates cut the offset without mismatch to half or less, since it came from the two sides' gates passing 1.34 V and 0.46 V through different resistances (see "Crossings"), and add 0.6 ns to 0.8 ns to the decision time.
 
 On the schematic of the comparator of commit 26e6960 (a 7.1/0.5 µm pair in two fingers, a 0.5/1 µm tail), the same run gave 4.77 mV, 4.61 mV and 5.09 mV, with decision times of 5.7 ns, 6.7 ns and 5.9 ns.
 
 ## Long Monte Carlo
 
-Row 5 at its worst threshold is not met yet. Comparator 8 (threshold 0, both taps on the ladder's middle tap behind 41.2 kΩ) gives 7.82 mV at tt over the 40 samples of `signoff run`, but 8.35 mV at tt over 400 samples, with 5.79 mV at ss and 6.29 mV at ff (`signoff sim signoff/stage.toml offset --samples 400 --at threshold=0` at commit d9d4754). So the best estimate at tt lies over the limit, and a 40-sample run misses it about as often as it meets it. `signoff/pending` lists it, with the two attempts so far (`vetstage:mc:long`).
-
-`make mc-long` runs row 5 on 400 samples per corner outside CI (`signoff sim signoff/stage.toml offset --samples 400`), on the extracted comparator, and once more at threshold 0 for comparator 8. At commit 5757598 it took 572 s on the 8-core development machine and 74 core-minutes.
+`make mc-long` runs row 5 on 400 samples per corner outside CI (`signoff sim signoff/stage.toml offset --samples 400`), on the extracted comparator, at comparator 15 for row 5 and at threshold 0 for comparator 8, the row `comparator_offset_middle`. At commit 9a7e360 that run took 13 minutes on the 8-core development machine.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Offset sigma of 400 samples | 5.56 mV | 5.21 mV | 6.19 mV |
-| Mean | +5.64 mV | +1.80 mV | +8.13 mV |
-| Lowest and highest sample | −9.1 mV, +21.0 mV | −11.5 mV, +15.9 mV | −8.7 mV, +25.4 mV |
+| Comparator 15, offset sigma of 400 samples | 5.18 mV | 4.82 mV | 5.83 mV |
+| Comparator 15, mean | +1.92 mV | +0.42 mV | +3.90 mV |
+| Comparator 15, lowest and highest sample | −17.1 mV, +17.4 mV | −17.1 mV, +14.9 mV | −17.9 mV, +21.3 mV |
+| Comparator 8, offset sigma of 400 samples | 5.27 mV | 4.51 mV | 5.82 mV |
+| Comparator 8, mean | +2.68 mV | +1.47 mV | +3.99 mV |
+| Comparator 8, lowest and highest sample | −16.6 mV, +19.0 mV | −14.7 mV, +15.4 mV | −17.5 mV, +21.1 mV |
 
-The 40 samples of CI read 2 % to 3 % lower than the 400, within the sampling error of a sigma from 40 samples (11 %). The schematic of commit 26e6960's comparator gave 4.47 mV, 4.26 mV and 4.80 mV over 400 samples.
+Every figure meets row 5 with the sizing's 6 mV aim. With the 1/2 µm input gates of commit d9d4754 comparator 8 gave 8.35 mV at tt over 400 samples, over the row, with 5.79 mV at ss and 6.29 mV at ff, and comparator 15 gave 5.56, 5.21 and 6.19 mV (commit 5757598). The 40 samples of CI read within the sampling error of a sigma from 40 samples (11 %) of these. The schematic of commit 26e6960's comparator gave 4.47 mV, 4.26 mV and 4.80 mV over 400 samples at comparator 15.
 
 ## Crossings
 
-`make crossings` runs the `offset` and `subadc` benches without mismatch at the six crossings (build/crossings/comparator.md). Until commit 8a88514 it ran them on the comparator's schematic, and these offset figures are from commit 5757598, with the taps behind 25 kΩ:
+`make crossings` runs the `offset` bench without mismatch on the extracted comparator of the last `signoff run` at the six crossings (build/crossings/comparator.md), with the taps behind 41.2 kΩ. At commit 9a7e360 (the whole of `make crossings` took 17 minutes on 8 cores):
 
 | Crossing | Offset | Decision time | Kickback | Tap peak |
 |---|---|---|---|---|
-| slow and cold (ss, −40 °C, 1.62 V) | 3.57 mV | 8.1 ns | 0.012 mV | 434 mV |
-| fast and hot at low supply (ff, 85 °C, 1.62 V) | 2.01 mV | 3.4 ns | 0.021 mV | 438 mV |
-| typical devices, capacitors high (hh, lh) | 5.33 mV | 3.5 ns | 0.016 mV | 515 mV |
-| typical devices, capacitors low (ll, hl) | 3.22 mV | 4.5 ns | 0.014 mV | 481 mV |
+| slow and cold (ss, −40 °C, 1.62 V) | 0.37 mV | 12.7 ns | 0.017 mV | 659 mV |
+| fast and hot at low supply (ff, 85 °C, 1.62 V) | 1.35 mV | 6.9 ns | 0.040 mV | 696 mV |
+| typical devices, capacitors high (hh, lh) | 2.48 mV | 7.4 ns | 0.021 mV | 704 mV |
+| typical devices, capacitors low (ll, hl) | 1.90 mV | 9.1 ns | 0.020 mV | 688 mV |
 
-The comparator holds no resistor, so the resistor corner changes nothing there. At commit 560a780, with the taps behind 41.2 kΩ, the offsets and decision times came out the same, and the kickback at 0.021 mV to 0.034 mV.
-
-Since commit 8a88514 `make crossings` runs the extracted comparator of the last `signoff run`. At that commit, with the taps behind 41.2 kΩ:
-
-| Crossing | Offset | Decision time | Kickback | Row | Ladder | `subadc_ua` | Tap error | Wrong decisions |
-|---|---|---|---|---|---|---|---|---|
-| slow and cold (ss, −40 °C, 1.62 V) | 6.74 mV | 11.6 ns | 0.016 mV | 14.2 µA | 7.35 µA | 29.1 µA | 0.66 mV | 0 |
-| fast and hot at low supply (ff, 85 °C, 1.62 V) | 2.17 mV | 6.3 ns | 0.016 mV | 16.5 µA | 6.48 µA | 29.8 µA | 0.13 mV | 0 |
-| passives high (hh) | 6.43 mV | 6.8 ns | 0.016 mV | 17.6 µA | 6.06 µA | 30.1 µA | 0.32 mV | 0 |
-| passives low (ll) | 6.58 mV | 8.3 ns | 0.013 mV | 17.3 µA | 8.06 µA | 33.7 µA | 0.007 mV | 0 |
-| resistors high, capacitors low (hl) | 6.58 mV | 8.3 ns | 0.013 mV | 17.4 µA | 6.08 µA | 29.8 µA | 0.078 mV | 0 |
-| resistors low, capacitors high (lh) | 6.43 mV | 6.8 ns | 0.016 mV | 17.8 µA | 8.04 µA | 34.2 µA | 0.045 mV | 0 |
-
-Every crossing meets the 15 ns of the decision time and the 36 µA and 2 mV of the row's goals. Where the resistors are low at 27 °C the ladder draws 8.06 µA, just over its 8 µA aim and under its 10 µA limit, because the sizing takes its lowest resistance from the corners (ff at −40 °C), not from the crossings. The slowest decision is 11.6 ns at the slow and cold crossing.
-
-The row on the schematic at the crossings, at commit 560a780 (`crossings.run_comparator`, 2 minutes on 6 cores):
-
-| Crossing | Row | Ladder | `subadc_ua` | Tap error | Wrong decisions |
-|---|---|---|---|---|---|
-| slow and cold (ss, −40 °C, 1.62 V) | 6.48 µA | 7.21 µA | 21.2 µA | 1.12 mV | 0 |
-| fast and hot at low supply (ff, 85 °C, 1.62 V) | 6.86 µA | 6.35 µA | 20.0 µA | 0.004 mV | 0 |
-| passives high (hh) | 6.62 µA | 5.93 µA | 18.9 µA | 0.022 mV | 0 |
-| passives low (ll) | 6.58 µA | 7.94 µA | 22.8 µA | 0.003 mV | 0 |
-| resistors high, capacitors low (hl) | 6.29 µA | 5.96 µA | 18.6 µA | 0.003 mV | 0 |
-| resistors low, capacitors high (lh) | 6.74 µA | 7.91 µA | 23.0 µA | 0.004 mV | 0 |
-
-On the schematic the row draws a third of what the extracted row draws, because the extracted comparator's wiring (238 fF) carries most of the switched charge. The ladder stays under its 8 µA aim where its resistors are low. The schematic leaves 1.1 mV on a tap at the slow and cold crossing, against 0.66 mV extracted. The offset without mismatch is the comparator's built-in offset at k = 15, where the input gate on the P side passes 1.34 V mostly through its pfet and the one on the N side 0.46 V mostly through its nfet, so the two sides see the latch's kickback through different resistances.
+The comparator holds no resistor, so the resistor corner changes nothing there. Every crossing meets the 15 ns of the decision time, the slowest at 12.7 ns at the slow and cold crossing. With the 1/2 µm input gates (commit 8a88514) the same runs gave offsets of 6.74, 2.17, 6.43 and 6.58 mV and decision times of 11.6, 6.3, 6.8 and 8.3 ns in the order of the table. The offset without mismatch at k = 15 comes from the two input gates passing 1.34 V and 0.46 V, the one mostly through its pfet and the other mostly through its nfet, so the two sides see the latch's kick through different resistances; the wider gates make both resistances small against the kick's duration.
 
 ## The threshold ladder and the row
 
@@ -201,18 +198,20 @@ The same bench on fifteen extracted comparators, when it still placed them itsel
 
 The row's allowance in spec/stage.toml is therefore 20 µA, and `power_mdac` adds that allowance and twice the ladder's aim (36 µA in all) for its mismatch samples. The goal `subadc_current` holds the measured `subadc_ua` to the same 36 µA at every corner, and a test holds the goal and the bench's allowance equal.
 
-At the crossings `make crossings` runs the `subadc` bench on the sub-ADC's schematic (build/crossings/subadc.md, at commit a836a45, 6 runs of about 90 s):
+At the crossings `make crossings` runs the `subadc` bench on the sub-ADC's schematic (build/crossings/subadc.md, at commit 9a7e360):
 
 | Crossing | Row decision time (1, 8, 15) | Row | Ladder | `subadc_ua` | Tap error | Wrong decisions |
 |---|---|---|---|---|---|---|
-| slow and cold (ss, −40 °C, 1.62 V) | 8.09, 20.52, 8.60 ns | 6.49 µA | 7.21 µA | 21.2 µA | 1.12 mV | 0 |
-| fast and hot at low supply (ff, 85 °C, 1.62 V) | 3.54, 3.57, 3.47 ns | 6.72 µA | 6.35 µA | 19.8 µA | 0.004 mV | 0 |
-| passives high (hh) | 3.61, 3.73, 3.54 ns | 6.63 µA | 5.93 µA | 18.9 µA | 0.022 mV | 0 |
-| passives low (ll) | 4.51, 4.76, 4.56 ns | 6.43 µA | 7.94 µA | 22.7 µA | 0.003 mV | 0 |
-| resistors high, capacitors low (hl) | 4.51, 4.76, 4.56 ns | 6.32 µA | 5.96 µA | 18.6 µA | 0.003 mV | 0 |
-| resistors low, capacitors high (lh) | 3.61, 3.73, 3.54 ns | 6.74 µA | 7.91 µA | 23.0 µA | 0.004 mV | 0 |
+| slow and cold (ss, −40 °C, 1.62 V) | 8.14, 16.49, 8.50 ns | 8.94 µA | 7.23 µA | 23.7 µA | 0.99 mV | 0 |
+| fast and hot at low supply (ff, 85 °C, 1.62 V) | 3.55, 3.47, 3.44 ns | 8.99 µA | 6.36 µA | 22.1 µA | 0.014 mV | 0 |
+| passives high (hh) | 3.47, 3.58, 3.48 ns | 9.20 µA | 5.95 µA | 21.5 µA | 0.037 mV | 0 |
+| passives low (ll) | 4.50, 4.57, 4.53 ns | 9.10 µA | 7.96 µA | 25.4 µA | 0.003 mV | 0 |
+| resistors high, capacitors low (hl) | 4.50, 4.57, 4.53 ns | 9.45 µA | 5.98 µA | 21.7 µA | 0.002 mV | 0 |
+| resistors low, capacitors high (lh) | 3.47, 3.58, 3.48 ns | 8.95 µA | 7.93 µA | 25.2 µA | 0.002 mV | 0 |
 
-The row misses its 15 ns at the slow and cold crossing, where comparator 8 takes 20.5 ns. Its input sits at 0.9 V, where both devices of its input gates are nearly off (the same 1/2 µm gates as every comparator), and a probe of that run showed its bottom plates following the top plates down from 0.90 V to 0.72 V when the tail fires, so most of the 1 mV is lost before the latch regenerates. A scratch run of the same deck with the input gates of every comparator two and four times as wide gave 18.4 ns and 16.9 ns, so widening the gates alone does not mend it. Opening the input gates before the tail fires would hold the sampled difference as charge, but it changes the comparator's timing. The outer comparators see inputs near the rails and decide in about 8 ns, and the `offset` bench, which runs comparator 15 alone, cannot see it. The miss is listed in `signoff/pending` (`vetstage:crossings:row_decision`) and belongs to the sub-ADC's next step, which redraws the comparator around the row's shared clock generator. Note that every conversion of `power` at the same crossing decided right, with 62.5 mV of overdrive.
+Every crossing meets the row's goals of 36 µA and 2 mV, and the ladder stays under its 8 µA aim on the schematic. The input gates of 4.3/8.6 µm add about 2.5 µA of clock charge to the row against the 1/2 µm gates (6.3 µA to 6.7 µA at commit a836a45).
+
+The row misses its 15 ns at the slow and cold crossing, where comparator 8 takes 16.5 ns. With the 1/2 µm gates it took 20.5 ns (commit a836a45): its input sits at 0.9 V, where both devices of its input gates are nearly off, and a probe of that run showed its bottom plates following the top plates down from 0.90 V to 0.72 V when the tail fires, so most of the 1 mV was lost before the latch regenerated. The wider gates hold the bottom plates better, but at −40 °C and 1.62 V they still conduct least at 0.9 V, and the outer comparators, whose inputs sit near the rails, decide in about 8 ns. Opening the input gates before the tail fires would hold the sampled difference as charge, but a scratch run of that on the schematic (the gates on PHI1E and a local complement, the tail one inverter later) left the top plates 0.39 V down with the bottom plates floating, starved the pair, and gave 14 mV of offset sigma at ss over 40 samples at threshold 0. The miss is listed in `signoff/pending` (`vetstage:crossings:row_decision`) and belongs to the sub-ADC's next step, which redraws the comparator around the row's shared clock generator. Note that every conversion of `power` at the same crossing decided right, with 62.5 mV of overdrive.
 
 ### The row inside the stage
 
