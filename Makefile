@@ -24,7 +24,7 @@ BENCHES := $(foreach testbench,$(TESTBENCHES),$(call bench_of,$(testbench)))
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_PATH := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 
-.PHONY: all stage gmid size emit emitted netlists layouts pictures check-layout signoff equivalence crosscheck calibrate weights weight-spread offset-check capdac-steps mc-long crossings bench test clean
+.PHONY: all stage gmid size emit emitted netlists layouts pictures check-layout signoff equivalence crosscheck calibrate weights weight-spread offset-check capdac-steps mc-long crossings bench bench-sweeps bench-calibration test clean
 
 all: stage
 
@@ -126,12 +126,17 @@ crossings: netlists
 	$(VETSTAGE) crossings --netlist build/signoff/stage/netlists/resamp.spice --stage-netlist build/xschem/stage.spice --mdac-netlist build/xschem/mdac.spice --subadc-netlist build/xschem/subadc.spice --comparator-netlist build/signoff/stage/netlists/comparator.spice --extracted build/signoff/stage/netlists/resamp.spice build/signoff/stage/netlists/capdac.spice --out build/crossings
 
 # wall time of the sweeps and the sizing, and conversions per second of the calibration;
-# a benchmark rather than a test
-bench: $(VENV)/ready
+# a benchmark rather than a test. CI runs only the calibration's part, because its build has
+# just run the same sweeps and sizing, which take two core-minutes more.
+bench: bench-sweeps bench-calibration
+
+bench-sweeps: $(VENV)/ready
 	@rm -rf build/bench; start=$$(date +%s%N); \
 	$(VETSTAGE) gmid --out build/bench/gmid >/dev/null; middle=$$(date +%s%N); \
 	$(VETSTAGE) size --tables build/bench/gmid --out build/bench/sizing >/dev/null; end=$$(date +%s%N); \
-	echo "bench: gmid $$(( (middle - start) / 1000000 )) ms, size $$(( (end - middle) / 1000000 )) ms on $$(nproc) cores"; \
+	echo "bench: gmid $$(( (middle - start) / 1000000 )) ms, size $$(( (end - middle) / 1000000 )) ms on $$(nproc) cores"
+
+bench-calibration: $(VENV)/ready
 	PYTHONPATH=src $(PY) -m vetstage.calibration.bench
 
 # every case in a folder of its own, so the cases spread over the cores; a module stays on

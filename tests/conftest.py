@@ -4,6 +4,9 @@ from pathlib import Path
 
 import pytest
 
+# before any test module loads numpy, so that its BLAS keeps to one thread (vetstage/__init__.py)
+import vetstage  # noqa: F401
+
 PENDING = Path(__file__).parent.parent / "signoff" / "pending"
 
 

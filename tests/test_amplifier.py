@@ -199,10 +199,13 @@ def test_search_keeps_the_least_current(stage, tables, switch_table):
 
 
 def test_infeasible_split_fails(stage, tables, switch_table):
-    # no amplifier of the allowed units slews half a volt in a nanosecond
+    # no amplifier of the allowed units slews half a volt in a nanosecond; two splits show that
+    # each is tried and named, at a sixth of the time of the spec's twelve
     changed = copy.deepcopy(stage)
     changed.arch["sizing"]["slew_ns"] = 1
-    with pytest.raises(rules.InfeasibleError, match="no split of the noise"):
+    changed.arch["sizing"]["track_share_fractions"] = [0.3, 0.5]
+    with pytest.raises(rules.InfeasibleError, match=r"no split of the noise meets rows 2 to 4 \(0.3: no amplifier "
+                                                    r"settles at every corner; 0.5: no amplifier settles at every corner\)"):
         sizing.size(changed, tables, switch_table, mismatch.load(TABLES))
 
 

@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -48,6 +51,16 @@ def test_deck_text_and_iteration_limit(tmp_path, monkeypatch):
 
     assert calls[0]["env"]["OMP_NUM_THREADS"] == "1"
     assert ".options itl1=40 itl2=40" in (tmp_path / "run" / "deck.spice").read_text()
+
+
+@pytest.mark.parametrize("given, expected", [(None, "1"), ("3", "3")])
+def test_the_package_keeps_blas_to_one_thread_unless_told(given, expected):
+    environment = {key: value for key, value in os.environ.items() if key != "OPENBLAS_NUM_THREADS"}
+    if given is not None:
+        environment["OPENBLAS_NUM_THREADS"] = given
+    probe = "import os, vetstage; print(os.environ['OPENBLAS_NUM_THREADS'])"
+    out = subprocess.run([sys.executable, "-c", probe], env=environment, capture_output=True, text=True, check=True)
+    assert out.stdout.strip() == expected
 
 
 @pytest.mark.parametrize("deck, reason", [

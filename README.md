@@ -27,7 +27,7 @@ The flow reads like the Makefile:
 | long Monte Carlo | `make mc-long` | row 5 on 400 samples per corner, and row 6 on 200 with every element's spread, outside CI (`build/mc-long/`) |
 | crossings | `make crossings` | the benches of the extracted `resamp` and `offset` of the extracted comparator, `subadc` on the sub-ADC schematic, `settle` and `startup` of the `mdac` schematic, `step` of `mdac` with the extracted `resamp` and `capdac`, and `power` of the `stage` schematic, at the crossings, outside CI (`build/crossings/`) |
 
-`make bench` prints the wall time of the sweeps and of the sizing, and the conversions per second of the calibration: a whole run, its loop compiled by numba, and the plain Python reference of that loop.
+`make bench` prints the wall time of the sweeps and of the sizing (`make bench-sweeps`), and the conversions per second of the calibration: a whole run, its loop compiled by numba, and the plain Python reference of that loop (`make bench-calibration`). CI runs only the calibration's part, because its build has just run the sweeps and the sizing.
 
 ## Use
 
