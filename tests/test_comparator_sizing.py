@@ -152,3 +152,11 @@ def test_input_gate_has_the_mdacs_c_over_w():
 def test_input_gate_without_the_mdacs_gate_fails():
     with pytest.raises(KeyError):
         comparator.input_gate({"nfet_width_um": 199.45}, 28.09e-15)
+
+
+@pytest.mark.parametrize("width, mdac_f, threshold_f", [(199.45, 1310.72e-15, 0.0), (0.0, 1310.72e-15, 28.09e-15),
+                                                        (199.45, -1e-12, 28.09e-15), ("199.45", 1310.72e-15, 28.09e-15),
+                                                        (199.45, float("nan"), 28.09e-15)])
+def test_input_gate_from_garbled_sizes_fails(width, mdac_f, threshold_f):
+    with pytest.raises(rules.InfeasibleError, match="no input gate"):
+        comparator.input_gate({"nfet_width_um": width, "capacitance_f": mdac_f}, threshold_f)

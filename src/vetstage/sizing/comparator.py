@@ -76,6 +76,10 @@ def input_gate(mdac_input, threshold_f):
     sampling network holds Ceq, which was sized for the input's SINAD at the slow and cold
     crossing, and it tracks the input with the MDAC's delay at every level.
     """
+    for name, value in (("the comparator's capacitance", threshold_f), ("the MDAC's input gate", mdac_input["nfet_width_um"]),
+                        ("the MDAC's capacitance", mdac_input["capacitance_f"])):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise rules.InfeasibleError(f"no input gate from {name}: {value!r}")
     scaled = switches.scaled_input(mdac_input, threshold_f)
     return {"nfet_width_um": scaled["nfet_width_um"], "pfet_width_um": scaled["pfet_width_um"],
             "capacitance_f": threshold_f, "mdac_width_um": mdac_input["nfet_width_um"],
