@@ -116,7 +116,16 @@ Two more runs follow. At 1 mV past the trip point, `decision_ns` is the time fro
 | Decision time for 1 mV at comparator 15 (goal at most 15 ns) | 8.1 ns | 9.1 ns | 8.1 ns |
 | Kickback on the threshold tap (at most 2 mV) | 0.021 mV | 0.027 mV | 0.014 mV |
 
-`vetstage offset-check` on those runs took the ratio of measured to predicted sigma at tt as 0.95, within the factor of 1.4. The rule leaves the input gates out, and at 4.3/8.6 µm their share is about 1 mV in quadrature (see "Input gates"). With four sigma of 5.60 mV and the 4.2 mV offset at ff, a threshold moves by up to 27 mV, within the 125 mV of redundancy.
+The same 40 samples at the thresholds between, on the same comparator with both taps behind 41.2 kΩ (`signoff sim signoff/stage.toml offset --samples 40 --at threshold=T` at commit e3bba23), lie in the same band. The negative thresholds are the mirror image and were not run.
+
+| Threshold | tt | ss | ff |
+|---|---|---|---|
+| 0.125 V (comparator 9) | 5.01 mV | 4.74 mV | 5.53 mV |
+| 0.25 V (comparator 10) | 4.93 mV | 4.79 mV | 5.54 mV |
+| 0.5 V (comparator 12) | 4.95 mV | 4.64 mV | 5.53 mV |
+| 0.75 V (comparator 14) | 4.97 mV | 4.65 mV | 5.57 mV |
+
+`vetstage offset-check` on the sign-off runs of comparator 15 took the ratio of measured to predicted sigma at tt as 0.95, within the factor of 1.4. The rule leaves the input gates out, and at 4.3/8.6 µm their share is about 1 mV in quadrature (see "Input gates"). With four sigma of 5.60 mV and the 4.2 mV offset at ff, a threshold moves by up to 27 mV, within the 125 mV of redundancy.
 
 With the 1/2 µm input gates, in the CI run at commit 560a780, row 5 at comparator 15 gave 5.46, 5.09 and 6.01 mV, offsets without mismatch of +6.19, +2.32 and +8.93 mV, and decision times of 7.5, 8.5 and 7.3 ns. The wider gates cut the offset without mismatch to half or less, since it came from the two sides' gates passing 1.34 V and 0.46 V through different resistances (see "Crossings"), and add 0.6 ns to 0.8 ns to the decision time.
 
