@@ -8,6 +8,11 @@ from vetstage.sweeps import gmid
 GRID = 0.05
 
 
+def _positive(value):
+    """A real, finite, positive number; a bool is not one."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
 def pelgrom(coefficient_mv_um, width, length):
     """Sigma of the threshold difference of two devices, in volts."""
     return coefficient_mv_um * 1e-3 / math.sqrt(width * length)
@@ -78,7 +83,7 @@ def input_gate(mdac_input, threshold_f):
     """
     for name, value in (("the comparator's capacitance", threshold_f), ("the MDAC's input gate", mdac_input["nfet_width_um"]),
                         ("the MDAC's capacitance", mdac_input["capacitance_f"])):
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+        if not _positive(value):
             raise rules.InfeasibleError(f"no input gate from {name}: {value!r}")
     scaled = switches.scaled_input(mdac_input, threshold_f)
     return {"nfet_width_um": scaled["nfet_width_um"], "pfet_width_um": scaled["pfet_width_um"],
@@ -91,7 +96,7 @@ def size(spec, tables, coefficients, target_v, highest_um=40.0):
     choices, sizing = spec["comparator"], spec["sizing"]
     for device in ("nfet", "pfet"):
         value = coefficients.get(device)
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+        if not _positive(value):
             raise rules.InfeasibleError(f"no usable mismatch coefficient for the {device}: {value!r}")
     aim = min(target_v, choices["offset_aim_mv"] * 1e-3)
 
