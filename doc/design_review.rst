@@ -24,7 +24,7 @@ First review
      - The input transmission gate cannot follow a moving input at ss, −40 °C and 1.62 V. Its resistance changes by two orders of magnitude with the signal level.
      - serious
      - The input band is limited to steps and 100 kHz, and the input switch is sized for step settling, 62 dB sampled SINAD and the comparator disagreement at that crossing.
-     - Sizing rule 4 sizes the input gate for the three conditions at that crossing (199.45/398.9 µm of nfet and pfet per side for Ceq = 1.311 pF, bound by the SINAD, shared over the sixteen units of a side in the stage schematic), with ``tests/test_switches.py`` against hand calculations. The ``track`` bench with its goals and its run at the crossing are not built yet.
+     - Sizing rule 4 sizes the input gate for the three conditions at that crossing (199.45/398.9 µm of nfet and pfet per side for Ceq = 1.311 pF, bound by the SINAD, shared over the sixteen units of a side in the stage schematic), with ``tests/test_switches.py`` against hand calculations. The 62 dB is the model's prediction: the built gate fails it on a full-scale 100 kHz sine at that crossing. The ``track`` bench with its goals and its run at the crossing are not built yet.
    * - 3
      - Small-signal benches have no operating point on nodes set by stored charge, so ``.ac`` linearises an amplifier that sits at a rail.
      - serious

@@ -107,9 +107,10 @@ def text(result):
         "",
         f"The input transmission gate needs {switches['input']['nfet_width_um']:.2f} um of nfet and "
         f"{switches['input']['pfet_width_um']:.2f} um of pfet, bound by {switches['input']['bound_by']}. "
-        f"It then tracks a full-scale {spec_band} sine with a sampled SINAD of {switches['input']['sinad_db']:.1f} dB "
-        f"and departs from the input by at most {switches['input']['departure_v'] * 1e3:.2f} mV, against "
-        f"{switches['input']['disagreement_limit_v'] * 1e3:.0f} mV of redundancy left after the comparator offset.",
+        f"By the conductance model, it then tracks a full-scale {spec_band} sine with a sampled SINAD of "
+        f"{switches['input']['sinad_db']:.1f} dB and departs from the input by at most "
+        f"{switches['input']['departure_v'] * 1e3:.2f} mV, against {switches['input']['disagreement_limit_v'] * 1e3:.0f} mV "
+        "of redundancy left after the comparator offset. The track bench that would measure the built gate is not built.",
         "",
         "| Condition | Width needed |",
         "|---|---|",

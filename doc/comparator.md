@@ -48,7 +48,7 @@ The first version of the rule took Cgate as Cox·W·L and G as a constant 3. It 
 
 When PHI1E falls, the tail turns on, the pair's sources fall from the edge of conduction to ground, and their gate-source capacitance pulls both top plates down by about 0.25 V. The threshold capacitors pass that kick to the bottom plates, and the input gates pull them back to the input. The kick is common to both sides, but the two gates differ by their mismatch, so part of it arrives as a difference, and the latch takes it as offset. It is largest at the middle threshold, where both devices of each gate pass 0.9 V and conduct least. Sizing rule 3 leaves the gates out, because it holds the bottom plates ideal.
 
-The gates are therefore sized with the same C/W as the MDAC's input gate, which sizing rule 4 makes strong enough at the slow and cold crossing to track the input at 62 dB SINAD: 199.45 µm for Ceq = 1.311 pF gives 4.3 µm of nfet and 8.6 µm of pfet for the 28.1 fF of a side (`comparator.input_gate`). The bottom plates then also follow the input with the MDAC's delay at every level. The tap gates charge the bottom plates through the gap and phase 2 and carry no kick while the latch decides, so they stay at 1/2 µm.
+The gates are therefore sized with the same C/W as the MDAC's input gate, which sizing rule 4 sizes at the slow and cold crossing (the built MDAC gate misses the rule's 62 dB sampled SINAD there, as "Residue amplifier", Sizing, step 6 says): 199.45 µm for Ceq = 1.311 pF gives 4.3 µm of nfet and 8.6 µm of pfet for the 28.1 fF of a side (`comparator.input_gate`). The bottom plates then also follow the input with the MDAC's delay at every level. The tap gates charge the bottom plates through the gap and phase 2 and carry no kick while the latch decides, so they stay at 1/2 µm.
 
 Scratch runs of the offset bench's deck on the comparator's schematic at commit 61d29ea show the gate at work, at threshold 0 and tt, seeds 1 to 40, with only the input gates' width changed. The bottom plates' largest dip is from the nominal run.
 

@@ -36,7 +36,7 @@ The amplifier has no differential feedback in phase 1, so a few millivolts of of
 3. The amplifier is built from whole units of the 5 µA bias current. For every count of first-stage and second-stage units, from the fewest up, the widths are drawn from the tt tables at the chosen gm/ID and L of each device. Each locked corner then takes its own tables at those widths and currents. The tail current comes from the mirror sweep at the tail's drain voltage, and the first-stage loop passes the shortfall on to the second stage by lowering the first-stage outputs by 2(1 − m)/(gm/ID of a sense pair). The Cc and the unit capacitors take the corner's MIM capacitance from the kit's parameter files.
 4. A small-signal model of one side (first node, nulling node, output) gives the open-loop unity-gain frequency into amp_ac's load, the loop crossover and phase margin with β = CF/(CF + Ceq + Cp), and the exact linear step response of the closed loop. Slewing takes the half step at the slower of 2I₁/Cc and I₂/(CL + Cc). The design must slew within 30 ns, keep a loop phase margin of 60°, and settle to the smaller of 0.03 % and 0.05 % × exp(−0.1 × t/τ) at every corner, where t/τ counts the time constants spent in linear settling. The second bound covers a unity-gain frequency 10 % lower than predicted, which is what the cross-check allows. The settling figure that is held against the bound has gm1 scaled by the layout allowance of 0.93 (the extracted over the schematic unity-gain frequency of the previous resamp).
 5. The nulling resistor is 2/gm2, and the DC gain is predicted from the swept gm/gds. The closed-loop gain error of the stage adds the input device's gate-drain capacitance times the first stage's gain to Cp, because at the end of the amplify phase the first-stage outputs stand still and that Miller capacitance loads the summing node (doc/stage.md, Gain error).
-6. The switches are sized at the slow and cold crossing from a conductance table that `vetstage gmid` sweeps there. The input transmission gate must settle a full-scale step to 0.05 % within phase 1, track a full-scale 100 kHz sine with a sampled SINAD of at least 62 dB, and stay within the redundancy that four sigma of comparator offset leave (93 mV). It is sized once at a reference Ceq and scaled, because every figure of the gate depends on C/W alone. The output short is the narrowest transmission gate of whole 3 µm fingers that holds the phase-1 gain to 1 at VCM, with the first-stage short at the second stage's gate voltage. The summing-node reset is a transmission gate that sees CF times one plus that gain. It must keep a ninth of the early phase as its time constant, and bring a full-scale kick, (VREFP − VREFN) Ceq/(Ceq + CF + Cp), back within the settling error (1 mV) in half the early phase, by the integral of its conductance over the span. Every other switch gets a time constant of a ninth of its phase.
+6. The switches are sized at the slow and cold crossing from a conductance table that `vetstage gmid` sweeps there. The input transmission gate must settle a full-scale step to 0.05 % within phase 1, track a full-scale 100 kHz sine with a sampled SINAD of at least 62 dB, and stay within the redundancy that four sigma of comparator offset leave (93 mV). The 62 dB is what the sizing's conductance model predicts for the gate it sizes; the built gate, tracking a full-scale 100 kHz sine at the slow and cold crossing, fails it. Its error lies near mid-scale, where both devices of each gate pass VCM close to their thresholds. It is sized once at a reference Ceq and scaled, because every figure of the gate depends on C/W alone. The output short is the narrowest transmission gate of whole 3 µm fingers that holds the phase-1 gain to 1 at VCM, with the first-stage short at the second stage's gate voltage. The summing-node reset is a transmission gate that sees CF times one plus that gain. It must keep a ninth of the early phase as its time constant, and bring a full-scale kick, (VREFP − VREFN) Ceq/(Ceq + CF + Cp), back within the settling error (1 mV) in half the early phase, by the integral of its conductance over the span. Every other switch gets a time constant of a ninth of its phase.
 
 The search chose a track share of 0.25 of the noise power, which draws 103.2 µA for the whole stage against 105.4 µA at 0.2 and 112.2 µA at 0.3 (build/sizing/report.md). A smaller track share needs a larger Ceq and so wider input gates, whose clock charge grows, and a larger one leaves less noise to the amplify phase, so Cc and the currents that drive it grow. The choice is close: with the layout allowance at 0.94 instead of 0.93 the split of 0.3 won by 1 µA.
 
