@@ -4,7 +4,7 @@ import pytest
 
 from vetstage import netlists, ngspice
 
-SIZES = {"comparator": {"threshold_side_um": 2.5, "tap_switch_um": 1.0, "input_gate": {"nfet_width_um": 4.3}, "reset_switch_um": 0.5, "threshold_units": 2,
+SIZES = {"comparator": {"threshold_side_um": 2.5, "tap_switch_um": 1.0, "input_gate": {"nfet_width_um": 4.3, "pfet_model": "pfet_01v8_lvt", "pfet_length_um": 0.35}, "reset_switch_um": 0.5, "threshold_units": 2,
                         "pair": [10.0, 0.5], "pair_fingers": 4, "latch_nfet": [2.0, 0.5], "latch_pfet": [4.0, 0.5],
                         "tail": [1.5, 1.0], "reset_pfet": [1.0, 0.15]}}
 LOGIC = {"nfet_width_um": 0.42, "pfet_width_um": 0.84, "length_um": 0.15}
@@ -59,3 +59,17 @@ def test_fires_only_from_phi1e_to_phase_2(runs):
 def test_decides_and_holds_through_phase_2(runs, sign, level):
     assert runs[sign]["decision"] == pytest.approx(level, abs=0.05)
     assert runs[sign]["held"] == pytest.approx(level, abs=0.05)
+
+
+def test_only_the_input_gates_pfets_are_low_vt_in_the_netlist_and_schematic():
+    from vetstage import emit
+    devices = netlists.CELLS["comparator"]["devices"](SIZES | {"stage": {"logic": LOGIC}})
+    lines = {device.name: netlists.spice_line(device) for device in devices if device.kind in ("nfet", "pfet")}
+    low = {name for name, line in lines.items() if "_lvt " in line}
+    assert low == {"SIPP", "SINP"}
+    assert " sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8.6 nf=2 " in lines["SIPP"]
+    assert " sky130_fd_pr__nfet_01v8 L=0.15 W=4.3 nf=1 " in lines["SIPN"]
+    text = emit.schematic_text(devices, netlists.CELLS["comparator"]["ports"], "stage.json")
+    placed = [line for line in text.splitlines() if "name=SIPP " in line or "name=SRPP " in line]
+    assert any(line.startswith("C {sky130_fd_pr/pfet_01v8_lvt.sym}") and "model=pfet_01v8_lvt " in line for line in placed)
+    assert any(line.startswith("C {sky130_fd_pr/pfet_01v8.sym}") and "model=pfet_01v8 " in line for line in placed)

@@ -6,7 +6,7 @@ import pytest
 from vetstage import netlists
 from vetstage.layout import builder, check, comparator, primitives
 
-SIZES = {"comparator": {"threshold_side_um": 2.5, "tap_switch_um": 1.0, "input_gate": {"nfet_width_um": 4.3}, "reset_switch_um": 0.5, "threshold_units": 2,
+SIZES = {"comparator": {"threshold_side_um": 2.5, "tap_switch_um": 1.0, "input_gate": {"nfet_width_um": 4.3, "pfet_model": "pfet_01v8_lvt", "pfet_length_um": 0.35}, "reset_switch_um": 0.5, "threshold_units": 2,
                         "pair": [10.0, 0.5], "pair_fingers": 4, "latch_nfet": [2.0, 0.5], "latch_pfet": [4.0, 0.5],
                         "tail": [1.5, 1.0], "reset_pfet": [1.0, 0.15]},
          "stage": {"logic": {"nfet_width_um": 0.42, "pfet_width_um": 0.84, "length_um": 0.15}}}
@@ -59,3 +59,28 @@ def test_missing_device_is_refused():
     devices = [device for device in _devices() if device.name != "MRQ"]
     with pytest.raises(ValueError, match="has no MRQ"):
         comparator.draw(devices)
+
+
+def test_only_the_input_gates_pfets_lie_under_lvtn(drawn):
+    # lvtn covers each low-VT pfet's diffusion with 0.18 um to spare (lvtn.4b), and nothing else
+    layout, cell = check.load(drawn, "comparator")
+    lvtn = check._region(layout, cell, primitives.LVTN).merged()
+    diffusion = check._region(layout, cell, primitives.DIFF)
+    covered = diffusion.interacting(lvtn)
+    devices = {device.name: device for device in _devices()}
+    lvt = [name for name, device in devices.items() if device.kit_model.endswith("_lvt")]
+    assert sorted(lvt) == ["SINP", "SIPP"]
+    assert lvtn.count() == len(lvt) and covered.count() == len(lvt)
+    for polygon in covered.each():
+        box = polygon.bbox()
+        width = round(box.height() / 1000, 3)
+        assert width == devices["SIPP"].width
+        assert (db.Region(box.enlarged(180, 180)) - lvtn).is_empty()
+
+
+def test_a_low_vt_device_shorter_than_poly_1b_is_refused():
+    layout = db.Layout()
+    cell = layout.create_cell("lvt")
+    primitives.mos(cell, "p", 4.3, 0.35, fingers=2, lvt=True)
+    with pytest.raises(ValueError, match="0.35"):
+        primitives.mos(cell, "p", 4.3, 0.345, lvt=True)

@@ -136,22 +136,26 @@ def test_an_unreachable_aim_fails(stage, tables):
         comparator.size(changed, tables, KIT, 8e-3)
 
 
+LVT = {"input_pfet_model": "pfet_01v8_lvt", "input_pfet_length_um": 0.35}
+
+
 def test_input_gate_has_the_mdacs_c_over_w():
     # 199.45 um for 1310.72 fF gives 4.275 um for 28.09 fF, rounded up to the 0.05 um grid
     mdac = {"nfet_width_um": 199.45, "pfet_width_um": 398.9, "capacitance_f": 1310.72e-15, "widths_um": {"sinad": 199.44}}
-    gate = comparator.input_gate(mdac, 28.09e-15)
+    gate = comparator.input_gate(mdac, 28.09e-15, LVT)
     assert (gate["nfet_width_um"], gate["pfet_width_um"]) == (4.3, 8.6)
     assert gate["capacitance_f"] == 28.09e-15 and gate["mdac_width_um"] == 199.45
+    assert (gate["pfet_model"], gate["pfet_length_um"]) == ("pfet_01v8_lvt", 0.35)
 
     # a capacitance just past the one that 4.3 um serves takes the next grid step
     exact = 4.3 * 1310.72e-15 / 199.45
-    assert comparator.input_gate(mdac, exact * 1.0001)["nfet_width_um"] == 4.35
-    assert comparator.input_gate(mdac, exact * 0.9999)["nfet_width_um"] == 4.3
+    assert comparator.input_gate(mdac, exact * 1.0001, LVT)["nfet_width_um"] == 4.35
+    assert comparator.input_gate(mdac, exact * 0.9999, LVT)["nfet_width_um"] == 4.3
 
 
 def test_input_gate_without_the_mdacs_gate_fails():
     with pytest.raises(KeyError):
-        comparator.input_gate({"nfet_width_um": 199.45}, 28.09e-15)
+        comparator.input_gate({"nfet_width_um": 199.45}, 28.09e-15, LVT)
 
 
 @pytest.mark.parametrize("width, mdac_f, threshold_f", [(199.45, 1310.72e-15, 0.0), (0.0, 1310.72e-15, 28.09e-15),
@@ -159,4 +163,26 @@ def test_input_gate_without_the_mdacs_gate_fails():
                                                         (199.45, float("nan"), 28.09e-15)])
 def test_input_gate_from_garbled_sizes_fails(width, mdac_f, threshold_f):
     with pytest.raises(rules.InfeasibleError, match="no input gate"):
-        comparator.input_gate({"nfet_width_um": width, "capacitance_f": mdac_f}, threshold_f)
+        comparator.input_gate({"nfet_width_um": width, "capacitance_f": mdac_f}, threshold_f, LVT)
+
+
+MDAC = {"nfet_width_um": 199.45, "pfet_width_um": 398.9, "capacitance_f": 1310.72e-15, "widths_um": {"sinad": 199.44}}
+
+
+@pytest.mark.parametrize("model, length", [("pfet_01v8_lvt", 0.35), ("pfet_01v8_lvt", 0.5), ("pfet_01v8", 0.15)])
+def test_input_gate_takes_a_pfet_at_or_above_its_least_length(model, length):
+    gate = comparator.input_gate(MDAC, 28.09e-15, {"input_pfet_model": model, "input_pfet_length_um": length})
+    assert (gate["pfet_model"], gate["pfet_length_um"]) == (model, length)
+
+
+@pytest.mark.parametrize("choices, message", [
+    ({"input_pfet_model": "pfet_01v8_lvt", "input_pfet_length_um": 0.345}, "at least 0.35 um"),
+    ({"input_pfet_model": "pfet_01v8", "input_pfet_length_um": 0.145}, "at least 0.15 um"),
+    ({"input_pfet_model": "pfet_01v8_lvt", "input_pfet_length_um": "0.35"}, "at least 0.35 um"),
+    ({"input_pfet_model": "pfet_01v8_lvt"}, "at least 0.35 um"),
+    ({"input_pfet_model": "nokit_pfet", "input_pfet_length_um": 0.35}, "pfet model"),
+    ({"input_pfet_length_um": 0.35}, "pfet model"),
+])
+def test_input_gate_refuses_a_pfet_too_short_unknown_or_missing(choices, message):
+    with pytest.raises(rules.InfeasibleError, match=message):
+        comparator.input_gate(MDAC, 28.09e-15, choices)

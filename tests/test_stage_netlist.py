@@ -32,7 +32,7 @@ RESULT = {
                   "first_short_fingers": 4},
         "clock": {"width": 1.0},
     },
-    "comparator": {"threshold_side_um": 2.5, "tap_switch_um": 1.0, "input_gate": {"nfet_width_um": 4.3}, "reset_switch_um": 0.5, "threshold_units": 2,
+    "comparator": {"threshold_side_um": 2.5, "tap_switch_um": 1.0, "input_gate": {"nfet_width_um": 4.3, "pfet_model": "pfet_01v8_lvt", "pfet_length_um": 0.35}, "reset_switch_um": 0.5, "threshold_units": 2,
                    "pair": [10.0, 0.5], "pair_fingers": 4, "latch_nfet": [2.0, 0.5], "latch_pfet": [4.0, 0.5],
                    "tail": [1.5, 1.0], "reset_pfet": [1.0, 0.15]},
     "ladder": {"segments": 32, "segment_length_um": 3.6,

@@ -19,9 +19,8 @@ PIN_OFFSETS = {
     "mim": {"c0": (0, -30), "c1": (0, 30)},
     "res": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
 }
+# a MOS takes the symbol of its kit model (sky130_fd_pr/MODEL.sym), whose pins lie as above
 SYMBOLS = {
-    "nfet": "sky130_fd_pr/nfet_01v8.sym",
-    "pfet": "sky130_fd_pr/pfet_01v8.sym",
     "mim": "sky130_fd_pr/cap_mim_m3_1.sym",
     "res": "sky130_fd_pr/res_high_po_0p35.sym",
 }
@@ -159,7 +158,7 @@ def _ports(cell):
 def _attributes(device):
     if device.kind in ("nfet", "pfet"):
         return (f"name={device.name} L={device.length:g} W={device.total_width:g} nf={device.fingers} "
-                f"mult=1 model={device.kind}_01v8 spiceprefix=X")
+                f"mult=1 model={device.kit_model} spiceprefix=X")
     if device.kind == "mim":
         return f"name={device.name} model=cap_mim_m3_1 W={device.width:g} L={device.length:g} MF=1 spiceprefix=X"
     return f"name={device.name} L={device.length:g} model=res_high_po_0p35 spiceprefix=X mult=1"
@@ -177,7 +176,8 @@ def schematic_text(devices, ports, source):
             left = dx < 0
             labels.append({"x": x + dx, "y": y + dy, "rotation": 0, "flip": 0 if left else 1,
                            "net": device.pins[pin], "index": index})
-        placed.append({"symbol": SYMBOLS[device.kind], "x": x, "y": y,
+        symbol = f"sky130_fd_pr/{device.kit_model}.sym" if device.kind in ("nfet", "pfet") else SYMBOLS[device.kind]
+        placed.append({"symbol": symbol, "x": x, "y": y,
                        "attributes": _attributes(device), "labels": labels})
 
     # instances of our own cells in a row under the devices, each clear of its neighbour's labels

@@ -76,10 +76,16 @@ class Device:
     fingers: int = 1
     role: str = ""
     extra: dict = field(default_factory=dict)  # a cell instance names its cell here, as extra["cell"]
+    model: str = ""  # the kit's model of a MOS, nfet_01v8 or pfet_01v8 unless named here
 
     @property
     def total_width(self):
         return round(self.width * self.fingers, 4)
+
+    @property
+    def kit_model(self):
+        """The kit's model name of a MOS without its sky130_fd_pr__ prefix."""
+        return self.model or f"{self.kind}_01v8"
 
 
 class SizesError(Exception):
@@ -113,8 +119,8 @@ def _nfet(name, d, g, s, width, length, fingers=1, role=""):
     return Device(name, "nfet", {"D": d, "G": g, "S": s, "B": "VSS"}, width, length, fingers, role)
 
 
-def _pfet(name, d, g, s, width, length, fingers=1, role=""):
-    return Device(name, "pfet", {"D": d, "G": g, "S": s, "B": "VDD"}, width, length, fingers, role)
+def _pfet(name, d, g, s, width, length, fingers=1, role="", model=""):
+    return Device(name, "pfet", {"D": d, "G": g, "S": s, "B": "VDD"}, width, length, fingers, role, model=model)
 
 
 def _gate(name, a, b, clock, clock_bar, width):
@@ -125,13 +131,13 @@ def _gate(name, a, b, clock, clock_bar, width):
     ]
 
 
-def _fingered_gate(name, a, b, clock, clock_bar, width):
-    """Transmission gate as _gate, each device drawn in fingers of at most FINGER_UM."""
+def _fingered_gate(name, a, b, clock, clock_bar, width, pfet_model="", pfet_length=SWITCH_LENGTH):
+    """Transmission gate as _gate, each device drawn in fingers of at most FINGER_UM, the pfet of its own model and length."""
     n_count, n_finger = _fingers(width)
     p_count, p_finger = _fingers(2 * width)
     return [
         _nfet(f"{name}N", a, clock, b, n_finger, SWITCH_LENGTH, n_count, role="switch"),
-        _pfet(f"{name}P", a, clock_bar, b, p_finger, SWITCH_LENGTH, p_count, role="switch"),
+        _pfet(f"{name}P", a, clock_bar, b, p_finger, pfet_length, p_count, role="switch", model=pfet_model),
     ]
 
 
@@ -241,13 +247,15 @@ def comparator(result, logic):
     """StrongARM behind two threshold capacitors a side, with a NOR latch on its buffered outputs."""
     size = result["comparator"]
     side, tap, reset = size["threshold_side_um"], size["tap_switch_um"], size["reset_switch_um"]
-    gate = size["input_gate"]["nfet_width_um"]
+    gate = size["input_gate"]
+    pfet = {"pfet_model": gate["pfet_model"], "pfet_length": gate["pfet_length_um"]}
     devices = [
         # Bottom plates: the input in phase 1, the threshold tap until phase 1 starts again. The
         # input gates carry the latch's kick while it fires, so they are as strong for their
-        # capacitors as the MDAC's input gate is for Ceq (sizing, comparator.input_gate).
-        *_fingered_gate("SIP", "bp", "VINP", "PHI1", "PHI1B", gate),
-        *_fingered_gate("SIN", "bn", "VINN", "PHI1", "PHI1B", gate),
+        # capacitors as the MDAC's input gate is for Ceq, with low-VT pfets that still conduct
+        # at the middle threshold at the slow and cold crossing (sizing, comparator.input_gate).
+        *_fingered_gate("SIP", "bp", "VINP", "PHI1", "PHI1B", gate["nfet_width_um"], **pfet),
+        *_fingered_gate("SIN", "bn", "VINN", "PHI1", "PHI1B", gate["nfet_width_um"], **pfet),
         *_gate("SRP", "bp", "REFP", "PHI1B", "PHI1", tap),
         *_gate("SRN", "bn", "REFN", "PHI1B", "PHI1", tap),
 
@@ -443,7 +451,7 @@ def spice_line(device):
         return f"X{device.name} {' '.join(device.pins.values())} {device.extra['cell']}"
     if device.kind in ("nfet", "pfet"):
         pins = " ".join(device.pins[p] for p in ("D", "G", "S", "B"))
-        return (f"X{device.name} {pins} sky130_fd_pr__{device.kind}_01v8 "
+        return (f"X{device.name} {pins} sky130_fd_pr__{device.kit_model} "
                 f"L={device.length:g} W={device.total_width:g} nf={device.fingers} m=1")
     if device.kind == "mim":
         return (f"X{device.name} {device.pins['c0']} {device.pins['c1']} sky130_fd_pr__cap_mim_m3_1 "

@@ -128,7 +128,7 @@ class Builder:
         # 0.5 um finger has a row for its vias and a free column on each side.
         x0, y0 = column * PITCH + 40 + shift, base * PITCH - 250
         drawn = mos(self.cell, device.kind[0], device.width, device.length, device.fingers,
-                    x=x0 / 1000, y=y0 / 1000, nwell=False)
+                    x=x0 / 1000, y=y0 / 1000, nwell=False, lvt=device.kit_model.endswith("_lvt"))
         self.terminals(drawn, device.pins, y0, y0 + nm(device.width), flip)
         self.placed.append(device.name)
 

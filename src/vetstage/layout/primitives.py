@@ -25,6 +25,7 @@ PSDM = (94, 20)
 NPC = (95, 20)
 RPM = (86, 20)
 POLYRES = (66, 13)
+LVTN = (125, 44)
 
 LABEL = 5
 PIN = 16
@@ -237,19 +238,23 @@ def _contact_row(pen, box, horizontal=True):
     return licon, m1
 
 
-def mos(cell, kind, w, l, fingers=1, x=0.0, y=0.0, tap=False, nwell=True):
-    """sky130_fd_pr__nfet_01v8 (kind "n") or pfet_01v8 (kind "p").
+def mos(cell, kind, w, l, fingers=1, x=0.0, y=0.0, tap=False, nwell=True, lvt=False):
+    """sky130_fd_pr__nfet_01v8 (kind "n") or pfet_01v8 (kind "p"), or with lvt their low-VT models.
 
     (x, y) is the lower left corner of the diffusion. w is per finger.
     Strips run S D S D ... from the left; the gate bar lies above the
     diffusion and the body tap, if any, below it. A pfet with nwell draws its
-    own well and always has its n-tap.
+    own well and always has its n-tap. A low-VT device is covered by lvtn,
+    which encloses the diffusion by 0.18 um (lvtn.4b); its gates are at least
+    0.35 um long (poly.1b), and a standard device must stay 0.36 um clear of the lvtn.
     """
     if kind not in ("n", "p"):
         raise ValueError("kind is 'n' or 'p'")
     width, length, x0, y0 = nm(w), nm(l), nm(x), nm(y)
     if width < 420 or length < 150 or fingers < 1:
         raise ValueError("a device needs w >= 0.42, l >= 0.15 and one finger")
+    if lvt and length < 350:
+        raise ValueError("a low-VT device needs l >= 0.35 (poly.1b)")
     own_well = kind == "p" and nwell
     tap = tap or own_well
     pen = _Pen(cell)
@@ -298,6 +303,9 @@ def mos(cell, kind, w, l, fingers=1, x=0.0, y=0.0, tap=False, nwell=True):
         _, m1 = _contact_row(pen, db.Box(x0 + 120, tap_bottom + 60, x1 - 120, tap_top - 60))
         m1 = pen.rect(MET1, min(x0, m1.left), m1.bottom, max(x1, m1.right), m1.top)
         result.body.append(pen.dbox(m1))
+
+    if lvt:
+        pen.rect(LVTN, x0 - 180, y0 - 180, x1 + 180, y1 + 180)
 
     # well
     if own_well:

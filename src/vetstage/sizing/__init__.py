@@ -226,7 +226,7 @@ def size(spec, tables, switch_table, coefficients):
     if total > limit:
         raise rules.InfeasibleError(f"the stage draws {total * 1e6:.0f} uA, above the {limit * 1e6:.0f} uA allowed")
     comparators = comparator.size(spec, tables, coefficients, offset)
-    comparators["input_gate"] = comparator.input_gate(widths["input"], comparators["threshold_f"])
+    comparators["input_gate"] = comparator.input_gate(widths["input"], comparators["threshold_f"], spec["comparator"])
     return _result(spec, sized, noise, widths, branches, total, offset, redundancy, tried, comparators, sub_adc)
 
 

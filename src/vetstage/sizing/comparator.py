@@ -71,22 +71,36 @@ def _corners(spec, tables, width, choices, sizing, coefficients):
     return side, threshold, figures
 
 
-def input_gate(mdac_input, threshold_f):
+# The kit's least channel length of each pfet model that an input gate may use, in um; the
+# low-VT pfet's comes from the rule poly.1b.
+PFET_LEAST_LENGTH_UM = {"pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
+
+
+def input_gate(mdac_input, threshold_f, choices):
     """The input gate of each side, with the C/W of the MDAC's input gate for its threshold capacitors.
 
     When the tail fires, the pair's sources fall and pull the top plates down, and the kick
-    returns through the input gates to the bottom plates. At VCM, where both devices of a gate
-    conduct least, a weak gate lets the bottom plates follow, and the mismatch of the two gates
-    turns that common kick into offset. A gate with the MDAC's C/W holds them as the MDAC's
-    sampling network holds Ceq, which was sized for the input's SINAD at the slow and cold
-    crossing, and it tracks the input with the MDAC's delay at every level.
+    returns through the input gates to the bottom plates. The two gates differ by their
+    mismatch, so part of that common kick arrives as a difference. A gate with the MDAC's C/W
+    holds the bottom plates as the MDAC's sampling network holds Ceq, and it tracks the input
+    with the MDAC's delay at every level. At the middle threshold both of its devices pass VCM;
+    at the slow and cold crossing a standard pfet passes it near its own threshold, so the kick
+    returns through conductances that the gates' mismatch makes unequal. choices names the
+    pfet's model and length (input_pfet_model, input_pfet_length_um), a low-VT pfet there.
     """
     for name, value in (("the comparator's capacitance", threshold_f), ("the MDAC's input gate", mdac_input["nfet_width_um"]),
                         ("the MDAC's capacitance", mdac_input["capacitance_f"])):
         if not _positive(value):
             raise rules.InfeasibleError(f"no input gate from {name}: {value!r}")
+    model, length = choices.get("input_pfet_model"), choices.get("input_pfet_length_um")
+    if model not in PFET_LEAST_LENGTH_UM:
+        raise rules.InfeasibleError(f"no input gate with the pfet model {model!r}; known: {', '.join(PFET_LEAST_LENGTH_UM)}")
+    if not _positive(length) or length < PFET_LEAST_LENGTH_UM[model] - 1e-9:
+        raise rules.InfeasibleError(f"the input gate's {model} needs a length of at least {PFET_LEAST_LENGTH_UM[model]:g} um, "
+                                    f"not {length!r}")
     scaled = switches.scaled_input(mdac_input, threshold_f)
     return {"nfet_width_um": scaled["nfet_width_um"], "pfet_width_um": scaled["pfet_width_um"],
+            "pfet_model": model, "pfet_length_um": length,
             "capacitance_f": threshold_f, "mdac_width_um": mdac_input["nfet_width_um"],
             "mdac_capacitance_f": mdac_input["capacitance_f"]}
 

@@ -147,7 +147,8 @@ def text(result):
         f"Input pair {comparator['pair'][0]:g}/{comparator['pair'][1]:g} um, threshold capacitors "
         f"{comparator['threshold_units']} of {comparator['threshold_side_um']:g} um a side ({comparator['threshold_f'] * 1e15:.1f} fF). "
         f"Input gates {comparator['input_gate']['nfet_width_um']:g}/{comparator['input_gate']['pfet_width_um']:g} um "
-        f"(nfet/pfet), with the C/W of the MDAC's input gate ({comparator['input_gate']['mdac_width_um']:g} um for "
+        f"(nfet/pfet, the pfet a {comparator['input_gate']['pfet_model']} of {comparator['input_gate']['pfet_length_um']:g} um), "
+        f"with the C/W of the MDAC's input gate ({comparator['input_gate']['mdac_width_um']:g} um for "
         f"{comparator['input_gate']['mdac_capacitance_f'] * 1e15:.0f} fF); tap gates {comparator['tap_switch_um']:g}/"
         f"{2 * comparator['tap_switch_um']:g} um.",
         "",
