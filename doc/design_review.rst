@@ -59,7 +59,12 @@ First review
      - Found after sign-off: at threshold 0 the 1/2 µm input gates turned the latch's kick into offset, 8.35 mV sigma over 400 samples.
      - serious
      - Input gates with the MDAC's C/W, 4.3/8.6 µm.
-     - ``comparator_offset_middle`` and ``make mc-long`` (5.82 mV).
+     - ``comparator_offset_middle`` and ``make mc-long`` (5.84 mV).
+   * - 8b
+     - Found after sign-off: at the slow and cold crossing standard input pfets left comparator 8 at 14.3 mV sigma.
+     - minor
+     - Low-VT input pfets, 0.35 µm long.
+     - ``comparator_offset_cold`` (4.12 mV).
    * - 9
      - The residue equation halved the DAC term under the ±1/2 select convention.
      - minor
