@@ -84,3 +84,20 @@ def test_a_low_vt_device_shorter_than_poly_1b_is_refused():
     primitives.mos(cell, "p", 4.3, 0.35, fingers=2, lvt=True)
     with pytest.raises(ValueError, match="0.35"):
         primitives.mos(cell, "p", 4.3, 0.345, lvt=True)
+
+
+@pytest.mark.parametrize("low", [("M1P",), ("M1N",), ("M1P", "M1N")])
+def test_a_low_vt_input_pair_is_refused_not_drawn_standard(low):
+    devices = _devices()
+    for device in devices:
+        if device.name in low:
+            device.model = "nfet_01v8_lvt"
+    drawer = builder.Builder(devices, "comparator")
+    with pytest.raises(ValueError, match="standard devices only"):
+        drawer.pair(("M1P", "M1N"), 0, 10)
+
+
+def test_a_model_of_the_other_kind_is_refused():
+    device = netlists.Device("SIPP", "pfet", {"D": "bp", "G": "PHI1B", "S": "VINP", "B": "VDD"}, 4.3, 0.35, 2, model="nfet_01v8_lvt")
+    with pytest.raises(netlists.SizesError, match="cannot take the model nfet_01v8_lvt"):
+        netlists.spice_line(device)

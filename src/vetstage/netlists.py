@@ -84,7 +84,9 @@ class Device:
 
     @property
     def kit_model(self):
-        """The kit's model name of a MOS without its sky130_fd_pr__ prefix."""
+        """The kit's model name of a MOS without its sky130_fd_pr__ prefix, which must be of its kind."""
+        if self.model and not self.model.startswith(f"{self.kind}_"):
+            raise SizesError(f"{self.name} is a {self.kind} and cannot take the model {self.model}")
         return self.model or f"{self.kind}_01v8"
 
 

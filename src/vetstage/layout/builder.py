@@ -164,6 +164,8 @@ class Builder:
         if (a.width, a.length, a.fingers, a.pins["S"], a.pins["B"]) != (b.width, b.length, b.fingers, b.pins["S"], b.pins["B"]) \
                 or unit not in (1, 2) or a.fingers % 2:
             raise ValueError(f"{a.name} and {b.name} do not interdigitate")
+        if {a.kit_model, b.kit_model} != {f"{a.kind}_01v8"}:
+            raise ValueError(f"{a.name} and {b.name}: a pair is drawn of standard devices only, not {a.kit_model} and {b.kit_model}")
         pitch = nm(a.length) + 280
         x0, y0 = column * PITCH + 40 + shift, base * PITCH - 250
         y1 = y0 + nm(a.width)

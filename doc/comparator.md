@@ -229,9 +229,9 @@ At the crossings `make crossings` runs the `subadc` bench on the sub-ADC's schem
 | resistors high, capacitors low (hl) | 4.50, 4.56, 4.53 ns | 14.04 µA | 5.98 µA | 26.3 µA | 0.002 mV | 0 |
 | resistors low, capacitors high (lh) | 3.53, 3.48, 3.48 ns | 15.35 µA | 7.93 µA | 31.6 µA | 0.003 mV | 0 |
 
-Every crossing meets the row's goals of 15 ns, 36 µA and 2 mV, and the ladder stays under its 8 µA aim on the schematic. At the slow and cold crossing comparator 8 decides in 8.05 ns, where with standard pfets in its input gates it took 16.5 ns (commit 9a7e360): its input sits at 0.9 V, where a standard pfet is nearly off at that crossing. With the 1/2 µm gates (20.5 ns, commit a836a45) a probe showed its bottom plates following the top plates down from 0.90 V to 0.72 V when the tail fired, so most of the 1 mV was lost before the latch regenerated. Note that every conversion of `power` at the same crossing decided right, with 62.5 mV of overdrive.
+Every crossing meets the row's goals of 15 ns, 36 µA and 2 mV. Out of VREFP the ladder stays under its 8 µA aim on the schematic (7.97 µA at most), but into VREFN, with the charge that the bottom plates take from the taps, it reads 8.28 µA and 8.35 µA at the passives-low and resistors-low crossings (listed as `vetstage:crossings:ladder_aim`). At the slow and cold crossing comparator 8 decides in 8.05 ns, where with standard pfets in its input gates it took 16.5 ns (commit 9a7e360): its input sits at 0.9 V, where a standard pfet is nearly off at that crossing. With the 1/2 µm gates (20.5 ns, commit a836a45) a probe showed its bottom plates following the top plates down from 0.90 V to 0.72 V when the tail fired, so most of the 1 mV was lost before the latch regenerated. Note that every conversion of `power` at the same crossing decided right, with 62.5 mV of overdrive.
 
-The row's clock charge is overstated. `clocks_ua` averages the part of each clock source's current that flows out of it, and between the edges that current chatters about zero. A probe of the `subadc` run at ff (`signoff run` at commit f17d128) found 590 fC leaving PHI1B on its rising edge, against 407 fC with standard pfets, and another 3.9 pC counted between the edges of each period, where the net charge is −1.6 fC. So the 9.4 µA that PHI1B adds to `clocks_ua` there holds about 1.2 µA of edge charge. The goal of 36 µA is held against the overstated figure.
+The row's clock charge is overstated. `clocks_ua` averages the part of each clock source's current that flows out of it, and between the edges that current chatters about zero. A probe of the `subadc` run at ff (`signoff run` at commit f17d128) found 590 fC leaving PHI1B on its rising edge, against 407 fC with standard pfets, and another 3.9 pC counted between the edges of each period, where the net charge is −1.6 fC. So the 9.4 µA that PHI1B adds to `clocks_ua` there holds about 1.2 µA of edge charge. The goal of 36 µA is held against the overstated figure, and the bench's measurement is listed as `vetstage:review:clock_charge`.
 
 ### The row inside the stage
 
